@@ -1,0 +1,69 @@
+# jurachirp: build, tests and the main runs
+
+PDK_ROOT ?= /opt/pdk
+CORNER ?= tt
+JOBS ?= 2
+
+BUILD := build
+BIN := $(BUILD)/bin
+CONFIG := signoff/jurachirp.toml
+CELLS := bias_bm ldo vref vco outbuf cml23 tspc23 refbuf pfd cp_tdc prop_rc dac_r2r
+
+vdd_tt := 1.2
+temp_tt := 27
+vdd_slow := 1.14
+temp_slow := 125
+vdd_fast := 1.26
+temp_fast := -40
+
+.PHONY: all test rtl-lint loop integ osc loop-full plots clean FORCE
+
+all: $(BIN)/jcbench $(BIN)/osc_post
+
+$(BUILD)/cmake/CMakeCache.txt: CMakeLists.txt
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
+
+$(BIN)/jcbench $(BIN)/osc_post: $(BUILD)/cmake/CMakeCache.txt FORCE
+	cmake --build $(BUILD)/cmake -j$(JOBS)
+
+test: all rtl-lint
+	ctest --test-dir $(BUILD)/cmake --output-on-failure
+
+# every module must compile alone in Icarus and lint clean in Verilator
+rtl-lint:
+	iverilog -g2012 -Wall -o $(BUILD)/rtl_lint.vvp rtl/*.sv
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module jc_loop rtl/*.sv
+
+# closed loop at one corner, as sign-off runs it, then the lock-transient plot
+loop: all
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(BIN)/jcbench plot-loop $(BUILD)/signoff/jurachirp.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+
+integ: all
+	signoff sim $(CONFIG) integ --corner $(CORNER)
+
+osc: all
+	signoff sim $(CONFIG) osc --corner $(CORNER)
+	$(BIN)/osc_plot $(BUILD)/signoff/jurachirp.sim.osc/spec/osc/$(CORNER) doc/plots/tuning_curves.png
+
+# the whole transistor loop, too long for CI; its figures are recorded in doc/runs/
+loop-full: all $(BUILD)/corners/$(CORNER).spice $(BUILD)/cells.spice
+	mkdir -p $(BUILD)/runs/loop_full_$(CORNER)
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_VDD=$(vdd_$(CORNER)) SIGNOFF_TEMP=$(temp_$(CORNER)) \
+	SIGNOFF_HEADER=$(abspath $(BUILD)/corners/$(CORNER).spice) \
+	SIGNOFF_NETLIST=$(abspath $(BUILD)/cells.spice) \
+	SIGNOFF_DIR=$(abspath $(BUILD)/runs/loop_full_$(CORNER)) \
+	$(BIN)/jcbench full | tee doc/runs/loop_full_$(CORNER).txt
+
+$(BUILD)/corners/%.spice: benches/corners/%.spice.in
+	mkdir -p $(dir $@)
+	sed 's#@PDK_ROOT@#$(PDK_ROOT)#g' $< > $@
+
+$(BUILD)/cells.spice: $(addprefix circuits/,$(addsuffix .spice,$(CELLS)))
+	mkdir -p $(dir $@)
+	cat $^ > $@
+
+clean:
+	rm -rf $(BUILD)
+
+FORCE:

@@ -1,0 +1,117 @@
+* cp_tdc: proportional pump, TDC pump, integrator, clocked comparator and one-bit charge feedback
+.subckt cp_tdc up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk bit vcm vdd vss
+
+* reference diode, 4 units of 12.5 uA
+XMref icp_ref icp_ref vss vss sg13_lv_nmos w=16u l=2u ng=4
+
+* proportional bias leg, 4 fixed units and 4, 2, 1 switched by icp
+XMtr_f bp_diode icp_ref vss vss sg13_lv_nmos w=16u l=2u ng=4
+XMtr_2 tr_2 icp_ref vss vss sg13_lv_nmos w=16u l=2u ng=4
+XMtr_1 tr_1 icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=2
+XMtr_0 tr_0 icp_ref vss vss sg13_lv_nmos w=4u l=2u ng=1
+XMts_2 bp_diode icp2 tr_2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMts_1 bp_diode icp1 tr_1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMts_0 bp_diode icp0 tr_0 vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* proportional pump bias, cascoded diodes at a fifth of the pump
+XMpd bp_mid bp_diode vdd vdd sg13_lv_pmos w=56u l=1u ng=14
+XMpdc bp_diode vcp bp_mid vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XMpl bl_mid bp_diode vdd vdd sg13_lv_pmos w=56u l=1u ng=14
+XMplc bn_diode vcp bl_mid vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XMndc bn_diode vcn bn_mid vss sg13_lv_nmos w=16u l=0.5u ng=4
+XMnd bn_mid bn_diode vss vss sg13_lv_nmos w=42u l=1u ng=6
+
+* proportional pump, 0.5 mA at icp = 4
+XMpp_s pp_src bp_diode vdd vdd sg13_lv_pmos w=280u l=1u ng=70
+XMpp_c pp_steer vcp pp_src vdd sg13_lv_pmos w=160u l=0.5u ng=40
+XMpp_o vp upb pp_steer vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XMpp_d dump_p up pp_steer vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XMnp_o vp dn np_steer vss sg13_lv_nmos w=10u l=0.13u ng=2
+XMnp_d dump_p dnb np_steer vss sg13_lv_nmos w=10u l=0.13u ng=2
+XMnp_c np_steer vcn np_src vss sg13_lv_nmos w=80u l=0.5u ng=20
+XMnp_s np_src bn_diode vss vss sg13_lv_nmos w=210u l=1u ng=30
+
+* dump buffer, holds dump_p at vp
+XMbp_1 bp_load vp bp_tail vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMbp_2 dump_p dump_p bp_tail vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMbp_3 bp_load bp_load vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMbp_4 dump_p bp_load vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMbp_t bp_tail icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=2
+XCdump_p dump_p vss cap_cmim w=36u l=36u
+
+* TDC bias, untrimmed 50 uA leg, cascoded diodes at half the pump
+XMtl bt_diode icp_ref vss vss sg13_lv_nmos w=16u l=2u ng=4
+XMtd bt_mid bt_diode vdd vdd sg13_lv_pmos w=28u l=1u ng=7
+XMtdc bt_diode vcp bt_mid vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XMtll btl_mid bt_diode vdd vdd sg13_lv_pmos w=28u l=1u ng=7
+XMtllc btn_diode vcp btl_mid vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XMtndc btn_diode vcn btn_mid vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMtnd btn_mid btn_diode vss vss sg13_lv_nmos w=21u l=1u ng=3
+
+* cascode gate bias
+XMcpl vcp icp_ref vss vss sg13_lv_nmos w=4u l=2u ng=1
+XMcpd vcp vcp vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1
+XMcnl vcn bt_diode vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMcnd vcn vcn vss vss sg13_lv_nmos w=1.2u l=2u ng=1
+
+* TDC pump, 100 uA
+XMpt_s pt_src bt_diode vdd vdd sg13_lv_pmos w=56u l=1u ng=14
+XMpt_c pt_steer vcp pt_src vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XMpt_o vint upb pt_steer vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMpt_d dump_t up pt_steer vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMnt_o vint dn nt_steer vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMnt_d dump_t dnb nt_steer vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMnt_c nt_steer vcn nt_src vss sg13_lv_nmos w=16u l=0.5u ng=4
+XMnt_s nt_src btn_diode vss vss sg13_lv_nmos w=42u l=1u ng=6
+
+* dump buffer, holds dump_t at vint
+XMbt_1 bt_load vint bt_tail vss sg13_lv_nmos w=2u l=0.5u ng=1
+XMbt_2 dump_t dump_t bt_tail vss sg13_lv_nmos w=2u l=0.5u ng=1
+XMbt_3 bt_load bt_load vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XMbt_4 dump_t bt_load vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XMbt_t bt_tail icp_ref vss vss sg13_lv_nmos w=4u l=2u ng=1
+XCdump_t dump_t vss cap_cmim w=18u l=18u
+
+* integrator
+XCint vint vss cap_cmim w=25.8u l=25.8u
+
+* one-bit feedback, 2.4 uA for a whole reference period
+* The sources are 3/125 of the TDC pump, so Q_fb / I_tdc = 0.024 T_ref = 160 ps.
+XMfp_s fp_steer bt_diode vdd vdd sg13_lv_pmos w=1.18u l=1u ng=1
+XMfp_o vint bit fp_steer vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMfp_d dump_t bit_qb fp_steer vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMfn_o vint bit fn_steer vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMfn_d dump_t bit_qb fn_steer vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMfn_s fn_steer btn_diode vss vss sg13_lv_nmos w=1.19u l=1u ng=1
+
+* comparator clock, evaluates while clk is low
+XMck_n clk_sa clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMck_p clk_sa clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* StrongARM latch, cmp_n falls when vint is above vcm
+XMsa_t sa_tail clk_sa vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMsa_ip sa_p vint sa_tail vss sg13_lv_nmos w=2u l=0.2u ng=1
+XMsa_in sa_n vcm sa_tail vss sg13_lv_nmos w=2u l=0.2u ng=1
+XMsa_np cmp_n cmp_p sa_p vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMsa_nn cmp_p cmp_n sa_n vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMsa_pp cmp_n cmp_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMsa_pn cmp_p cmp_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMsa_rn cmp_n clk_sa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMsa_rp cmp_p clk_sa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMsa_rsp sa_p clk_sa vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMsa_rsn sa_n clk_sa vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* SR latch holds the decision through the precharge phase
+XMsr1_n1 bit_q cmp_n sr1_s vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMsr1_n2 sr1_s bit_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMsr1_p1 bit_q cmp_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMsr1_p2 bit_q bit_qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMsr2_n1 bit_qb cmp_p sr2_s vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMsr2_n2 sr2_s bit_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMsr2_p1 bit_qb cmp_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMsr2_p2 bit_qb bit_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* bit driver
+XMbit_n bit bit_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMbit_p bit bit_qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+.ends cp_tdc

@@ -1,0 +1,12 @@
+* prop_rc: proportional-path filter, R_p to vcm, C_p, and a ripple pole towards the varactor
+.subckt prop_rc vp vcm vprop vss
+
+* R_p 2.5 kohm, same rppd width as R_x in the bias block
+XRp vp vcm vss rppd w=2u l=19.08u b=0
+* C_p 16 pF
+XCp vp vss cap_cmim w=103.2u l=103.2u
+
+* ripple filter, 5 kohm and 1 pF put the pole near 28 MHz with the varactor's 0.15 pF
+XRr vp vprop vss rppd w=2u l=38.4u b=0
+XCr vprop vss cap_cmim w=25.8u l=25.8u
+.ends prop_rc

@@ -1,0 +1,46 @@
+// The oscillator at the bench's corner, measured on transistors for the loop's presets and for the
+// behavioural oscillator of the settling run.
+#pragma once
+
+#include <string>
+
+#include "spice.hpp"
+
+namespace jc {
+
+struct OscPoint {
+    int band = 0;
+    int code = 0;
+    double vprop_offset = 0.0;
+    double freq = 0.0;
+    double vfine = 0.0;
+    double vprop = 0.0;
+    double vreg = 0.0;
+    double vcm = 0.0;
+};
+
+struct OscFit {
+    int band = 0;
+    int code = 0;            // nearest code to the target at V_cm
+    double target = 0.0;     // Hz
+    double freq = 0.0;       // at band, code and V_cm
+    double vfine = 0.0;      // V at that code
+    double vcm = 0.0;
+    double vreg = 0.0;
+    double k_fine = 0.0;     // Hz/V of vfine
+    double k_code = 0.0;     // Hz per DAC code
+    double k_prop = 0.0;     // Hz/V of vprop
+    double band_step = 0.0;  // Hz, mean over the bands
+    int runs = 0;
+};
+
+OscPoint osc_point(const Corner& corner, const std::string& folder, int band, int code,
+                   double vprop_offset);
+
+// Band and code for target, with the local gains. Throws when no band holds the target within codes
+// 16..239.
+OscFit fit_oscillator(const Corner& corner, const std::string& folder, double target);
+
+std::string describe(const OscFit& fit);
+
+}  // namespace jc

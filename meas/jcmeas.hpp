@@ -1,0 +1,119 @@
+// Waveform measurements for the jurachirp benches. Times in seconds, frequencies in hertz.
+#pragma once
+
+#include <cstddef>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace jc {
+
+// ngspice raw files
+
+struct RawPlot {
+    std::string title;
+    std::string plotname;
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+
+    std::size_t points() const;
+    const std::vector<double>& scale() const;
+    bool has(const std::string& name) const;
+    const std::vector<double>& get(const std::string& name) const;
+};
+
+std::vector<RawPlot> read_raw_plots(const std::string& path);
+RawPlot read_raw(const std::string& path);
+
+// edges and averages
+
+enum class Edge { rising, falling };
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
+                              double level, Edge edge, double hysteresis = 0.0);
+std::vector<double> edges_between(const std::vector<double>& edges, double t0, double t1);
+double mean_frequency(const std::vector<double>& edges, double t0, double t1);
+double mean_over(const std::vector<double>& time, const std::vector<double>& value, double t0,
+                 double t1);
+
+// phase error at the PFD
+
+struct PhasePair {
+    std::size_t ref_index;
+    std::size_t div_index;
+    double t_ref;
+    double error;  // t_div - t_ref, positive when the divider is late
+};
+
+struct PhaseErrors {
+    double ref_period = 0.0;
+    std::size_t unpaired = 0;
+    std::vector<PhasePair> pairs;
+};
+
+PhaseErrors phase_errors(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                         double max_unpaired_share = 0.05);
+
+std::vector<int> periods_per_division(const std::vector<double>& vco_edges,
+                                      const std::vector<double>& div_edges);
+
+struct SettledPhase {
+    PhaseErrors raw;
+    std::vector<double> quantization;  // q per pair
+    std::vector<double> corrected;     // error - q per pair
+    std::vector<double> window_means;  // corrected, oldest first, aligned to the last ref edge
+    double drift = 0.0;                // last window mean minus the one before
+};
+
+SettledPhase settled_phase(const std::vector<double>& ref_edges,
+                           const std::vector<double>& div_edges,
+                           const std::vector<double>& vco_edges, double division, double f_ref,
+                           std::size_t window = 64, double max_unpaired_share = 0.05);
+
+// oscillator tuning
+
+struct TuningPoint {
+    int band;
+    int code;
+    double freq;
+};
+
+struct TuningRange {
+    int code_low = 16;
+    int code_high = 239;
+    int code_step = 128;  // band steps are taken here
+    double code_volts = 1.0 / 256.0;
+    double span_start_low = 4.20e9;
+    double span_start_high = 4.27e9;
+    double span_start_step = 1e6;
+};
+
+struct BandFigures {
+    int band;
+    double f_min;
+    double f_max;
+    double fine_range;  // f(code_high) - f(code_low)
+    double k_fine;      // least-squares slope over the code range, Hz/V
+    double f_step_code; // f(code_step)
+};
+
+struct TuningFigures {
+    std::vector<BandFigures> bands;
+    double f_low = 0.0;
+    double f_high = 0.0;
+    double span = 0.0;
+    double span_worst_start = 0.0;
+    double fine_range_min = 0.0;
+    double k_fine_min = 0.0;
+    double k_fine_max = 0.0;
+    double band_step_min = 0.0;
+    double band_step_max = 0.0;
+};
+
+std::vector<TuningPoint> read_tuning_table(const std::string& path);
+std::vector<std::pair<double, double>> read_xy_table(const std::string& path);
+TuningFigures tuning_figures(const std::vector<TuningPoint>& table,
+                             const TuningRange& range = TuningRange());
+double slope(const std::vector<std::pair<double, double>>& points);
+
+}  // namespace jc
