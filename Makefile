@@ -16,7 +16,7 @@ temp_slow := 125
 vdd_fast := 1.26
 temp_fast := -40
 
-.PHONY: all test rtl-lint loop integ osc loop-full plots clean FORCE
+.PHONY: all test rtl-lint loop integ osc loop-full loop-beh clean FORCE
 
 all: $(BIN)/jcbench $(BIN)/osc_post
 
@@ -54,6 +54,17 @@ loop-full: all $(BUILD)/corners/$(CORNER).spice $(BUILD)/cells.spice
 	SIGNOFF_NETLIST=$(abspath $(BUILD)/cells.spice) \
 	SIGNOFF_DIR=$(abspath $(BUILD)/runs/loop_full_$(CORNER)) \
 	$(BIN)/jcbench full | tee doc/runs/loop_full_$(CORNER).txt
+
+# the behavioural loop around the same logic, at tt
+loop-beh: $(BUILD)/corners/tt.spice
+	rm -rf $(BUILD)/runs/loop_beh && mkdir -p $(BUILD)/runs/loop_beh
+	cd $(BUILD)/runs/loop_beh && iverilog -g2012 -o jc_loop_cosim $(abspath rtl)/*.sv $(abspath benches/cosim/jc_loop_cosim.sv)
+	printf 'set num_threads=1\nset ng_nomodcheck\n' > $(BUILD)/runs/loop_beh/.spiceinit
+	for model in mosvar psp103 psp103_nqs r3_cmc; do \
+	    echo "osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$$model.osdi" >> $(BUILD)/runs/loop_beh/.spiceinit; done
+	{ echo 'jurachirp behavioural loop at tt'; cat $(BUILD)/corners/tt.spice; \
+	  sed -e '1d' -e 's#^.include beh/#.include $(abspath benches/beh)/#' benches/loop_beh.sp; } > $(BUILD)/runs/loop_beh/run.sp
+	cd $(BUILD)/runs/loop_beh && ngspice -b run.sp | grep -E '^[a-z_]+ = '
 
 $(BUILD)/corners/%.spice: benches/corners/%.spice.in
 	mkdir -p $(dir $@)

@@ -48,13 +48,28 @@ cmod1 mod1 0 20f
 * the pump's reference current lands in a diode as in cp_tdc
 xmcp icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
-* proportional node: V_cm plus an offset, through R_p as the pump's node would present it
+* proportional node at V_cm plus an offset, into the loop filter
 ecm vcmx 0 vcm 0 1
 vpoff vcmx vpx {@VPROP_OFFSET@}
-rprop vpx vprop 2.5k
+xrc vpx vcm vprop 0 prop_rc
 
-.ic v(tank_p)=1.05 v(tank_n)=0.95
+* DC hold on vfine at the DAC's own level
+* The varactors rectify part of the tank swing into vfine, and through the DAC's output resistance
+* that offset drains over about 150 ns. The branch holds the operating point's level while its
+* 100 nH leaves the ripple to the DAC.
+vhold vhold 0 0.5
+lhold vhold vhold_l 100n
+rhold vhold_l vfine 500
+
+* oscillator start: a 0.6 pC differential charge, which leaves every DC charge in place
+ikick tank_n tank_p pulse(0 20m 0 10p 10p 20p 1)
 .control
+alter rhold = 1e12
+op
+let hold_level = v(vfine)
+alter vhold dc = $&hold_level
+alter rhold = 500
+destroy $curplot
 tran 4.6p @TSTOP@ 0 4.6p
 write osc.raw v(tank_p) v(tank_n) v(vfine) v(vprop) v(vreg) v(vcm)
 .endc

@@ -6,6 +6,7 @@ osc: oscillator tuning over band and DAC code, pushing and proportional gain
 .include ../circuits/outbuf.spice
 .include ../circuits/cml23.spice
 .include ../circuits/dac_r2r.spice
+.include ../circuits/prop_rc.spice
 .include ../models/coil_pi.spice
 .param vdd=1.2
 
@@ -48,9 +49,17 @@ rd2 d2x d2 1k
 rd1 d1x d1 1k
 rd0 d0x d0 1k
 
-* proportional node at V_cm through the pump node's impedance
-vprop vpx 0 0.6
-rprop vpx vprop 2.5k
+* proportional node at V_cm through the loop filter, no pump current
+vcm vcm 0 0.6
+xrc vp vcm vprop 0 prop_rc
+
+* DC hold on vfine at the DAC's own output level
+* The varactor arrays rectify part of the tank swing into vfine, and through the DAC's 20 kOhm
+* that offset takes about 150 ns to drain, far past the measuring window. This branch settles
+* it within 1 ns, while its 100 nH keeps the DAC's capacitance in charge of the vfine ripple.
+vhold vhold 0 0.5
+lhold vhold vhold_l 100n
+rhold vhold_l vfine 500
 
 * oscillator with its coil, divider cell and buffer
 xdac d7 d6 d5 d4 d3 d2 d1 d0 vref vfine vdd 0 dac_r2r
@@ -64,19 +73,23 @@ rload out_p out_n 100
 cdiv1 div1 0 6f
 cmod1 mod1 0 20f
 
-.ic v(tank_p)=1.05 v(tank_n)=0.95
+* start-up kick, a 0.6 pC differential charge
+* A charge pulse is used in place of .ic on the tank. The forced tank voltage would charge the
+* varactor coupling capacitors off their bias, and that error decays only with the gate bias
+* resistors, well beyond the measuring window.
+ikick tank_n tank_p pulse(0 20m 0 10p 10p 20p 1)
 .options method=trap
 
 .control
-save v(vdd) v(tank_p) v(tank_n) @n.xvco.xmtail.nsg13_lv_nmos[ids]
+save v(vdd) v(vfine) v(tank_p) v(tank_n) @n.xvco.xmtail.nsg13_lv_nmos[ids]
 
 * sweep, settling time and run length
 let bands = vector(16)
 compose codes values 16 72 128 184 239
 compose push_vreg values 0.95 1.0 1.05
 compose kprop_vprop values 0.55 0.6 0.65
-let t_settle = 6n
-let t_stop = 10n
+let t_settle = 3n
+let t_stop = 6n
 
 * logic high level of this run
 op
@@ -95,6 +108,17 @@ let point_vprop = vector(n_points)
 let point_freq = vector(n_points)
 let point_amplitude = vector(n_points)
 let point_tail = vector(n_points)
+let reference = 0
+let index = 0
+while index < n_table
+  let band = bands[floor(index / length(codes))]
+  let code = codes[index - floor(index / length(codes)) * length(codes)]
+  if (band eq 8) and (code eq 128)
+    let reference = index
+  end
+  let index = index + 1
+end
+
 let points = 0
 let index = 0
 while index < n_points
@@ -116,6 +140,16 @@ while index < n_points
   let point_code[index] = code
   let point_vreg[index] = vreg_level
   let point_vprop[index] = vprop_level
+
+  * the nominal point of the pushing and K_prop sets is already in the table
+  if (index ge n_table) and (vreg_level eq 1.0) and (vprop_level eq 0.6)
+    let point_freq[index] = point_freq[reference]
+    let point_amplitude[index] = point_amplitude[reference]
+    let point_tail[index] = point_tail[reference]
+    let points = points + (point_freq[reference] gt 0)
+    let index = index + 1
+    continue
+  end
 
   * band and code bits at the logic level
   let bit = floor(band / 8) * $vdd_level
@@ -143,7 +177,15 @@ while index < n_points
   let bit = (code - 2 * floor(code / 2)) * $vdd_level
   alter vd0 dc = $&bit
   alter vreg dc = $&vreg_level
-  alter vprop dc = $&vprop_level
+  alter vcm dc = $&vprop_level
+
+  * hold level from an operating point with the hold branch open
+  alter rhold = 1e12
+  op
+  let hold_level = v(vfine)
+  alter vhold dc = $&hold_level
+  alter rhold = 500
+  destroy $curplot
 
   tran 4.6p $&t_stop 0 4.6p
 
@@ -177,14 +219,14 @@ end
 * tables, one line a point
 set wr_singlescale
 setplot new
-let band = const.point_band[0,const.n_table-1]
-let code = const.point_code[0,const.n_table-1]
+let table_band = const.point_band[0,const.n_table-1]
+let table_code = const.point_code[0,const.n_table-1]
 let freq_hz = const.point_freq[0,const.n_table-1]
 let amplitude_v = const.point_amplitude[0,const.n_table-1]
 let tail_a = const.point_tail[0,const.n_table-1]
-setscale band
-wrdata osc_table.txt code freq_hz
-wrdata osc_amp.txt code amplitude_v tail_a
+setscale table_band
+wrdata osc_table.txt table_code freq_hz
+wrdata osc_amp.txt table_code amplitude_v tail_a
 setplot new
 let vreg_v = const.point_vreg[const.n_table,const.n_table+const.n_push-1]
 let freq_hz = const.point_freq[const.n_table,const.n_table+const.n_push-1]

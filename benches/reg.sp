@@ -3,8 +3,6 @@ jurachirp regulator bench: ldo with bias_bm and the oscillator and CML load
 .include ../circuits/bias_bm.spice
 .include ../circuits/ldo.spice
 
-.param rfull=143 rreal=182
-
 * supply with the AC source for the rejection figure
 Vdd vdd 0 dc {vdd} ac 1
 Ven enr 0 dc {vdd} pulse(0 {vdd} 100n 50p 50p 1 2)
@@ -23,7 +21,7 @@ Vmeter vdd vddreg 0
 Xreg vddreg 0 en ibldo vreg ldo
 
 * oscillator core and CML cell as resistors that draw the load current
-Rload vreg 0 {rreal}
+Rload vreg 0 182
 Cload vreg 0 10p
 
 .control
@@ -59,8 +57,8 @@ echo "noise_1mhz_nv = $&n1m"
 * start-up from en
 tran 2n 6u
 let vend = v(vreg)[length(v(vreg)) - 1]
-meas tran tstart when v(vreg)=0.95*vend cross=1
-let startup = (tstart - 100e-9) * 1e6
+let above = v(vreg) gt 0.95 * vend
+let startup = (vecmin(time * above + 1 - above) - 100e-9) * 1e6
 echo "startup_us = $&startup"
 .endc
 

@@ -1,20 +1,11 @@
-* jc_pll: the analog loop of jurachirp; leaf cells come from the cell list
+* jc_pll: the analog loop of jurachirp; the coil sits outside between tank_p, tank_n and vreg
 .subckt jc_pll vdd vss en ref_in clk_ref clk_div bit band3 band2 band1 band0 icp2 icp1 icp0
 + d7 d6 d5 d4 d3 d2 d1 d0 p3 p2 p1 p0 tank_p tank_n vreg out_p out_n
 
-* bias, regulator and references
-xbias vdd vss en ib_vco ib_cml ib_buf ib_ldo ib_ref icp_ref bias_bm
-xldo vdd vss en ib_ldo vreg ldo
-xref vdd vss en ib_ref vrefdac vcm vvar vref
+xcore vdd vss en ref_in clk_ref clk_div bit icp2 icp1 icp0 d7 d6 d5 d4 d3 d2 d1 d0
++ vreg vfine vprop vvar ib_vco ib_cml ib_buf jc_core
 
-* reference, phase detector, pumps and TDC
-xrefbuf ref_in clk_ref vdd vss refbuf
-xpfd clk_ref clk_div up upb dn dnb vdd vss pfd
-xcp up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk_ref bit vcm vdd vss cp_tdc
-xrc vp vcm vprop vss prop_rc
-xdac d7 d6 d5 d4 d3 d2 d1 d0 vrefdac vfine vdd vss dac_r2r
-
-* oscillator and output buffer; the coil sits outside between tank_p, tank_n and vreg
+* oscillator and output buffer
 xvco tank_p tank_n vss band3 band2 band1 band0 vfine vprop vvar ib_vco en vco
 xbuf tank_p tank_n out_p out_n vdd vss ib_buf outbuf
 
@@ -24,30 +15,18 @@ xdiv2 div1 mod3 p1 div2 mod2 vdd vss tspc23
 xdiv3 div2 mod4 p2 div3 mod3 vdd vss tspc23
 xdiv4 div3 vdd p3 div4 mod4 vdd vss tspc23
 
-* wire loads between blocks, 0.2 fF/um of estimated route
-cw_clk_ref clk_ref vss 30f
+* wire loads, 0.2 fF/um of estimated route
 cw_clk_div clk_div vss 20f
-cw_up up vss 4f
-cw_upb upb vss 4f
-cw_dn dn vss 4f
-cw_dnb dnb vss 4f
-cw_vp vp vss 10f
 cw_vprop vprop vss 16f
 cw_vfine vfine vss 24f
-cw_vcm vcm vss 20f
 cw_vvar vvar vss 20f
-cw_vrefdac vrefdac vss 16f
-cw_icp_ref icp_ref vss 20f
 cw_ib_vco ib_vco vss 20f
 cw_ib_cml ib_cml vss 16f
 cw_ib_buf ib_buf vss 16f
-cw_ib_ldo ib_ldo vss 10f
-cw_ib_ref ib_ref vss 10f
 cw_div1 div1 vss 4f
 cw_div2 div2 vss 4f
 cw_div3 div3 vss 4f
 cw_mod2 mod2 vss 4f
 cw_mod3 mod3 vss 4f
 cw_mod4 mod4 vss 4f
-cw_bit bit vss 20f
 .ends jc_pll

@@ -9,7 +9,7 @@ XMin out_p in_n tail vss sg13_lv_nmos w=24u l=0.13u ng=8
 XRlp vdd out_p vss rppd w=4u l=1.5u b=0
 XRln vdd out_n vss rppd w=4u l=1.5u b=0
 
-* tail, 120 x the 50 uA reference
-XMtail tail ib vss vss sg13_lv_nmos w=480u l=0.3u ng=120
+* tail, 136 x the 50 uA reference; the tail runs at a lower Vds than its reference
+XMtail tail ib vss vss sg13_lv_nmos w=544u l=0.3u ng=136
 XMref ib ib vss vss sg13_lv_nmos w=4u l=0.3u ng=1
 .ends outbuf

@@ -3,10 +3,12 @@
 .subckt tspc23 clk modin p out modout vdd vss
 
 * state A: next qa = not (qa or (modout and p))
-xa1c a1 clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+* The clock device sits next to xa in the three-high stack, so that a clock held high
+* isolates xa from the stack's stored charge. 1.5 um keeps the stack's pull-up at 2.35 GHz.
+xa1m a1 modout vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xa1p a1 p vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xa1q a2 qa a1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xa1m xa modout a2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xa1p xa p a2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xa1c xa clk a2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xa1nq xa qa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xa1nm xa modout a3 vss sg13_lv_nmos w=0.7u l=0.13u ng=1
 xa1np a3 p vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1
@@ -17,14 +19,14 @@ xa3p qa ya vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xa3c qa clk a5 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xa3y a5 ya vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* output, clocks the next cell
+* output, sized for the next cell's clock (about 12 fF)
 xaop out qa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xaon out qa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * end of cycle: next modout = qa and modin
-xm1c m1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xm1q xm qa m1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xm1m xm modin m1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm1q m1 qa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm1m m1 modin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm1c xm clk m1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm1nq xm qa m2 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm1nm m2 modin vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm2p ym clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -33,6 +35,8 @@ xm2c m3 clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm3p qm ym vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xm3c qm clk m4 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm3y m4 ym vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* modout, sized for the previous cell's modin gates and 4 fF of wire
 xmop modout qm vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xmon modout qm vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 

@@ -70,6 +70,20 @@ SettledPhase settled_phase(const std::vector<double>& ref_edges,
                            const std::vector<double>& vco_edges, double division, double f_ref,
                            std::size_t window = 64, double max_unpaired_share = 0.05);
 
+// As settled_phase, with the divider's own counts: counts[j] oscillator periods from div_edges[j] to
+// div_edges[j + 1], for a phase-domain oscillator that has no edges of its own.
+SettledPhase settled_phase_counts(const std::vector<double>& ref_edges,
+                                  const std::vector<double>& div_edges,
+                                  const std::vector<int>& counts, double division, double f_ref,
+                                  std::size_t window = 64, double max_unpaired_share = 0.05);
+
+// As above, with divisions[j] the mean division in force over period j, for a run whose word changes.
+SettledPhase settled_phase_counts(const std::vector<double>& ref_edges,
+                                  const std::vector<double>& div_edges,
+                                  const std::vector<int>& counts,
+                                  const std::vector<double>& divisions, double f_ref,
+                                  std::size_t window = 64, double max_unpaired_share = 0.05);
+
 // oscillator tuning
 
 struct TuningPoint {

@@ -101,12 +101,15 @@ std::vector<int> periods_per_division(const std::vector<double>& vco_edges,
     return counts;
 }
 
-SettledPhase settled_phase(const std::vector<double>& ref_edges,
-                           const std::vector<double>& div_edges,
-                           const std::vector<double>& vco_edges, double division, double f_ref,
-                           std::size_t window, double max_unpaired_share) {
-    if (!(division > 0.0) || !(f_ref > 0.0))
-        throw std::runtime_error("settled_phase: division and reference frequency must be positive");
+namespace {
+
+// counts_for(first, last) gives the oscillator periods of each divider period from div_edges[first]
+// to div_edges[last]; division_of(j) the mean division in force over period j.
+template <typename Counts, typename Division>
+SettledPhase settle(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                    Counts counts_for, Division division_of, double f_ref, std::size_t window,
+                    double max_unpaired_share) {
+    if (!(f_ref > 0.0)) throw std::runtime_error("settled_phase: the reference frequency must be positive");
     if (window == 0) throw std::runtime_error("settled_phase: zero window");
 
     SettledPhase result;
@@ -117,14 +120,13 @@ SettledPhase settled_phase(const std::vector<double>& ref_edges,
     // q over the divider edges from the first paired one on
     std::size_t first_div = pairs.front().div_index;
     std::size_t last_div = pairs.back().div_index;
-    std::vector<double> used(div_edges.begin() + static_cast<std::ptrdiff_t>(first_div),
-                             div_edges.begin() + static_cast<std::ptrdiff_t>(last_div) + 1);
-    std::vector<double> q(used.size(), 0.0);
-    if (used.size() > 1) {
-        std::vector<int> counts = periods_per_division(vco_edges, used);
-        double t_vco = 1.0 / (division * f_ref);
-        for (std::size_t j = 0; j < counts.size(); ++j)
-            q[j + 1] = q[j] + (static_cast<double>(counts[j]) - division) * t_vco;
+    std::vector<double> q(last_div - first_div + 1, 0.0);
+    if (last_div > first_div) {
+        std::vector<int> counts = counts_for(first_div, last_div);
+        for (std::size_t j = 0; j < counts.size(); ++j) {
+            const double n = division_of(first_div + j);
+            q[j + 1] = q[j] + (static_cast<double>(counts[j]) - n) / (n * f_ref);
+        }
     }
 
     for (const PhasePair& pair : pairs) {
@@ -157,6 +159,58 @@ SettledPhase settled_phase(const std::vector<double>& ref_edges,
     }
     result.drift = result.window_means[windows - 1] - result.window_means[windows - 2];
     return result;
+}
+
+}  // namespace
+
+SettledPhase settled_phase(const std::vector<double>& ref_edges,
+                           const std::vector<double>& div_edges,
+                           const std::vector<double>& vco_edges, double division, double f_ref,
+                           std::size_t window, double max_unpaired_share) {
+    auto counts_for = [&](std::size_t first, std::size_t last) {
+        std::vector<double> used(div_edges.begin() + static_cast<std::ptrdiff_t>(first),
+                                 div_edges.begin() + static_cast<std::ptrdiff_t>(last) + 1);
+        return periods_per_division(vco_edges, used);
+    };
+    if (!(division > 0.0)) throw std::runtime_error("settled_phase: the division must be positive");
+    auto division_of = [division](std::size_t) { return division; };
+    return settle(ref_edges, div_edges, counts_for, division_of, f_ref, window, max_unpaired_share);
+}
+
+SettledPhase settled_phase_counts(const std::vector<double>& ref_edges,
+                                  const std::vector<double>& div_edges,
+                                  const std::vector<int>& counts, double division, double f_ref,
+                                  std::size_t window, double max_unpaired_share) {
+    return settled_phase_counts(ref_edges, div_edges, counts,
+                                std::vector<double>(counts.size(), division), f_ref, window,
+                                max_unpaired_share);
+}
+
+SettledPhase settled_phase_counts(const std::vector<double>& ref_edges,
+                                  const std::vector<double>& div_edges,
+                                  const std::vector<int>& counts,
+                                  const std::vector<double>& divisions, double f_ref,
+                                  std::size_t window, double max_unpaired_share) {
+    if (counts.size() + 1 != div_edges.size())
+        throw std::runtime_error("settled_phase_counts: " + std::to_string(counts.size()) +
+                                 " counts for " + std::to_string(div_edges.size()) +
+                                 " divider edges, one fewer is needed");
+    if (divisions.size() != counts.size())
+        throw std::runtime_error("settled_phase_counts: " + std::to_string(divisions.size()) +
+                                 " divisions for " + std::to_string(counts.size()) + " counts");
+    for (int count : counts)
+        if (count < 16 || count > 31)
+            throw std::runtime_error("settled_phase_counts: division " + std::to_string(count) +
+                                     " is outside the chain's 16..31");
+    for (double division : divisions)
+        if (!(division >= 16.0 && division <= 31.0))
+            throw std::runtime_error("settled_phase_counts: a mean division is outside 16..31");
+    auto counts_for = [&](std::size_t first, std::size_t last) {
+        return std::vector<int>(counts.begin() + static_cast<std::ptrdiff_t>(first),
+                                counts.begin() + static_cast<std::ptrdiff_t>(last));
+    };
+    auto division_of = [&](std::size_t j) { return divisions.at(j); };
+    return settle(ref_edges, div_edges, counts_for, division_of, f_ref, window, max_unpaired_share);
 }
 
 }  // namespace jc

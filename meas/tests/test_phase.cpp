@@ -152,3 +152,63 @@ JC_TEST(settled_phase_short_run_fails) {
                  "at least 2 windows of 64");
     CHECK_THROWS(jc::settled_phase(loop.ref, loop.div, loop.vco, 0.0, f_ref), "positive");
 }
+
+JC_TEST(settled_phase_counts_matches_edges) {
+    Loop loop = fractional_loop(300, 1e-5, 0.15e-9);
+    std::vector<int> counts(loop.counts.begin(), loop.counts.begin() + (loop.div.size() - 1));
+    jc::SettledPhase from_edges = jc::settled_phase(loop.ref, loop.div, loop.vco, division, f_ref);
+    jc::SettledPhase from_counts = jc::settled_phase_counts(loop.ref, loop.div, counts, division, f_ref);
+    CHECK(from_counts.corrected.size() == from_edges.corrected.size());
+    for (std::size_t i = 0; i < from_edges.corrected.size(); ++i)
+        CHECK_NEAR(from_counts.corrected[i], from_edges.corrected[i], 1e-18);
+    CHECK_NEAR(from_counts.drift, 64 * t_ref * 1e-5, 0.01e-12);
+}
+
+JC_TEST(settled_phase_counts_shifted_by_one_shows) {
+    Loop loop = fractional_loop(300, 0.0, 0.15e-9);
+    std::vector<int> counts(loop.counts.begin(), loop.counts.begin() + (loop.div.size() - 1));
+    std::rotate(counts.begin(), counts.begin() + 1, counts.end());
+    jc::SettledPhase shifted = jc::settled_phase_counts(loop.ref, loop.div, counts, division, f_ref);
+    CHECK(spread(shifted.corrected) > 0.5 * t_vco);
+}
+
+JC_TEST(settled_phase_counts_bad_input_fails) {
+    Loop loop = fractional_loop(300, 0.0, 0.15e-9);
+    std::vector<int> counts(loop.counts.begin(), loop.counts.begin() + (loop.div.size() - 1));
+    std::vector<int> short_counts(counts.begin(), counts.end() - 1);
+    CHECK_THROWS(jc::settled_phase_counts(loop.ref, loop.div, short_counts, division, f_ref), "one fewer");
+    counts[5] = 40;
+    CHECK_THROWS(jc::settled_phase_counts(loop.ref, loop.div, counts, division, f_ref), "outside the chain");
+}
+
+// An ideal loop whose word steps from 28.5 to 28.75 after 150 periods: the oscillator follows at
+// once, so the phase error with the right divisions is constant.
+JC_TEST(settled_phase_counts_word_step) {
+    const double n0 = 28.5;
+    const double n1 = 28.75;
+    std::vector<double> div{1e-9};
+    std::vector<int> counts;
+    std::vector<double> divisions;
+    int accumulator = 0;
+    for (int k = 0; k < 301; ++k) {
+        const bool after = k >= 150;
+        const double n = after ? n1 : n0;
+        accumulator += after ? 3 : 2;
+        int count = 28;
+        if (accumulator >= 4) {
+            count = 29;
+            accumulator -= 4;
+        }
+        counts.push_back(count);
+        divisions.push_back(n);
+        div.push_back(div.back() + count / (n * f_ref));
+    }
+    std::vector<double> ref = reference(300, div.front() + 10e-12);
+    jc::SettledPhase right = jc::settled_phase_counts(ref, div, counts, divisions, f_ref);
+    CHECK(spread(right.corrected) < 1e-15);
+    CHECK_NEAR(right.drift, 0.0, 0.5e-12);
+    jc::SettledPhase constant = jc::settled_phase_counts(ref, div, counts, n1, f_ref);
+    CHECK(spread(constant.corrected) > 150 * (n1 - n0) / (n1 * f_ref) * 0.9);
+    divisions.pop_back();
+    CHECK_THROWS(jc::settled_phase_counts(ref, div, counts, divisions, f_ref), "divisions for");
+}

@@ -1,0 +1,34 @@
+loop bench: the whole loop on transistors
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/models/coil_pi.spice
+.include @ROOT@/circuits/jc_core.spice
+.include @ROOT@/circuits/jc_pll.spice
+.include @ROOT@/benches/loop_logic.spice
+.include presets.spice
+
+vdd vdd 0 {vdd}
+ven enx 0 {vdd}
+ren enx en 1k
+
+* reference, 150 MHz sine of 0.3 V through 50 ohm, delayed by phase_step from tphase on
+bref refx 0 v={0.3*sin(2*pi*150e6*(time - ref_t0 - phase_step*(0.5+0.5*tanh((time-tphase)/1n))))}
+rref refx ref_in 50
+
+xpll vdd 0 en ref_in clk_ref clk_div bit band3 band2 band1 band0 icp2 icp1 icp0
++ d7 d6 d5 d4 d3 d2 d1 d0 p3 p2 p1 p0 tank_p tank_n vreg out_p out_n jc_pll
+xcoil tank_p tank_n vreg 0 coil_pi
+rload out_p out_n 100
+xlogic clk_ref clk_div bit d7 d6 d5 d4 d3 d2 d1 d0 p3 p2 p1 p0 band3 band2 band1 band0
++ icp2 icp1 icp0 word_new loop_logic
+
+* oscillator start: a 0.6 pC differential charge, which leaves every DC charge in place
+ikick tank_n tank_p pulse(0 20m 0 10p 10p 20p 1)
+
+.control
+save clk_ref clk_div bit v(tank_p) v(tank_n) v(xpll.xcore.vp) v(xpll.xcore.vint) v(xpll.vfine)
++ v(xpll.xcore.xrefbuf.bias) i(vdd) p3 p2 p1 p0 word_new
+tran 4.6p @TSTOP@ 0 4.6p
+write tr.raw
+.endc
+.end

@@ -31,8 +31,14 @@ shunt capacitances. It is outside the IP.
 The divider is a chain of 2/3 cells, `cml23` first and three `tspc23` after it. Each cell's `out` clocks
 the next, and each `modout` feeds the previous cell's `modin`. The last cell's `modin` is tied high. The
 division is N = 16 + 8·P3 + 4·P2 + 2·P1 + P0, with P0 on the CML cell, so the chain covers 16 to 31 and the
-loop uses 27 to 31. `clk_div` is one cell's `modout`, one rising edge per division cycle, chosen so that
-P may change during the first nanosecond after that edge. The modulator is clocked by that edge and
+loop uses 27 to 31. `clk_div` is the `modout` of `cml23`, which is the second cell's end-of-cycle pulse
+retimed by the first cell's `out`. It rises once per division cycle, 90 to 260 ps after the tank's rising
+zero crossing (fast to slow corner), and stays high for one period of `out`, two or three input cycles
+(at least 420 ps). Every cell has taken its bit of P before that edge: P0 and P1 at least 60 ps before it,
+P2 about two input cycles and P3 about five before it. The next word's first bit, P3, is taken about
+N − 5 input cycles after the edge, 4.7 ns at N = 27 and 4.7 GHz in the slow corner. P may therefore
+change at any time from the rising edge of `clk_div` to 4 ns after it. The word written after one edge
+sets the length of the period that starts at the next edge. The modulator is clocked by that edge and
 changes P just after it.
 
 ## Signs
