@@ -44,7 +44,10 @@ integ: all
 
 osc: all
 	signoff sim $(CONFIG) osc --corner $(CORNER)
-	$(BIN)/osc_plot $(BUILD)/signoff/jurachirp.sim.osc/spec/osc/$(CORNER) doc/plots/tuning_curves.png
+	$(BIN)/osc_plot $(BUILD)/signoff/jurachirp.sim.osc/spec/osc/$(CORNER)/osc_table.txt $(BUILD)/osc_tuning
+	sed -i "s/^set title .*/set title 'oscillator tuning at $(CORNER): osc bench, schematic'/" $(BUILD)/osc_tuning.gp
+	gnuplot $(BUILD)/osc_tuning.gp
+	cp $(BUILD)/osc_tuning.png doc/plots/tuning_curves.png
 
 # the whole transistor loop, too long for CI; its figures are recorded in doc/runs/
 loop-full: all $(BUILD)/corners/$(CORNER).spice $(BUILD)/cells.spice

@@ -100,6 +100,8 @@ let t_dac = (vecmax(time * (dac_err gt 0.01)) - 100e-9) * 1e6
 let t_cm = (vecmax(time * (cm_err gt 0.01)) - 100e-9) * 1e6
 echo "vrefdac_settle_us = $&t_dac"
 echo "vcm_settle_us = $&t_cm"
+* bench CPU time, for the budget of CI
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 
 .end

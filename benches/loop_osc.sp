@@ -61,16 +61,25 @@ vhold vhold 0 0.5
 lhold vhold vhold_l 100n
 rhold vhold_l vfine 500
 
+* test current for the DAC's output resistance
+itest vfine 0 0
+
 * oscillator start: a 0.6 pC differential charge, which leaves every DC charge in place
 ikick tank_n tank_p pulse(0 20m 0 10p 10p 20p 1)
 .control
 alter rhold = 1e12
 op
 let hold_level = v(vfine)
-alter vhold dc = $&hold_level
+set hold = $&hold_level
+alter itest dc = 1e-6
+op
+let dac_rout = ($hold - v(vfine))/1e-6
+echo "dac_rout_ohm $&dac_rout"
+alter itest dc = 0
+alter vhold dc = $hold
 alter rhold = 500
 destroy $curplot
 tran 4.6p @TSTOP@ 0 4.6p
-write osc.raw v(tank_p) v(tank_n) v(vfine) v(vprop) v(vreg) v(vcm)
+write osc.raw v(tank_p) v(tank_n) v(vfine) v(vprop) v(vreg) v(vcm) i(vhold)
 .endc
 .end

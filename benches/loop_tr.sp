@@ -22,6 +22,15 @@ rload out_p out_n 100
 xlogic clk_ref clk_div bit d7 d6 d5 d4 d3 d2 d1 d0 p3 p2 p1 p0 band3 band2 band1 band0
 + icp2 icp1 icp0 word_new loop_logic
 
+* The TSPC cells' clocks sit high at rest, which closes a loop over nodes that only leakage holds;
+* these lines break it during the operating point and release it at the first step.
+.ic v(xpll.xdiv2.qa)=0 v(xpll.xdiv3.qa)=0 v(xpll.xdiv4.qa)=0
+.ic v(xpll.xdiv2.qm)={vdd} v(xpll.xdiv3.qm)={vdd} v(xpll.xdiv4.qm)={vdd}
+
+* vfine held at its preset through 500 ohm until hold_end, fading out over 1 ns, so that the
+* oscillator's start leaves no charge on the DAC's slow output filter
+bhold xpll.vfine 0 i={(v(xpll.vfine) - vfine_hold)/500*(0.5-0.5*tanh((time-hold_end)/1n))}
+
 * oscillator start: a 0.6 pC differential charge, which leaves every DC charge in place
 ikick tank_n tank_p pulse(0 20m 0 10p 10p 20p 1)
 

@@ -239,5 +239,7 @@ setscale vprop_v
 wrdata osc_kprop.txt freq_hz
 
 echo "osc_points = $&const.points"
+* bench CPU time, for the budget of CI
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

@@ -60,6 +60,8 @@ let vend = v(vreg)[length(v(vreg)) - 1]
 let above = v(vreg) gt 0.95 * vend
 let startup = (vecmin(time * above + 1 - above) - 100e-9) * 1e6
 echo "startup_us = $&startup"
+* bench CPU time, for the budget of CI
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 
 .end

@@ -23,7 +23,7 @@ xa3y a5 ya vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xaop out qa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xaon out qa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* end of cycle: next modout = qa and modin
+* end of cycle: next modout = qa and modin, 1 um as the stages of state A
 xm1q m1 qa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm1m m1 modin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm1c xm clk m1 vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -40,6 +40,10 @@ struct Presets {
     int word_cycle = -1;   // clk_ref cycle of the word step, -1 for none
     int jump_cycle = -1;   // clk_ref cycle of the feed-forward step
     int jump_step = 0;     // 2^-10 LSB
+    double vcm = 0.6;      // V, where vp and vint start
+    std::string core = "xcore";  // the core's instance path in the deck
+    std::string vfine_node;  // where vfine starts at vfine; empty leaves it to the operating point
+    double vfine = 0.0;
     double ref_t0 = 0.0;   // the reference's rising zero crossings fall at ref_t0 + k T
     double tphase = 1.0;   // phase step time; beyond the run when there is none
     double step = 0.0;
@@ -93,6 +97,15 @@ std::string presets_text(const Presets& presets, const Corner& corner) {
     for (int i = 2; i >= 0; --i) text << " v(icp" << i << ")=" << level(bit(presets.icp, i));
     for (int i = 3; i >= 0; --i) text << " v(p" << i << ")=" << level(bit(p_start, i));
     text << "\n";
+
+    // The loop filter starts at V_cm and the PFD idle: left to itself, the operating point can hold
+    // either latch of the PFD set and pull vp to a rail.
+    const std::string& core = presets.core;
+    text << ".ic v(" << core << ".vp)=" << fmt(presets.vcm, 6) << " v(" << core << ".vint)=" << fmt(presets.vcm, 6)
+         << " v(" << core << ".xpfd.up_n)=" << level(1) << " v(" << core << ".xpfd.dn_n)=" << level(1) << "\n";
+    if (!presets.vfine_node.empty())
+        text << ".ic v(" << presets.vfine_node << ")=" << fmt(presets.vfine, 6) << "\n.param vfine_hold="
+             << fmt(presets.vfine, 6) << " hold_end=10n\n";
     return text.str();
 }
 
@@ -288,12 +301,24 @@ double aligned_phase0(const Corner& corner, const std::string& folder, const Osc
 Presets base_presets(const OscFit& fit) {
     Presets presets;
     presets.band = fit.band;
+    presets.vcm = fit.vcm;
     presets.code = fit.code + (fit.target - fit.freq) / fit.k_code;
     choose_gain(presets, fit.k_code, fit.k_prop);
     return presets;
 }
 
 // ---- transistor runs ----
+
+// On transistors the varactors draw a rectified current from vfine, which sags through the DAC's
+// output resistance; the code is raised by that sag so that vfine settles where the fit measured it.
+Presets transistor_presets(const OscFit& fit) {
+    Presets presets = base_presets(fit);
+    presets.core = "xpll.xcore";
+    presets.code += fit.sag / fit.lsb;
+    presets.vfine_node = "xpll.vfine";
+    presets.vfine = fit.vfine + (fit.target - fit.freq) / fit.k_fine;
+    return presets;
+}
 
 struct TransistorResult {
     RawPlot raw;
@@ -345,7 +370,7 @@ Presets align_transistor(const Corner& corner, const std::string& folder, Preset
         std::fprintf(stderr, "transistor alignment %d: first divider edge %.4f ns, reference moved %.1f ps\n", tries,
                      first_div * 1e9, moved * 1e12);
         presets.ref_t0 = wanted;
-        if (tries > 0 && moved < 2e-12) break;
+        if (tries > 0 && moved < 5e-12) break;
     }
     return presets;
 }
@@ -396,7 +421,7 @@ int loop_bench(const Corner& corner) {
                     lock.phase, settle.ref, settle.div, settle.counts, settle.divisions);
 
     // ten reference cycles on transistors alone, started in lock with the divider 30 ps early
-    Presets cycles = base_presets(fit);
+    Presets cycles = transistor_presets(fit);
     double vtrip = 0.0;
     cycles = align_transistor(corner, dir + "/tr", cycles, -phase_step, vtrip);
     cycles.tstop = cycles.ref_t0 + 11.5 * t_ref;
@@ -474,7 +499,7 @@ int full_bench(const Corner& corner) {
     const std::string dir = corner.dir;
     const OscFit fit = fit_oscillator(corner, dir + "/osc", division(word_start) * f_ref);
     note(describe(fit));
-    Presets presets = base_presets(fit);
+    Presets presets = transistor_presets(fit);
     double vtrip = 0.0;
     presets = align_transistor(corner, dir + "/full", presets, 0.0, vtrip);
     presets.tphase = 0.1e-6;

@@ -54,6 +54,14 @@ OscPoint osc_point(const Corner& corner, const std::string& folder, int band, in
     point.vprop = mean_over(time, raw.get("v(vprop)"), settle_time, stop_time);
     point.vreg = mean_over(time, raw.get("v(vreg)"), settle_time, stop_time);
     point.vcm = mean_over(time, raw.get("v(vcm)"), settle_time, stop_time);
+    point.rectified = -mean_over(time, raw.get("i(vhold)"), settle_time, stop_time);
+
+    const std::string log = read_text(run.log);
+    const std::string key = "dac_rout_ohm ";
+    const auto found = log.find(key);
+    if (found == std::string::npos) throw std::runtime_error("no DAC output resistance in " + run.log);
+    point.dac_rout = std::stod(log.substr(found + key.size()));
+    if (!(point.dac_rout > 0.0)) throw std::runtime_error("the DAC's output resistance reads " + fmt(point.dac_rout));
     return point;
 }
 
@@ -105,6 +113,8 @@ OscFit fit_oscillator(const Corner& corner, const std::string& folder, double ta
     fit.vfine = 0.5 * (plus.vfine + minus.vfine);
     fit.vcm = 0.5 * (plus.vcm + minus.vcm);
     fit.vreg = 0.5 * (plus.vreg + minus.vreg);
+    fit.lsb = (above.vfine - below.vfine) / 64.0;
+    fit.sag = 0.5 * (plus.rectified + minus.rectified) * plus.dac_rout;
     fit.runs = count;
     return fit;
 }
@@ -115,7 +125,8 @@ std::string describe(const OscFit& fit) {
         << fmt(fit.freq / 1e9, 7) << " GHz for " << fmt(fit.target / 1e9, 7) << " GHz; K_fine "
         << fmt(fit.k_fine / 1e6, 4) << " MHz/V (" << fmt(fit.k_code / 1e6, 4) << " MHz/code), K_prop "
         << fmt(fit.k_prop / 1e6, 4) << " MHz/V, band step " << fmt(fit.band_step / 1e6, 4)
-        << " MHz, vreg " << fmt(fit.vreg, 4) << " V, vcm " << fmt(fit.vcm, 4) << " V; " << fit.runs
+        << " MHz, vreg " << fmt(fit.vreg, 4) << " V, vcm " << fmt(fit.vcm, 4) << " V, vfine sag in the loop "
+        << fmt(fit.sag * 1e3, 4) << " mV; " << fit.runs
         << " transistor runs";
     return out.str();
 }

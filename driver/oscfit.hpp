@@ -17,6 +17,8 @@ struct OscPoint {
     double vprop = 0.0;
     double vreg = 0.0;
     double vcm = 0.0;
+    double rectified = 0.0;  // A drawn from vfine by the varactors, mean
+    double dac_rout = 0.0;   // ohm, the DAC's output resistance at vfine
 };
 
 struct OscFit {
@@ -31,6 +33,8 @@ struct OscFit {
     double k_code = 0.0;     // Hz per DAC code
     double k_prop = 0.0;     // Hz/V of vprop
     double band_step = 0.0;  // Hz, mean over the bands
+    double lsb = 0.0;        // V of vfine a DAC code
+    double sag = 0.0;        // V that vfine falls in the loop, where no hold supplies the rectified current
     int runs = 0;
 };
 

@@ -10,7 +10,7 @@ edges and source resistance of a standard cell, and in benches from sources with
 
 | cell | ports, in order | notes |
 |---|---|---|
-| `bias_bm` | `vdd vss en ib_vco ib_cml ib_buf ib_ldo ib_ref icp_ref` | every output sources current into a diode-connected NMOS in the receiving block; `ib_vco`, `ib_cml`, `ib_buf` 50 µA, `ib_ldo`, `ib_ref` 10 µA; `icp_ref` 50 µA from V/R_x, R_x an rppd matched to R_p |
+| `bias_bm` | `vdd vss en ib_vco ib_cml ib_buf ib_ldo ib_ref icp_ref` | every output sources current into a diode-connected NMOS in the receiving block; `ib_vco`, `ib_cml`, `ib_buf` 50 µA from the beta-multiplier; `icp_ref` 50 µA, `ib_ldo` and `ib_ref` 10 µA from V_x/R_x, R_x an rppd of R_p's width and segment |
 | `ldo` | `vdd vss en ib vout` | 1.0 V, load up to 7 mA (oscillator core and CML cell), quiescent at most 0.4 mA |
 | `vref` | `vdd vss en ib vrefdac vcm vvar` | quiet references: `vrefdac` 1.0 V for the DAC ladder, `vcm` 0.6 V for the proportional path and the comparator, `vvar` 1.0 V gate bias of both varactors (no DC load) |
 | `vco` | `tank_p tank_n vss band3 band2 band1 band0 vfine vprop vvar ib en` | NMOS cross-coupled pair and tail; the coil and its centre tap at `vreg` are outside |
@@ -57,17 +57,17 @@ changes P just after it.
 |---|---|
 | reference | 150 MHz |
 | N | 28.000 to 29.333; 28.6667 at 4.30 GHz |
-| I_cp | 0.5 mA × (4 + icp)/8 … nominal icp = 4 gives 0.5 mA |
+| I_cp | 0.5 mA × (4 + icp)/8, so the nominal code 4 gives 0.5 mA |
 | TDC pump | 100 µA, not trimmed by icp |
 | Q_fb | 16 fC, so the TDC's full scale is 160 ps |
 | R_p, C_p | 2.5 kΩ rppd, 16 pF cap_cmim |
 | V_cm | 0.6 V |
 | K_prop | about 190 MHz/V at V_cm |
-| K_fine | 250 to 450 MHz/V over `vfine` 0 to 1 V |
+| K_fine | 300 to 370 MHz/V as a line over codes 16 to 239; the local slope runs from about 65 to 525 MHz/V along the varactor's C-V curve |
 | fine range | at least 200 MHz over DAC codes 16 to 239, every band |
 | band step | 20 to 35 MHz |
 | pushing | at most 30 MHz/V of `vreg` |
-| K_I | m·2^(g−10) DAC LSB a bit, about 40 to 60 kHz a bit |
+| K_I | m·2^(g−10) DAC LSB a bit, set for a zero at f_c/8 from the K_fine and K_prop measured at the operating point, about 35 to 50 kHz a bit |
 
 Every transient that runs the oscillator uses trap with a maximum step of 4.6 ps (50 steps a cycle).
 The oscillator bench and the loop share that step, so that the trap's small frequency offset is the
