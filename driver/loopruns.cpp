@@ -398,6 +398,67 @@ double mean_power_mw(const RawPlot& raw, double vdd, double t0, double t1) {
 
 // ---- benches ----
 
+struct CycleFigures {
+    int division_errors = 0;
+    bool right_sign = false;
+    double power_mw = 0.0;
+    double full_estimate = 0.0;
+};
+
+CycleFigures transistor_cycles(const Corner& corner, const std::string& dir, const OscFit& fit) {
+    // Eleven reference cycles on transistors alone, twice from the same presets: aligned, and with the
+    // reference 30 ps late. The oscillator's bias networks settle over microseconds after its start, so
+    // the runs share that drift, and their difference is the loop's own answer to the 30 ps.
+    Presets cycles = transistor_presets(fit);
+    double vtrip = 0.0;
+    cycles = align_transistor(corner, dir + "/tr", cycles, 0.0, vtrip);
+    cycles.tstop = cycles.ref_t0 + 11.5 * t_ref;
+    const double cpu_before = spice_cpu_seconds();
+    const TransistorResult tr = transistor_run(corner, dir + "/tr/aligned", cycles, vtrip);
+    // the whole 2.4 us run on transistors, scaled from this one's CPU time
+    const double full_estimate = (spice_cpu_seconds() - cpu_before) * 2.4e-6 / cycles.tstop / 60.0;
+    Presets late = cycles;
+    late.ref_t0 += phase_step;
+    const TransistorResult stepped = transistor_run(corner, dir + "/tr/late", late, vtrip);
+
+    // count: every divider period against the word the modulator set
+    const std::vector<int> counts = periods_per_division(tr.vco, tr.div);
+    const std::pair<int, int> lag = division_lag(tr.raw, tr.div, counts, corner.vdd);
+    const int best_errors = lag.second;
+
+    // correction: with the divider early against the reference, vp must end lower and the phase
+    // difference shrink
+    const PhaseErrors aligned_errors = phase_errors(tr.ref, tr.div, 0.2);
+    const PhaseErrors late_errors = phase_errors(stepped.ref, stepped.div, 0.2);
+    std::vector<double> difference;
+    double t_end = 0.0;
+    for (const PhasePair& aligned : aligned_errors.pairs)
+        for (const PhasePair& shifted : late_errors.pairs)
+            if (shifted.ref_index == aligned.ref_index) {
+                difference.push_back(shifted.error - aligned.error);
+                t_end = aligned.t_ref;
+            }
+    const std::size_t cycles_paired = difference.size();
+    if (cycles_paired < 8) throw std::runtime_error("fewer than 8 cycles paired in both transistor runs");
+    const double start_error = 0.5 * (difference[0] + difference[1]);
+    const double end_error = 0.5 * (difference[cycles_paired - 1] + difference[cycles_paired - 2]);
+    const double vp_moved = sample(stepped.raw, "v(xpll.xcore.vp)", t_end) - sample(tr.raw, "v(xpll.xcore.vp)", t_end);
+    const bool right_sign = start_error < 0.0 && vp_moved < 0.0 && std::abs(end_error) < std::abs(start_error);
+    const double power = mean_power_mw(tr.raw, corner.vdd, tr.div[tr.div.size() - 6], tr.div.back());
+
+    note("transistors, late reference against aligned: phase " + fmt(start_error * 1e12, 4) + " ps at the start, " +
+         fmt(end_error * 1e12, 4) + " ps after " + std::to_string(cycles_paired) + " cycles; vp " +
+         fmt(vp_moved * 1e3, 4) + " mV; divider periods " + std::to_string(best_errors) + " wrong at a lag of " +
+         std::to_string(lag.first));
+    CycleFigures figures;
+    figures.division_errors = best_errors;
+    figures.right_sign = right_sign;
+    figures.power_mw = power;
+    figures.full_estimate = full_estimate;
+    return figures;
+}
+
+
 int loop_bench(const Corner& corner) {
     const std::string dir = corner.dir;
     const OscFit fit = fit_oscillator(corner, dir + "/osc", division(word_start) * f_ref);
@@ -420,47 +481,30 @@ int loop_bench(const Corner& corner) {
                     "settling run at " + corner.name + ": transistor core, behavioural oscillator and divider",
                     lock.phase, settle.ref, settle.div, settle.counts, settle.divisions);
 
-    // ten reference cycles on transistors alone, started in lock with the divider 30 ps early
-    Presets cycles = transistor_presets(fit);
-    double vtrip = 0.0;
-    cycles = align_transistor(corner, dir + "/tr", cycles, -phase_step, vtrip);
-    cycles.tstop = cycles.ref_t0 + 11.5 * t_ref;
-    const TransistorResult tr = transistor_run(corner, dir + "/tr/run", cycles, vtrip);
-    const std::vector<int> counts = periods_per_division(tr.vco, tr.div);
-
-    // count: every divider period against the word the modulator set
-    const std::pair<int, int> lag = division_lag(tr.raw, tr.div, counts, corner.vdd);
-    const int best_errors = lag.second;
-
-    // correction: the divider starts early, so vp must fall and the phase error shrink
-    const PhaseErrors errors = phase_errors(tr.ref, tr.div, 0.2);
-    if (errors.pairs.size() < 8) throw std::runtime_error("fewer than 8 paired cycles on transistors");
-    std::vector<double> corrected;
-    double q = 0.0;
-    for (std::size_t i = 0; i < errors.pairs.size(); ++i) {
-        if (i > 0)
-            for (std::size_t k = errors.pairs[i - 1].div_index; k < errors.pairs[i].div_index; ++k)
-                q += (counts.at(k) - division(word_start)) / (division(word_start) * f_ref);
-        corrected.push_back(errors.pairs[i].error - q);
-    }
-    const double start_error = 0.5 * (corrected[0] + corrected[1]);
-    const double end_error = 0.5 * (corrected[corrected.size() - 1] + corrected[corrected.size() - 2]);
-    const double vp_start = sample(tr.raw, "v(xpll.xcore.vp)", errors.pairs.front().t_ref);
-    const double vp_end = sample(tr.raw, "v(xpll.xcore.vp)", errors.pairs.back().t_ref);
-    const bool right_sign = (vp_end - vp_start) < 0.0 && std::abs(end_error) < std::abs(start_error);
-    const double power = mean_power_mw(tr.raw, corner.vdd, tr.div[tr.div.size() - 6], tr.div.back());
+    const CycleFigures tr = transistor_cycles(corner, dir, fit);
 
     note("settling run: figures freq_error_khz and phase_drift_ps; transistor run: power_mw and tr_*");
-    note("transistors: phase error " + fmt(start_error * 1e12, 4) + " ps at the start, " +
-         fmt(end_error * 1e12, 4) + " ps after " + std::to_string(errors.pairs.size()) + " cycles; vp moved " +
-         fmt((vp_end - vp_start) * 1e3, 4) + " mV");
     print_figure("freq_error_khz", lock.freq_error_khz);
     print_figure("phase_drift_ps", lock.phase_drift_ps);
-    print_figure("power_mw", power);
-    print_figure("tr_division_errors", best_errors);
-    print_figure("tr_correction_ok", right_sign ? 1 : 0);
+    print_figure("power_mw", tr.power_mw);
+    print_figure("tr_division_errors", tr.division_errors);
+    print_figure("tr_correction_ok", tr.right_sign ? 1 : 0);
+    print_figure("full_run_estimate_minutes", tr.full_estimate);
     print_figure("kfine_mhz_per_v", fit.k_fine / 1e6);
     print_figure("kprop_mhz_per_v", fit.k_prop / 1e6);
+    print_figure("cpu_minutes", spice_cpu_seconds() / 60.0);
+    return 0;
+}
+
+// the transistor cycles alone, for design work
+int cycles_bench(const Corner& corner) {
+    const OscFit fit = fit_oscillator(corner, corner.dir + "/osc", division(word_start) * f_ref);
+    note(describe(fit));
+    const CycleFigures tr = transistor_cycles(corner, corner.dir, fit);
+    print_figure("power_mw", tr.power_mw);
+    print_figure("tr_division_errors", tr.division_errors);
+    print_figure("tr_correction_ok", tr.right_sign ? 1 : 0);
+    print_figure("full_run_estimate_minutes", tr.full_estimate);
     print_figure("cpu_minutes", spice_cpu_seconds() / 60.0);
     return 0;
 }
@@ -472,17 +516,18 @@ int integ_bench(const Corner& corner) {
     const OscFit fit = fit_oscillator(corner, dir + "/osc", division(word_start) * f_ref);
     note(describe(fit));
     Presets presets = base_presets(fit);
-    presets.word_cycle = 15;
+    // the step comes after the start-up transient, which lasts about 0.4 us
+    presets.word_cycle = 90;
     const double phase0 = aligned_phase0(corner, dir + "/integ", fit, presets);
-    presets.tstop = 0.1e-6 + 1.2e-6;
+    presets.tstop = 90 * t_ref + 1.2e-6;
     const SettleResult run = settle_run(corner, dir + "/integ/run", fit, presets, phase0);
 
     const auto& time = run.raw.scale();
-    const double t_step = 15 * t_ref;
+    const double t_step = presets.word_cycle * t_ref;
     const double t_last = presets.tstop - window * t_ref;
-    const double vfine_before = mean_over(time, run.raw.get("v(vfine)"), t_step - 10 * t_ref, t_step);
+    const double vfine_before = mean_over(time, run.raw.get("v(vfine)"), t_step - 30 * t_ref, t_step);
     const double vfine_after = mean_over(time, run.raw.get("v(vfine)"), t_last, presets.tstop);
-    const double vp_before = mean_over(time, run.raw.get("v(xcore.vp)"), t_step - 10 * t_ref, t_step);
+    const double vp_before = mean_over(time, run.raw.get("v(xcore.vp)"), t_step - 30 * t_ref, t_step);
     const double vp_after = mean_over(time, run.raw.get("v(xcore.vp)"), t_last, presets.tstop);
     const double integral_share = (vfine_after - vfine_before) * fit.k_fine / 5e6;
     const double proportional_share = (vp_after - vp_before) * fit.k_prop / 5e6;
@@ -537,5 +582,6 @@ int run_loop_bench(const std::string& mode) {
     const jc::Corner corner = jc::corner_from_env();
     if (mode == "loop") return jc::loop_bench(corner);
     if (mode == "integ") return jc::integ_bench(corner);
+    if (mode == "cycles") return jc::cycles_bench(corner);
     return jc::full_bench(corner);
 }

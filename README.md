@@ -26,52 +26,84 @@ a 4-bit MIM bank runs at the output frequency, and a CML/TSPC chain of 2/3 cells
 
 ## What is built
 
-Every analog block is a transistor-level ngspice subcircuit in `circuits/`, one block a file, with the
-loop top `circuits/jc_pll.spice` (and its core `circuits/jc_core.spice`) only instantiating them. Ports,
-levels and signs are in [doc/blocks.md](doc/blocks.md). The coil is a pi model in `models/coil_pi.spice`
-and stays outside the IP. The logic that acts while the loop runs is synthesisable SystemVerilog in `rtl/`
-(integral filter with its requantizer, MASH 1-1, word synchroniser), co-simulated in ngspice by d_cosim
-and Icarus. The sequencer, band search, calibration, lock detector and register block are not built yet.
-In the loop runs their results are presets (band, DAC code, integral gain, pump trim and word), which
-the bench driver computes from its own oscillator measurement at the corner.
+Every analog block is a transistor-level ngspice subcircuit in `circuits/`, one block a file, with sizes
+and their reasons beside the devices. The loop top `circuits/jc_pll.spice` and its core
+`circuits/jc_core.spice` only instantiate them. Ports, levels and signs are in
+[doc/blocks.md](doc/blocks.md). The coil is a pi model in `models/coil_pi.spice` and stays outside the IP.
 
-Measurements and the bench driver are C++17 (`meas/`, `driver/`), with unit tests on known signals.
+| block | what it is | devices |
+|---|---|---|
+| `bias_bm` | beta-multiplier with start-up, and a V/R generator whose R_x matches R_p | 32 MOS |
+| `ldo` | PMOS pass, OTA, filtered I·R + Vgs reference with start-up bypass, 1.0 V | 20 MOS |
+| `vref` | quiet V_cm, DAC reference and varactor gate bias | 25 MOS |
+| `vco` | NMOS cross-coupled LC, 4-bit MIM bank, two AC-coupled MOS varactors | 13 MOS |
+| `outbuf` | CML pair into 100 Ω | 4 MOS |
+| `cml23`, `tspc23` | first 2/3 cell in CML at 1.0 V, three TSPC 2/3 cells | 57 + 3 × 28 MOS |
+| `refbuf` | AC-coupled self-biased inverter and chain | 8 MOS |
+| `pfd` | tristate NAND PFD with a reset delay | 72 MOS |
+| `cp_tdc` | both pumps, integrating capacitor, StrongARM comparator, one-bit feedback | 86 MOS |
+| `prop_rc` | R_p, C_p and a ripple pole | passives |
+| `dac_r2r` | 8-bit rppd R-2R with CMOS switches and two output poles | 33 MOS |
+
+The logic that acts while the loop runs is synthesisable SystemVerilog in `rtl/`: the integral filter with
+its gain m·2^(g−10), preload, jump feed-forward and a requantizer that never wraps, the MASH 1-1 clocked by
+the divider, and the word synchroniser between the two clocks. It is co-simulated in ngspice by d_cosim
+and Icarus, and has its own unit tests in `tests/rtl/`. The sequencer, band search, calibration, lock
+detector and register block are not built yet. Their rules are in [doc/sequencer.md](doc/sequencer.md).
+In the loop runs their results are presets (band, DAC code, integral gain, pump trim and word), which the
+bench driver computes from its own measurement of the oscillator at the corner.
+
+The measurements and the bench driver are C++17 (`meas/`, `driver/`), with unit tests on known signals.
+`benches/loop_beh.sp` closes the same logic around behavioural blocks (`make loop-beh`), and
+[doc/loop_dynamics.md](doc/loop_dynamics.md) gives the loop's crossover, zero and pole. Each design failure
+met so far has a short note in `doc/failures/`, and [doc/design_review.rst](doc/design_review.rst) keeps
+the review of the plan.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make loop` | the main job: the closed loop at typical, as sign-off runs it, printing its lock figures and writing `doc/plots/lock_transient.png` |
-| `make test` | builds everything and passes the tests (ctest, and the RTL in Icarus and Verilator lint) |
+| `make test` | builds everything and passes the tests (ctest: measurements and the RTL in Icarus; Verilator lint) |
 | `make osc` | the oscillator bench at typical and `doc/plots/tuning_curves.png` |
-| `make loop-full CORNER=tt` | the whole loop on transistors for 2.4 µs, recorded in `doc/runs/` |
+| `make loop-beh` | the behavioural loop at typical |
+| `make loop-full CORNER=tt` | the whole 2.4 µs loop on transistors, recorded in `doc/runs/` |
 
-`make` takes `CORNER=tt|slow|fast`. The build needs cmake and g++ (Debian packages), and ngspice 45 with
-the kit's OSDI models, Icarus Verilog, Verilator and the IHP SG13G2 kit under `$PDK_ROOT`, which come with
-the machine. The plots need gnuplot (Debian package `gnuplot-nox`).
+`make` takes `CORNER=tt|slow|fast`. The build needs cmake and g++ (Debian packages). ngspice 45 with the
+kit's OSDI models, Icarus Verilog, Verilator and the IHP SG13G2 kit under `$PDK_ROOT` come with the
+machine. The plots need gnuplot (Debian package `gnuplot-nox`).
 
 ## Sign-off
 
 The project needs the `signoff` tool, which judges what is built against the specification's limits in
-`signoff/jurachirp.limits.toml` (an unchanged copy of the locked file). Only a last line of
+`signoff/jurachirp.limits.toml`, an unchanged copy of the locked file. Only a last line of
 **SIGNOFF PASS** is signed off. `signoff/pending` lists every row that is not met yet and every part of the
-specification that is not built yet. CI (`.ci/run`) builds from source, runs `make test` and then
-`signoff run` on each configuration in `signoff/`.
+specification that is not built yet, and CI prints it. CI (`.ci/run`) builds from source, runs
+`make test` and then `signoff run` on each configuration in `signoff/`.
 
 ## The loop bench
 
-The whole loop on transistors costs about 8 ms of CPU a time step with the kit's PSP models, so a 2.4 µs
-run with the oscillator's 4.6 ps step takes over an hour a corner. At every corner CI therefore uses
-the specification's two-run fallback, and each figure names its run.
+The whole loop on transistors costs about 12 ms of CPU a time step with the kit's PSP models. With the
+oscillator's 4.6 ps step, a 2.4 µs run takes several hours a corner (`full_run_estimate_minutes` in the
+table). At every corner the loop bench therefore uses the specification's two-run fallback, and each
+figure names its run.
 
 1. The settling run: the transistor core (bias, regulator, references, reference buffer, PFD, both pumps,
-   TDC, loop filter and DAC) with the logic, around a behavioural oscillator and divider fitted on
-   transistors at that corner. A 30 ps reference phase step comes at 0.1 µs and a 5 MHz jump with
-   feed-forward at 1.2 µs. The run ends at 2.4 µs. It gives `freq_error_khz` and `phase_drift_ps`.
-2. Ten reference cycles on transistors alone, started in lock with the divider 30 ps early. They give
-   `tr_division_errors` (divider periods against the modulator's word), `tr_correction_ok` (vp falls and
-   the phase error shrinks) and `power_mw`.
+   TDC, loop filter and DAC) with the co-simulated logic, around a behavioural oscillator and divider
+   fitted at that corner to eight short transistor runs of the oscillator with its real loads. A 30 ps
+   reference phase step comes at 0.1 µs and a 5 MHz jump with feed-forward at 1.2 µs, and the run ends
+   at 2.4 µs. It gives `freq_error_khz` (whole oscillator periods over the last 1 µs against N × 150 MHz)
+   and `phase_drift_ps` (the change of the mean PFD phase error, with the modulator's known quantization
+   phase removed, between the last two windows of 64 cycles).
+2. Eleven reference cycles of the whole loop on transistors alone, started from the same presets with the
+   divider's first edge on a reference edge, and again with the reference 30 ps late. The oscillator's
+   bias networks settle over microseconds after its start, and both runs share that drift, so their
+   difference is the loop's own answer to the 30 ps. They give `tr_division_errors` (divider periods
+   against the modulator's P), `tr_correction_ok` (vp ends lower and the phase difference shrinks) and
+   `power_mw` (from the aligned run).
 
-The whole transistor run is `make loop-full`, and its record is kept in `doc/runs/`.
+The bench `integ` steps the word by 5 MHz without feed-forward on the settling run's loop and reports the
+share of the step that the fine DAC carries 1.2 µs later. With the TDC path dead it would be zero, while
+the lock rows above would still pass.
 
 @CPU@
