@@ -16,14 +16,15 @@ temp_slow := 125
 vdd_fast := 1.26
 temp_fast := -40
 
-.PHONY: all test rtl-lint loop integ osc loop-full loop-beh clean FORCE
+.PHONY: all cxx test rtl-lint loop integ osc loop-full loop-beh clean
 
-all: $(BIN)/jcbench $(BIN)/osc_post
+all: cxx
 
 $(BUILD)/cmake/CMakeCache.txt: CMakeLists.txt
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
 
-$(BIN)/jcbench $(BIN)/osc_post: $(BUILD)/cmake/CMakeCache.txt FORCE
+# one cmake build for every C++ target, so that make -j never runs two at once
+cxx: $(BUILD)/cmake/CMakeCache.txt
 	cmake --build $(BUILD)/cmake -j$(JOBS)
 
 test: all rtl-lint
@@ -79,5 +80,3 @@ $(BUILD)/cells.spice: $(addprefix circuits/,$(addsuffix .spice,$(CELLS)))
 
 clean:
 	rm -rf $(BUILD)
-
-FORCE:
