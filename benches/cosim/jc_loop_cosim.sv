@@ -109,8 +109,15 @@ module jc_loop_cosim (
   logic word_new;
   assign word_new = dut.word_div != 21'(word_start);
 
-  always @(dac, p, band, icp, word_new, booting)
+  // P goes to the pins on the falling clk_div edge. d_cosim loses an output change when a second input
+  // edge arrives a few ps after the one that made it, which in lock happens to P as clk_ref rises
+  // just after clk_div. The divider takes P up to 4 ns after the rising edge, so this costs no margin.
+  logic [3:0] p_pin;
+  initial p_pin = 4'(word_start / 65536 - 16);
+  always @(negedge in[1]) if (!booting) p_pin <= p;
+
+  always @(dac, p_pin, band, icp, word_new, booting)
     if (!booting)
-      out = {dac, p, band, icp, word_new};
+      out = {dac, p_pin, band, icp, word_new};
 
 endmodule
