@@ -211,11 +211,11 @@ void write_lock_data(const std::string& path, const std::string& title, const Se
                      const std::vector<double>& ref, const std::vector<double>& div,
                      const std::vector<int>& counts, const std::vector<double>& divisions) {
     std::ofstream out(path);
-    out << "# " << title << "\n# time_us phase_error_ps freq_error_khz\n";
+    out << "# " << title << "\n# time_us phase_error_ps freq_error_khz, ? before the first full window\n";
     const auto& pairs = phase.raw.pairs;
     for (std::size_t i = 0; i < pairs.size(); ++i) {
         const std::size_t k = pairs[i].div_index;
-        double freq_khz = 0.0;
+        std::string freq_khz = "?";
         if (k >= static_cast<std::size_t>(window)) {
             double periods = 0.0;
             double wanted = 0.0;
@@ -224,10 +224,10 @@ void write_lock_data(const std::string& path, const std::string& title, const Se
                 wanted += divisions.at(j) / window;
             }
             const double f = periods / (div[k] - div[k - window]);
-            freq_khz = (f - wanted * f_ref) / 1e3;
+            freq_khz = fmt((f - wanted * f_ref) / 1e3, 6);
         }
         out << fmt(ref[pairs[i].ref_index] * 1e6, 8) << " " << fmt(phase.corrected[i] * 1e12, 6) << " "
-            << fmt(freq_khz, 6) << "\n";
+            << freq_khz << "\n";
     }
 }
 
@@ -405,6 +405,20 @@ struct CycleFigures {
     double full_estimate = 0.0;
 };
 
+// the oscillator at this corner, for the presets and the behavioural oscillator
+OscFit corner_fit(const Corner& corner) {
+    const OscFit fit = fit_oscillator(corner, corner.dir + "/osc", division(word_start) * f_ref);
+    note(describe(fit));
+    return fit;
+}
+
+void print_cycles(const CycleFigures& figures) {
+    print_figure("power_mw", figures.power_mw);
+    print_figure("tr_division_errors", figures.division_errors);
+    print_figure("tr_correction_ok", figures.right_sign ? 1 : 0);
+    print_figure("full_run_estimate_minutes", figures.full_estimate);
+}
+
 CycleFigures transistor_cycles(const Corner& corner, const std::string& dir, const OscFit& fit) {
     // Eleven reference cycles on transistors alone, twice from the same presets: aligned, and with the
     // reference 30 ps late. The oscillator's bias networks settle over microseconds after its start, so
@@ -461,8 +475,7 @@ CycleFigures transistor_cycles(const Corner& corner, const std::string& dir, con
 
 int loop_bench(const Corner& corner) {
     const std::string dir = corner.dir;
-    const OscFit fit = fit_oscillator(corner, dir + "/osc", division(word_start) * f_ref);
-    note(describe(fit));
+    const OscFit fit = corner_fit(corner);
     Presets presets = base_presets(fit);
     note("integral gain m " + std::to_string(presets.mantissa) + ", g " + std::to_string(presets.shift) + ": " +
          fmt(integral_gain(presets, fit.k_code) / 1e3, 4) + " kHz a bit");
@@ -478,7 +491,7 @@ int loop_bench(const Corner& corner) {
     const SettleResult settle = settle_run(corner, dir + "/settle/run", fit, presets, phase0);
     const LockFigures lock = lock_figures(settle.ref, settle.div, settle.counts, settle.divisions, presets.tstop);
     write_lock_data(dir + "/lock.dat",
-                    "settling run at " + corner.name + ": transistor core, behavioural oscillator and divider",
+                    "settling run at " + corner.name + ", schematic: transistor core, behavioural oscillator and divider",
                     lock.phase, settle.ref, settle.div, settle.counts, settle.divisions);
 
     const CycleFigures tr = transistor_cycles(corner, dir, fit);
@@ -486,10 +499,7 @@ int loop_bench(const Corner& corner) {
     note("settling run: figures freq_error_khz and phase_drift_ps; transistor run: power_mw and tr_*");
     print_figure("freq_error_khz", lock.freq_error_khz);
     print_figure("phase_drift_ps", lock.phase_drift_ps);
-    print_figure("power_mw", tr.power_mw);
-    print_figure("tr_division_errors", tr.division_errors);
-    print_figure("tr_correction_ok", tr.right_sign ? 1 : 0);
-    print_figure("full_run_estimate_minutes", tr.full_estimate);
+    print_cycles(tr);
     print_figure("kfine_mhz_per_v", fit.k_fine / 1e6);
     print_figure("kprop_mhz_per_v", fit.k_prop / 1e6);
     print_figure("cpu_minutes", spice_cpu_seconds() / 60.0);
@@ -498,13 +508,9 @@ int loop_bench(const Corner& corner) {
 
 // the transistor cycles alone, for design work
 int cycles_bench(const Corner& corner) {
-    const OscFit fit = fit_oscillator(corner, corner.dir + "/osc", division(word_start) * f_ref);
-    note(describe(fit));
+    const OscFit fit = corner_fit(corner);
     const CycleFigures tr = transistor_cycles(corner, corner.dir, fit);
-    print_figure("power_mw", tr.power_mw);
-    print_figure("tr_division_errors", tr.division_errors);
-    print_figure("tr_correction_ok", tr.right_sign ? 1 : 0);
-    print_figure("full_run_estimate_minutes", tr.full_estimate);
+    print_cycles(tr);
     print_figure("cpu_minutes", spice_cpu_seconds() / 60.0);
     return 0;
 }
@@ -513,8 +519,7 @@ int cycles_bench(const Corner& corner) {
 // proportional path. Its share is the move of vfine, averaged over 64 cycles, times K_fine.
 int integ_bench(const Corner& corner) {
     const std::string dir = corner.dir;
-    const OscFit fit = fit_oscillator(corner, dir + "/osc", division(word_start) * f_ref);
-    note(describe(fit));
+    const OscFit fit = corner_fit(corner);
     Presets presets = base_presets(fit);
     // the step comes after the start-up transient, which lasts about 0.4 us
     presets.word_cycle = 90;
@@ -542,8 +547,7 @@ int integ_bench(const Corner& corner) {
 
 int full_bench(const Corner& corner) {
     const std::string dir = corner.dir;
-    const OscFit fit = fit_oscillator(corner, dir + "/osc", division(word_start) * f_ref);
-    note(describe(fit));
+    const OscFit fit = corner_fit(corner);
     Presets presets = transistor_presets(fit);
     double vtrip = 0.0;
     presets = align_transistor(corner, dir + "/full", presets, 0.0, vtrip);

@@ -21,6 +21,7 @@ int plot_loop(const std::string& folder, const std::string& png) {
         << "set output '" << png << "'\n"
         << "set multiplot layout 2,1 title '" << title << "'\n"
         << "set grid\n"
+        << "set datafile missing '?'\n"
         << "set xlabel 'time (us)'\n"
         << "set ylabel 'PFD phase error, quantization removed (ps)'\n"
         << "plot '" << data << "' using 1:2 with lines lw 1 title 'per reference cycle'\n"
