@@ -22,7 +22,33 @@ a 4-bit MIM bank runs at the output frequency, and a CML/TSPC chain of 2/3 cells
 
 ## Results
 
-@RESULTS@
+Figures from the last CI run (`signoff run signoff/jurachirp.toml` in a clean clone), every one from
+schematics. The verdict was SIGNOFF OPEN: every row that fails is listed in `signoff/pending`. A dash marks
+a row that the specification holds at typical alone. The rows of the model (relock, lock time, chirp
+error, bandwidth, peaking, jitter), the model's agreement with the transistors, and the logic's bench and
+flow are not built yet. The rows `transistor_count`, `transistor_correction`, `integral_action`, the three
+`noise_` rows and `pump_gain_ratio` are the project's own.
+
+| row | figure | limit | tt | slow | fast | run and source |
+|---|---|---|---|---|---|---|
+| `band_low` | lowest band frequency, codes 16..239 | at most 4.20 GHz | 3.984 | 3.884 | 4.091 | osc bench, schematic |
+| `band_high` | highest band frequency | at least 4.40 GHz | 4.640 | 4.538 | 4.737 | osc bench, schematic |
+| `band_span` | worst span held by one band's fine range | at least 130 MHz | 245 | 240 | 244 | osc bench, schematic |
+| `lock_typical` | frequency error over the last 1 µs | at most 100 kHz (tt) | 47.5 | – | – | loop bench, settling run: transistor core, fitted behavioural oscillator and divider; schematic |
+| `lock_typical_settled` | phase drift between the last two 64-cycle windows | at most 10 ps (tt) | 1.21 | – | – | as above |
+| `lock_every_corner` | frequency error over the last 1 µs | at most 100 kHz | 47.5 | 554.3 | 18.2 | as above |
+| `lock_every_corner_settled` | phase drift between the last two 64-cycle windows | at most 10 ps | 1.21 | 15.67 | 0.05 | as above |
+| `transistor_count` | divider periods off the modulator's P | 0 | 0 | 0 | 0 | loop bench, eleven cycles on transistors, schematic |
+| `transistor_correction` | correction of a 30 ps offset has the right sign | 1 | 1 | 1 | 1 | as above, aligned and late runs |
+| `power` | power from 1.2 V, output buffer included | at most 50 mW (tt) | 16.9 | – | – | as above, aligned run |
+| `integral_action` | share of a 5 MHz step on the fine DAC after 1.2 µs | at least 40 % (tt) | 67 | – | – | integ bench, settling run's loop; schematic |
+| `psrr` | regulator rejection at 1 MHz | at least 30 dB | 42.7 | 36.3 | 47.2 | reg bench, schematic |
+| `reg_vout` | regulator output at 7 mA | 0.95 to 1.05 V | 1.014 | 0.989 | 0.979 | reg bench, schematic |
+| `pump_mismatch` | worst pump up/down mismatch, 10 samples | at most 5 % | 3.12 worst | – | – | pump bench, mismatch samples at tt, schematic |
+| `noise_vrefdac` | DAC reference noise at 1 MHz | at most 31 nV/√Hz | 24.8 | 28.2 | 22.5 | bias bench, .noise, schematic |
+| `noise_vcm` | V_cm noise at 1 MHz | at most 69 nV/√Hz | 18.2 | 26.1 | 13.6 | bias bench, .noise, schematic |
+| `noise_vvar` | varactor bias noise at 1 MHz | at most 22 nV/√Hz | 2.2 | 2.1 | 2.3 | bias bench, .noise, schematic |
+| `pump_gain_ratio` | R_p times the pump reference current | 0.11 to 0.14 V | 0.124 | 0.120 | 0.121 | bias bench, schematic |
 
 ## What is built
 
@@ -106,4 +132,23 @@ The bench `integ` steps the word by 5 MHz without feed-forward on the settling r
 share of the step that the fine DAC carries 1.2 µs later. With the TDC path dead it would be zero, while
 the lock rows above would still pass.
 
-@CPU@
+CPU minutes of each bench in that run, on one ngspice thread each. They were taken with about fifteen
+runs sharing 8 cores, so a quiet machine should be somewhat faster.
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| `loop` (characterisation, settling run, two transistor runs) | 43.8 | 41.1 | 44.2 |
+| a whole 2.4 µs transistor run, scaled from the transistor cycles (`full_run_estimate_minutes`) | 326 | 334 | 309 |
+| `integ` | 12.8 | – | – |
+| `osc` | 9.0 | 7.8 | 9.5 |
+| `reg`, `bias`, `pump` | under 0.1 each | | |
+
+That is about 169 CPU minutes, or about 85 minutes on a 2-core machine, over the 30 minutes that CI
+aims at. Most of it is the loop bench, whose settling run (about 12 minutes) and two transistor runs
+(about 6 minutes each) dominate.
+
+The slow corner does not settle yet: 1.2 µs after the jump its 64-cycle frequency still swings by about
+1 MHz, and the two lock rows miss there. The fast corner first missed in the same way. The cause there
+was the co-simulation losing a modulator output where a reference edge followed a divider edge within a
+few ps (`doc/failures/logic-cosim-lost-output.md`). Whether slow has the same cause is not known yet.
+
