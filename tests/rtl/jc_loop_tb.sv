@@ -71,10 +71,7 @@ module jc_loop_tb;
     end
   end
 
-  task automatic report(input string name, input int errors, input string detail);
-    if (errors == 0) $display("PASS %s", name);
-    else             $display("FAIL %s: %s", name, detail);
-  endtask
+  `include "report.svh"
 
   // word changes 100 ps after a clk_ref edge, as the ref domain logic would make them
   task automatic ref_cycle();

@@ -18,10 +18,7 @@ module jc_mash11_tb;
     #1;
   endtask
 
-  task automatic report(input string name, input int errors, input string detail);
-    if (errors == 0) $display("PASS %s", name);
-    else             $display("FAIL %s: %s", name, detail);
-  endtask
+  `include "report.svh"
 
   // mean division over 3000 cycles, and its range
   task automatic fractional(input logic [20:0] value, input string name);

@@ -101,10 +101,7 @@ module jc_wordsync_tb;
     end
   end
 
-  task automatic report(input string name, input int errors, input string detail);
-    if (errors == 0) $display("PASS %s", name);
-    else             $display("FAIL %s: %s", name, detail);
-  endtask
+  `include "report.svh"
 
   task automatic source_cycle();
     @(posedge source_clk);
