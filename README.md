@@ -109,10 +109,10 @@ specification that is not built yet, and CI prints it. CI (`.ci/run`) builds fro
 
 ## The loop bench
 
-The whole loop on transistors costs about 12 ms of CPU a time step with the kit's PSP models. With the
-oscillator's 4.6 ps step, a 2.4 µs run takes several hours a corner (`full_run_estimate_minutes` in the
-table). At every corner the loop bench therefore uses the specification's two-run fallback, and each
-figure names its run.
+The whole loop on transistors, with the kit's PSP models and the oscillator's 4.6 ps step, took 23.7 CPU
+minutes for its first 0.19 µs at tt (`doc/runs/loop_full_tt.txt`), so a 2.4 µs run takes five to six
+hours a corner (`full_run_estimate_minutes` below). At every corner the loop bench therefore uses the
+specification's two-run fallback, and each figure names its run.
 
 1. The settling run: the transistor core (bias, regulator, references, reference buffer, PFD, both pumps,
    TDC, loop filter and DAC) with the co-simulated logic, around a behavioural oscillator and divider
