@@ -16,7 +16,7 @@ temp_slow := 125
 vdd_fast := 1.26
 temp_fast := -40
 
-.PHONY: all cxx test rtl-lint loop integ osc loop-full loop-beh clean
+.PHONY: all cxx test rtl-lint logic-reset plot-tools loop osc loop-full loop-beh clean
 
 all: cxx
 
@@ -30,20 +30,47 @@ cxx: $(BUILD)/cmake/CMakeCache.txt
 test: all rtl-lint
 	ctest --test-dir $(BUILD)/cmake --output-on-failure
 
-# every module must compile alone in Icarus and lint clean in Verilator
+# every module must compile alone in Icarus and lint clean in Verilator, under both tops
 rtl-lint:
+	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $(BUILD)/rtl_lint.vvp rtl/*.sv
 	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module jc_loop rtl/*.sv
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module jc_logic rtl/*.sv
 
-# closed loop at one corner, as sign-off runs it, then the lock-transient plot
-loop: all
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(BIN)/jcbench plot-loop $(BUILD)/signoff/jurachirp.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+# Reset test of the logic top: prints reset_unknowns and fails on any unknown output bit, or when
+# the simulator does not run or prints no verdict.
+logic-reset:
+	mkdir -p $(BUILD)/logic_reset
+	iverilog -g2012 -I tests/rtl -s jc_logic_reset_tb -o $(BUILD)/logic_reset/reset.vvp \
+	    rtl/*.sv tests/rtl/jc_logic_reset_tb.sv
+	vvp -n $(BUILD)/logic_reset/reset.vvp > $(BUILD)/logic_reset/reset.log
+	grep '^reset_unknowns = ' $(BUILD)/logic_reset/reset.log
+	grep -q '^PASS logic_reset' $(BUILD)/logic_reset/reset.log
 
-integ: all
-	signoff sim $(CONFIG) integ --corner $(CORNER)
+plot-tools:
+	@command -v gnuplot >/dev/null 2>&1 || { echo "make: installing gnuplot-nox for the plots"; \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox >/dev/null 2>&1 || \
+	    { apt-get update -qq >/dev/null 2>&1 && DEBIAN_FRONTEND=noninteractive \
+	      apt-get install -y -qq --no-install-recommends gnuplot-nox >/dev/null 2>&1; }; }
+	@command -v gnuplot >/dev/null 2>&1 || { echo "make: gnuplot is missing and could not be installed" >&2; exit 1; }
 
-osc: all
+# Closed loop at one corner, as sign-off runs it, then the lock-transient plot. The bench's progress
+# is shown while sign-off runs it. Rows that the bench cannot measure yet (the model comparison) do
+# not stop the plot; any other row that is not met, or a bench that fails, ends with an error.
+LOOP_RUN := $(BUILD)/signoff/jurachirp.sim.loop/spec/loop/$(CORNER)
+
+loop: all plot-tools
+	@rm -f $(BUILD)/loop_sim.txt
+	@signoff sim $(CONFIG) loop --corner $(CORNER) > $(BUILD)/loop_sim.txt 2>&1 & sim=$$!; \
+	    sleep 2; tail -F -q -s 1 --pid=$$sim $(LOOP_RUN)/progress.txt 2>/dev/null; wait $$sim; \
+	    echo "signoff sim exit status $$?" >> $(BUILD)/loop_sim.txt
+	@cat $(BUILD)/loop_sim.txt
+	@grep -q "^loop $(CORNER): [a-z_]*=" $(BUILD)/loop_sim.txt || { echo "make: the loop bench gave no figures" >&2; exit 1; }
+	$(BIN)/jcbench plot-loop $(LOOP_RUN) doc/plots/lock_transient.png
+	@! grep "^row " $(BUILD)/loop_sim.txt | grep -v "^row [a-z_]*, met " | grep -v "^row agree_[a-z_]*, not measured" \
+	    | grep . || { echo "make: rows above are not met" >&2; exit 1; }
+
+osc: all plot-tools
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 	$(BIN)/osc_plot $(BUILD)/signoff/jurachirp.sim.osc/spec/osc/$(CORNER)/osc_table.txt $(BUILD)/osc_tuning
 	sed -i "s/^set title .*/set title 'oscillator tuning at $(CORNER): osc bench, schematic'/" $(BUILD)/osc_tuning.gp

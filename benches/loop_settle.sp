@@ -25,7 +25,8 @@ xlogic clk_ref clk_div bit d7 d6 d5 d4 d3 d2 d1 d0 p3 p2 p1 p0 band3 band2 band1
 
 .control
 save clk_ref clk_div bit v(xcore.vp) v(xcore.vint) v(vfine) v(vprop) i(vdd)
-+ v(xosc.n3) v(xosc.n2) v(xosc.n1) v(xosc.n0) word_new
++ v(xosc.n3) v(xosc.n2) v(xosc.n1) v(xosc.n0) word_new d7 d6 d5 d4 d3 d2 d1 d0 p3 p2 p1 p0
++ v(xcore.xrefbuf.bias)
 tran 100p @TSTOP@
 write settle.raw
 .endc

@@ -42,19 +42,25 @@ XMsk vcm vm vss vss sg13_lv_nmos w=16u l=1u ng=4
 XCcm vcm vss cap_cmim w=70u l=70u m=5
 
 * vrefdac regulator, amplifier and PMOS pass, Miller compensated
-* The pass is sized for 0.15 mA at 0.14 V headroom at slow.
+* The pass is sized for 0.55 mA at 0.14 V headroom at slow.
 XMt2 t2 vm vss vss sg13_lv_nmos w=8u l=1u ng=2
 XMa2 gpass vf t2 vss sg13_lv_nmos w=60u l=3u ng=12
 XMb2 d2 fb t2 vss sg13_lv_nmos w=60u l=3u ng=12
 XMla2 d2 d2 vdd vdd sg13_lv_pmos w=16u l=4u ng=4
 XMlb2 gpass d2 vdd vdd sg13_lv_pmos w=16u l=4u ng=4
-XMp vrefdac gpass vdd vdd sg13_lv_pmos w=64u l=0.13u ng=8
+XMp vrefdac gpass vdd vdd sg13_lv_pmos w=256u l=0.13u ng=32
 XCc2 vrefdac gpass cap_cmim w=70u l=70u
 
 * feedback divider, 1.0 V to 0.6 V, 10 uA, bypassed above about 1 MHz
 XRt vrefdac fb vss rppd w=1u l=149.5u b=0
 XRb fb vss vss rppd w=1u l=232u b=0
 XCff vrefdac fb cap_cmim w=63u l=63u
+
+* Bleeder, 2.5 kohm, about 0.4 mA. Faster than the amplifier the pass acts as a diode, and the
+* ladder draws about 13 uA more a code near mid-scale, so with the pass at 0.15 mA a 3-code step
+* pulled vrefdac down 32 mV for 200 ns at slow, more than the step itself moved vfine. At 0.55 mA
+* the same step moves vrefdac 6 mV.
+XRbl vrefdac vss vss rppd w=2u l=19.2u b=0
 
 * vrefdac bypass, 37 pF against the ladder's code steps
 XCrd vrefdac vss cap_cmim w=70u l=70u m=5

@@ -131,3 +131,73 @@ row names that part, and the part stands in ``signoff/pending``.
      - The ``vref`` block drives all three, each with a noise limit from its own MHz/V.
      - ``benches/bias.sp`` prints each output's noise. Their place in the jitter figure comes with the
        model bench (pending).
+
+Review after the first closed loop
+----------------------------------
+
+A reading of the first loop as built, with its netlists and waveforms, added R12 to R20. R19 and R20
+belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - The first CI run took 169 CPU minutes for a third of the specification, and a model-row fault
+       would rerun a long bench at every corner.
+     - major
+     - A bench's independent ngspice runs go in parallel, one folder and one thread each. The word step
+       without feed-forward rides in the loop bench's settling runs, so the ``integ`` bench is gone. The
+       model's fault is aimed at the short ``model`` bench.
+     - The CPU table in the README, from the CI run.
+   * - R13
+     - The cold start with one band retry came to 21.5 µs by cycle counts, and the K_fine preload from a
+       nominal 1.4 MHz/LSB landed 27 to 46 MHz off on the designed curve.
+     - major
+     - The cold-start table in ``doc/sequencer.md`` is counted in cycles from the model. KNOM resets to
+       the designed slope, the lock wait uses 64-cycle windows, and the band search stops within one
+       band step.
+     - Model row ``lock_time`` at every corner and the logic bench's cold starts. A start that needs the
+       neighbour band still takes about 24 µs and is listed in ``signoff/pending``.
+   * - R14
+     - The locked agreement rows pass a model whose TDC path is dead, because the proportional path alone
+       stays within 20 % of the step.
+     - major
+     - The loop bench prints both rows as locked. Own rows add ``integral_action`` at every corner and
+       ``agree_trace``, the 64-cycle phase-error traces after a word step without feed-forward.
+     - ``meas`` tests on recorded traces, where a dead TDC path and a halved K_prop fail ``agree_trace``.
+   * - R15
+     - The 100 ns mean in lock wandered 200 kHz rms and 600 kHz peak, past the relock threshold.
+     - major
+     - Most of the 600 kHz was the relock transient in too short a run. Of the rest, the DAC reference
+       sagged under code bursts (a bleeder on vrefdac), the modulator's quantization reached vprop (the
+       integral path cancels the known part, and the ripple pole moves to about 10 MHz), and the
+       first-order requantizer idled near integer codes (second order now).
+     - Own row ``lock_wander`` from the model at every corner, the loop bench's ``lock_wander_khz``, and
+       ``relock`` at every corner.
+   * - R16
+     - The DAC filter's delay is 34 ns, not the 11 and 13 MHz poles once written, so the −115 MHz wrap
+       left 190 ps at the PFD against a 160 ps full scale.
+     - minor
+     - The frame generator slews the word and the code over 256 cycles at the wrap with the boost off.
+       The fits measure the DAC poles with the varactor load (about 3 and 10 MHz at tt).
+     - Model rows ``chirp_error`` and ``relock_reload`` at every corner, and ``jc_chirp``'s own test.
+   * - R17
+     - At slow the jump's feed-forward never reached vfine, and the boosted integral path overshot.
+     - major
+     - The cause was the DAC reference. Its regulator's pass, at 0.15 mA, acted as a 660 Ω diode faster
+       than its amplifier, and a 3-code step pulled vrefdac 32 mV down for 200 ns. A 2.5 kΩ bleeder holds
+       the pass at 0.55 mA. Every co-simulated run is also replayed in the RTL, pin by pin.
+     - Rows ``lock_every_corner`` and ``lock_every_corner_settled`` at slow, and row ``logic_replay``
+       with its tests on a recorded pin trace.
+   * - R18
+     - The lock plot's phase trace read as a 155 ps static offset, from an arbitrary constant in the
+       quantization sum.
+     - minor
+     - The trace is referenced to the raw PFD offset, printed as ``static_offset_ps``.
+     - Loop bench figure ``static_offset_ps`` and ``doc/plots/lock_transient.png``.

@@ -1,18 +1,26 @@
-// The loop bench: settling run with the behavioural oscillator and divider fitted at the corner, ten
+// The loop bench: settling runs with the behavioural oscillator and divider fitted at the corner, ten
 // reference cycles on transistors alone, and the whole transistor loop as a recorded target.
 #include <algorithm>
+#include <chrono>
 #include <cmath>
+#include <condition_variable>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <map>
+#include <mutex>
 #include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
+#include <unistd.h>
+
 #include "jcmeas.hpp"
+#include "jobs.hpp"
 #include "oscfit.hpp"
+#include "replay.hpp"
 #include "spice.hpp"
 
 namespace jc {
@@ -28,8 +36,77 @@ constexpr double tdc_full_scale = 0.151;       // rad at the reference, 160 ps
 constexpr double phase_step = 30e-12;
 constexpr double ref_amplitude = 0.3;
 constexpr int window = 64;
+constexpr double start_pulse = 3e-9;
+
+// Every step comes at this reference cycle, once the start-up transient has settled and with 64
+// settled cycles before it for the traces' reference.
+constexpr int step_cycle = 90;
+constexpr int trace_cycles = 160;
+constexpr double after_jump = 1.2e-6;
 
 double division(int word) { return word / 65536.0; }
+
+// Notes go to stderr and to progress.txt in the run folder, which make loop shows while sign-off runs.
+std::string progress_path;
+std::mutex progress_lock;
+
+void note(const std::string& text) {
+    std::lock_guard<std::mutex> hold(progress_lock);
+    std::fprintf(stderr, "%s\n", text.c_str());
+    if (progress_path.empty()) return;
+    std::ofstream out(progress_path, std::ios::app);
+    out << text << "\n";
+}
+
+void print_figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
+
+// ---- parallel runs ----
+
+// Threads start every independent run of the bench, and these slots hold the ngspice runs at once to
+// JC_JOBS, or else to the number of processors.
+class RunSlots {
+public:
+    RunSlots() {
+        const long cores = sysconf(_SC_NPROCESSORS_ONLN);
+        free_ = std::getenv("JC_JOBS") ? job_slots() : static_cast<int>(std::max(1L, cores));
+    }
+    void acquire() {
+        std::unique_lock<std::mutex> hold(lock_);
+        ready_.wait(hold, [this] { return free_ > 0; });
+        --free_;
+    }
+    void release() {
+        {
+            std::lock_guard<std::mutex> hold(lock_);
+            ++free_;
+        }
+        ready_.notify_one();
+    }
+
+private:
+    std::mutex lock_;
+    std::condition_variable ready_;
+    int free_ = 1;
+};
+
+RunSlots& run_slots() {
+    static RunSlots slots;
+    return slots;
+}
+
+class SlotHold {
+public:
+    SlotHold() { run_slots().acquire(); }
+    ~SlotHold() { run_slots().release(); }
+    SlotHold(const SlotHold&) = delete;
+    SlotHold& operator=(const SlotHold&) = delete;
+};
+
+void run_parallel(const std::vector<std::function<void()>>& tasks) {
+    run_jobs(tasks, static_cast<int>(tasks.size()));
+}
+
+// ---- presets ----
 
 struct Presets {
     int band = 8;
@@ -74,21 +151,32 @@ double integral_gain(const Presets& presets, double k_code) {
 
 int bit(int value, int position) { return (value >> position) & 1; }
 
+// the logic's plusargs, read by benches/cosim/jc_loop_cosim.sv
+std::vector<std::string> logic_args(const Presets& presets) {
+    const int code_fixed = static_cast<int>(std::lround(presets.code * 1024.0));
+    return {"+word=" + std::to_string(word_start),
+            "+word_next=" + std::to_string(word_start + word_step),
+            "+code=" + std::to_string(code_fixed),
+            "+band=" + std::to_string(presets.band),
+            "+icp=" + std::to_string(presets.icp),
+            "+m=" + std::to_string(presets.mantissa),
+            "+g=" + std::to_string(presets.shift),
+            "+word_cycle=" + std::to_string(presets.word_cycle),
+            "+jump_cycle=" + std::to_string(presets.jump_cycle),
+            "+jump_step=" + std::to_string(presets.jump_step)};
+}
+
 // The logic's model, the logic pins at their presets in the operating point, and the run's params.
 std::string presets_text(const Presets& presets, const Corner& corner) {
-    const int code_fixed = static_cast<int>(std::lround(presets.code * 1024.0));
-    const int code_int = code_fixed >> 10;
+    const int code_int = static_cast<int>(std::lround(presets.code * 1024.0)) >> 10;
     const int p_start = word_start / 65536 - 16;
-    const int word_next = word_start + word_step;
     std::ostringstream text;
     text << "* presets of this run\n";
     text << ".param ref_t0=" << fmt(presets.ref_t0, 12) << " tphase=" << fmt(presets.tphase, 9)
          << " phase_step=" << fmt(presets.step, 6) << " p_start=" << p_start << "\n";
-    text << ".model jc_logic d_cosim simulation=\"ivlng\" delay=150p sim_args=[\"jc_loop_cosim\""
-         << " \"+word=" << word_start << "\" \"+word_next=" << word_next << "\" \"+code=" << code_fixed
-         << "\" \"+band=" << presets.band << "\" \"+icp=" << presets.icp << "\" \"+m=" << presets.mantissa
-         << "\" \"+g=" << presets.shift << "\" \"+word_cycle=" << presets.word_cycle
-         << "\" \"+jump_cycle=" << presets.jump_cycle << "\" \"+jump_step=" << presets.jump_step << "\"]\n";
+    text << ".model jc_logic d_cosim simulation=\"ivlng\" delay=150p sim_args=[\"jc_loop_cosim\"";
+    for (const std::string& arg : logic_args(presets)) text << " \"" << arg << "\"";
+    text << "]\n";
     auto level = [&](int value) { return fmt(value * corner.vdd, 4); };
     text << ".ic";
     for (int i = 7; i >= 0; --i) text << " v(d" << i << ")=" << level(bit(code_int, i));
@@ -109,9 +197,14 @@ std::string presets_text(const Presets& presets, const Corner& corner) {
     return text.str();
 }
 
+// The logic's sources are copied into the run folder, where the replay later compiles the same
+// ones, so that an edit of rtl/ during a run cannot part the two. Only jc_loop_cosim is elaborated
+// as a root, which keeps other modules in rtl/ out of the run.
 void compile_logic(const Corner& corner, const std::string& folder) {
-    const std::string command = "cd '" + folder + "' && iverilog -g2012 -o jc_loop_cosim '" + corner.root +
-                                "/benches/cosim/jc_loop_cosim.sv' '" + corner.root + "'/rtl/*.sv";
+    std::string command = "mkdir -p '" + folder + "/logic' && cp";
+    for (const std::string& source : replay_sources(corner.root)) command += " '" + source + "'";
+    command += " '" + folder + "/logic/' && cd '" + folder + "' && iverilog -g2012 -s jc_loop_cosim" +
+               " -o jc_loop_cosim logic/*.sv";
     if (std::system(command.c_str()) != 0) throw std::runtime_error("iverilog failed in " + folder);
 }
 
@@ -123,15 +216,50 @@ std::map<std::string, std::string> deck_keys(const Corner& corner, double tstop)
 // prepares a run folder: logic compiled, presets written, deck filled
 SpiceRun run_loop_deck(const Corner& corner, const std::string& folder, const std::string& deck,
                        const Presets& presets, const std::string& extra) {
-    SpiceRun made;
     std::string mkdir = "mkdir -p '" + folder + "'";
     if (std::system(mkdir.c_str()) != 0) throw std::runtime_error("cannot make " + folder);
     compile_logic(corner, folder);
     write_text(folder + "/presets.spice", presets_text(presets, corner) + extra);
     const std::string text =
         fill_template(read_text(corner.root + "/benches/" + deck), deck_keys(corner, presets.tstop));
-    return run_spice(corner, folder, text);
+    const SlotHold slot;
+    const SpiceRun run = run_spice(corner, folder, text);
+    note("  " + folder.substr(corner.dir.size() + 1) + ": " + fmt(presets.tstop * 1e6, 3) + " us in " +
+         fmt(run.cpu_seconds / 60.0, 3) + " CPU minutes");
+    return run;
 }
+
+// ---- replay of the logic ----
+
+// Every co-simulated run is checked against the RTL replayed from its own inputs, because d_cosim
+// can lose an output change where the two clocks' edges nearly coincide.
+class ReplayTally {
+public:
+    void check(const RawPlot& raw, const Corner& corner, const Presets& presets, const std::string& folder,
+               const std::string& title) {
+        const PinTrace trace = pin_trace(raw, corner.vdd, logic_args(presets), title);
+        write_pin_trace(folder + "/pins.txt", trace);
+        std::vector<std::string> sources;
+        for (const std::string& source : replay_sources(corner.root))
+            sources.push_back(folder + "/logic/" + source.substr(source.rfind('/') + 1));
+        const ReplayResult result = replay_check(trace, sources, folder + "/replay");
+        std::lock_guard<std::mutex> hold(lock_);
+        ++runs_;
+        if (!result.match) {
+            ++mismatches_;
+            note("logic replay differs in " + folder + ": " + result.first_difference);
+        }
+    }
+    int runs() const { return runs_; }
+    int mismatches() const { return mismatches_; }
+
+private:
+    std::mutex lock_;
+    int runs_ = 0;
+    int mismatches_ = 0;
+};
+
+// ---- waveforms ----
 
 std::vector<double> rising(const RawPlot& raw, const std::string& name, double vdd) {
     return crossings(raw.scale(), raw.get(name), 0.5 * vdd, Edge::rising, 0.1 * vdd);
@@ -186,9 +314,8 @@ std::pair<int, int> division_lag(const RawPlot& raw, const std::vector<double>& 
 struct LockFigures {
     double freq_error_khz = 0.0;
     double phase_drift_ps = 0.0;
+    double static_offset = 0.0;  // s, raw PFD error over the last two windows
     SettledPhase phase;
-    std::vector<double> div;
-    std::vector<double> ref;
 };
 
 // Frequency from whole oscillator periods between the first and last divider edges of the last 1 us.
@@ -207,12 +334,47 @@ double mean_output_frequency(const std::vector<double>& div, const std::vector<i
     return periods / (div[last] - div[first]);
 }
 
-void write_lock_data(const std::string& path, const std::string& title, const SettledPhase& phase,
+LockFigures lock_figures(const std::vector<double>& ref, const std::vector<double>& div,
+                         const std::vector<int>& counts, const std::vector<double>& divisions,
+                         double t_end) {
+    LockFigures figures;
+    figures.phase = settled_phase_counts(ref, div, counts, divisions, f_ref, window, 0.05);
+    figures.phase_drift_ps = std::abs(figures.phase.drift) * 1e12;
+    const double f = mean_output_frequency(div, counts, t_end);
+    figures.freq_error_khz = std::abs(f - divisions.back() * f_ref) / 1e3;
+    const auto& pairs = figures.phase.raw.pairs;
+    const std::size_t first_ref = ref.size() - std::min<std::size_t>(ref.size(), 2 * window);
+    double sum = 0.0;
+    int used = 0;
+    for (const PhasePair& pair : pairs)
+        if (pair.ref_index >= first_ref) {
+            sum += pair.error;
+            ++used;
+        }
+    if (used == 0) throw std::runtime_error("no paired cycle in the last two windows");
+    figures.static_offset = sum / used;
+    return figures;
+}
+
+// The corrected phase error starts from an arbitrary sum of quantization phases; the plot is moved
+// so that its mean over the last two windows is the raw PFD offset there.
+void write_lock_data(const std::string& path, const std::string& title, const LockFigures& lock,
                      const std::vector<double>& ref, const std::vector<double>& div,
                      const std::vector<int>& counts, const std::vector<double>& divisions) {
+    const auto& pairs = lock.phase.raw.pairs;
+    const std::size_t first_ref = ref.size() - std::min<std::size_t>(ref.size(), 2 * window);
+    double corrected_mean = 0.0;
+    int used = 0;
+    for (std::size_t i = 0; i < pairs.size(); ++i)
+        if (pairs[i].ref_index >= first_ref) {
+            corrected_mean += lock.phase.corrected[i];
+            ++used;
+        }
+    corrected_mean /= std::max(used, 1);
+    const double shift = lock.static_offset - corrected_mean;
+
     std::ofstream out(path);
     out << "# " << title << "\n# time_us phase_error_ps freq_error_khz, ? before the first full window\n";
-    const auto& pairs = phase.raw.pairs;
     for (std::size_t i = 0; i < pairs.size(); ++i) {
         const std::size_t k = pairs[i].div_index;
         std::string freq_khz = "?";
@@ -226,12 +388,22 @@ void write_lock_data(const std::string& path, const std::string& title, const Se
             const double f = periods / (div[k] - div[k - window]);
             freq_khz = fmt((f - wanted * f_ref) / 1e3, 6);
         }
-        out << fmt(ref[pairs[i].ref_index] * 1e6, 8) << " " << fmt(phase.corrected[i] * 1e12, 6) << " "
-            << freq_khz << "\n";
+        out << fmt(ref[pairs[i].ref_index] * 1e6, 8) << " " << fmt((lock.phase.corrected[i] + shift) * 1e12, 6)
+            << " " << freq_khz << "\n";
     }
+    if (!out) throw std::runtime_error("cannot write " + path);
 }
 
-// ---- settling run: transistor core, behavioural oscillator and divider ----
+// The coupling capacitor of the reference buffer starts charged as in steady state, so that a
+// reference that starts off its zero crossing does not shift the first edges. vtrip is the buffer's
+// self-bias level, which the operating point gives whatever the reference's level.
+std::string refbuf_start(const Presets& presets, double vtrip, const std::string& core) {
+    if (!(vtrip > 0.0)) return "";
+    const double v0 = ref_amplitude * std::sin(-2.0 * M_PI * f_ref * presets.ref_t0);
+    return ".ic v(" + core + ".xrefbuf.bias)=" + fmt(vtrip + v0, 6) + "\n";
+}
+
+// ---- settling runs: transistor core, behavioural oscillator and divider ----
 
 struct SettleResult {
     std::vector<double> ref;
@@ -254,10 +426,12 @@ std::string beh_params(const OscFit& fit, double delay, double phase0) {
 }
 
 SettleResult settle_run(const Corner& corner, const std::string& folder, const OscFit& fit,
-                        const Presets& presets, double phase0) {
-    const SpiceRun run = run_loop_deck(corner, folder, "loop_settle.sp", presets, beh_params(fit, 400e-12, phase0));
+                        const Presets& presets, double phase0, double vtrip, ReplayTally& replay) {
+    const SpiceRun run = run_loop_deck(corner, folder, "loop_settle.sp", presets,
+                                       beh_params(fit, 400e-12, phase0) + refbuf_start(presets, vtrip, "xcore"));
     SettleResult result;
     result.raw = read_raw(run.folder + "/settle.raw");
+    replay.check(result.raw, corner, presets, folder, "settling run at " + corner.name + ", " + folder);
     result.ref = rising(result.raw, "clk_ref", corner.vdd);
     result.div = rising(result.raw, "clk_div", corner.vdd);
     if (result.div.size() < 3) throw std::runtime_error("the settling run's divider gave no edges");
@@ -274,24 +448,41 @@ SettleResult settle_run(const Corner& corner, const std::string& folder, const O
     return result;
 }
 
+// The divider's offset from the reference as a mean over the unit circle: a divider half a period
+// off pairs alternately early and late by nearly T/2, and a plain mean of those reads near zero.
 double phase_of(const std::vector<double>& ref, const std::vector<double>& div, int cycles) {
     const PhaseErrors errors = phase_errors(ref, div, 0.5);
     if (errors.pairs.size() < 2) throw std::runtime_error("no paired edges to align the divider");
-    double sum = 0.0;
+    double x = 0.0;
+    double y = 0.0;
     int used = 0;
-    for (std::size_t i = 1; i < errors.pairs.size() && used < cycles; ++i, ++used) sum += errors.pairs[i].error;
-    return sum / used;
+    for (std::size_t i = 1; i < errors.pairs.size() && used < cycles; ++i, ++used) {
+        const double angle = 2.0 * M_PI * errors.pairs[i].error / t_ref;
+        x += std::cos(angle);
+        y += std::sin(angle);
+    }
+    return std::atan2(y, x) * t_ref / (2.0 * M_PI);
 }
 
-// The divider's first edge is placed on a reference edge: one short run measures the offset.
-double aligned_phase0(const Corner& corner, const std::string& folder, const OscFit& fit, Presets presets) {
+// The divider's first edge is placed on a reference edge: short runs measure the offset. The first
+// run reads the reference buffer's trip level at the operating point.
+double aligned_phase0(const Corner& corner, const std::string& folder, const OscFit& fit, Presets presets,
+                      double& vtrip, ReplayTally& replay) {
     const double t_div = division(word_start) / fit.freq;
     double phase0 = 0.0;
-    presets.tstop = 40e-9;
+    presets.tstop = 0.5e-9;
+    {
+        const SpiceRun run =
+            run_loop_deck(corner, folder + "/trip", "loop_settle.sp", presets, beh_params(fit, 400e-12, 0.0));
+        vtrip = read_raw(run.folder + "/settle.raw").get("v(xcore.xrefbuf.bias)").front();
+    }
+    presets.tstop = 30e-9;
     for (int tries = 0; tries < 3; ++tries) {
-        const SettleResult probe = settle_run(corner, folder + "/align" + std::to_string(tries), fit, presets, phase0);
+        const SettleResult probe =
+            settle_run(corner, folder + "/align" + std::to_string(tries), fit, presets, phase0, vtrip, replay);
         const double offset = phase_of(probe.ref, probe.div, 3);
-        std::fprintf(stderr, "settling alignment %d: divider %.1f ps after the reference\n", tries, offset * 1e12);
+        note("settling alignment " + std::to_string(tries) + ": divider " + fmt(offset * 1e12, 4) +
+             " ps after the reference");
         if (std::abs(offset) < 3e-12) break;
         phase0 = std::fmod(phase0 + 360.0 * offset / t_div + 720.0, 360.0);
     }
@@ -325,20 +516,20 @@ struct TransistorResult {
     std::vector<double> ref;
     std::vector<double> div;
     std::vector<double> vco;
+    double cpu_seconds = 0.0;
 };
 
 TransistorResult transistor_run(const Corner& corner, const std::string& folder, const Presets& presets,
-                                double vtrip) {
-    // The coupling capacitor of the reference buffer starts charged as in steady state, so that a
-    // reference that starts off its zero crossing does not shift the first edges.
-    const double v0 = ref_amplitude * std::sin(-2.0 * M_PI * f_ref * presets.ref_t0);
-    std::ostringstream extra;
-    if (vtrip > 0.0) extra << ".ic v(xpll.xcore.xrefbuf.bias)=" << fmt(vtrip + v0, 6) << "\n";
-    const SpiceRun run = run_loop_deck(corner, folder, "loop_tr.sp", presets, extra.str());
+                                double vtrip, ReplayTally& replay) {
+    const SpiceRun run = run_loop_deck(corner, folder, "loop_tr.sp", presets, refbuf_start(presets, vtrip, "xpll.xcore"));
     TransistorResult result;
     result.raw = read_raw(run.folder + "/tr.raw");
+    result.cpu_seconds = run.cpu_seconds;
+    replay.check(result.raw, corner, presets, folder, "transistor run at " + corner.name + ", " + folder);
     result.ref = rising(result.raw, "clk_ref", corner.vdd);
-    result.div = rising(result.raw, "clk_div", corner.vdd);
+    // The divider chain can pulse once while the oscillator starts, before 16 of its periods have
+    // passed; such a pulse is no divider edge.
+    result.div = edges_between(rising(result.raw, "clk_div", corner.vdd), start_pulse, 1.0);
     std::vector<double> tank(result.raw.points());
     const auto& p = result.raw.get("v(tank_p)");
     const auto& n = result.raw.get("v(tank_n)");
@@ -347,18 +538,26 @@ TransistorResult transistor_run(const Corner& corner, const std::string& folder,
     return result;
 }
 
-// The reference is moved until its first edge lands on the divider's first edge plus offset.
+// The reference is moved until its first edge lands on the divider's first edge plus offset. The
+// oscillator's start sets the divider's first edge whatever the reference does, so a probe only has
+// to reach that edge. The second probe corrects the reference buffer's delay, which moves by tens
+// of ps with the reference's starting phase; a third would move it by a few ps more.
 Presets align_transistor(const Corner& corner, const std::string& folder, Presets presets, double offset,
-                         double& vtrip) {
-    presets.tstop = 12e-9;
+                         double& vtrip, ReplayTally& replay) {
     presets.ref_t0 = 0.0;
+    presets.tstop = 8e-9;
     vtrip = 0.0;
-    for (int tries = 0; tries < 4; ++tries) {
+    for (int tries = 0; tries < 2; ++tries) {
         const std::string run_folder = folder + "/align" + std::to_string(tries);
-        TransistorResult probe = transistor_run(corner, run_folder, presets, vtrip);
+        TransistorResult probe = transistor_run(corner, run_folder, presets, vtrip, replay);
         if (tries == 0) vtrip = probe.raw.get("v(xpll.xcore.xrefbuf.bias)").front();
+        if (probe.div.empty() && presets.tstop < 12e-9) {
+            presets.tstop = 12e-9;
+            probe = transistor_run(corner, run_folder + "_long", presets, vtrip, replay);
+        }
         if (probe.div.empty() || probe.ref.empty())
-            throw std::runtime_error("no divider or reference edge within 12 ns of the start");
+            throw std::runtime_error("no divider or reference edge within " + fmt(presets.tstop * 1e9, 3) +
+                                     " ns of the start");
         const double delay = probe.ref.front() - presets.ref_t0 -
                              t_ref * std::floor((probe.ref.front() - presets.ref_t0) / t_ref);
         const double first_div = probe.div.front();
@@ -367,36 +566,95 @@ Presets align_transistor(const Corner& corner, const std::string& folder, Preset
                                      " ns after the start, later than one reference period");
         const double wanted = first_div + offset - delay;
         const double moved = std::abs(wanted - presets.ref_t0);
-        std::fprintf(stderr, "transistor alignment %d: first divider edge %.4f ns, reference moved %.1f ps\n", tries,
-                     first_div * 1e9, moved * 1e12);
+        note("transistor alignment " + std::to_string(tries) + ": first divider edge " + fmt(first_div * 1e9, 5) +
+             " ns, reference moved " + fmt(moved * 1e12, 4) + " ps");
         presets.ref_t0 = wanted;
-        if (tries > 0 && moved < 5e-12) break;
+        presets.tstop = std::max(first_div, wanted + delay) + 1e-9;
     }
     return presets;
-}
-
-// ---- figures ----
-
-void print_figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
-
-void note(const std::string& text) { std::fprintf(stderr, "%s\n", text.c_str()); }
-
-LockFigures lock_figures(const std::vector<double>& ref, const std::vector<double>& div,
-                         const std::vector<int>& counts, const std::vector<double>& divisions,
-                         double t_end) {
-    LockFigures figures;
-    figures.phase = settled_phase_counts(ref, div, counts, divisions, f_ref, window, 0.05);
-    figures.phase_drift_ps = std::abs(figures.phase.drift) * 1e12;
-    const double f = mean_output_frequency(div, counts, t_end);
-    figures.freq_error_khz = std::abs(f - divisions.back() * f_ref) / 1e3;
-    return figures;
 }
 
 double mean_power_mw(const RawPlot& raw, double vdd, double t0, double t1) {
     return -mean_over(raw.scale(), raw.get("i(vdd)"), t0, t1) * vdd * 1e3;
 }
 
-// ---- benches ----
+// ---- the oscillator at the corner ----
+
+// Band and code for the target, with the local gains, in three rounds of parallel runs: the bank's
+// two ends, two codes in the chosen band, and V_cm plus and minus 50 mV at the code.
+OscFit corner_fit(const Corner& corner) {
+    const double target = division(word_start) * f_ref;
+    const std::string folder = corner.dir + "/osc";
+    int count = 0;
+    struct Wanted {
+        int band;
+        int code;
+        double offset;
+    };
+    auto measure = [&](const std::vector<Wanted>& wanted) {
+        std::vector<OscPoint> points(wanted.size());
+        std::vector<std::function<void()>> tasks;
+        for (std::size_t i = 0; i < wanted.size(); ++i) {
+            const std::string where = folder + "/point" + std::to_string(++count);
+            tasks.push_back([&, i, where] {
+                const SlotHold slot;
+                points[i] = osc_point(corner, where, wanted[i].band, wanted[i].code, wanted[i].offset);
+            });
+        }
+        run_parallel(tasks);
+        return points;
+    };
+
+    OscFit fit;
+    fit.target = target;
+    const std::vector<OscPoint> ends = measure({{0, 128, 0.0}, {15, 128, 0.0}});
+    fit.band_step = (ends[1].freq - ends[0].freq) / 15.0;
+    if (fit.band_step <= 0.0) throw std::runtime_error("band code 15 is not above band code 0 at mid code");
+    int band = std::max(0, std::min(15, static_cast<int>(std::lround((target - ends[0].freq) / fit.band_step))));
+
+    // A target half-way between two bands' mid codes would move the search back and forth, so it
+    // stops at a band already measured and keeps the one whose code is nearest 128.
+    std::map<int, std::vector<OscPoint>> slopes;
+    auto exact_code = [&](const std::vector<OscPoint>& points) {
+        return 96.0 + (target - points[0].freq) * 64.0 / (points[1].freq - points[0].freq);
+    };
+    for (int tries = 0; tries < 3 && !slopes.count(band); ++tries) {
+        const std::vector<OscPoint> points = measure({{band, 96, 0.0}, {band, 160, 0.0}});
+        if (points[1].freq <= points[0].freq) throw std::runtime_error("frequency does not rise with the DAC code");
+        slopes[band] = points;
+        const double mid = 0.5 * (points[0].freq + points[1].freq);
+        band = std::max(0, std::min(15, band + static_cast<int>(std::lround((target - mid) / fit.band_step))));
+    }
+    for (const auto& [measured, points] : slopes)
+        if (!slopes.count(band) || std::abs(exact_code(points) - 128.0) < std::abs(exact_code(slopes[band]) - 128.0))
+            band = measured;
+    const std::vector<OscPoint>& slope = slopes.at(band);
+    fit.k_code = (slope[1].freq - slope[0].freq) / 64.0;
+    fit.k_fine = (slope[1].freq - slope[0].freq) / (slope[1].vfine - slope[0].vfine);
+    const double exact = exact_code(slope);
+    if (exact < 16.0 || exact > 239.0)
+        throw std::runtime_error("band " + std::to_string(band) + " needs code " + fmt(exact, 4) +
+                                 " for the target, outside 16..239");
+    fit.band = band;
+    fit.code = static_cast<int>(std::lround(exact));
+
+    const std::vector<OscPoint> prop = measure({{band, fit.code, -0.05}, {band, fit.code, 0.05}});
+    const OscPoint& minus = prop[0];
+    const OscPoint& plus = prop[1];
+    fit.k_prop = (plus.freq - minus.freq) / (plus.vprop - minus.vprop);
+    if (fit.k_prop <= 0.0) throw std::runtime_error("frequency does not rise with vprop");
+    fit.freq = 0.5 * (plus.freq + minus.freq);
+    fit.vfine = 0.5 * (plus.vfine + minus.vfine);
+    fit.vcm = 0.5 * (plus.vcm + minus.vcm);
+    fit.vreg = 0.5 * (plus.vreg + minus.vreg);
+    fit.lsb = (slope[1].vfine - slope[0].vfine) / 64.0;
+    fit.sag = 0.5 * (plus.rectified + minus.rectified) * plus.dac_rout;
+    fit.runs = count;
+    note(describe(fit));
+    return fit;
+}
+
+// ---- transistor cycles ----
 
 struct CycleFigures {
     int division_errors = 0;
@@ -405,13 +663,6 @@ struct CycleFigures {
     double full_estimate = 0.0;
 };
 
-// the oscillator at this corner, for the presets and the behavioural oscillator
-OscFit corner_fit(const Corner& corner) {
-    const OscFit fit = fit_oscillator(corner, corner.dir + "/osc", division(word_start) * f_ref);
-    note(describe(fit));
-    return fit;
-}
-
 void print_cycles(const CycleFigures& figures) {
     print_figure("power_mw", figures.power_mw);
     print_figure("tr_division_errors", figures.division_errors);
@@ -419,26 +670,14 @@ void print_cycles(const CycleFigures& figures) {
     print_figure("full_run_estimate_minutes", figures.full_estimate);
 }
 
-CycleFigures transistor_cycles(const Corner& corner, const std::string& dir, const OscFit& fit) {
-    // Eleven reference cycles on transistors alone, twice from the same presets: aligned, and with the
-    // reference 30 ps late. The oscillator's bias networks settle over microseconds after its start, so
-    // the runs share that drift, and their difference is the loop's own answer to the 30 ps.
-    Presets cycles = transistor_presets(fit);
-    double vtrip = 0.0;
-    cycles = align_transistor(corner, dir + "/tr", cycles, 0.0, vtrip);
-    cycles.tstop = cycles.ref_t0 + 11.5 * t_ref;
-    const double cpu_before = spice_cpu_seconds();
-    const TransistorResult tr = transistor_run(corner, dir + "/tr/aligned", cycles, vtrip);
-    // the whole 2.4 us run on transistors, scaled from this one's CPU time
-    const double full_estimate = (spice_cpu_seconds() - cpu_before) * 2.4e-6 / cycles.tstop / 60.0;
-    Presets late = cycles;
-    late.ref_t0 += phase_step;
-    const TransistorResult stepped = transistor_run(corner, dir + "/tr/late", late, vtrip);
-
+// Eleven reference cycles on transistors alone, twice from the same presets: aligned, and with the
+// reference 30 ps late. The oscillator's bias networks settle over microseconds after its start, so
+// the runs share that drift, and their difference is the loop's own answer to the 30 ps.
+CycleFigures cycle_figures(const Corner& corner, const TransistorResult& tr, const TransistorResult& stepped,
+                           double tstop) {
     // count: every divider period against the word the modulator set
     const std::vector<int> counts = periods_per_division(tr.vco, tr.div);
     const std::pair<int, int> lag = division_lag(tr.raw, tr.div, counts, corner.vdd);
-    const int best_errors = lag.second;
 
     // correction: with the divider early against the reference, vp must end lower and the phase
     // difference shrink
@@ -457,100 +696,197 @@ CycleFigures transistor_cycles(const Corner& corner, const std::string& dir, con
     const double start_error = 0.5 * (difference[0] + difference[1]);
     const double end_error = 0.5 * (difference[cycles_paired - 1] + difference[cycles_paired - 2]);
     const double vp_moved = sample(stepped.raw, "v(xpll.xcore.vp)", t_end) - sample(tr.raw, "v(xpll.xcore.vp)", t_end);
-    const bool right_sign = start_error < 0.0 && vp_moved < 0.0 && std::abs(end_error) < std::abs(start_error);
-    const double power = mean_power_mw(tr.raw, corner.vdd, tr.div[tr.div.size() - 6], tr.div.back());
 
     note("transistors, late reference against aligned: phase " + fmt(start_error * 1e12, 4) + " ps at the start, " +
          fmt(end_error * 1e12, 4) + " ps after " + std::to_string(cycles_paired) + " cycles; vp " +
-         fmt(vp_moved * 1e3, 4) + " mV; divider periods " + std::to_string(best_errors) + " wrong at a lag of " +
+         fmt(vp_moved * 1e3, 4) + " mV; divider periods " + std::to_string(lag.second) + " wrong at a lag of " +
          std::to_string(lag.first));
     CycleFigures figures;
-    figures.division_errors = best_errors;
-    figures.right_sign = right_sign;
-    figures.power_mw = power;
-    figures.full_estimate = full_estimate;
+    figures.division_errors = lag.second;
+    figures.right_sign = start_error < 0.0 && vp_moved < 0.0 && std::abs(end_error) < std::abs(start_error);
+    figures.power_mw = mean_power_mw(tr.raw, corner.vdd, tr.div[tr.div.size() - 6], tr.div.back());
+    // the whole 2.4 us run on transistors, scaled from the aligned run's CPU time
+    figures.full_estimate = tr.cpu_seconds * 2.4e-6 / tstop / 60.0;
     return figures;
 }
 
+std::string minutes(double seconds) { return fmt(seconds / 60.0, 3); }
+
+class Clock {
+public:
+    double seconds() const {
+        return std::chrono::duration<double>(std::chrono::steady_clock::now() - start_).count();
+    }
+
+private:
+    std::chrono::steady_clock::time_point start_ = std::chrono::steady_clock::now();
+};
+
+// ---- benches ----
+
+struct SettleSet {
+    Presets phase;
+    Presets jump;
+    Presets no_ff;
+};
+
+// Three runs from the same presets, each with one step at step_cycle: the reference phase step, the
+// 5 MHz jump with feed-forward and boost, and the same word step without either.
+SettleSet settle_presets(const Presets& base, const OscFit& fit) {
+    SettleSet set;
+    set.phase = base;
+    set.phase.tphase = base.ref_t0 + (step_cycle - 1.5) * t_ref;
+    set.phase.step = phase_step;
+    set.phase.tstop = base.ref_t0 + (step_cycle + trace_cycles + 3) * t_ref;
+
+    set.jump = base;
+    set.jump.word_cycle = step_cycle;
+    set.jump.jump_cycle = step_cycle;
+    set.jump.jump_step = static_cast<int>(std::lround(5e6 / fit.k_code * 1024.0));
+    set.jump.tstop = base.ref_t0 + (step_cycle - 1) * t_ref + after_jump;
+
+    set.no_ff = base;
+    set.no_ff.word_cycle = step_cycle;
+    set.no_ff.tstop = base.ref_t0 + (step_cycle - 1) * t_ref + after_jump;
+    return set;
+}
+
+Trace trace_of(const SettleResult& run, StepKind kind, double step, bool feed_forward, double t_step,
+               const std::string& source) {
+    Trace heading;
+    heading.kind = kind;
+    heading.step = step;
+    heading.feed_forward = feed_forward;
+    heading.source = source;
+    return step_trace(heading, run.ref, run.div, run.counts, run.divisions, f_ref, t_step, trace_cycles, window);
+}
 
 int loop_bench(const Corner& corner) {
+    const Clock clock;
     const std::string dir = corner.dir;
+    ReplayTally replay;
+
+    note("loop bench at " + corner.name + ": oscillator characterisation, two transistor runs of the oscillator at a time");
     const OscFit fit = corner_fit(corner);
+    // The settling runs start a quarter period before a reference edge, with clk_ref and clk_div
+    // low. Both high at the operating point left a latch of the PFD set, and the pump's first
+    // cycle pulled vint down 0.5 V and vp 150 mV, a start-up of 0.4 us.
     Presets presets = base_presets(fit);
+    presets.ref_t0 = 0.25 * t_ref;
     note("integral gain m " + std::to_string(presets.mantissa) + ", g " + std::to_string(presets.shift) + ": " +
          fmt(integral_gain(presets, fit.k_code) / 1e3, 4) + " kHz a bit");
 
-    // settling run: phase step at 0.1 us, 5 MHz jump with feed-forward at 1.2 us
-    presets.tphase = 0.1e-6;
-    presets.step = phase_step;
-    presets.word_cycle = 180;
-    presets.jump_cycle = 180;
-    presets.jump_step = static_cast<int>(std::lround(5e6 / fit.k_code * 1024.0));
-    const double phase0 = aligned_phase0(corner, dir + "/settle", fit, presets);
-    presets.tstop = 2.4e-6;
-    const SettleResult settle = settle_run(corner, dir + "/settle/run", fit, presets, phase0);
-    const LockFigures lock = lock_figures(settle.ref, settle.div, settle.counts, settle.divisions, presets.tstop);
+    // Two chains side by side: the settling runs after their alignment probes, and the transistor
+    // runs after theirs.
+    const SettleSet set = settle_presets(presets, fit);
+    note("loop bench at " + corner.name + ": alignment probes, then three settling runs (phase step, jump with " +
+         "feed-forward, word step without it, " + fmt(set.jump.tstop * 1e6, 3) + " us at most) and two " +
+         "transistor runs of eleven cycles");
+    SettleResult phase_run, jump_run, no_ff_run;
+    TransistorResult aligned, stepped;
+    Presets cycles = transistor_presets(fit);
+    auto settle_chain = [&] {
+        double vtrip = 0.0;
+        const double phase0 = aligned_phase0(corner, dir + "/settle", fit, presets, vtrip, replay);
+        note("loop bench at " + corner.name + ": settling runs started");
+        run_parallel(
+            {[&] { jump_run = settle_run(corner, dir + "/settle/jump", fit, set.jump, phase0, vtrip, replay); },
+             [&] { no_ff_run = settle_run(corner, dir + "/settle/no_ff", fit, set.no_ff, phase0, vtrip, replay); },
+             [&] { phase_run = settle_run(corner, dir + "/settle/phase", fit, set.phase, phase0, vtrip, replay); }});
+        note("loop bench at " + corner.name + ": settling runs done after " + minutes(clock.seconds()) + " minutes");
+    };
+    auto transistor_chain = [&] {
+        double vtrip = 0.0;
+        cycles = align_transistor(corner, dir + "/tr", cycles, 0.0, vtrip, replay);
+        cycles.tstop = cycles.ref_t0 + 11.5 * t_ref;
+        Presets late = cycles;
+        late.ref_t0 += phase_step;
+        note("loop bench at " + corner.name + ": transistor runs started");
+        run_parallel({[&] { aligned = transistor_run(corner, dir + "/tr/aligned", cycles, vtrip, replay); },
+                      [&] { stepped = transistor_run(corner, dir + "/tr/late", late, vtrip, replay); }});
+        note("loop bench at " + corner.name + ": transistor runs done after " + minutes(clock.seconds()) +
+             " minutes");
+    };
+    run_parallel({settle_chain, transistor_chain});
+    note("loop bench at " + corner.name + ": runs done after " + minutes(clock.seconds()) + " minutes, measuring");
+
+    // lock: the end of the run with the jump
+    const LockFigures lock =
+        lock_figures(jump_run.ref, jump_run.div, jump_run.counts, jump_run.divisions, set.jump.tstop);
+    const std::string source = "settling run at " + corner.name + ", schematic";
     write_lock_data(dir + "/lock.dat",
-                    "settling run at " + corner.name + ", schematic: transistor core, behavioural oscillator and divider",
-                    lock.phase, settle.ref, settle.div, settle.counts, settle.divisions);
+                    "settling run at " + corner.name + ", schematic: transistor core, behavioural oscillator and "
+                    "divider; 5 MHz jump with feed-forward at " + fmt(jump_run.ref.at(step_cycle - 1) * 1e6, 3) + " us",
+                    lock, jump_run.ref, jump_run.div, jump_run.counts, jump_run.divisions);
 
-    const CycleFigures tr = transistor_cycles(corner, dir, fit);
+    // step traces for the comparison with the model
+    const double t_word = jump_run.ref.at(step_cycle - 1) - 1e-12;
+    write_trace(dir + "/phase_step.trace",
+                trace_of(phase_run, StepKind::phase_step, phase_step, false, set.phase.tphase, source));
+    write_trace(dir + "/word_step_ff.trace", trace_of(jump_run, StepKind::word_step, 5e6, true, t_word, source));
+    write_trace(dir + "/word_step_no_ff.trace",
+                trace_of(no_ff_run, StepKind::word_step, 5e6, false, no_ff_run.ref.at(step_cycle - 1) - 1e-12, source));
 
-    note("settling run: figures freq_error_khz and phase_drift_ps; transistor run: power_mw and tr_*");
+    // integral action: the move of vfine over 64 cycles 1.2 us after the step without feed-forward
+    const auto& time = no_ff_run.raw.scale();
+    const double t_step = no_ff_run.ref.at(step_cycle - 1);
+    const double t_last = set.no_ff.tstop - window * t_ref;
+    const double vfine_before = mean_over(time, no_ff_run.raw.get("v(vfine)"), t_step - 30 * t_ref, t_step);
+    const double vfine_after = mean_over(time, no_ff_run.raw.get("v(vfine)"), t_last, set.no_ff.tstop);
+    const double vp_before = mean_over(time, no_ff_run.raw.get("v(xcore.vp)"), t_step - 30 * t_ref, t_step);
+    const double vp_after = mean_over(time, no_ff_run.raw.get("v(xcore.vp)"), t_last, set.no_ff.tstop);
+    note("integral path: vfine moved " + fmt((vfine_after - vfine_before) * 1e3, 4) + " mV, vp " +
+         fmt((vp_after - vp_before) * 1e3, 4) + " mV, over the last 64 cycles of 1.2 us after the step");
+
+    const CycleFigures tr = cycle_figures(corner, aligned, stepped, cycles.tstop);
+    const double t_wander = jump_run.div.back();
+    const Wander wander = frequency_wander(jump_run.div, jump_run.counts, jump_run.divisions, f_ref,
+                                           t_wander - 1e-6, t_wander, 100e-9);
+
+    note("settling runs: freq_error_khz, phase_drift_ps, static_offset_ps and lock_wander_khz from the jump, "
+         "int_share_pct from the word step without feed-forward; transistor runs: power_mw and tr_*");
     print_figure("freq_error_khz", lock.freq_error_khz);
     print_figure("phase_drift_ps", lock.phase_drift_ps);
+    print_figure("static_offset_ps", lock.static_offset * 1e12);
+    print_figure("lock_wander_khz", wander.peak_hz / 1e3);
+    print_figure("int_share_pct", 100.0 * (vfine_after - vfine_before) * fit.k_fine / 5e6);
+    print_figure("prop_share_pct", 100.0 * (vp_after - vp_before) * fit.k_prop / 5e6);
     print_cycles(tr);
+    print_figure("replay_runs", replay.runs());
+    print_figure("replay_mismatches", replay.mismatches());
     print_figure("kfine_mhz_per_v", fit.k_fine / 1e6);
     print_figure("kprop_mhz_per_v", fit.k_prop / 1e6);
     print_figure("cpu_minutes", spice_cpu_seconds() / 60.0);
+    print_figure("wall_minutes", clock.seconds() / 60.0);
     return 0;
 }
 
 // the transistor cycles alone, for design work
 int cycles_bench(const Corner& corner) {
+    ReplayTally replay;
     const OscFit fit = corner_fit(corner);
-    const CycleFigures tr = transistor_cycles(corner, corner.dir, fit);
-    print_cycles(tr);
-    print_figure("cpu_minutes", spice_cpu_seconds() / 60.0);
-    return 0;
-}
-
-// 5 MHz word step without feed-forward: the integral path alone must take the step over from the
-// proportional path. Its share is the move of vfine, averaged over 64 cycles, times K_fine.
-int integ_bench(const Corner& corner) {
-    const std::string dir = corner.dir;
-    const OscFit fit = corner_fit(corner);
-    Presets presets = base_presets(fit);
-    // the step comes after the start-up transient, which lasts about 0.4 us
-    presets.word_cycle = 90;
-    const double phase0 = aligned_phase0(corner, dir + "/integ", fit, presets);
-    presets.tstop = 90 * t_ref + 1.2e-6;
-    const SettleResult run = settle_run(corner, dir + "/integ/run", fit, presets, phase0);
-
-    const auto& time = run.raw.scale();
-    const double t_step = presets.word_cycle * t_ref;
-    const double t_last = presets.tstop - window * t_ref;
-    const double vfine_before = mean_over(time, run.raw.get("v(vfine)"), t_step - 30 * t_ref, t_step);
-    const double vfine_after = mean_over(time, run.raw.get("v(vfine)"), t_last, presets.tstop);
-    const double vp_before = mean_over(time, run.raw.get("v(xcore.vp)"), t_step - 30 * t_ref, t_step);
-    const double vp_after = mean_over(time, run.raw.get("v(xcore.vp)"), t_last, presets.tstop);
-    const double integral_share = (vfine_after - vfine_before) * fit.k_fine / 5e6;
-    const double proportional_share = (vp_after - vp_before) * fit.k_prop / 5e6;
-
-    note("integral path: vfine moved " + fmt((vfine_after - vfine_before) * 1e3, 4) + " mV, vp " +
-         fmt((vp_after - vp_before) * 1e3, 4) + " mV, over the last 64 cycles of 1.2 us after the step");
-    print_figure("int_share_pct", 100.0 * integral_share);
-    print_figure("prop_share_pct", 100.0 * proportional_share);
+    Presets cycles = transistor_presets(fit);
+    double vtrip = 0.0;
+    cycles = align_transistor(corner, corner.dir + "/tr", cycles, 0.0, vtrip, replay);
+    cycles.tstop = cycles.ref_t0 + 11.5 * t_ref;
+    Presets late = cycles;
+    late.ref_t0 += phase_step;
+    TransistorResult aligned, stepped;
+    run_parallel({[&] { aligned = transistor_run(corner, corner.dir + "/tr/aligned", cycles, vtrip, replay); },
+                  [&] { stepped = transistor_run(corner, corner.dir + "/tr/late", late, vtrip, replay); }});
+    print_cycles(cycle_figures(corner, aligned, stepped, cycles.tstop));
+    print_figure("replay_mismatches", replay.mismatches());
     print_figure("cpu_minutes", spice_cpu_seconds() / 60.0);
     return 0;
 }
 
 int full_bench(const Corner& corner) {
     const std::string dir = corner.dir;
+    ReplayTally replay;
     const OscFit fit = corner_fit(corner);
     Presets presets = transistor_presets(fit);
     double vtrip = 0.0;
-    presets = align_transistor(corner, dir + "/full", presets, 0.0, vtrip);
+    presets = align_transistor(corner, dir + "/full", presets, 0.0, vtrip, replay);
     presets.tphase = 0.1e-6;
     presets.step = phase_step;
     presets.word_cycle = 180;
@@ -558,7 +894,7 @@ int full_bench(const Corner& corner) {
     presets.jump_step = static_cast<int>(std::lround(5e6 / fit.k_code * 1024.0));
     presets.tstop = 2.4e-6;
     const double before = spice_cpu_seconds();
-    const TransistorResult run = transistor_run(corner, dir + "/full/run", presets, vtrip);
+    const TransistorResult run = transistor_run(corner, dir + "/full/run", presets, vtrip, replay);
     const double run_cpu = spice_cpu_seconds() - before;
     const std::vector<int> counts = periods_per_division(run.vco, run.div);
     const std::pair<int, int> lag = division_lag(run.raw, run.div, counts, corner.vdd);
@@ -566,13 +902,15 @@ int full_bench(const Corner& corner) {
     const double n_final = division(word_start + word_step);
     const LockFigures lock = lock_figures(run.ref, run.div, counts, divisions, presets.tstop);
     const double f_vco = mean_frequency(run.vco, presets.tstop - 1e-6, presets.tstop);
-    write_lock_data(dir + "/lock.dat", "whole transistor loop at " + corner.name, lock.phase, run.ref, run.div,
-                    counts, divisions);
+    write_lock_data(dir + "/lock.dat", "whole transistor loop at " + corner.name, lock, run.ref, run.div, counts,
+                    divisions);
     std::printf("divider periods against the modulator: %d misses at a lag of %d edges\n", lag.second, lag.first);
     std::printf("whole transistor loop at %s, schematic\n", corner.name.c_str());
     print_figure("freq_error_khz", std::abs(f_vco - n_final * f_ref) / 1e3);
     print_figure("phase_drift_ps", lock.phase_drift_ps);
+    print_figure("static_offset_ps", lock.static_offset * 1e12);
     print_figure("power_mw", mean_power_mw(run.raw, corner.vdd, presets.tstop - 1e-6, presets.tstop));
+    print_figure("replay_mismatches", replay.mismatches());
     print_figure("run_cpu_minutes", run_cpu / 60.0);
     print_figure("cpu_minutes", spice_cpu_seconds() / 60.0);
     return 0;
@@ -584,8 +922,8 @@ int full_bench(const Corner& corner) {
 
 int run_loop_bench(const std::string& mode) {
     const jc::Corner corner = jc::corner_from_env();
+    jc::progress_path = corner.dir + "/progress.txt";
     if (mode == "loop") return jc::loop_bench(corner);
-    if (mode == "integ") return jc::integ_bench(corner);
     if (mode == "cycles") return jc::cycles_bench(corner);
     return jc::full_bench(corner);
 }

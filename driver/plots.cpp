@@ -5,8 +5,9 @@
 
 #include "spice.hpp"
 
-// lock.dat columns: time (us), corrected PFD phase error (ps), frequency error over the last 64
-// reference cycles (kHz). Its first lines are comments that name the run.
+// lock.dat columns: time (us), PFD phase error with the modulator's quantization removed and its
+// level set to the raw PFD offset at the end (ps), frequency error over the last 64 reference cycles
+// (kHz). Its first lines are comments that name the run.
 int plot_loop(const std::string& folder, const std::string& png) {
     const std::string data = folder + "/lock.dat";
     std::ifstream probe(data);
@@ -23,8 +24,8 @@ int plot_loop(const std::string& folder, const std::string& png) {
         << "set grid\n"
         << "set datafile missing '?'\n"
         << "set xlabel 'time (us)'\n"
-        << "set ylabel 'PFD phase error, quantization removed (ps)'\n"
-        << "plot '" << data << "' using 1:2 with lines lw 1 title 'per reference cycle'\n"
+        << "set ylabel 'PFD phase error (ps)'\n"
+        << "plot '" << data << "' using 1:2 with lines lw 1 title 'per reference cycle, quantization removed'\n"
         << "set ylabel 'frequency error, 64-cycle mean (kHz)'\n"
         << "plot '" << data << "' using 1:3 with lines lw 1 title 'output against N x 150 MHz'\n"
         << "unset multiplot\n";

@@ -1,5 +1,6 @@
 #include "spice.hpp"
 
+#include <fcntl.h>
 #include <sys/resource.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
@@ -9,6 +10,7 @@
 #include <cstdlib>
 #include <cstring>
 #include <fstream>
+#include <mutex>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -18,6 +20,7 @@ namespace jc {
 namespace {
 
 double total_cpu = 0.0;
+std::mutex total_lock;
 
 std::string env_or_throw(const char* name) {
     const char* value = std::getenv(name);
@@ -49,9 +52,7 @@ void make_dirs(const std::string& path) {
     }
 }
 
-double child_cpu_seconds() {
-    rusage usage{};
-    getrusage(RUSAGE_CHILDREN, &usage);
+double cpu_seconds(const rusage& usage) {
     return usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
            usage.ru_stime.tv_usec * 1e-6;
 }
@@ -123,21 +124,27 @@ SpiceRun run_spice(const Corner& corner, const std::string& folder, const std::s
     run.log = folder + "/run.log";
     write_text(run.deck, deck_text);
 
-    const double before = child_cpu_seconds();
     pid_t pid = fork();
     if (pid < 0) throw std::runtime_error("cannot start ngspice");
     if (pid == 0) {
+        // only async-signal-safe calls here, as other threads may hold stdio's locks
         if (chdir(folder.c_str()) != 0) _exit(126);
-        FILE* log = std::freopen("run.log", "w", stdout);
-        if (!log) _exit(126);
-        dup2(fileno(stdout), fileno(stderr));
+        const int log = open("run.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (log < 0) _exit(126);
+        dup2(log, 1);
+        dup2(log, 2);
         execlp("ngspice", "ngspice", "-b", "run.sp", static_cast<char*>(nullptr));
         _exit(127);
     }
+    // wait4 gives this run's own CPU time, also while other threads run ngspice
     int status = 0;
-    if (waitpid(pid, &status, 0) < 0) throw std::runtime_error("lost the ngspice process");
-    run.cpu_seconds = child_cpu_seconds() - before;
-    total_cpu += run.cpu_seconds;
+    rusage usage{};
+    if (wait4(pid, &status, 0, &usage) < 0) throw std::runtime_error("lost the ngspice process");
+    run.cpu_seconds = cpu_seconds(usage);
+    {
+        std::lock_guard<std::mutex> hold(total_lock);
+        total_cpu += run.cpu_seconds;
+    }
 
     const std::string log = read_text(run.log);
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
@@ -153,7 +160,10 @@ SpiceRun run_spice(const Corner& corner, const std::string& folder, const std::s
     return run;
 }
 
-double spice_cpu_seconds() { return total_cpu; }
+double spice_cpu_seconds() {
+    std::lock_guard<std::mutex> hold(total_lock);
+    return total_cpu;
+}
 
 std::string fmt(double value, int digits) {
     std::ostringstream out;

@@ -84,6 +84,21 @@ SettledPhase settled_phase_counts(const std::vector<double>& ref_edges,
                                   const std::vector<double>& divisions, double f_ref,
                                   std::size_t window = 64, double max_unpaired_share = 0.05);
 
+// frequency wander in lock
+
+struct Wander {
+    double peak_hz;
+    double rms_hz;
+};
+
+// Sliding mean output frequency over window, in whole divider periods, against the mean division
+// times f_ref, for every window inside [t_begin, t_end]: its largest deviation and its rms about the
+// target. counts[j] oscillator periods and divisions[j] the division in force from div_edges[j] to
+// div_edges[j + 1]. Throws when the edges do not cover the interval.
+Wander frequency_wander(const std::vector<double>& div_edges, const std::vector<int>& counts,
+                        const std::vector<double>& divisions, double f_ref, double t_begin,
+                        double t_end, double window = 100e-9);
+
 // oscillator tuning
 
 struct TuningPoint {
@@ -129,5 +144,54 @@ std::vector<std::pair<double, double>> read_xy_table(const std::string& path);
 TuningFigures tuning_figures(const std::vector<TuningPoint>& table,
                              const TuningRange& range = TuningRange());
 double slope(const std::vector<std::pair<double, double>>& points);
+
+// step-response traces, one entry a reference cycle from the first edge at or after the step
+
+enum class StepKind { phase_step, word_step };
+
+struct Trace {
+    StepKind kind = StepKind::phase_step;
+    double step = 0.0;          // s of reference delay, or Hz at the output
+    bool feed_forward = false;  // word steps only
+    std::string source;
+    std::vector<double> t_ref;  // each column is empty when the file has none
+    std::vector<double> phase_error;
+    std::vector<double> freq_error;
+
+    std::size_t cycles() const;
+};
+
+const std::size_t trace_min_cycles = 150;
+
+Trace read_trace(const std::string& path);
+void write_trace(const std::string& path, const Trace& trace);
+std::string trace_title(const Trace& trace);
+
+// Fills the columns of heading from the edges of a run: counts and divisions as for
+// settled_phase_counts, t_step the time of the step.
+Trace step_trace(Trace heading, const std::vector<double>& ref_edges,
+                 const std::vector<double>& div_edges, const std::vector<int>& counts,
+                 const std::vector<double>& divisions, double f_ref, double t_step,
+                 std::size_t cycles = trace_min_cycles, std::size_t window = 64);
+
+// model against transistors
+
+const std::size_t settling_window_cycles = 150;  // 1 us at 150 MHz
+const std::size_t trace_window_cycles = 64;
+
+struct Agreement {
+    double percent = 0.0;       // largest difference in % of scale
+    std::size_t worst_cycle = 0;
+    double model = 0.0;         // both traces at the worst cycle
+    double transistor = 0.0;
+    double scale = 0.0;         // the step, or the transistor trace's peak
+};
+
+Agreement agree_phase(const Trace& model, const Trace& transistor,
+                      std::size_t cycles = settling_window_cycles);
+Agreement agree_freq(const Trace& model, const Trace& transistor,
+                     std::size_t cycles = settling_window_cycles);
+Agreement agree_trace(const Trace& model, const Trace& transistor,
+                      std::size_t cycles = trace_window_cycles);
 
 }  // namespace jc

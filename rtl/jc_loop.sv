@@ -21,6 +21,7 @@ module jc_loop (
   input  logic signed [18:0] jump_step,
   input  logic [3:0]         band_in,
   input  logic [2:0]         icp_in,
+  input  logic [12:0]        cancel_gain,
   output logic [7:0]         dac,
   output logic [3:0]         p,
   output logic [3:0]         band,
@@ -35,6 +36,7 @@ module jc_loop (
   logic        integer_sync1, integer_sync2;
   logic        word_busy;
   logic        word_load;
+  logic signed [9:0] quant_phase;
 
   // reset release per clock domain
   always_ff @(posedge clk_ref or negedge rst_n)
@@ -59,7 +61,11 @@ module jc_loop (
     .preload       (preload),
     .preload_code  (preload_code),
     .jump          (jump),
+    .jump_boost    (1'b1),
     .jump_step     (jump_step),
+    .boost_hold    (1'b0),
+    .cancel_gain   (cancel_gain),
+    .quant_phase   (quant_phase),
     .code          (code),
     .dac           (dac),
     .boost         (boost)
@@ -103,7 +109,8 @@ module jc_loop (
     .rst_n        (div_rst_n),
     .word         (word_div),
     .integer_mode (integer_sync2),
-    .p            (p)
+    .p            (p),
+    .quant_phase  (quant_phase)
   );
 
 endmodule

@@ -3,14 +3,17 @@
 // MASH 1-1 modulator for the divider, clocked by clk_div. The word holds N with 5 integer and
 // 16 fraction bits; two cascaded accumulators give y = c1 + c2 - c2' in {-1, 0, 1, 2}, and
 // P = N_int + y - 16 makes the chain divide by N_int + y. In integer mode both accumulators
-// are cleared and the chain divides by N_int, which the band search uses.
+// are cleared and the chain divides by N_int, which the band search uses. quant_phase is the sum
+// of y less the word's fraction so far, the oscillator periods by which the divider edge lags an
+// exact divider, for the integral path to cancel.
 
 module jc_mash11 (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [20:0] word,
   input  logic        integer_mode,
-  output logic [3:0]  p
+  output logic [3:0]  p,
+  output logic signed [9:0] quant_phase
 );
 
   logic [15:0]       first, second;
@@ -59,5 +62,10 @@ module jc_mash11 (
         p <= division[3:0];
     end
   end
+
+  // c2 - first / 2^16 in 2^-8 periods, registered on the falling edge for the clk_ref side
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) quant_phase <= '0;
+    else        quant_phase <= $signed({1'b0, carry_last, 8'b0}) - $signed({2'b0, first[15:8]});
 
 endmodule

@@ -19,6 +19,7 @@ module jc_loop_cosim (
   int integer_run  = 0;
   int freeze_run   = 0;
   int trace        = 0;
+  int cancel_gain  = 0;         // 2^-10 LSB a period of quantization phase, 0 for none
 
   logic        rst_n, boot_clock, booting;
   logic        clk_ref, clk_div;
@@ -47,6 +48,7 @@ module jc_loop_cosim (
     void'($value$plusargs("integer=%d", integer_run));
     void'($value$plusargs("freeze=%d", freeze_run));
     void'($value$plusargs("trace=%d", trace));
+    void'($value$plusargs("cancel=%d", cancel_gain));
     out        = {8'(preload_code >> 10), 4'(word_start / 65536 - 16), 4'(band_preset), 3'(icp_preset), 1'b0};
     word       = 21'(word_start);
     jump       = 1'b0;
@@ -97,6 +99,7 @@ module jc_loop_cosim (
     .jump_step     (19'(jump_size)),
     .band_in       (4'(band_preset)),
     .icp_in        (3'(icp_preset)),
+    .cancel_gain   (13'(cancel_gain)),
     .dac           (dac),
     .p             (p),
     .band          (band),

@@ -14,7 +14,11 @@ module jc_intfilt_tb;
   logic               preload = 1'b0;
   logic [17:0]        preload_code = '0;
   logic               jump = 1'b0;
+  logic               jump_boost = 1'b1;
   logic signed [18:0] jump_step = '0;
+  logic               boost_hold = 1'b0;
+  logic [12:0]        cancel_gain = '0;
+  logic signed [9:0]  quant_phase = '0;
   logic [17:0]        code;
   logic [7:0]         dac;
   logic               boost;
@@ -74,7 +78,8 @@ module jc_intfilt_tb;
     end
   endtask
 
-  // dac stays within one LSB above the code's integer part, capped at 255
+  // dac stays from 1 below to 2 above the code's integer part, clipped to 0 and 255, and an
+  // integer code after a preload reaches it exactly
   task automatic hold_dac(input logic [17:0] value, input string name);
     int    errors = 0;
     int    low, high;
@@ -82,7 +87,11 @@ module jc_intfilt_tb;
     freeze = 1'b1;
     load(value);
     low  = value >> 10;
-    high = low == 255 || value[9:0] == 0 ? low : low + 1;
+    high = low;
+    if (value[9:0] != 0) begin
+      low  = low == 0 ? 0 : low - 1;
+      high = high >= 253 ? 255 : high + 2;
+    end
     repeat (2) cycle();
     repeat (300) begin
       if ($isunknown(dac) || dac < low || dac > high) begin
@@ -96,22 +105,94 @@ module jc_intfilt_tb;
     report(name, errors, detail);
   endtask
 
-  // mean of 1024 dac samples against the frozen code
+  // From a preload on, the dac codes less the frozen code sum to less than one LSB at every
+  // cycle, which holds from code 1 to 254 where nothing clips.
   task automatic mean_dac(input logic [17:0] value);
-    int    sum = 0;
-    string name;
+    int    errors = 0;
+    int    error_sum = 0;
+    string detail = "";
     freeze = 1'b1;
     load(value);
-    repeat (2) cycle();
+    repeat (4096) begin
+      cycle();
+      error_sum += $isunknown(dac) ? 1000000 : 1024 * int'(dac) - int'(value);
+      if (error_sum >= 1024 || error_sum <= -1024) begin
+        if (errors == 0)
+          detail = $sformatf("error sum %0d/1024 LSB after dac %0d", error_sum, dac);
+        errors++;
+      end
+    end
+    report($sformatf("intfilt_mean_%0d_%0d", value >> 10, value[9:0]), errors, detail);
+  endtask
+
+  // In the guard codes the clipped dac still averages to within one LSB of the code.
+  task automatic guard_mean(input logic [17:0] value);
+    int sum = 0;
+    freeze = 1'b1;
+    load(value);
+    repeat (2048) begin
+      cycle();
+      sum += $isunknown(dac) ? -1000000 : int'(dac);
+    end
+    report($sformatf("intfilt_guard_mean_%0d_%0d", value >> 10, value[9:0]),
+           sum - 2 * int'(value) >= 2048 || 2 * int'(value) - sum >= 2048,
+           $sformatf("2048 dac samples sum to %0d, code is %0d units", sum, value));
+  endtask
+
+  // Idle tone. The dac codes pass one pole of 8 cycles (the ladder's 3.2 MHz pole) and a
+  // 15-cycle mean (100 ns), and the result must stay within 0.015 LSB of the code, about 28 kHz
+  // at 1.9 MHz/LSB. A first-order requantizer gives 0.038 LSB at fraction 0.02 and 0.057 near
+  // an integer.
+  task automatic idle_tone(input logic [17:0] value, input logic [17:0] start, input string name);
+    real   filtered, target, mean, worst = 0.0;
+    real   history[15];
+    int    errors = 0;
+    freeze = 1'b1;
+    load(start);
+    repeat (200) cycle();
+    if (value != start) begin
+      jump      = 1'b1;
+      jump_step = 19'(int'(value) - int'(start));
+      cycle();
+      jump = 1'b0;
+    end
+    target   = real'(value) / 1024.0;
+    filtered = target;
+    for (int index = 0; index < 4000; index++) begin
+      cycle();
+      if ($isunknown(dac)) errors++;
+      filtered += (real'(dac) - filtered) / 8.0;
+      history[index % 15] = filtered;
+      if (index >= 100) begin
+        mean = 0.0;
+        foreach (history[slot]) mean += history[slot] / 15.0;
+        if (mean - target > worst) worst = mean - target;
+        if (target - mean > worst) worst = target - mean;
+      end
+    end
+    if (worst > 0.015) errors++;
+    report(name, errors, $sformatf("filtered 100 ns mean strayed %.4f LSB", worst));
+  endtask
+
+  // mean of 1024 dac samples against the frozen code less gain * phase / 256
+  task automatic cancel_mean(input logic [17:0] value, input int gain, input int phase);
+    int    sum = 0, expected;
+    string name;
+    freeze      = 1'b1;
+    cancel_gain = 13'(gain);
+    quant_phase = 10'(phase);
+    load(value);
+    repeat (3) cycle();
     repeat (1024) begin
       sum += $isunknown(dac) ? -100000 : int'(dac);
       cycle();
     end
-    name = $sformatf("intfilt_mean_%0d_%0d", value >> 10, value[9:0]);
-    if (sum - int'(value) > 1 || int'(value) - sum > 1)
-      report(name, 1, $sformatf("1024 dac samples sum to %0d, code is %0d units", sum, value));
-    else
-      report(name, 0, "");
+    expected = int'(value) - ((gain * phase) >>> 8);
+    name = $sformatf("intfilt_cancel_%0d_%0d", gain, phase);
+    report(name, sum - expected > 1 || expected - sum > 1,
+           $sformatf("1024 dac samples sum to %0d, expected %0d", sum, expected));
+    cancel_gain = '0;
+    quant_phase = '0;
   endtask
 
   // A jump in cycle 0 adds its step on top of the normal one. Cycles 1 to 75 step four times
@@ -263,15 +344,78 @@ module jc_intfilt_tb;
     // requantizer mean
     mean_dac(18'd128 << 10);
     mean_dac((18'd128 << 10) + 18'd341);
+    mean_dac((18'd128 << 10) + 18'd20);
     mean_dac(18'd17 << 10 | 18'd777);
-    mean_dac(18'd1);
-    mean_dac(18'd1023);
+    mean_dac(18'd1 << 10 | 18'd1);
+    mean_dac(18'd1 << 10 | 18'd1023);
     mean_dac(18'd200 << 10 | 18'd512);
     mean_dac(18'd250 << 10 | 18'd1023);
-    mean_dac(18'd254 << 10 | 18'd1023);
-    mean_dac(18'd255 << 10);
+    mean_dac(18'd253 << 10 | 18'd1023);
+    mean_dac(18'd254 << 10);
     for (int index = 0; index < 4; index++)
-      mean_dac(18'($unsigned($random(seed)) % (255 * 1024)));
+      mean_dac(18'd1024 + 18'($unsigned($random(seed)) % (253 * 1024)));
+    guard_mean(18'd0);
+    guard_mean(18'd1);
+    guard_mean(18'd512);
+    guard_mean(18'd1023);
+    guard_mean(18'd254 << 10 | 18'd1);
+    guard_mean(18'd254 << 10 | 18'd1023);
+    guard_mean(18'd255 << 10);
+    guard_mean(18'd255 << 10 | 18'd512);
+    guard_mean(CODE_MAX);
+
+    // no slow tone near an integer, from a preload or from residues left by another code
+    idle_tone((18'd128 << 10) + 18'd20, (18'd128 << 10) + 18'd20, "intfilt_tone_128_20");
+    idle_tone((18'd128 << 10) + 18'd1, (18'd128 << 10) + 18'd1, "intfilt_tone_128_1");
+    idle_tone((18'd128 << 10) + 18'd1003, (18'd128 << 10) + 18'd1003, "intfilt_tone_128_1003");
+    idle_tone((18'd128 << 10) + 18'd1023, (18'd128 << 10) + 18'd1023, "intfilt_tone_128_1023");
+    idle_tone(18'd128 << 10, (18'd128 << 10) + 18'd341, "intfilt_tone_128_0_after_341");
+    idle_tone((18'd128 << 10) + 18'd20, (18'd128 << 10) + 18'd700, "intfilt_tone_128_20_after_700");
+
+    // quantization cancelling: a late divider edge lowers the code, an early one raises it
+    cancel_mean(18'd128 << 10, 3595, 100);
+    cancel_mean((18'd128 << 10) + 18'd341, 3595, -100);
+    cancel_mean(18'd100 << 10 | 18'd777, 4494, 255);
+    cancel_mean(18'd100 << 10 | 18'd777, 8191, -256);
+
+    // The code moves on the second edge after the phase: one edge takes it across, one makes the code.
+    errors      = 0;
+    freeze      = 1'b1;
+    cancel_gain = 13'd1024;
+    load(18'd128 << 10);
+    repeat (3) cycle();
+    quant_phase = 10'sd256;
+    cycle();
+    if (dac !== 8'd128) errors++;
+    cycle();
+    if (dac !== 8'd127) errors++;
+    quant_phase = -10'sd256;
+    cycle();
+    if (dac !== 8'd127) errors++;
+    cycle();
+    if (dac !== 8'd129) errors++;
+    report("intfilt_cancel_latency", errors, $sformatf("dac %0d", dac));
+
+    // the cancelled code saturates at both ends
+    errors      = 0;
+    cancel_gain = 13'd8191;
+    quant_phase = 10'sd256;
+    load(18'd3 << 10);
+    repeat (3) cycle();
+    repeat (50) begin
+      if (dac !== 8'd0) errors++;
+      cycle();
+    end
+    quant_phase = -10'sd256;
+    load(18'd252 << 10);
+    repeat (3) cycle();
+    repeat (50) begin
+      if (dac !== 8'd255) errors++;
+      cycle();
+    end
+    report("intfilt_cancel_saturate", errors, $sformatf("dac %0d", dac));
+    cancel_gain = '0;
+    quant_phase = '0;
 
     // feed-forward jump and boost
     freeze        = 1'b1;
@@ -296,6 +440,40 @@ module jc_intfilt_tb;
     boosted_jump(0, -3658);
     boosted_jump(1, -3658);
 
+    // a jump without boost steps the code only, and a held boost raises the gain while held
+    errors = 0;
+    freeze        = 1'b0;
+    gain_mantissa = 3'd7;
+    gain_shift    = 3'd2;
+    tdc_bit       = 1'b1;
+    repeat (80) cycle();
+    load(18'd128 << 10);
+    jump_boost = 1'b0;
+    jump       = 1'b1;
+    jump_step  = 19'sd3658;
+    previous   = code;
+    cycle();
+    jump       = 1'b0;
+    jump_boost = 1'b1;
+    if (int'(code) - previous != 3658 + 28 || boost !== 1'b0) errors++;
+    previous = code;
+    cycle();
+    if (int'(code) - previous != 28) errors++;
+    report("intfilt_jump_without_boost", errors, $sformatf("boost %0b", boost));
+
+    errors     = 0;
+    boost_hold = 1'b1;
+    repeat (100) begin
+      previous = code;
+      cycle();
+      if (int'(code) - previous != 112 || boost !== 1'b1) errors++;
+    end
+    boost_hold = 1'b0;
+    previous   = code;
+    cycle();
+    if (int'(code) - previous != 28 || boost !== 1'b0) errors++;
+    report("intfilt_boost_hold", errors, "held boost did not give four times the step");
+
     // freeze
     errors = 0;
     freeze        = 1'b1;
@@ -314,8 +492,8 @@ module jc_intfilt_tb;
 
   // watchdog
   initial begin
-    repeat (30000) @(posedge clk);
-    $display("FAIL intfilt_watchdog: bench did not finish in 30000 cycles");
+    repeat (200000) @(posedge clk);
+    $display("FAIL intfilt_watchdog: bench did not finish in 200000 cycles");
     $finish;
   end
 

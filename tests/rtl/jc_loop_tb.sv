@@ -18,6 +18,7 @@ module jc_loop_tb;
   logic signed [18:0] jump_step = '0;
   logic [3:0]         band_in = 4'd8;
   logic [2:0]         icp_in = 3'd4;
+  logic [12:0]        cancel_gain = '0;
   logic [7:0]         dac;
   logic [3:0]         p;
   logic [3:0]         band;

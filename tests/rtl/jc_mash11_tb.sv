@@ -8,6 +8,7 @@ module jc_mash11_tb;
   logic [20:0] word = 21'd1878699;
   logic        integer_mode = 1'b0;
   logic [3:0]  p;
+  logic signed [9:0] quant_phase;
 
   jc_mash11 dut (.*);
 
@@ -54,6 +55,32 @@ module jc_mash11_tb;
       if (p !== 4'(expected) && errors++ == 0)
         detail = $sformatf("p %0d in integer mode, expected %0d", p, expected);
       cycle();
+    end
+    report(name, errors, detail);
+  endtask
+
+  // From reset, quant_phase after each falling edge is the division's error summed so far, truncated
+  // to 2^-8 periods, so it lies up to 1/256 above the exact sum. Integer mode holds it at zero.
+  task automatic phase_sum(input logic [20:0] value, input logic integer_run, input string name);
+    int    errors = 0;
+    real   fraction, error_sum = 0.0, reading;
+    string detail = "";
+    fraction = integer_run ? 0.0 : value[15:0] / 65536.0;
+    @(posedge clk);
+    #1;
+    rst_n        = 1'b0;
+    word         = value;
+    integer_mode = integer_run;
+    #1;
+    rst_n = 1'b1;
+    repeat (1000) begin
+      cycle();
+      error_sum += ($isunknown(p) ? 100.0 : int'(p) + 16 - int'(value[20:16])) - fraction;
+      @(negedge clk);
+      #0.5;
+      reading = $isunknown(quant_phase) ? 100.0 : quant_phase / 256.0;
+      if ((reading < error_sum - 1.0e-6 || reading > error_sum + 1.0 / 256 + 1.0e-6) && errors++ == 0)
+        detail = $sformatf("quant_phase %.5f for an error sum of %.5f", reading, error_sum);
     end
     report(name, errors, detail);
   endtask
@@ -106,13 +133,19 @@ module jc_mash11_tb;
     shaping(21'd1880883, "mash_shaping_28_700");
     shaping(21'd1922389, "mash_shaping_29_333");
 
+    // quantization phase
+    phase_sum(21'd1878699, 1'b0, "mash_phase_28_667");
+    phase_sum(21'd1880883, 1'b0, "mash_phase_28_700");
+    phase_sum(21'd1835009, 1'b0, "mash_phase_28_0000153");
+    phase_sum(21'd1880883, 1'b1, "mash_phase_integer");
+
     $finish;
   end
 
   // watchdog
   initial begin
-    repeat (30000) @(posedge clk);
-    $display("FAIL mash_watchdog: bench did not finish in 30000 cycles");
+    repeat (40000) @(posedge clk);
+    $display("FAIL mash_watchdog: bench did not finish in 40000 cycles");
     $finish;
   end
 

@@ -1,0 +1,54 @@
+model bench: loop filter with the proportional varactor, small-signal admittances, oscillator off
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/models/coil_pi.spice
+
+vdd vdd 0 {vdd}
+vreg vreg 0 @VREG@
+vvar vvar 0 @VVAR@
+vcm vcm 0 @VCM@
+vfine vfine 0 0.5
+ivco 0 ib_vco @IB_VCO@
+vhigh hx 0 {vdd}
+rb3 hx b3 1k
+rb2 0 b2 1k
+rb1 0 b1 1k
+rb0 0 b0 1k
+
+xrc vp vcm vprop 0 prop_rc
+cw_vp vp 0 10f
+cw_vprop vprop 0 16f
+xvco tank_p tank_n 0 b3 b2 b1 b0 vfine vprop vvar ib_vco 0 vco
+xcoil tank_p tank_n vreg 0 coil_pi
+
+* test currents into vp and vprop
+ivp 0 vp dc 0 ac 1
+ivprop 0 vprop dc 0 ac 0
+
+.control
+* from vp: impedance at 1 kHz and at 5 MHz, and the ripple filter's transfer at 5 MHz
+ac lin 1 1e3 1e3
+let z_low = real(v(vp))
+echo "fit_zvp_low = $&z_low"
+destroy $curplot
+ac lin 1 5e6 5e6
+let y = 1/v(vp)
+let hinv = v(vp)/v(vprop)
+let y_re = real(y)
+let y_im = imag(y)
+let h_re = real(hinv)
+let h_im = imag(hinv)
+echo "fit_yvp_re = $&y_re"
+echo "fit_yvp_im = $&y_im"
+echo "fit_hinv_re = $&h_re"
+echo "fit_hinv_im = $&h_im"
+destroy $curplot
+
+* from vprop: the resistance to vcm at 1 kHz
+alter ivp ac = 0
+alter ivprop ac = 1
+ac lin 1 1e3 1e3
+let zr = real(v(vprop))
+echo "fit_zvprop_low = $&zr"
+.endc
+.end

@@ -1,0 +1,283 @@
+#include "fitmath.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+
+namespace jc {
+
+namespace {
+
+void check_axes(const std::vector<double>& time, const std::vector<double>& value, const char* what) {
+    if (time.size() != value.size() || time.size() < 3)
+        throw std::runtime_error(std::string(what) + ": needs at least 3 points of time and value");
+}
+
+}  // namespace
+
+Waveform read_waveform(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    Waveform trace;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        const auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream fields(line);
+        std::string first, second, extra;
+        if (!(fields >> first)) continue;
+        if (!(fields >> second) || (fields >> extra))
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected two columns");
+        double t = 0.0, v = 0.0;
+        try {
+            std::size_t used_t = 0, used_v = 0;
+            t = std::stod(first, &used_t);
+            v = std::stod(second, &used_v);
+            if (used_t != first.size() || used_v != second.size()) throw std::invalid_argument(line);
+        } catch (const std::exception&) {
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": not a number: '" + line + "'");
+        }
+        if (!std::isfinite(t) || !std::isfinite(v))
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": value is not finite");
+        if (!trace.time.empty() && t <= trace.time.back())
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": time does not rise");
+        trace.time.push_back(t);
+        trace.value.push_back(v);
+    }
+    if (trace.time.size() < 3) throw std::runtime_error(path + ": fewer than 3 points");
+    return trace;
+}
+
+double sample_at(const std::vector<double>& time, const std::vector<double>& value, double t) {
+    check_axes(time, value, "sample_at");
+    if (t <= time.front()) return value.front();
+    if (t >= time.back()) return value.back();
+    const auto upper = std::upper_bound(time.begin(), time.end(), t);
+    const std::size_t i = static_cast<std::size_t>(upper - time.begin());
+    const double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
+    return value[i - 1] + share * (value[i] - value[i - 1]);
+}
+
+double integral(const std::vector<double>& time, const std::vector<double>& value, double t0, double t1) {
+    check_axes(time, value, "integral");
+    if (!(t1 > t0) || t0 < time.front() || t1 > time.back())
+        throw std::runtime_error("integral: window " + std::to_string(t0) + " to " + std::to_string(t1) +
+                                 " s is not inside the trace");
+    double sum = 0.0;
+    double t_last = t0;
+    double v_last = sample_at(time, value, t0);
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        if (time[i] <= t0) continue;
+        if (time[i] >= t1) break;
+        sum += 0.5 * (v_last + value[i]) * (time[i] - t_last);
+        t_last = time[i];
+        v_last = value[i];
+    }
+    sum += 0.5 * (v_last + sample_at(time, value, t1)) * (t1 - t_last);
+    return sum;
+}
+
+TwoPoles two_poles_from_step(const std::vector<double>& time, const std::vector<double>& value, double t_step) {
+    check_axes(time, value, "step fit");
+    for (double v : value)
+        if (!std::isfinite(v)) throw std::runtime_error("step fit: the trace holds a value that is not finite");
+    if (!(t_step > time.front() && t_step < time.back()))
+        throw std::runtime_error("step fit: the step is not inside the trace");
+
+    TwoPoles poles;
+    poles.start = sample_at(time, value, t_step);
+    const double tail_start = time.back() - 0.05 * (time.back() - t_step);
+    poles.end = integral(time, value, tail_start, time.back()) / (time.back() - tail_start);
+    const double height = poles.end - poles.start;
+    if (!(std::abs(height) > 0.0)) throw std::runtime_error("step fit: the trace does not move");
+
+    // normalized error, and its area and time-weighted area after the step
+    std::vector<double> error(time.size()), weighted(time.size());
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        error[i] = (poles.end - value[i]) / height;
+        weighted[i] = (time[i] - t_step) * error[i];
+    }
+    for (std::size_t i = 0; i < time.size(); ++i)
+        if (time[i] >= tail_start && std::abs(error[i]) > 2e-3)
+            throw std::runtime_error("step fit: the trace has not settled in its last 5 %");
+    const double area = integral(time, error, t_step, time.back());
+    const double moment = integral(time, weighted, t_step, time.back());
+    const double product = area * area - moment;
+    const double discriminant = area * area - 4.0 * product;
+    if (!(area > 0.0) || !(product > 0.0))
+        throw std::runtime_error("step fit: the step is not that of two real poles (area " + std::to_string(area) +
+                                 " s, product " + std::to_string(product) + " s^2)");
+    if (discriminant < -1e-3 * area * area)
+        throw std::runtime_error("step fit: the poles are complex, the step rings");
+    const double root = std::sqrt(std::max(0.0, discriminant));
+    poles.tau_slow = 0.5 * (area + root);
+    poles.tau_fast = 0.5 * (area - root);
+    if (!(poles.tau_fast > 0.0)) throw std::runtime_error("step fit: the fast pole is not positive");
+    if (time.back() - t_step < 8.0 * poles.tau_slow)
+        throw std::runtime_error("step fit: the trace is shorter than 8 slow time constants");
+    poles.f_low = 1.0 / (2.0 * M_PI * poles.tau_slow);
+    poles.f_high = 1.0 / (2.0 * M_PI * poles.tau_fast);
+    return poles;
+}
+
+double settle_time(const std::vector<double>& time, const std::vector<double>& value, double t_start,
+                   double tolerance) {
+    check_axes(time, value, "settling");
+    const double final_value = value.back();
+    if (!(std::abs(final_value) > 0.0)) throw std::runtime_error("settling: the final value is zero");
+    const double tail_start = time.back() - 0.05 * (time.back() - t_start);
+    double last_out = t_start;
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        if (!std::isfinite(value[i])) throw std::runtime_error("settling: a value is not finite");
+        const double miss = std::abs(value[i] / final_value - 1.0);
+        if (time[i] >= tail_start && miss > 0.25 * tolerance)
+            throw std::runtime_error("settling: the trace still moves in its last 5 %");
+        if (time[i] >= t_start && miss > tolerance) last_out = i + 1 < time.size() ? time[i + 1] : time[i];
+    }
+    return last_out - t_start;
+}
+
+PumpCurrents currents_from_charge(const std::vector<std::pair<double, double>>& offset_charge) {
+    std::vector<std::pair<double, double>> late, early;
+    bool has_zero = false;
+    for (const auto& point : offset_charge) {
+        if (!std::isfinite(point.first) || !std::isfinite(point.second))
+            throw std::runtime_error("pump currents: an offset or charge is not finite");
+        if (point.first >= 0.0) late.push_back(point);
+        if (point.first <= 0.0) early.push_back(point);
+        has_zero = has_zero || point.first == 0.0;
+    }
+    auto fit = [](const std::vector<std::pair<double, double>>& points, const char* side) {
+        double low = 1e9, high = -1e9;
+        for (const auto& point : points) {
+            low = std::min(low, point.first);
+            high = std::max(high, point.first);
+        }
+        if (points.size() < 2 || !(high > low))
+            throw std::runtime_error(std::string("pump currents: the ") + side + " side needs two offsets");
+        double mean_x = 0.0, mean_y = 0.0;
+        for (const auto& point : points) {
+            mean_x += point.first;
+            mean_y += point.second;
+        }
+        mean_x /= points.size();
+        mean_y /= points.size();
+        double sxx = 0.0, sxy = 0.0;
+        for (const auto& point : points) {
+            sxx += (point.first - mean_x) * (point.first - mean_x);
+            sxy += (point.first - mean_x) * (point.second - mean_y);
+        }
+        return sxy / sxx;
+    };
+    if (!has_zero) throw std::runtime_error("pump currents: no cycle at zero offset");
+    PumpCurrents currents;
+    currents.up = fit(late, "late");
+    currents.dn = fit(early, "early");
+    return currents;
+}
+
+double overlap(const std::vector<double>& time, const std::vector<double>& a, const std::vector<double>& b,
+               double level, double t0, double t1) {
+    check_axes(time, a, "overlap");
+    check_axes(time, b, "overlap");
+    std::vector<double> both(time.size());
+    for (std::size_t i = 0; i < time.size(); ++i)
+        both[i] = std::min(a[i], b[i]) - level;
+    // time above zero, with the crossings interpolated
+    double sum = 0.0;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        const double start = std::max(t0, time[i - 1]);
+        const double end = std::min(t1, time[i]);
+        if (end <= start) continue;
+        const double v0 = sample_at(time, both, start);
+        const double v1 = sample_at(time, both, end);
+        if (v0 >= 0.0 && v1 >= 0.0)
+            sum += end - start;
+        else if (v0 >= 0.0 || v1 >= 0.0)
+            sum += (end - start) * std::max(v0, v1) / std::abs(v1 - v0);
+    }
+    return sum;
+}
+
+Threshold staircase_threshold(const std::vector<double>& up_levels, const std::vector<int>& up_bits,
+                              const std::vector<double>& down_levels, const std::vector<int>& down_bits) {
+    auto pass = [](const std::vector<double>& levels, const std::vector<int>& bits, int from, const char* name) {
+        if (levels.size() != bits.size() || levels.size() < 2)
+            throw std::runtime_error(std::string("comparator threshold: the ") + name + " pass is too short");
+        std::size_t change = 0;
+        int changes = 0;
+        for (std::size_t i = 0; i < bits.size(); ++i) {
+            if (bits[i] != 0 && bits[i] != 1) throw std::runtime_error("comparator threshold: a bit is not 0 or 1");
+            if (i > 0 && bits[i] != bits[i - 1]) {
+                ++changes;
+                change = i;
+            }
+        }
+        if (bits.front() != from || changes != 1)
+            throw std::runtime_error(std::string("comparator threshold: the ") + name +
+                                     " pass does not change its bit exactly once from " + std::to_string(from));
+        return 0.5 * (levels[change - 1] + levels[change]);
+    };
+    Threshold threshold;
+    threshold.rising = pass(up_levels, up_bits, 0, "rising");
+    threshold.falling = pass(down_levels, down_bits, 1, "falling");
+    return threshold;
+}
+
+std::map<std::string, double> log_figures(const std::string& text, const std::string& prefix) {
+    static const std::regex line_pattern("^\\s*([A-Za-z_][A-Za-z0-9_]*)\\s*=\\s*(\\S*)\\s*$");
+    std::map<std::string, double> figures;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::smatch found;
+        if (!std::regex_match(line, found, line_pattern)) continue;
+        const std::string name = found[1];
+        if (name.compare(0, prefix.size(), prefix) != 0) continue;
+        const std::string number = found[2];
+        std::size_t used = 0;
+        double value = 0.0;
+        try {
+            value = std::stod(number, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (number.empty() || used != number.size() || !std::isfinite(value))
+            throw std::runtime_error("figure " + name + " is not a number: '" + number + "'");
+        figures[name] = value;
+    }
+    return figures;
+}
+
+double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& where) {
+    const auto found = figures.find(name);
+    if (found == figures.end()) throw std::runtime_error(where + ": no figure " + name);
+    return found->second;
+}
+
+void fill_from_shape(std::vector<std::vector<double>>& table, const std::vector<bool>& full, std::size_t mid) {
+    if (full.size() != table.size()) throw std::runtime_error("shape fill: one flag a band is needed");
+    const std::size_t columns = table.empty() ? 0 : table.front().size();
+    if (mid >= columns) throw std::runtime_error("shape fill: the middle column is outside the table");
+    for (const auto& row : table)
+        if (row.size() != columns) throw std::runtime_error("shape fill: the bands differ in length");
+    for (std::size_t band = 0; band < table.size(); ++band) {
+        if (full[band]) continue;
+        std::size_t nearest = table.size();
+        for (std::size_t other = 0; other < table.size(); ++other) {
+            const auto gap = [&](std::size_t b) { return b > band ? b - band : band - b; };
+            if (full[other] && (nearest == table.size() || gap(other) < gap(nearest))) nearest = other;
+        }
+        if (nearest == table.size()) throw std::runtime_error("shape fill: no band has the full curve");
+        const double ratio = table[band][mid] / table[nearest][mid];
+        for (std::size_t c = 0; c < columns; ++c)
+            if (c != mid) table[band][c] = table[band][mid] + (table[nearest][c] - table[nearest][mid]) * ratio * ratio * ratio;
+    }
+}
+
+}  // namespace jc

@@ -1,0 +1,772 @@
+#include "modelfit.hpp"
+
+#include <sys/resource.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <mutex>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "fitmath.hpp"
+#include "jcmeas.hpp"
+#include "jobs.hpp"
+#include "spice.hpp"
+
+namespace jc {
+
+namespace {
+
+constexpr double f_ref = 150e6;
+constexpr double t_ref = 1.0 / f_ref;
+
+// oscillator table
+const std::vector<int> osc_codes{16, 72, 128, 184, 239};
+constexpr int kprop_band = 8;
+constexpr int mid_code = 128;
+// The curve is S-shaped, steep between codes 72 and 184, so the bands that the loop can lock in get
+// every code of the table. Those are the bands whose code 128 lies within a band step and a count
+// of a frame's centre. The others serve the band search, which runs at code 128, and take their
+// shape from the nearest full band.
+constexpr double full_band_low = 4.21e9;
+constexpr double full_band_high = 4.39e9;
+constexpr double kprop_step = 0.05;  // V of vprop either side of V_cm
+constexpr double push_share = 0.15;  // of the regulator's reference current, about 60 mV of vreg
+// The window reads up to 7 MHz high at mid codes against 6 to 10 ns, and under 2 MHz at the end
+// codes, because the regulator dips by about 10 mV for 3 ns as the oscillation starts. A window that
+// late would cost more than twice the CPU time of the table.
+constexpr double osc_start = 1.3e-9;
+constexpr double osc_stop = 2.4e-9;
+
+// pumps: the divider's offset in each cycle, the second cycle of each pair is measured
+constexpr double pump_t0 = 2e-9;
+constexpr double pump_offset = 0.2e-9;
+const std::vector<double> pump_offsets{0.0, 0.0, pump_offset, pump_offset, -pump_offset, -pump_offset};
+constexpr double vint_step = 0.03;  // V above or below V_cm, for a steady bit
+
+// comparator staircase, mV from V_cm, up and then down
+constexpr double tdc_t0 = 1e-9;
+const std::vector<double> staircase_mv{-4, -3, -2, -1, 0, 1, 2, 3, 4, 4, 3, 2, 1, 0, -1, -2, -3, -4};
+
+constexpr double dac_step_time = 5.025e-9;
+constexpr double start_enable = 100e-9;
+constexpr double vco_enable = 1e-9;
+
+struct Levels {
+    double ib_vco = 0.0;
+    double ib_cml = 0.0;
+    double ib_buf = 0.0;
+    double icp_ref = 0.0;
+    double ib_ldo = 0.0;
+    double vreg = 0.0;
+    double vcm = 0.0;
+    double vvar = 0.0;
+    double vrefdac = 0.0;
+    std::vector<double> vfine;  // at osc_codes
+    std::map<int, double> vfine_at;
+};
+
+struct OscRun {
+    double freq = 0.0;
+    double vprop = 0.0;
+    double vreg = 0.0;
+};
+
+struct PumpRun {
+    std::vector<double> offsets;    // s, divider edge minus reference edge at the PFD
+    std::vector<double> charge_vp;  // C a cycle into vp
+    std::vector<double> charge_vint;
+    std::vector<int> bits;          // bit at the end of each cycle
+    double delay = 0.0;             // s, PFD input edge to pump switch, mean
+    double overlap = 0.0;           // s, up and dn both on at zero offset
+};
+
+struct TdcRun {
+    double cint = 0.0;
+    Threshold threshold;
+};
+
+struct RcFit {
+    double rp = 0.0, cp = 0.0, rr = 0.0, cr = 0.0;
+};
+
+struct StartRun {
+    double bias = 0.0, ldo = 0.0, vcm = 0.0, vrefdac = 0.0;
+};
+
+struct Fits {
+    Levels levels;
+    std::vector<std::vector<double>> osc_table;  // [band][code index]
+    double kprop = 0.0, kpush = 0.0;
+    double pump_up = 0.0, pump_dn = 0.0, pfd_reset = 0.0, pfd_delay = 0.0, pump_q0 = 0.0;
+    double tdc_up = 0.0, tdc_dn = 0.0, tdc_qfb = 0.0, tdc_cint = 0.0, tdc_offset = 0.0, tdc_hysteresis = 0.0;
+    RcFit rc;
+    TwoPoles dac;
+    double div_delay = 0.0;
+    StartRun start;
+    double vco_start = 0.0;
+};
+
+// CPU seconds of each kind of block run, for the bench's budget
+std::mutex cpu_lock;
+std::map<std::string, double> cpu_by_kind;
+
+SpiceRun simulate(const Corner& corner, const std::string& folder, const std::string& text, const std::string& kind) {
+    const SpiceRun run = run_spice(corner, folder, text);
+    std::lock_guard<std::mutex> hold(cpu_lock);
+    cpu_by_kind[kind] += run.cpu_seconds;
+    return run;
+}
+
+void fail(const std::string& fit, const std::string& message) {
+    throw std::runtime_error(fit + " fit: " + message);
+}
+
+void need(bool condition, const std::string& fit, const std::string& message) {
+    if (!condition) fail(fit, message);
+}
+
+std::string level(int bit, double vdd) { return bit ? fmt(vdd, 6) : "0"; }
+
+std::map<std::string, std::string> base_keys(const Corner& corner) {
+    return {{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"ROOT", corner.root}};
+}
+
+std::string deck(const Corner& corner, const std::string& name, const std::map<std::string, std::string>& extra) {
+    std::map<std::string, std::string> keys = base_keys(corner);
+    keys.insert(extra.begin(), extra.end());
+    return fill_template(read_text(corner.root + "/benches/" + name), keys);
+}
+
+std::vector<double> differential(const RawPlot& raw, const std::string& a, const std::string& b) {
+    const auto& p = raw.get(a);
+    const auto& n = raw.get(b);
+    std::vector<double> out(p.size());
+    for (std::size_t i = 0; i < p.size(); ++i) out[i] = p[i] - n[i];
+    return out;
+}
+
+// ---- operating levels ----
+
+Levels operating_levels(const Corner& corner, const std::string& folder) {
+    std::ostringstream ops;
+    for (int code : osc_codes) {
+        for (int bit = 7; bit >= 0; --bit)
+            ops << "alter vd" << bit << " dc = " << level((code >> bit) & 1, corner.vdd) << "\n";
+        ops << "op\nlet vf = v(vfine)\necho \"fit_vfine_" << code << " = $&vf\"\ndestroy $curplot\n";
+    }
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_ops.sp", {{"VFINE_OPS", ops.str()}}), "operating point");
+    const auto figures = log_figures(read_text(run.log), "fit_");
+    const std::string where = "operating point";
+    Levels levels;
+    levels.ib_vco = figure(figures, "fit_ib_vco", where);
+    levels.ib_cml = figure(figures, "fit_ib_cml", where);
+    levels.ib_buf = figure(figures, "fit_ib_buf", where);
+    levels.icp_ref = figure(figures, "fit_icp_ref", where);
+    levels.ib_ldo = figure(figures, "fit_ib_ldo", where);
+    levels.vreg = figure(figures, "fit_vreg", where);
+    levels.vcm = figure(figures, "fit_vcm", where);
+    levels.vvar = figure(figures, "fit_vvar", where);
+    levels.vrefdac = figure(figures, "fit_vrefdac", where);
+    for (int code : osc_codes) {
+        levels.vfine.push_back(figure(figures, "fit_vfine_" + std::to_string(code), where));
+        levels.vfine_at[code] = levels.vfine.back();
+    }
+
+    for (double current : {levels.ib_vco, levels.ib_cml, levels.ib_buf, levels.icp_ref})
+        need(current > 20e-6 && current < 100e-6, where, "a bias current reads " + fmt(current * 1e6, 4) + " uA");
+    need(levels.ib_ldo > 4e-6 && levels.ib_ldo < 20e-6, where, "the regulator's current reads " + fmt(levels.ib_ldo * 1e6, 4) + " uA");
+    need(levels.vreg > 0.85 && levels.vreg < 1.15, where, "vreg reads " + fmt(levels.vreg, 4) + " V");
+    need(levels.vcm > 0.45 && levels.vcm < 0.75, where, "vcm reads " + fmt(levels.vcm, 4) + " V");
+    need(levels.vvar > 0.8 && levels.vvar < 1.2 && levels.vrefdac > 0.8 && levels.vrefdac < 1.2, where,
+         "vvar or vrefdac is outside 0.8 to 1.2 V");
+    for (std::size_t i = 1; i < levels.vfine.size(); ++i)
+        need(levels.vfine[i] > levels.vfine[i - 1], "DAC static", "vfine does not rise with the code");
+    return levels;
+}
+
+// ---- oscillator ----
+
+// One band at several codes in one ngspice process, each code from the operating point again.
+std::vector<OscRun> osc_runs(const Corner& corner, const std::string& folder, const Levels& levels, int band,
+                             const std::vector<int>& codes, double vprop_offset, double ib_ldo) {
+    std::map<std::string, std::string> keys{
+        {"VVAR", fmt(levels.vvar, 8)},      {"VREFDAC", fmt(levels.vrefdac, 8)}, {"VCM", fmt(levels.vcm, 8)},
+        {"IB_LDO", fmt(ib_ldo, 8)},         {"IB_VCO", fmt(levels.ib_vco, 8)},   {"IB_BUF", fmt(levels.ib_buf, 8)},
+        {"IB_CML", fmt(levels.ib_cml, 8)},  {"VPROP_OFFSET", fmt(vprop_offset, 8)},
+    };
+    for (int bit = 0; bit < 4; ++bit) keys["B" + std::to_string(bit)] = std::to_string((band >> bit) & 1);
+    std::ostringstream runs;
+    for (int code : codes) {
+        for (int bit = 7; bit >= 0; --bit)
+            runs << "alter vd" << bit << " dc = " << level((code >> bit) & 1, corner.vdd) << "\n";
+        runs << "alter vhold dc = " << fmt(levels.vfine_at.at(code), 8) << "\n";
+        runs << "tran 4.6p " << fmt(osc_stop, 6) << " 0 4.6p\n";
+        runs << "write osc_" << code << ".raw v(tank_p) v(tank_n) v(vprop) v(vreg)\ndestroy $curplot\n";
+    }
+    keys["RUNS"] = runs.str();
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_osc.sp", keys), "oscillator");
+
+    std::vector<OscRun> out;
+    for (int code : codes) {
+        const RawPlot raw = read_raw(run.folder + "/osc_" + std::to_string(code) + ".raw");
+        const auto& time = raw.scale();
+        const auto edges = crossings(time, differential(raw, "v(tank_p)", "v(tank_n)"), 0.0, Edge::rising, 0.05);
+        need(edges_between(edges, osc_start, osc_stop).size() >= 4, "oscillator",
+             "band " + std::to_string(band) + " code " + std::to_string(code) + " does not oscillate");
+        OscRun point;
+        point.freq = mean_frequency(edges, osc_start, osc_stop);
+        point.vprop = mean_over(time, raw.get("v(vprop)"), osc_start, osc_stop);
+        point.vreg = mean_over(time, raw.get("v(vreg)"), osc_start, osc_stop);
+        out.push_back(point);
+    }
+    return out;
+}
+
+// ---- pumps and TDC ----
+
+std::string divider_pwl(double vdd) {
+    std::ostringstream pwl;
+    pwl << "0 0";
+    for (std::size_t k = 0; k < pump_offsets.size(); ++k) {
+        const double rise = pump_t0 + k * t_ref + pump_offsets[k];
+        // 400 ps wide at half swing, as clk_div at its shortest
+        pwl << " " << fmt(rise, 9) << " 0 " << fmt(rise + 50e-12, 9) << " " << fmt(vdd, 6) << " "
+            << fmt(rise + 400e-12, 9) << " " << fmt(vdd, 6) << " " << fmt(rise + 450e-12, 9) << " 0";
+    }
+    return pwl.str();
+}
+
+PumpRun pump_run(const Corner& corner, const std::string& folder, const Levels& levels, double vint) {
+    const double stop = pump_t0 + pump_offsets.size() * t_ref - 1.3e-9;
+    const std::map<std::string, std::string> keys{
+        {"ICP_REF", fmt(levels.icp_ref, 8)}, {"VCM", fmt(levels.vcm, 8)},  {"VP", fmt(levels.vcm, 8)},
+        {"VINT", fmt(vint, 8)},              {"T0", fmt(pump_t0, 9)},      {"PERIOD", fmt(t_ref, 9)},
+        {"DIV_PWL", divider_pwl(corner.vdd)}, {"TSTOP", fmt(stop, 9)},
+    };
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_pump.sp", keys), "pumps");
+    const RawPlot raw = read_raw(run.folder + "/pump.raw");
+    const auto& time = raw.scale();
+    const double half = 0.5 * corner.vdd;
+    const auto ref = crossings(time, raw.get("v(clk_ref)"), half, Edge::rising, 0.1 * corner.vdd);
+    const auto div = crossings(time, raw.get("v(clk_div)"), half, Edge::rising, 0.1 * corner.vdd);
+    const auto up = crossings(time, raw.get("v(up)"), half, Edge::rising, 0.1 * corner.vdd);
+    const auto dn = crossings(time, raw.get("v(dn)"), half, Edge::rising, 0.1 * corner.vdd);
+    need(ref.size() == pump_offsets.size() && div.size() == pump_offsets.size(), "pump",
+         "the PFD inputs carry " + std::to_string(ref.size()) + " and " + std::to_string(div.size()) + " edges");
+
+    PumpRun out;
+    std::vector<double> delays;
+    auto first_after = [](const std::vector<double>& edges, double t) {
+        for (double edge : edges)
+            if (edge > t) return edge;
+        return 1.0;
+    };
+    for (std::size_t k = 0; k < pump_offsets.size(); ++k) {
+        const double window = pump_t0 + k * t_ref - 1.5e-9;
+        out.offsets.push_back(div[k] - ref[k]);
+        out.charge_vp.push_back(integral(time, raw.get("i(vvp)"), window, window + t_ref));
+        out.charge_vint.push_back(integral(time, raw.get("i(vvint)"), window, window + t_ref));
+        out.bits.push_back(sample_at(time, raw.get("v(bit)"), window + t_ref - 0.1e-9) > half ? 1 : 0);
+        if (pump_offsets[k] > 0.0) delays.push_back(first_after(up, ref[k] - 0.1e-9) - ref[k]);
+        if (pump_offsets[k] < 0.0) delays.push_back(first_after(dn, div[k] - 0.1e-9) - div[k]);
+    }
+    for (double delay : delays) out.delay += delay / delays.size();
+    const double window = pump_t0 + t_ref - 1.5e-9;
+    out.overlap = overlap(time, raw.get("v(up)"), raw.get("v(dn)"), half, window, window + t_ref);
+    return out;
+}
+
+void fit_pumps(Fits& fits, const PumpRun& high, const PumpRun& low) {
+    // measured cycles: the second of each pair
+    const std::vector<std::size_t> cycles{1, 3, 5};
+    auto points = [&](const PumpRun& run, const std::vector<double>& charge) {
+        std::vector<std::pair<double, double>> out;
+        for (std::size_t k : cycles) out.emplace_back(k == 1 ? 0.0 : run.offsets[k] - run.offsets[1], charge[k]);
+        return out;
+    };
+    const PumpCurrents p_high = currents_from_charge(points(high, high.charge_vp));
+    const PumpCurrents p_low = currents_from_charge(points(low, low.charge_vp));
+    const PumpCurrents t_high = currents_from_charge(points(high, high.charge_vint));
+    const PumpCurrents t_low = currents_from_charge(points(low, low.charge_vint));
+
+    for (const PumpCurrents& pump : {p_high, p_low})
+        need(pump.up > 0.2e-3 && pump.up < 1.5e-3 && pump.dn > 0.2e-3 && pump.dn < 1.5e-3, "pump",
+             "currents " + fmt(pump.up * 1e6, 4) + " and " + fmt(pump.dn * 1e6, 4) + " uA are outside 200 to 1500 uA");
+    need(std::abs(p_high.up / p_low.up - 1.0) < 0.02 && std::abs(p_high.dn / p_low.dn - 1.0) < 0.02, "pump",
+         "the proportional pump moves by more than 2 % with the TDC's bit");
+    for (const PumpCurrents& pump : {t_high, t_low})
+        need(pump.up > 30e-6 && pump.up < 300e-6 && pump.dn > 30e-6 && pump.dn < 300e-6, "TDC pump",
+             "currents " + fmt(pump.up * 1e6, 4) + " and " + fmt(pump.dn * 1e6, 4) + " uA are outside 30 to 300 uA");
+    for (std::size_t k = 1; k < high.bits.size(); ++k)
+        need(high.bits[k] == 1 && low.bits[k] == 0, "TDC feedback",
+             "the bit does not follow vint held 30 mV from V_cm");
+
+    fits.pump_up = 0.5 * (p_high.up + p_low.up);
+    fits.pump_dn = 0.5 * (p_high.dn + p_low.dn);
+    fits.tdc_up = 0.5 * (t_high.up + t_low.up);
+    fits.tdc_dn = 0.5 * (t_high.dn + t_low.dn);
+    fits.pump_q0 = 0.5 * (high.charge_vp[1] + low.charge_vp[1]);
+    // bit 1 takes Q_fb from vint and bit 0 adds it, so the zero-offset charges differ by 2 Q_fb
+    fits.tdc_qfb = 0.5 * (low.charge_vint[1] - high.charge_vint[1]);
+    need(fits.tdc_qfb > 4e-15 && fits.tdc_qfb < 64e-15, "TDC feedback",
+         "Q_fb reads " + fmt(fits.tdc_qfb * 1e15, 4) + " fC, outside 4 to 64 fC or of the wrong sign");
+    fits.pfd_delay = 0.5 * (high.delay + low.delay);
+    fits.pfd_reset = 0.5 * (high.overlap + low.overlap);
+    need(fits.pfd_delay > 10e-12 && fits.pfd_delay < 1e-9, "PFD",
+         "delay " + fmt(fits.pfd_delay * 1e12, 4) + " ps is outside 10 to 1000 ps");
+    need(fits.pfd_reset > 30e-12 && fits.pfd_reset < 1e-9, "PFD",
+         "reset overlap " + fmt(fits.pfd_reset * 1e12, 4) + " ps is outside 30 to 1000 ps");
+}
+
+std::string staircase_pwl(double vcm) {
+    std::ostringstream pwl;
+    for (std::size_t k = 0; k < staircase_mv.size(); ++k) {
+        const double v = vcm + 1e-3 * staircase_mv[k];
+        const double t = tdc_t0 + k * t_ref;
+        if (k == 0)
+            pwl << "0 " << fmt(v, 9);
+        else
+            pwl << " " << fmt(t, 9) << " " << fmt(vcm + 1e-3 * staircase_mv[k - 1], 9) << " " << fmt(t + 50e-12, 9)
+                << " " << fmt(v, 9);
+    }
+    return pwl.str();
+}
+
+TdcRun tdc_run(const Corner& corner, const std::string& folder, const Levels& levels) {
+    const double stop = tdc_t0 + (staircase_mv.size() + 0.2) * t_ref;
+    const std::map<std::string, std::string> keys{
+        {"ICP_REF", fmt(levels.icp_ref, 8)}, {"VCM", fmt(levels.vcm, 8)}, {"T0", fmt(tdc_t0, 9)},
+        {"PERIOD", fmt(t_ref, 9)}, {"VINT_PWL", staircase_pwl(levels.vcm)}, {"TSTOP", fmt(stop, 9)},
+    };
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_tdc.sp", keys), "TDC");
+    TdcRun out;
+    out.cint = figure(log_figures(read_text(run.log), "fit_"), "fit_cint", "TDC capacitance");
+
+    const RawPlot raw = read_raw(run.folder + "/tdc.raw");
+    const auto& time = raw.scale();
+    std::vector<double> up_levels, down_levels;
+    std::vector<int> up_bits, down_bits;
+    const std::size_t half_count = staircase_mv.size() / 2;
+    for (std::size_t k = 0; k < staircase_mv.size(); ++k) {
+        // the comparator decides on the clock's falling edge, half a period into each step
+        const double decide = tdc_t0 + (k + 0.5) * t_ref;
+        const double input = sample_at(time, raw.get("v(vint)"), decide) - sample_at(time, raw.get("v(vcm)"), decide);
+        const int bit = sample_at(time, raw.get("v(bit)"), decide + 0.45 * t_ref) > 0.5 * corner.vdd ? 1 : 0;
+        (k < half_count ? up_levels : down_levels).push_back(input);
+        (k < half_count ? up_bits : down_bits).push_back(bit);
+    }
+    out.threshold = staircase_threshold(up_levels, up_bits, down_levels, down_bits);
+    return out;
+}
+
+// ---- loop filter, DAC, divider, start ----
+
+RcFit rc_run(const Corner& corner, const std::string& folder, const Levels& levels) {
+    const std::map<std::string, std::string> keys{{"VREG", fmt(levels.vreg, 8)}, {"VVAR", fmt(levels.vvar, 8)},
+                                                  {"VCM", fmt(levels.vcm, 8)}, {"IB_VCO", fmt(levels.ib_vco, 8)}};
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_rc.sp", keys), "loop filter");
+    const auto figures = log_figures(read_text(run.log), "fit_");
+    const std::string where = "loop filter";
+    const double omega = 2.0 * M_PI * 5e6;
+    RcFit rc;
+    rc.rp = figure(figures, "fit_zvp_low", where);
+    rc.rr = figure(figures, "fit_zvprop_low", where) - rc.rp;
+    // vp / vprop = 1 + j w Rr Cr for a capacitive load on vprop
+    const double tau = figure(figures, "fit_hinv_im", where) / omega;
+    rc.cr = tau / rc.rr;
+    const double denominator = 1.0 + omega * omega * tau * tau;
+    rc.cp = (figure(figures, "fit_yvp_im", where) - omega * rc.cr / denominator) / omega;
+    // the real part must agree with R_p and the ripple branch
+    const double real_expected = 1.0 / rc.rp + omega * omega * rc.cr * tau / denominator;
+    const double real_read = figure(figures, "fit_yvp_re", where);
+
+    need(rc.rp > 1e3 && rc.rp < 1e4, where, "R_p reads " + fmt(rc.rp, 4) + " ohm");
+    need(rc.rr > 1e3 && rc.rr < 2e4, where, "the ripple resistor reads " + fmt(rc.rr, 4) + " ohm");
+    need(rc.cp > 4e-12 && rc.cp < 64e-12, where, "C_p reads " + fmt(rc.cp * 1e12, 4) + " pF");
+    // wide enough for a ripple pole down at the crossover, so that the model judges such a filter
+    need(rc.cr > 0.2e-12 && rc.cr < 20e-12, where, "the ripple capacitance reads " + fmt(rc.cr * 1e12, 4) + " pF");
+    need(std::abs(real_read / real_expected - 1.0) < 0.05, where,
+         "the admittance at vp does not match one R_p, one C_p and one RC section");
+    return rc;
+}
+
+TwoPoles dac_run(const Corner& corner, const std::string& folder, const Levels& levels) {
+    const std::map<std::string, std::string> keys{
+        {"VREG", fmt(levels.vreg, 8)}, {"VVAR", fmt(levels.vvar, 8)}, {"VREFDAC", fmt(levels.vrefdac, 8)},
+        {"VCM", fmt(levels.vcm, 8)},   {"IB_VCO", fmt(levels.ib_vco, 8)}, {"TSTOP", "800n"}};
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_dac.sp", keys), "DAC");
+    const RawPlot raw = read_raw(run.folder + "/dac.raw");
+    TwoPoles poles;
+    try {
+        poles = two_poles_from_step(raw.scale(), raw.get("v(vfine)"), dac_step_time);
+    } catch (const std::exception& error) {
+        fail("DAC", error.what());
+    }
+    need(poles.end > poles.start, "DAC", "vfine does not rise from code 64 to 192");
+    need(poles.f_low > 0.5e6 && poles.f_high < 500e6, "DAC",
+         "poles at " + fmt(poles.f_low / 1e6, 4) + " and " + fmt(poles.f_high / 1e6, 4) + " MHz are outside 0.5 to 500 MHz");
+    return poles;
+}
+
+double div_run(const Corner& corner, const std::string& folder, const Levels& levels) {
+    const std::map<std::string, std::string> keys{{"VREG", fmt(levels.vreg, 8)}, {"IB_CML", fmt(levels.ib_cml, 8)},
+                                                  {"AMPLITUDE", "0.42"}, {"FREQ", "4.3e9"}, {"TSTOP", "11.5n"}};
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_div.sp", keys), "divider");
+    const RawPlot raw = read_raw(run.folder + "/div.raw");
+    const auto& time = raw.scale();
+    const auto tank = crossings(time, differential(raw, "v(tank_p)", "v(tank_n)"), 0.0, Edge::rising, 0.05);
+    const auto state = crossings(time, differential(raw, "v(xdiv1.qan)", "v(xdiv1.qap)"), 0.0, Edge::rising, 0.05);
+    const auto div = crossings(time, raw.get("v(clk_div)"), 0.5 * corner.vdd, Edge::rising, 0.1 * corner.vdd);
+    need(div.size() >= 2, "divider", "fewer than two clk_div edges in 11.5 ns");
+
+    // The edge is launched by the tank crossing at which the first cell's QA last fell.
+    std::vector<double> delays;
+    for (double edge : div) {
+        double launch_state = -1.0, launch = -1.0;
+        for (double t : state)
+            if (t < edge) launch_state = t;
+        for (double t : tank)
+            if (t <= launch_state) launch = t;
+        need(launch >= 0.0, "divider", "no tank edge launches the clk_div edge at " + fmt(edge * 1e9, 4) + " ns");
+        delays.push_back(edge - launch);
+    }
+    need(std::abs(delays.back() - delays[delays.size() - 2]) < 10e-12, "divider",
+         "the last two clk_div edges differ in delay by 10 ps or more");
+    const double delay = 0.5 * (delays.back() + delays[delays.size() - 2]);
+    need(delay > 20e-12 && delay < 1e-9, "divider", "delay " + fmt(delay * 1e12, 4) + " ps is outside 20 to 1000 ps");
+    return delay;
+}
+
+StartRun start_run(const Corner& corner, const std::string& folder) {
+    const std::map<std::string, std::string> keys{{"TEN", fmt(start_enable, 6)}, {"TSTOP", "6u"}};
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_start.sp", keys), "start-up");
+    const RawPlot raw = read_raw(run.folder + "/start.raw");
+    const auto& time = raw.scale();
+    StartRun out;
+    try {
+        out.bias = std::max(settle_time(time, raw.get("i(vmvco)"), start_enable, 0.01),
+                            settle_time(time, raw.get("i(vmcp)"), start_enable, 0.01));
+        out.ldo = settle_time(time, raw.get("v(vreg)"), start_enable, 0.01);
+        out.vcm = settle_time(time, raw.get("v(vcm)"), start_enable, 0.01);
+        out.vrefdac = settle_time(time, raw.get("v(vrefdac)"), start_enable, 0.01);
+    } catch (const std::exception& error) {
+        fail("start-up", error.what());
+    }
+    need(out.bias > 0.0 && out.ldo > 0.0, "start-up", "bias or regulator is settled at enable");
+    return out;
+}
+
+double vco_start_run(const Corner& corner, const std::string& folder, const Levels& levels) {
+    std::map<std::string, std::string> keys{
+        {"IB_LDO", fmt(levels.ib_ldo, 8)},   {"VVAR", fmt(levels.vvar, 8)},     {"VREFDAC", fmt(levels.vrefdac, 8)},
+        {"VCM", fmt(levels.vcm, 8)},         {"IB_VCO", fmt(levels.ib_vco, 8)}, {"IB_BUF", fmt(levels.ib_buf, 8)},
+        {"IB_CML", fmt(levels.ib_cml, 8)},   {"VPROP_OFFSET", "0"},             {"VHOLD", fmt(levels.vfine_at.at(mid_code), 8)},
+        {"TEN", fmt(vco_enable, 6)},         {"TSTOP", "8n"},
+    };
+    for (int bit = 0; bit < 4; ++bit) keys["B" + std::to_string(bit)] = std::to_string((kprop_band >> bit) & 1);
+    for (int bit = 0; bit < 8; ++bit) keys["D" + std::to_string(bit)] = std::to_string((mid_code >> bit) & 1);
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_vcostart.sp", keys), "oscillator start");
+    const RawPlot raw = read_raw(run.folder + "/start.raw");
+    const auto& time = raw.scale();
+    const auto swing = differential(raw, "v(tank_p)", "v(tank_n)");
+
+    // envelope: peak magnitude in each 0.25 ns, a little over one period
+    const double slot = 0.25e-9;
+    std::vector<double> slot_time, envelope;
+    for (double t0 = 0.0; t0 + slot <= time.back() + 1e-15; t0 += slot) {
+        double peak = 0.0;
+        for (std::size_t i = 0; i < time.size(); ++i)
+            if (time[i] >= t0 && time[i] < t0 + slot) peak = std::max(peak, std::abs(swing[i]));
+        slot_time.push_back(t0 + slot);
+        envelope.push_back(peak);
+    }
+    double final_swing = 0.0;
+    for (std::size_t i = envelope.size() - 4; i < envelope.size(); ++i) final_swing += envelope[i] / 4.0;
+    need(final_swing > 0.2, "oscillator start", "the swing reaches only " + fmt(final_swing, 3) + " V");
+    for (std::size_t i = 0; i < envelope.size(); ++i)
+        if (envelope[i] >= 0.9 * final_swing) return slot_time[i] - vco_enable;
+    fail("oscillator start", "the swing never reaches 90 % of its final value");
+    return 0.0;
+}
+
+// ---- the whole fit ----
+
+std::size_t mid_index() {
+    return static_cast<std::size_t>(std::find(osc_codes.begin(), osc_codes.end(), mid_code) - osc_codes.begin());
+}
+
+void fit_oscillator_table(Fits& fits, const std::vector<OscRun>& table, const std::vector<bool>& full,
+                          const OscRun& kprop_low, const OscRun& kprop_high, const OscRun& push_low,
+                          const OscRun& push_high) {
+    const std::size_t codes = osc_codes.size();
+    fits.osc_table.assign(16, std::vector<double>(codes, 0.0));
+    for (int band = 0; band < 16; ++band)
+        for (std::size_t c = 0; c < codes; ++c) {
+            if (!full[band] && c != mid_index()) continue;
+            const double f = table[band * codes + c].freq;
+            need(f > 3e9 && f < 6e9, "oscillator",
+                 "band " + std::to_string(band) + " code " + std::to_string(osc_codes[c]) + " runs at " + fmt(f / 1e9, 5) + " GHz");
+            fits.osc_table[band][c] = f;
+        }
+    // The bands without the full curve take their shape from the nearest full band, scaled by the
+    // cube of the frequency ratio, as the fine varactor's share of the tank scales.
+    try {
+        fill_from_shape(fits.osc_table, full, mid_index());
+    } catch (const std::exception& error) {
+        fail("oscillator", error.what());
+    }
+    for (int band = 0; band < 16; ++band)
+        for (std::size_t c = 1; c < codes; ++c)
+            need(fits.osc_table[band][c] > fits.osc_table[band][c - 1], "oscillator",
+                 "frequency does not rise with the code in band " + std::to_string(band));
+    for (int band = 1; band < 16; ++band)
+        for (std::size_t c = 0; c < codes; ++c)
+            need(fits.osc_table[band][c] > fits.osc_table[band - 1][c], "oscillator",
+                 "frequency does not rise from band " + std::to_string(band - 1) + " to " + std::to_string(band) +
+                     " at code " + std::to_string(osc_codes[c]));
+
+    fits.kprop = (kprop_high.freq - kprop_low.freq) / (kprop_high.vprop - kprop_low.vprop);
+    need(fits.kprop > 20e6 && fits.kprop < 1e9, "oscillator K_prop", "reads " + fmt(fits.kprop / 1e6, 4) + " MHz/V");
+    need(push_high.vreg - push_low.vreg > 0.02, "oscillator pushing", "the regulator's reference moves vreg by less than 20 mV");
+    fits.kpush = (push_high.freq - push_low.freq) / (push_high.vreg - push_low.vreg);
+    need(std::abs(fits.kpush) < 300e6, "oscillator pushing", "reads " + fmt(fits.kpush / 1e6, 4) + " MHz/V");
+}
+
+std::string joined(const std::vector<double>& values) {
+    std::ostringstream out;
+    for (std::size_t i = 0; i < values.size(); ++i) out << (i ? " " : "") << fmt(values[i], 8);
+    return out.str();
+}
+
+std::string params_text(const Corner& corner, const Fits& fits) {
+    std::ostringstream out;
+    out << "# model parameters at " << corner.name << ", fitted by the model bench to block runs on schematics\n";
+    out << "corner = " << corner.name << "\n";
+    out << "f_ref = " << fmt(f_ref, 8) << "\n";
+    out << "vdd = " << fmt(corner.vdd, 6) << "\n";
+    out << "\n# oscillator with its loads, frequencies at vprop = vcm\n";
+    std::vector<double> codes(osc_codes.begin(), osc_codes.end());
+    out << "osc_codes = " << joined(codes) << "\n";
+    out << "osc_vfine = " << joined(fits.levels.vfine) << "\n";
+    for (int band = 0; band < 16; ++band) out << "osc_band_" << band << " = " << joined(fits.osc_table[band]) << "\n";
+    out << "osc_kprop = " << fmt(fits.kprop, 6) << "\n";
+    out << "osc_kprop_band = " << kprop_band << "\n";
+    out << "osc_kpush = " << fmt(fits.kpush, 6) << "\n";
+    out << "vreg = " << fmt(fits.levels.vreg, 6) << "\n";
+    out << "vcm = " << fmt(fits.levels.vcm, 6) << "\n";
+    out << "\n# proportional pump at icp = 4, through the PFD, vp at vcm\n";
+    out << "pump_up = " << fmt(fits.pump_up, 6) << "\n";
+    out << "pump_dn = " << fmt(fits.pump_dn, 6) << "\n";
+    out << "pfd_reset = " << fmt(fits.pfd_reset, 6) << "\n";
+    out << "pfd_delay = " << fmt(fits.pfd_delay, 6) << "\n";
+    out << "\n# TDC\n";
+    out << "tdc_up = " << fmt(fits.tdc_up, 6) << "\n";
+    out << "tdc_dn = " << fmt(fits.tdc_dn, 6) << "\n";
+    out << "tdc_cint = " << fmt(fits.tdc_cint, 6) << "\n";
+    out << "tdc_qfb = " << fmt(fits.tdc_qfb, 6) << "\n";
+    out << "tdc_offset = " << fmt(fits.tdc_offset, 6) << "\n";
+    out << "\n# loop filter with the proportional varactor\n";
+    out << "rp = " << fmt(fits.rc.rp, 6) << "\n";
+    out << "cp = " << fmt(fits.rc.cp, 6) << "\n";
+    out << "rr = " << fmt(fits.rc.rr, 6) << "\n";
+    out << "cr = " << fmt(fits.rc.cr, 6) << "\n";
+    out << "\n# DAC into the fine varactor\n";
+    out << "dac_pole1 = " << fmt(fits.dac.f_low, 6) << "\n";
+    out << "dac_pole2 = " << fmt(fits.dac.f_high, 6) << "\n";
+    out << "\n# divider and start-up\n";
+    out << "div_delay = " << fmt(fits.div_delay, 6) << "\n";
+    out << "bias_start = " << fmt(fits.start.bias, 6) << "\n";
+    out << "ldo_start = " << fmt(fits.start.ldo, 6) << "\n";
+    out << "vco_start = " << fmt(fits.vco_start, 6) << "\n";
+    return out.str();
+}
+
+void print_figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
+
+void print_fits(const Fits& fits) {
+    const auto& table = fits.osc_table;
+    const std::size_t last = osc_codes.size() - 1;
+    print_figure("fit_osc_low_ghz", table[0][0] / 1e9);
+    print_figure("fit_osc_high_ghz", table[15][last] / 1e9);
+    print_figure("fit_osc_band8_mid_ghz", table[8][mid_index()] / 1e9);
+    print_figure("fit_osc_kprop_mhz_per_v", fits.kprop / 1e6);
+    print_figure("fit_osc_kpush_mhz_per_v", fits.kpush / 1e6);
+    print_figure("fit_vreg_v", fits.levels.vreg);
+    print_figure("fit_vcm_v", fits.levels.vcm);
+    print_figure("fit_pump_up_ua", fits.pump_up * 1e6);
+    print_figure("fit_pump_dn_ua", fits.pump_dn * 1e6);
+    print_figure("fit_pump_mismatch_pct", 200.0 * (fits.pump_up - fits.pump_dn) / (fits.pump_up + fits.pump_dn));
+    print_figure("fit_pump_q0_fc", fits.pump_q0 * 1e15);
+    print_figure("fit_pfd_reset_ps", fits.pfd_reset * 1e12);
+    print_figure("fit_pfd_delay_ps", fits.pfd_delay * 1e12);
+    print_figure("fit_tdc_up_ua", fits.tdc_up * 1e6);
+    print_figure("fit_tdc_dn_ua", fits.tdc_dn * 1e6);
+    print_figure("fit_tdc_qfb_fc", fits.tdc_qfb * 1e15);
+    print_figure("fit_tdc_cint_pf", fits.tdc_cint * 1e12);
+    print_figure("fit_tdc_offset_mv", fits.tdc_offset * 1e3);
+    print_figure("fit_tdc_hysteresis_mv", fits.tdc_hysteresis * 1e3);
+    print_figure("fit_rp_kohm", fits.rc.rp / 1e3);
+    print_figure("fit_cp_pf", fits.rc.cp * 1e12);
+    print_figure("fit_rr_kohm", fits.rc.rr / 1e3);
+    print_figure("fit_cr_pf", fits.rc.cr * 1e12);
+    print_figure("fit_dac_pole1_mhz", fits.dac.f_low / 1e6);
+    print_figure("fit_dac_pole2_mhz", fits.dac.f_high / 1e6);
+    print_figure("fit_div_delay_ps", fits.div_delay * 1e12);
+    print_figure("fit_bias_start_us", fits.start.bias * 1e6);
+    print_figure("fit_ldo_start_us", fits.start.ldo * 1e6);
+    print_figure("fit_vref_start_us", std::max(fits.start.vcm, fits.start.vrefdac) * 1e6);
+    print_figure("fit_vco_start_ns", fits.vco_start * 1e9);
+}
+
+// Runs the model on the parameters and passes its figures through. Lines that are not figures go to
+// stderr, so that sign-off reads figures alone.
+int run_model(const std::string& model, const std::string& params) {
+    const std::string command = "'" + model + "' '" + params + "'";
+    std::fflush(stdout);
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe) throw std::runtime_error("cannot start " + model);
+    char buffer[4096];
+    int figures = 0;
+    std::string line;
+    while (std::fgets(buffer, sizeof buffer, pipe)) {
+        line = buffer;
+        std::map<std::string, double> parsed;
+        try {
+            parsed = log_figures(line, "");
+        } catch (const std::exception&) {
+            parsed.clear();
+        }
+        if (parsed.empty()) {
+            std::fputs(line.c_str(), stderr);
+            continue;
+        }
+        std::fputs(line.c_str(), stdout);
+        ++figures;
+    }
+    const int status = pclose(pipe);
+    if (status != 0) {
+        std::fprintf(stderr, "model bench: %s failed (status %d)\n", model.c_str(), status);
+        return 1;
+    }
+    if (figures == 0) {
+        std::fprintf(stderr, "model bench: %s printed no figures\n", model.c_str());
+        return 1;
+    }
+    return 0;
+}
+
+}  // namespace
+
+int model_bench() {
+    const Corner corner = corner_from_env();
+    const std::string dir = corner.dir + "/fit";
+    const int slots = job_slots();
+    Fits fits;
+
+    // bias, regulator and reference levels first: every other run starts from them
+    fits.levels = operating_levels(corner, dir + "/ops");
+    const Levels& levels = fits.levels;
+
+    std::vector<std::function<void()>> tasks;
+    std::vector<OscRun> table(16 * osc_codes.size());
+    OscRun kprop_low, kprop_high, push_low, push_high;
+    PumpRun pump_high, pump_low;
+    TdcRun tdc;
+    double div_delay = 0.0, vco_start = 0.0;
+    StartRun start;
+    RcFit rc;
+    TwoPoles dac;
+
+    // longest runs first, so that the pool ends evenly
+    tasks.push_back([&] { div_delay = div_run(corner, dir + "/div", levels); });
+    tasks.push_back([&] { vco_start = vco_start_run(corner, dir + "/vco_start", levels); });
+    tasks.push_back([&] { tdc = tdc_run(corner, dir + "/tdc", levels); });
+    tasks.push_back([&] { pump_high = pump_run(corner, dir + "/pump_high", levels, levels.vcm + vint_step); });
+    tasks.push_back([&] { pump_low = pump_run(corner, dir + "/pump_low", levels, levels.vcm - vint_step); });
+    // the offset source sits between V_cm and the loop filter, so a positive offset lowers vprop
+    const std::vector<int> middle{mid_code};
+    tasks.push_back([&] { kprop_low = osc_runs(corner, dir + "/kprop_low", levels, kprop_band, middle, kprop_step, levels.ib_ldo)[0]; });
+    tasks.push_back([&] { kprop_high = osc_runs(corner, dir + "/kprop_high", levels, kprop_band, middle, -kprop_step, levels.ib_ldo)[0]; });
+    tasks.push_back([&] { push_low = osc_runs(corner, dir + "/push_low", levels, kprop_band, middle, 0.0, levels.ib_ldo * (1.0 - push_share))[0]; });
+    tasks.push_back([&] { push_high = osc_runs(corner, dir + "/push_high", levels, kprop_band, middle, 0.0, levels.ib_ldo * (1.0 + push_share))[0]; });
+    const std::size_t mid = mid_index();
+    for (int band = 0; band < 16; ++band)
+        tasks.push_back([&, band] {
+            table[band * osc_codes.size() + mid] =
+                osc_runs(corner, dir + "/osc_band" + std::to_string(band), levels, band, middle, 0.0, levels.ib_ldo)[0];
+        });
+    tasks.push_back([&] { start = start_run(corner, dir + "/start"); });
+    tasks.push_back([&] { dac = dac_run(corner, dir + "/dac", levels); });
+    tasks.push_back([&] { rc = rc_run(corner, dir + "/rc", levels); });
+    std::size_t run_count = tasks.size() + 1;
+    run_jobs(tasks, slots);
+
+    // the rest of the curve in the bands that the loop can lock in
+    std::vector<bool> full(16, false);
+    std::vector<int> rest;
+    for (int code : osc_codes)
+        if (code != mid_code) rest.push_back(code);
+    tasks.clear();
+    for (int band = 0; band < 16; ++band) {
+        const double f = table[band * osc_codes.size() + mid].freq;
+        if (f < full_band_low || f > full_band_high) continue;
+        full[band] = true;
+        tasks.push_back([&, band] {
+            const std::vector<OscRun> runs =
+                osc_runs(corner, dir + "/osc_curve" + std::to_string(band), levels, band, rest, 0.0, levels.ib_ldo);
+            for (std::size_t i = 0, c = 0; c < osc_codes.size(); ++c)
+                if (c != mid) table[band * osc_codes.size() + c] = runs[i++];
+        });
+    }
+    run_count += tasks.size();
+    std::fprintf(stderr, "model bench at %s: %zu block runs, %zu bands with the whole curve, %d at once\n",
+                 corner.name.c_str(), run_count, tasks.size(), slots);
+    need(tasks.size() >= 4, "oscillator", "fewer than four bands run at code 128 between 4.19 and 4.41 GHz");
+    run_jobs(tasks, slots);
+
+    fit_oscillator_table(fits, table, full, kprop_low, kprop_high, push_low, push_high);
+    fit_pumps(fits, pump_high, pump_low);
+    fits.tdc_cint = tdc.cint;
+    fits.tdc_offset = tdc.threshold.mean();
+    fits.tdc_hysteresis = tdc.threshold.rising - tdc.threshold.falling;
+    need(fits.tdc_cint > 0.3e-12 && fits.tdc_cint < 5e-12, "TDC capacitance", "reads " + fmt(fits.tdc_cint * 1e12, 4) + " pF");
+    fits.rc = rc;
+    fits.dac = dac;
+    fits.div_delay = div_delay;
+    fits.start = start;
+    fits.vco_start = vco_start;
+
+    const std::string params = corner.dir + "/params.txt";
+    write_text(params, params_text(corner, fits));
+    print_fits(fits);
+    for (const auto& kind : cpu_by_kind)
+        std::fprintf(stderr, "CPU of the %s runs: %.1f s\n", kind.first.c_str(), kind.second);
+    print_figure("fit_cpu_minutes", spice_cpu_seconds() / 60.0);
+
+    const std::string model = corner.root + "/build/bin/jcmodel";
+    if (access(model.c_str(), X_OK) != 0) {
+        std::fprintf(stderr, "model bench: %s is not built, so the fits in %s were not run through the model\n",
+                     model.c_str(), params.c_str());
+        return 1;
+    }
+    const int status = run_model(model, params);
+
+    // the whole bench: this process, the block runs and the model
+    rusage self{}, children{};
+    getrusage(RUSAGE_SELF, &self);
+    getrusage(RUSAGE_CHILDREN, &children);
+    auto seconds = [](const rusage& usage) {
+        return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    };
+    print_figure("cpu_minutes", (seconds(self) + seconds(children)) / 60.0);
+    return status;
+}
+
+}  // namespace jc

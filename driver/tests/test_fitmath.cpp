@@ -1,0 +1,207 @@
+#include <atomic>
+#include <cmath>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "check.hpp"
+#include "fitmath.hpp"
+#include "jobs.hpp"
+
+using namespace jc;
+
+namespace {
+
+std::string case_path(const std::string& name) { return std::string(JC_CASES_DIR) + "/" + name; }
+
+}  // namespace
+
+JC_TEST(step_two_poles) {
+    const Waveform trace = read_waveform(case_path("fit_step_two_pole.txt"));
+    const TwoPoles poles = two_poles_from_step(trace.time, trace.value, 5e-9);
+    CHECK_NEAR(poles.f_low, 5.8e6, 0.01 * 5.8e6);
+    CHECK_NEAR(poles.f_high, 25e6, 0.02 * 25e6);
+    CHECK_NEAR(poles.start, 0.25, 1e-6);
+    CHECK_NEAR(poles.end, 0.75, 1e-4);
+}
+
+JC_TEST(step_falling) {
+    // the same poles from a falling step
+    Waveform trace = read_waveform(case_path("fit_step_two_pole.txt"));
+    for (double& v : trace.value) v = 1.0 - v;
+    const TwoPoles poles = two_poles_from_step(trace.time, trace.value, 5e-9);
+    CHECK_NEAR(poles.f_low, 5.8e6, 0.01 * 5.8e6);
+    CHECK_NEAR(poles.f_high, 25e6, 0.02 * 25e6);
+    CHECK(poles.end < poles.start);
+}
+
+JC_TEST(step_one_pole) {
+    // one pole at 10 MHz and a second far above it
+    std::vector<double> time, value;
+    const double tau = 1.0 / (2.0 * M_PI * 10e6);
+    for (int i = 0; i <= 4000; ++i) {
+        const double t = i * 0.1e-9;
+        time.push_back(t);
+        value.push_back(t <= 10e-9 ? 0.0 : 1.0 - std::exp(-(t - 10e-9) / tau));
+    }
+    const TwoPoles poles = two_poles_from_step(time, value, 10e-9);
+    CHECK_NEAR(poles.f_low, 10e6, 0.2e6);
+    CHECK(poles.f_high > 100e6);
+}
+
+JC_TEST(step_garbled) {
+    CHECK_THROWS(read_waveform(case_path("fit_step_garbled.txt")), "not a number");
+}
+
+JC_TEST(step_unsettled) {
+    const Waveform trace = read_waveform(case_path("fit_step_short.txt"));
+    CHECK_THROWS(two_poles_from_step(trace.time, trace.value, 5e-9), "not settled");
+}
+
+JC_TEST(step_missing_file) {
+    CHECK_THROWS(read_waveform(case_path("fit_no_such_trace.txt")), "cannot read");
+}
+
+JC_TEST(step_ringing) {
+    // a second-order step with Q = 2 rings, so no two real poles fit it
+    std::vector<double> time, value;
+    const double w = 2.0 * M_PI * 10e6, zeta = 0.25, wd = w * std::sqrt(1.0 - zeta * zeta);
+    for (int i = 0; i <= 20000; ++i) {
+        const double t = i * 0.1e-9;
+        time.push_back(t);
+        const double u = t - 10e-9;
+        value.push_back(u <= 0.0 ? 0.0
+                                 : 1.0 - std::exp(-zeta * w * u) * (std::cos(wd * u) + zeta * w / wd * std::sin(wd * u)));
+    }
+    CHECK_THROWS(two_poles_from_step(time, value, 10e-9), "complex");
+}
+
+JC_TEST(settle_exponential) {
+    const Waveform trace = read_waveform(case_path("fit_start_exp.txt"));
+    // 1 % of a 0.3 us exponential is 0.3 ln(100) us, within one 5 ns sample
+    CHECK_NEAR(settle_time(trace.time, trace.value, 1e-7, 0.01), 0.3e-6 * std::log(100.0), 5e-9);
+    CHECK_NEAR(settle_time(trace.time, trace.value, 1e-7, 0.05), 0.3e-6 * std::log(20.0), 5e-9);
+}
+
+JC_TEST(settle_still_moving) {
+    Waveform trace = read_waveform(case_path("fit_start_exp.txt"));
+    trace.time.resize(200);
+    trace.value.resize(200);
+    CHECK_THROWS(settle_time(trace.time, trace.value, 1e-7, 0.01), "still moves");
+}
+
+JC_TEST(pump_currents_from_charge) {
+    const Waveform table = read_waveform(case_path("fit_pump_charge.txt"));
+    std::vector<std::pair<double, double>> points;
+    for (std::size_t i = 0; i < table.time.size(); ++i) points.emplace_back(table.time[i], table.value[i]);
+    const PumpCurrents currents = currents_from_charge(points);
+    CHECK_NEAR(currents.up, 520e-6, 1e-9);
+    CHECK_NEAR(currents.dn, 480e-6, 1e-9);
+
+    // the same points in the other order
+    std::vector<std::pair<double, double>> reversed(points.rbegin(), points.rend());
+    const PumpCurrents again = currents_from_charge(reversed);
+    CHECK_NEAR(again.up, 520e-6, 1e-9);
+    CHECK_NEAR(again.dn, 480e-6, 1e-9);
+}
+
+JC_TEST(pump_currents_need_zero) {
+    const std::vector<std::pair<double, double>> points{{-2e-10, -9e-14}, {2e-10, 1.1e-13}, {4e-10, 2.14e-13}};
+    CHECK_THROWS(currents_from_charge(points), "zero offset");
+    const std::vector<std::pair<double, double>> one_side{{0.0, 6e-15}, {2e-10, 1.1e-13}};
+    CHECK_THROWS(currents_from_charge(one_side), "early side");
+}
+
+JC_TEST(charge_of_pulses) {
+    // two current pulses of 0.5 mA for 200 ps and -0.3 mA for 100 ps, 10 ps samples
+    std::vector<double> time, current;
+    for (int i = 0; i <= 1000; ++i) {
+        const double t = i * 10e-12;
+        time.push_back(t);
+        current.push_back(t >= 1e-9 && t < 1.2e-9 ? 0.5e-3 : t >= 5e-9 && t < 5.1e-9 ? -0.3e-3 : 0.0);
+    }
+    CHECK_NEAR(integral(time, current, 0.5e-9, 4e-9), 100e-15, 6e-15);
+    CHECK_NEAR(integral(time, current, 4e-9, 9e-9), -30e-15, 4e-15);
+    CHECK_THROWS(integral(time, current, 4e-9, 11e-9), "not inside");
+}
+
+JC_TEST(overlap_of_pulses) {
+    // up high from 1 to 1.5 ns, dn from 1.3 to 1.6 ns: 200 ps both on
+    std::vector<double> time, up, dn;
+    for (int i = 0; i <= 300; ++i) {
+        const double t = i * 10e-12;
+        time.push_back(t);
+        up.push_back(t >= 1e-9 && t <= 1.5e-9 ? 1.2 : 0.0);
+        dn.push_back(t >= 1.3e-9 && t <= 1.6e-9 ? 1.2 : 0.0);
+    }
+    CHECK_NEAR(overlap(time, up, dn, 0.6, 0.0, 3e-9), 200e-12, 12e-12);
+    CHECK_NEAR(overlap(time, dn, up, 0.6, 0.0, 3e-9), 200e-12, 12e-12);
+    CHECK_NEAR(overlap(time, up, dn, 0.6, 1.4e-9, 3e-9), 100e-12, 12e-12);
+}
+
+JC_TEST(comparator_threshold) {
+    const std::vector<double> up{-3e-3, -2e-3, -1e-3, 0.0, 1e-3, 2e-3};
+    const std::vector<int> up_bits{0, 0, 0, 1, 1, 1};
+    const std::vector<double> down{2e-3, 1e-3, 0.0, -1e-3, -2e-3, -3e-3};
+    const std::vector<int> down_bits{1, 1, 1, 1, 0, 0};
+    const Threshold threshold = staircase_threshold(up, up_bits, down, down_bits);
+    CHECK_NEAR(threshold.rising, -0.5e-3, 1e-12);
+    CHECK_NEAR(threshold.falling, -1.5e-3, 1e-12);
+    CHECK_NEAR(threshold.mean(), -1e-3, 1e-12);
+
+    const std::vector<int> chattering{0, 1, 0, 1, 1, 1};
+    CHECK_THROWS(staircase_threshold(up, chattering, down, down_bits), "exactly once");
+    const std::vector<int> stuck{1, 1, 1, 1, 1, 1};
+    CHECK_THROWS(staircase_threshold(up, up_bits, down, stuck), "exactly once");
+}
+
+JC_TEST(log_figure_lines) {
+    const auto figures = log_figures("Note: run\nfit_cint = 1.01785E-12\nfit_vreg = 1.0157 \nother = 3\n", "fit_");
+    CHECK(figures.size() == 2);
+    CHECK_NEAR(figure(figures, "fit_cint", "test"), 1.01785e-12, 1e-20);
+    CHECK_NEAR(figure(figures, "fit_vreg", "test"), 1.0157, 1e-12);
+    CHECK_THROWS(figure(figures, "fit_vcm", "test"), "no figure fit_vcm");
+    CHECK_THROWS(log_figures("fit_zvp_low = \n", "fit_"), "not a number");
+    CHECK_THROWS(log_figures("fit_zvp_low = 25O0\n", "fit_"), "not a number");
+}
+
+JC_TEST(jobs_keep_order) {
+    std::vector<std::function<int()>> tasks;
+    for (int i = 0; i < 12; ++i) tasks.push_back([i] { return i * i; });
+    const std::vector<int> results = run_jobs_for(tasks, 3);
+    CHECK(results.size() == 12);
+    for (int i = 0; i < 12; ++i) CHECK(results[i] == i * i);
+}
+
+JC_TEST(jobs_report_failure) {
+    std::atomic<int> ran{0};
+    std::vector<std::function<void()>> tasks;
+    for (int i = 0; i < 4; ++i)
+        tasks.push_back([i, &ran] {
+            ++ran;
+            if (i == 2) throw std::runtime_error("deck did not converge");
+        });
+    CHECK_THROWS(run_jobs(tasks, 1), "task 2: deck did not converge");
+    CHECK(ran == 3);
+    CHECK_THROWS(run_jobs(tasks, 0), "at least one slot");
+}
+
+JC_TEST(shape_fill_scales_the_nearest_band) {
+    // bands 1 and 2 run their middle code alone and take the shape of bands 0 and 3
+    std::vector<std::vector<double>> table{{90, 100, 130}, {0, 150, 0}, {0, 250, 0}, {280, 300, 330}};
+    fill_from_shape(table, {true, false, false, true}, 1);
+    const double low = std::pow(150.0 / 100.0, 3);
+    const double high = std::pow(250.0 / 300.0, 3);
+    CHECK_NEAR(table[1][0], 150.0 - 10.0 * low, 1e-9);
+    CHECK_NEAR(table[1][2], 150.0 + 30.0 * low, 1e-9);
+    CHECK_NEAR(table[2][0], 250.0 - 20.0 * high, 1e-9);
+    CHECK_NEAR(table[2][2], 250.0 + 30.0 * high, 1e-9);
+    CHECK_NEAR(table[0][0], 90.0, 0.0);
+}
+
+JC_TEST(shape_fill_needs_a_full_band) {
+    std::vector<std::vector<double>> table{{0, 100, 0}, {0, 200, 0}};
+    CHECK_THROWS(fill_from_shape(table, {false, false}, 1), "no band");
+    std::vector<std::vector<double>> ragged{{90, 100, 130}, {0, 200}};
+    CHECK_THROWS(fill_from_shape(ragged, {true, false}, 1), "differ");
+}

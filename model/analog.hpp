@@ -1,0 +1,88 @@
+// Closed-form solutions of the analog nodes between events
+#pragma once
+
+#include <array>
+#include <vector>
+
+namespace jc::model {
+
+// y(t) = constant + sum of amplitude_i e^(rate_i t), with every rate negative
+class Exponentials {
+public:
+    double constant = 0.0;
+
+    void add(double amplitude, double rate);
+    void add(const Exponentials& other, double scale);
+    double value(double t) const;
+    double integral(double t) const;  // from 0 to t
+
+private:
+    std::array<double, 8> amplitude_{};
+    std::array<double, 8> rate_{};
+    int terms_ = 0;
+};
+
+// Earliest t in (0, limit] where the integral of f from 0 reaches target, or a negative number when
+// it does not get there by limit. f must stay positive.
+double time_to_integral(const Exponentials& f, double target, double limit);
+
+// R_p from vp to vcm, C_p at vp, and the ripple section R_r, C_r to vprop. The states are the
+// voltages above vcm. The pump current is constant between events. While held, a switch ties vp
+// to vcm and vprop decays through R_r.
+class PropFilter {
+public:
+    PropFilter(double rp, double cp, double rr, double cr);
+
+    double vp = 0.0;
+    double vprop = 0.0;
+
+    Exponentials vprop_curve(double current, bool held) const;
+    void advance(double t, double current, bool held);
+
+private:
+    double rp_, tau_ripple_;
+    std::array<double, 2> rate_{};
+    std::array<std::array<double, 2>, 2> vectors_{};   // columns are eigenvectors
+    std::array<std::array<double, 2>, 2> inverse_{};
+
+    std::array<double, 2> modes(double current) const;
+};
+
+// Two real poles in cascade after the ladder's static level
+class DacFilter {
+public:
+    DacFilter(double pole1, double pole2);
+
+    double level = 0.0;   // static output of the ladder
+    double first = 0.0;   // after the first pole
+    double output = 0.0;  // vfine
+
+    void settle(double value);
+    Exponentials output_curve() const;
+    void advance(double t);
+
+private:
+    double tau1_, tau2_;
+};
+
+// Integrator on Cint with a constant current, held between the rails
+struct Integrator {
+    double v = 0.0;
+    void advance(double t, double current, double capacitance, double low, double high);
+};
+
+// Monotone piecewise cubic through the points, straight lines beyond the ends
+class Curve {
+public:
+    Curve() = default;
+    Curve(std::vector<double> x, std::vector<double> y);
+    double value(double x) const;
+    double slope(double x) const;
+    double inverse(double y) const;  // for an ascending curve
+
+private:
+    std::vector<double> x_, y_, slope_;
+    std::size_t segment(double x) const;
+};
+
+}  // namespace jc::model

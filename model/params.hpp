@@ -1,0 +1,62 @@
+// Loop model parameters, fitted per corner from the block benches
+#pragma once
+
+#include <istream>
+#include <string>
+#include <vector>
+
+namespace jc::model {
+
+constexpr int band_count = 16;
+
+struct Params {
+    std::string corner;
+    double f_ref = 0.0;
+    double vdd = 0.0;
+
+    // oscillator, frequencies at vprop = vcm
+    std::vector<double> osc_codes;
+    std::vector<double> osc_vfine;
+    std::vector<std::vector<double>> osc_band;  // [band][code index], Hz
+    double osc_kprop = 0.0;
+    int osc_kprop_band = 0;
+    double osc_kpush = 0.0;
+    double vreg = 0.0;
+    double vcm = 0.0;
+
+    // proportional pump at icp = 4, PFD
+    double pump_up = 0.0;
+    double pump_dn = 0.0;
+    double pfd_reset = 0.0;
+    double pfd_delay = 0.0;
+
+    // TDC
+    double tdc_up = 0.0;
+    double tdc_dn = 0.0;
+    double tdc_cint = 0.0;
+    double tdc_qfb = 0.0;
+    double tdc_offset = 0.0;
+
+    // proportional filter and varactor load
+    double rp = 0.0;
+    double cp = 0.0;
+    double rr = 0.0;
+    double cr = 0.0;
+
+    // DAC poles, Hz
+    double dac_pole1 = 0.0;
+    double dac_pole2 = 0.0;
+
+    // divider and start-up
+    double div_delay = 0.0;
+    double bias_start = 0.0;
+    double ldo_start = 0.0;
+    double vco_start = 0.0;
+};
+
+// Both throw std::runtime_error naming the source and line on an unknown, repeated or missing key,
+// a value that is not a number, or a wrong count of values.
+Params parse_params(std::istream& in, const std::string& source);
+Params read_params(const std::string& path);
+
+}  // namespace jc::model

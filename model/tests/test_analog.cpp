@@ -1,0 +1,135 @@
+#include <cmath>
+
+#include "analog.hpp"
+#include "check.hpp"
+
+using namespace jc::model;
+
+namespace {
+
+// vp and vprop of the proportional node by RK4 with a step far below every time constant
+void integrate_prop(double rp, double cp, double rr, double cr, double current, double t, double& vp, double& vprop) {
+    const int steps = 200000;
+    const double h = t / steps;
+    auto slope = [&](double u, double w, double& du, double& dw) {
+        du = (current - u / rp - (u - w) / rr) / cp;
+        dw = (u - w) / (rr * cr);
+    };
+    for (int i = 0; i < steps; ++i) {
+        double k1u, k1w, k2u, k2w, k3u, k3w, k4u, k4w;
+        slope(vp, vprop, k1u, k1w);
+        slope(vp + 0.5 * h * k1u, vprop + 0.5 * h * k1w, k2u, k2w);
+        slope(vp + 0.5 * h * k2u, vprop + 0.5 * h * k2w, k3u, k3w);
+        slope(vp + h * k3u, vprop + h * k3w, k4u, k4w);
+        vp += h / 6.0 * (k1u + 2 * k2u + 2 * k3u + k4u);
+        vprop += h / 6.0 * (k1w + 2 * k2w + 2 * k3w + k4w);
+    }
+}
+
+}  // namespace
+
+JC_TEST(rc_step_single_pole) {
+    // R_r far below R_p joins C_r to C_p: one pole at R_p (C_p + C_r)
+    PropFilter filter(2500, 16e-12, 1e-3, 4e-12);
+    const double tau = 2500 * 20e-12;
+    filter.advance(tau, 0.5e-3, false);
+    CHECK_NEAR(filter.vp, 1.25 * (1.0 - std::exp(-1.0)), 1e-6);
+    CHECK_NEAR(filter.vprop, filter.vp, 1e-6);
+
+    // held: vp at vcm, vprop decays through R_r C_r
+    PropFilter held(2500, 16e-12, 5000, 1e-12);
+    held.vprop = 0.1;
+    held.vp = 0.05;
+    held.advance(5e-9, 0.5e-3, true);
+    CHECK_NEAR(held.vp, 0.0, 0.0);
+    CHECK_NEAR(held.vprop, 0.1 * std::exp(-1.0), 1e-9);
+}
+
+JC_TEST(rc_two_node_against_rk4) {
+    const double rp = 2500, cp = 16e-12, rr = 5000, cr = 1.15e-12, current = 0.5e-3;
+    PropFilter filter(rp, cp, rr, cr);
+    filter.vp = 0.02;
+    filter.vprop = -0.01;
+    const Exponentials curve = filter.vprop_curve(current, false);
+    double vp = 0.02, vprop = -0.01;
+    integrate_prop(rp, cp, rr, cr, current, 7e-9, vp, vprop);
+    CHECK_NEAR(curve.value(7e-9), vprop, 1e-9);
+    filter.advance(7e-9, current, false);
+    CHECK_NEAR(filter.vp, vp, 1e-9);
+    CHECK_NEAR(filter.vprop, vprop, 1e-9);
+    // a pump pulse moves vp at once by I t / C_p, vprop lags
+    PropFilter pulse(rp, cp, rr, cr);
+    pulse.advance(100e-12, current, false);
+    CHECK_NEAR(pulse.vp, current * 100e-12 / cp, 0.02 * current * 100e-12 / cp);
+    CHECK(pulse.vprop < 0.1 * pulse.vp);
+}
+
+JC_TEST(dac_two_pole_step) {
+    const double f1 = 5.8e6, f2 = 25e6;
+    const double tau1 = 1.0 / (2 * M_PI * f1), tau2 = 1.0 / (2 * M_PI * f2);
+    DacFilter dac(f1, f2);
+    dac.settle(0.0);
+    dac.level = 1.0;
+    const Exponentials curve = dac.output_curve();
+    for (double t : {1e-9, 10e-9, 30e-9, 100e-9}) {
+        const double expected = 1.0 - (tau1 * std::exp(-t / tau1) - tau2 * std::exp(-t / tau2)) / (tau1 - tau2);
+        CHECK_NEAR(curve.value(t), expected, 1e-12);
+    }
+    // integral of the step response: t - (tau1 + tau2) plus the decaying terms
+    const double t = 200e-9;
+    const double expected_area = t - (tau1 + tau2) + (tau1 * tau1 * std::exp(-t / tau1) - tau2 * tau2 * std::exp(-t / tau2)) / (tau1 - tau2);
+    CHECK_NEAR(curve.integral(t), expected_area, 1e-15);
+    dac.advance(30e-9);
+    CHECK_NEAR(dac.output, curve.value(30e-9), 1e-12);
+    CHECK_NEAR(dac.first, 1.0 - std::exp(-30e-9 / tau1), 1e-12);
+}
+
+JC_TEST(phase_integral) {
+    // 4.3 GHz falling by 2 MHz with a 50 ns time constant
+    Exponentials f;
+    f.constant = 4.298e9;
+    f.add(2e6, -1.0 / 50e-9);
+    const double t = 20e-9;
+    const double expected = 4.298e9 * t + 2e6 * 50e-9 * (1.0 - std::exp(-t / 50e-9));
+    CHECK_NEAR(f.integral(t), expected, 1e-9);
+    CHECK_NEAR(f.value(t), 4.298e9 + 2e6 * std::exp(-t / 50e-9), 1e-3);
+}
+
+JC_TEST(edge_time) {
+    Exponentials flat;
+    flat.constant = 4.3e9;
+    CHECK_NEAR(time_to_integral(flat, 28.0, 10e-9), 28.0 / 4.3e9, 1e-18);
+    CHECK(time_to_integral(flat, 28.0, 6e-9) < 0.0);
+
+    // a frequency settling from 4.31 GHz: bisection on the closed-form phase gives the same edge
+    Exponentials settling;
+    settling.constant = 4.3e9;
+    settling.add(10e6, -1.0 / 20e-9);
+    settling.add(-3e6, -1.0 / 3e-9);
+    const double edge = time_to_integral(settling, 29.0, 10e-9);
+    double low = 0.0, high = 10e-9;
+    for (int i = 0; i < 200; ++i) {
+        const double middle = 0.5 * (low + high);
+        (settling.integral(middle) < 29.0 ? low : high) = middle;
+    }
+    CHECK_NEAR(edge, 0.5 * (low + high), 1e-17);
+    CHECK(std::abs(edge - 29.0 / 4.3e9) > 1e-12);
+}
+
+JC_TEST(tuning_curve) {
+    const Curve line({0.0, 0.5, 1.0}, {4.1e9, 4.3e9, 4.5e9});
+    CHECK_NEAR(line.value(0.25), 4.2e9, 1.0);
+    CHECK_NEAR(line.slope(0.8), 4e8, 1.0);
+    CHECK_NEAR(line.value(1.2), 4.58e9, 1.0);
+    CHECK_NEAR(line.inverse(4.35e9), 0.625, 1e-9);
+
+    // a bent curve passes through its points and never overshoots between them
+    const Curve bent({0.0, 0.3, 0.6, 1.0}, {4.10e9, 4.12e9, 4.30e9, 4.32e9});
+    CHECK_NEAR(bent.value(0.3), 4.12e9, 1.0);
+    double last = bent.value(0.0);
+    for (double v = 0.01; v <= 1.0; v += 0.01) {
+        const double now = bent.value(v);
+        CHECK(now >= last);
+        last = now;
+    }
+}

@@ -14,8 +14,12 @@ numbers below are for tt at N = 28.667, with K_fine = 1.4 MHz/LSB as the behavio
 | TDC full scale Δφ_fs | 2π·f_ref·Q_fb / I_tdc | 160 ps, 0.151 rad |
 | zero f_z | K_I·f_ref / (Δφ_fs·2πN·f_c) | 160 kHz = f_c/8.2 |
 | pole f_p | 1 / (2πR_pC_p) | 3.98 MHz |
-| ripple pole | 5 kΩ with 1 pF, the varactor and wire | 27 MHz |
-| DAC poles | 10 kΩ with 1.2 pF, then 20 kΩ with 0.72 pF | about 13 and 11 MHz |
+| ripple pole | 5 kΩ with 2.65 pF, the varactor and wire | 10.6 MHz |
+| DAC poles | 10 kΩ with 1.2 pF, then 20 kΩ with 0.72 pF, as one ladder | 5.8 and 25 MHz |
+
+The DAC's two sections load each other, so its poles are not the two RC products on their own. The
+ladder's delay is 10 kΩ·1.92 pF + 20 kΩ·0.72 pF = 34 ns, and its poles are the roots of
+1 + s·34 ns + s²·(12 ns·14.4 ns), at 5.8 and 25 MHz.
 
 K_I is set for f_z = f_c/8. That asks for K_I = 2π·f_z·Δφ_fs·N·f_c / f_ref = 39 kHz a bit, which is
 0.0279 LSB at 1.4 MHz/LSB, or 28.5 units of 2^-10 LSB. The nearest value of m·2^g is 28, so we use
@@ -72,13 +76,152 @@ Relock by the specification's rule (100 ns window within 100 kHz from then on) i
 160 ps full scale, the transient is over after about 0.75 us, and relock by the same rule is 2.73 us.
 With neither the step nor the boost, the mean error over the last 1 us of the 2.4 us run is 338 kHz.
 
-### Frequency wander in lock
+## Frequency wander in lock
 
-The 100 ns window is short against the modulator's pattern, and the modulator's quantization phase
-reaches the oscillator through the proportional path. In lock at N = 28.667 (a pattern of three) the
-100 ns mean wanders with 33 kHz rms and 80 kHz peak. At N = 28.700 (a pattern of ten) it wanders with
-57 kHz rms and 135 kHz peak, of which vprop carries 56 kHz rms and vfine 8 kHz. That is why the relock
-figure above is set by late crossings of the 100 kHz line rather than by the transient itself.
+The relock rule waits for the 100 ns mean output frequency to stay within 100 kHz of the target, so
+the loop's own wander of that mean in lock has to sit well below 100 kHz. The row `lock_wander` holds
+its peak over the last 1 us of the settling run, and its limit is 80 kHz at every corner.
+
+### Measurement
+
+`frequency_wander` in `meas/wander.cpp` takes the divider edges, the oscillator periods counted in each
+divider period and the division in force over each period. Each window runs from one divider edge to
+the edge nearest 100 ns earlier, so it holds whole periods (15 at N = 28.7). Its frequency is the
+periods counted over its length, and its target the mean division over the same periods times f_ref.
+The function returns the largest deviation and the rms about the target over every window that lies
+inside the interval, and it fails when the edges do not cover the interval.
+
+The interval must start well after the last jump. In a 2.4 us settling run with the 5 MHz jump at
+1.2 us, the last 1 us starts only 0.2 us after the jump, and at tt it reads 598 kHz peak and 179 kHz
+rms. Most of that is the relock transient. The figures below come from the same run carried on to
+3.4 us, over 2.4 to 3.4 us.
+
+### Sources
+
+The behavioural oscillator of the settling run is linear in vfine and vprop, so the 100 ns means of
+K_prop·vprop and K_fine·vfine split the wander between the proportional and the integral path. The
+behavioural loop then separates the sources one at a time: the modulator at an integer word (N = 29),
+the integral path frozen, and the requantizer bypassed by a DAC of 1/64 LSB steps. Those runs use the
+tt fit (K_fine 1.96 MHz/LSB, K_prop 197 MHz/V, m = 3, g = 3), N = 28.700, no jump, and measure from
+1.4 to 2.4 us.
+
+| behavioural run, tt | peak, kHz | rms, kHz | proportional path rms | integral path rms |
+|---|---|---|---|---|
+| N = 28.7, as designed | 164 | 61 | 58 | 13 |
+| integral path frozen | 160 | 55 | 55 | 10 |
+| requantizer bypassed | 164 | 59 | 59 | 9 |
+| frozen and bypassed, modulator alone | 148 | 54 | 55 | 0 |
+| integer word, TDC and requantizer | 34 | 16 | 27 | 25 |
+| integer word, frozen code at x.537 | 13 | 8 | 2 | 7 |
+| integer word, frozen code at x.020 | 92 | 56 | 18 | 46 |
+
+The modulator's quantization through the proportional path dominates. Its phase at the PFD is
+(1 − z⁻¹)·e, up to one oscillator period, and the pump turns it into frequency at 2π·f_c = 8.2 MHz a
+period. A linear estimate puts 67 kHz rms in the 100 ns mean, and the behavioural loop shows 55. The TDC
+adds about 15 kHz rms. The requantizer is small while its input moves, but a frozen fraction near an
+integer gives a sparse pattern with a tone at the fraction times f_ref (3 MHz for 0.02), which passes
+both the DAC filter and the window.
+
+On transistors the settling run first showed a third source. Each burst of requantizer codes changed
+the ladder's current from vrefdac by about 13 to 15 uA a code, and the regulator's output, nearly a bare
+37 pF at a few MHz, dipped 4 mV and rang for 200 ns. That moved vfine by up to three times what the
+codes themselves did: the integral path carried 373 kHz peak and 119 kHz rms of the 280 kHz peak. With
+the bleeder now on vrefdac it carries 25 kHz peak.
+
+| settling run, tt, 2.4 to 3.4 us | peak, kHz | rms, kHz | K_prop·vprop rms | K_fine·vfine rms |
+|---|---|---|---|---|
+| first vrefdac regulator | 280 | 117 | 73 | 119 |
+| vrefdac with bleeder | 186 | 84 | 84 | 10 |
+| vrefdac with bleeder, quantization cancelled | 148 | 55 | 74 | 66 |
+
+With the quantization cancelled (below) the other corners read as follows, over the same interval and
+from the same kind of run, with the oscillator and divider fitted at each corner.
+
+| settling run, cancelled, 2.4 to 3.4 us | code in lock | peak, kHz | rms, kHz |
+|---|---|---|---|
+| tt | 126.2 | 148 | 55 |
+| slow | 130.6 | 65 | 31 |
+| fast | 135.6 | 106 | 38 |
+
+### Quantization cancelling
+
+We cancel the modulator's known quantization in the integral path. `jc_mash11` gives its phase
+c2 − first/2^16, the sum of its output less the word's fraction so far, on the falling clk_div edge in
+2^-8 periods. `jc_intfilt` takes it on the next clk_ref edge and subtracts cancel_gain times it from
+the accumulator before the requantizer, so the DAC code moves on the reference edge whose pump pulse
+carries the same phase. The gain is a share of 2π·f_c/K_fine in 2^-10 LSB a period. `jc_logic` sets it
+to diff/16 − diff/256, 0.82 of full gain with f_c trimmed to 1.3 MHz, once the loop is locked, so the
+calibrations run without it. The co-simulation wrapper takes it as the plusarg `cancel`.
+
+The cancelled signal passes the DAC filter (5.8 and 25 MHz) while the pump's passes R_pC_p and the
+ripple pole (4 and 27 MHz with the first 1 pF ripple capacitor), so the two do not match above a few MHz. A linear estimate finds the
+residue smallest near 0.8 of full gain, 15 kHz rms against 67 kHz uncancelled, and 19 to 20 kHz at 0.65
+or 0.95 of full gain. A cycle of delay either way gives 24 to 27 kHz rms. In the behavioural loop at
+0.8 of full gain the wander falls from 164 to 56 kHz peak and from 61 to 21 kHz rms. The cancelling
+changes nothing in the loop's transfer, so f_c (1.30 MHz), the bandwidth (2.16 MHz) and the peaking
+(1.0 dB) of the linear estimate at tt stay as they were.
+
+On transistors the DAC has to follow a code that now moves by up to ±3.7 LSB every cycle, and the
+gain falls from 3 to 1.5 at tt. Scaling the cancelled signal up or down does not help: a fit of the
+tt run's change against the uncancelled run finds its best scale at 0.87 of the one used, worth 1 kHz
+rms. Nor is vrefdac the limit now: with the ladder fed from an ideal 1.0265 V source in a private
+copy of the cell, the tt run reads 194 kHz peak and 93 kHz rms uncancelled and 130 kHz peak and 60 kHz
+rms cancelled. The proportional path alone carries 88 kHz rms on transistors against 55 in the
+behavioural loop, so the pump and PFD add noise of their own that is not the modulator's known phase,
+most likely its quantization folded by their nonlinearity, and no cancelling in the integral path can
+remove it.
+
+Ripple poles near 5 to 7 MHz in `prop_rc` were weighed and left out. With 5 kΩ and 5 pF the linear
+estimate takes the modulator's share from 67 to 53 kHz rms, but the phase margin falls from 60° to
+48° and the peaking rises to 1.8 dB, close to the 2 dB limit before any corner spread. They also move
+the proportional path's shape away from the DAC filter's, so the cancelled residue grows from 15 to
+41 kHz rms.
+
+## Requantizer and ripple pole
+
+The requantizer is a second-order error-feedback loop. Each cycle it forms v = c + 2·r1 − r2 from the
+cancelled code c and its last two residues (10 fraction bits each), sends floor(v) to the DAC and keeps
+the fraction of v as the new r1. The DAC code is then c less the second difference of the residues, so
+its error is shaped by (1 − z⁻¹)² and its mean is exactly c. From a preload the codes less c sum to
+less than one LSB at every cycle. The code sits from one below to two above the integer part of c, and
+it clips at 0 and 255 instead of wrapping while the residues keep the fraction. The mean is therefore
+exact from code 1 to 254 and within one LSB in the guard codes. A preload clears the residues, so an
+integer preload reaches the DAC exactly.
+
+It replaces a first-order requantizer (floor of c + r, keeping the fraction). With the code frozen near
+an integer, that one moved the DAC in single-cycle pulses, one every 1/fraction cycles, which is a tone
+at the fraction times f_ref (3 MHz at 0.02) that passes both the DAC filter and the 100 ns window. The
+behavioural runs with frozen codes in the table above were made with it. `jc_intfilt_tb` passes a
+frozen code through one pole of 8 cycles, like the ladder's 3.2 MHz pole, and a 15-cycle mean. The
+first-order requantizer strays 0.038 LSB there at fraction 0.02 and 0.057 LSB one unit from an integer,
+and the second-order one at most 0.009 LSB, about 17 kHz at 1.9 MHz/LSB. The price is a busier DAC,
+with steps of up to 3 LSB from one cycle to the next, all of it far above the loop's bandwidth.
+
+The ripple capacitor C_r is 2.65 pF, which with 5 kΩ and the varactor puts the ripple pole at 10.6 MHz
+at tt. The block fits read 3.00 pF at tt, 3.28 pF with 5.6 kΩ at slow (8.7 MHz) and 2.74 pF with
+4.46 kΩ at fast (13.0 MHz). With the first 1 pF the pole sat at 24 MHz, so the modulator's quantization
+reached vprop almost unfiltered below the window's first null at 10 MHz. The 100 ns mean then strayed
+past 100 kHz late in some chirp segments, and those strays set the relock rows. The lower limit comes
+from the peaking at slow, where the resistor and capacitor corners put the pole lowest. The model gives
+1.63 dB there with 2.65 pF, 1.73 dB with 0.2 pF more, and 1.99 dB with 1 pF more, against the 2 dB
+limit. A pole near 5 to 7 MHz costs too much phase margin (above).
+
+With both changes `jcmodel` gives the rows below on the model bench's parameters (model, fitted to
+schematic block runs at each corner, with the sequencer's word-offset pump trim and the preloaded step
+back of the K_fine calibration).
+
+| row | tt | slow | fast | limit |
+|---|---|---|---|---|
+| `relock_us` | 0.92 | 0.98 | 1.12 | 2.0 |
+| `relock_reload_us` | 0.99 | 0.96 | 1.97 | 1.0 (stretch) |
+| `lock_wander_khz` | 45 | 27 | 57 | 80 |
+| `bw_mhz` | 2.11 | 2.18 | 1.92 | 1.5 to 3.0 |
+| `peaking_db` | 1.29 | 1.66 | 1.12 | 2.0 |
+| `chirp_rms_khz` | 4.1 | 16.6 | 9.8 | 50 |
+| `lock_us` | 16.75 | 18.19 | 17.33 | 20 |
+
+The ripple capacitor does most of it. Each change alone, and the runs behind these figures, are listed
+in `doc/attempts.md`.
 
 ## Running the deck
 
@@ -92,6 +235,6 @@ ngspice -b RUN.sp        # RUN.sp = title, corner header, then benches/loop_beh.
 
 The presets sit twice in the deck, as `.param` lines for the analog side and as plusargs in the
 d_cosim model's `sim_args` for the logic, and a driver must change both. The plusargs are `word`,
-`word_next`, `code`, `band`, `icp`, `m`, `g`, `jump_cycle`, `jump_step`, `word_cycle`, `integer` and
-`freeze`. Cycles count rising clk_ref edges from 1. The code step reaches the DAC pins at
+`word_next`, `code`, `band`, `icp`, `m`, `g`, `jump_cycle`, `jump_step`, `word_cycle`, `integer`,
+`freeze` and `cancel` (the quantization cancelling gain, 0 when absent). Cycles count rising clk_ref edges from 1. The code step reaches the DAC pins at
 `jump_cycle` + 2 and the first divider interval with the new word starts at `word_cycle` + 6.

@@ -1,0 +1,161 @@
+# Design attempts at missed rows
+
+Each entry gives what was tried, the run that judged it and the figure it gave.
+
+## Model rows: relock, relock_reload, lock_wander, bandwidth and peaking
+
+The model bench (`signoff sim signoff/jurachirp.toml model --corner C`) fits the block runs at each
+corner and runs the model on them. With the tree as it stands it gives relock 14.55, 18.32 and
+19.41 us, relock_reload 17.69, 16.56 and 17.15 us, lock_wander 80.0, 78.0 and 103.5 kHz, bandwidth
+1.53, 1.71 and 1.27 MHz and peaking 1.38, 1.55 and 2.76 dB at tt, slow and fast (model, parameters
+fitted to schematic block runs).
+
+| attempt | run | result |
+|---|---|---|
+| Segments judged up to 8 cycles before the next jump, whose code step leads its word by five cycles | `jcmodel` on the tt parameters of the model bench, three-code table | relock 20 us (every segment) to 5.8 us; the last 100 ns before each boundary had read up to 160 kHz |
+| Five-code oscillator table in the bands the loop locks in | model bench at tt | K_fine 1.1 to 1.9 MHz/LSB, chirp error 23 to 5.7 kHz; relock 14.55 us, still set by stray crossings |
+| Bandwidth sweep over at least 12 us a tone | `jcmodel`, tt | the response at 1.3 and 1.6 MHz read −5.6 and +1.1 dB with 3 us windows, and −1.7 and −3.4 dB with 12 us |
+
+The experiments below were run on copies of the RTL and circuits through `jcmodel` on the fitted
+parameters of each corner (tt, slow, fast). A larger ripple capacitor was entered as 1.65 pF more
+`cr`, as the model bench's loop-filter fit would read it.
+
+| experiment | relock_us | relock_reload_us | lock_wander_khz | bw_mhz | peaking_db |
+|---|---|---|---|---|---|
+| the tree as it stands | 14.55 / 18.32 / 19.41 | 17.69 / 16.56 / 17.15 | 80 / 78 / 103 | 1.53 / 1.71 / 1.27 | 1.38 / 1.55 / 2.76 |
+| quantization cancelling off | 19.99 / 20.00 / 19.91 | | 166 / 160 / 113 | 1.53 / 1.71 / 1.25 | 1.40 / 1.55 / 2.77 |
+| second-order requantizer | 10.57 / 1.43 / 16.37 | 8.33 / 12.67 / 18.07 | 73 / 60 / 80 | 1.53 / 1.71 / 1.28 | 1.37 / 1.55 / 2.76 |
+| ripple capacitor 1.65 pF larger (pole near 11 MHz) | 1.29 / 1.05 / 19.45 | 1.39 / 1.05 / 16.31 | 53 / 32 / 81 | 1.62 / 1.91 / 1.33 | 1.53 / 1.56 / 2.91 |
+| pump trim with ±2 MHz word offsets | 18.53 / 2.01 / 19.70 | 19.65 / 19.24 / 19.35 | 86 / 80 / 124 | 1.98 / 1.92 / 1.80 | 1.07 / 1.26 / 1.15 |
+| word-offset trim and larger ripple capacitor | 1.37 / 0.92 / 1.51 | 1.28 / 1.27 / 1.59 | 62 / 44 / 99 | 2.14 / 2.31 / 1.94 | 1.24 / 1.58 / 1.24 |
+| all three | 1.03 / 0.93 / 1.05 | 0.96 / 0.95 / 1.19 | 46 / 31 / 88 | 2.15 / 2.31 / 1.93 | 1.23 / 1.59 / 1.23 |
+| ripple capacitor 2.65 pF larger with the word-offset trim | 0.85 / 0.89 / 1.07 | 0.93 / 0.90 / 1.31 | 65 / 45 / 83 | 2.48 / 2.18 / 1.99 | 1.42 / 1.99 / 1.40 |
+
+With all three the remaining wander at fast is 85 to 88 kHz at f0 = 4.24 and 4.28 GHz, where the
+frame starts at codes 74 to 82, near the lower knee of the fine curve. There the cancelling gain
+from the 115 MHz average of K_fine is too small. Raising it 1.4 times brings those two to 59 and
+74 kHz but raises the top of the frame (codes near 140) from 43 to 70 kHz, so one gain cannot serve
+the whole frame.
+
+## Cold start and pump trim in the sequencer
+
+These changes were made to `rtl/jc_seq.sv` and judged by `jcmodel` on the parameters that the model
+bench fitted at tt, slow and fast (model, schematic fits), and by the logic bench on the typed tt
+parameters (`signoff sim signoff/jurachirp.toml logic`). Before them the model gave lock 23.95, 23.39
+and 23.93 us, bandwidth 1.53, 1.71 and 1.27 MHz and peaking 1.38, 1.55 and 2.76 dB.
+
+| attempt | run | result |
+|---|---|---|
+| pump trim by ±874 LSB word offsets instead of code offsets | `jcmodel`, three corners | icp 3 to 4 everywhere; bandwidth 2.00 / 1.94 / 1.80 MHz, peaking 1.11 / 1.30 / 1.13 dB; lock unchanged |
+| integral path frozen 32 cycles after each K_fine word step | `jcmodel`, three corners | KFINE 795 to 1119 cycles, lock 22.3 to 25.8 us; the phase of the step still saturated the TDC at the end of the hold |
+| word sent 0, 3, 5 or 7 cycles after the code, 32-cycle freeze | `jcmodel`, three corners | five cycles best on the fitted filter (lock flags 20.2 to 22.7 us); with a 48-cycle freeze it raised the typed parameters' KFINE to 740 to 790 cycles |
+| boost kept only for acquisition, not for the settling windows | `jcmodel`, three corners | KFINE up to 1432 cycles; the windows waited longer for the residue |
+| freeze released early at the first TDC reversal, or after 8 quiet cycles | `jcmodel` and logic bench | fitted KFINE 800 to 1100 cycles; the reversals came while the phase was still large |
+| 48-cycle freeze, word two cycles after the code, extra doubling after 48 equal bits (kept) | `jcmodel`, logic bench | lock flags 20.8 to 22.8 / 22.5 to 22.6 / 20.2 to 22.4 us, lock 22.77 / 22.61 / 23.81 us; logic bench 0 failures, typed KFINE 435 to 508 cycles |
+| settling windows compared at 200 kHz instead of 100 kHz | `jcmodel`, `jc_logic_tb` | fitted lock 21.6 / 23.2 / 23.8 us; the Icarus start with K_fine 1.8 MHz/LSB then waited two more lock windows and missed its 3300 cycles |
+| KNOM 62.5 LSB (1.84 MHz/LSB) as reset value, with the kept sequence | `jcmodel`, logic bench | lock flags 18.6 to 20.6 us, lock 20.25 / 20.51 / 23.03 us; logic bench 4 failures (typed starts 20.8 us, the −50 % K_fine start ended in FAIL) |
+| slope through the close's settled code and the search's last count at code 128 | computed from the nine fitted starts | the 115 MHz preload would miss by −23 to +40 MHz, against +27 to +46 MHz with KNOM |
+
+The lock row at fast is set after the flag: the 100 ns mean strays past 100 kHz in the hold at
+4.24 GHz, and the wander at fast is 174 kHz with the trimmed icp 3, against 103 kHz with icp 0 and 1.
+
+## Cold start on the oscillator as designed
+
+KNOM now resets to the 115 MHz code difference of the fitted tt oscillator (59.60 LSB), and the
+logic bench runs on the tt parameters of the model bench, kept as
+`tests/cases/model_params_fitted_tt.txt`. Each change below was added to the one before and judged
+by `jcmodel` on the parameters that the model bench fitted at tt, slow and fast (model, schematic
+fits), and by `build/bin/jclogic tests/cases/model_params_fitted_tt.txt`. The jc_intfilt of the
+tree (second-order requantizer) was in place for every run.
+
+| attempt | run | result |
+|---|---|---|
+| the tree as it stood, KNOM 82.14 LSB | `jcmodel`, three corners | lock 22.77 / 22.61 / 24.41 us, KFINE 790 to 1078 cycles |
+| KNOM reset 59.60 LSB | `jcmodel`, three corners | lock 19.86 / 21.55 / 22.76 us, KFINE 598 to 1034 cycles |
+| freeze of the step back held until the TDC is 16 cycles off its rail, at most 112 cycles more | `jcmodel`, three corners | lock 19.87 / 19.93 / 22.76 us, KFINE 507 to 849 cycles at tt and slow, fast unchanged |
+| calibration windows agreeing within 200 kHz instead of 100 kHz | `jcmodel`, three corners | lock 19.45 / 19.51 / 22.76 us |
+| LOCKWAIT on 64-cycle windows | `jcmodel`, three corners | lock 17.74 / 18.06 / 20.63 us, flags 15.71 to 18.97 us; logic bench: K_fine 1.0 MHz/LSB ends in FAIL |
+| the same with 100 kHz calibration windows | `jcmodel`, logic bench | lock 18.17 / 18.23 / 21.36 us; K_fine 1.0 MHz/LSB and 50 % low end in FAIL |
+| step back with the gain and threshold of the difference just measured (kept) | `jcmodel`, logic bench | lock 17.74 / 18.06 / 20.63 us; K_fine 1.0 MHz/LSB locks in 27.6 us, 50 % low in 26.6 us |
+| ramp windows judged against the move of the window before (kept) | logic bench | detector reports lock from 6.8 us into each ramp, against 18.7 us on two ramps |
+| frame write with the fine curve scaled by 0.7, 0.75 or 0.8 | logic bench | the band of 4.20 GHz would need codes 274, 261 or 249 for the 4.28 GHz frame, and no search ran |
+
+The fast row is set by the wander in lock after the flag (135 kHz), not by the sequence, whose
+flags are 17.18 to 18.97 us there.
+
+## Second-order requantizer and a 2.65 pF ripple capacitor
+
+These entries were run on the RTL and circuits of the tree, with `prop_rc` at C_r = 2.65 pF
+(42 µm square). The model bench was rerun in a copy of the tree at tt, slow and fast, and its fits
+read cr = 3.00, 3.28 and 2.74 pF. `jcmodel` was then run on those parameters, with cr set back to the
+earlier fits (1.35, 1.46 and 1.25 pF) for the rows with the 1 pF capacitor and with the first-order
+requantizer put back in a copy of the RTL for its rows. The oscillator fit had moved since the first
+table, so its first row is the baseline here. Sequencer A is `jc_seq` with the word-offset pump trim,
+and sequencer B adds the preloaded step back of the K_fine calibration and the longer freeze there.
+
+| experiment | relock_us | relock_reload_us | lock_wander_khz | bw_mhz | peaking_db | chirp_rms_khz | lock_us |
+|---|---|---|---|---|---|---|---|
+| A, first-order, 1 pF | 19.94 / 15.58 / 19.87 | 19.10 / 8.73 / 19.82 | 109 / 83 / 124 | 1.97 / 1.91 / 1.79 | 1.12 / 1.35 / 1.02 | 4.9 / 15.1 / 10.8 | 23.77 / 23.33 / 23.93 |
+| A, second-order, 1 pF | 19.75 / 1.45 / 19.86 | 19.15 / 8.65 / 19.89 | 103 / 70 / 129 | 1.96 / 1.90 / 1.81 | 1.13 / 1.35 / 1.02 | 4.7 / 15.1 / 10.8 | 23.77 / 23.33 / 23.93 |
+| A, first-order, 2.65 pF | 0.93 / 1.03 / 18.97 | 1.43 / 1.23 / 19.87 | 73 / 60 / 81 | 2.49 / 2.18 / 2.46 | 1.12 / 1.63 / 1.12 | 4.1 / 16.6 / 8.3 | 22.73 / 24.81 / 22.63 |
+| A, second-order, 2.65 pF (the model bench's own rows) | 0.95 / 0.95 / 1.21 | 1.37 / 0.97 / 1.25 | 66 / 50 / 63 | 2.49 / 2.18 / 1.91 | 1.11 / 1.63 / 1.11 | 4.0 / 16.5 / 9.8 | 22.73 / 23.69 / 23.13 |
+| B, first-order, 1 pF | 16.87 / 15.13 / 19.94 | 18.85 / 10.05 / 19.86 | 74 / 175 / 107 | 1.96 / 2.16 / 1.80 | 1.14 / 1.20 / 0.99 | 4.8 / 15.3 / 10.7 | 17.31 / 18.14 / 19.82 |
+| B, second-order, 1 pF | 12.57 / 14.75 / 19.58 | 18.25 / 12.44 / 19.56 | 69 / 63 / 97 | 1.97 / 2.16 / 1.80 | 1.14 / 1.17 / 0.99 | 4.7 / 15.3 / 10.6 | 17.31 / 17.75 / 17.36 |
+| B, first-order, 2.65 pF | 1.95 / 1.11 / 1.49 | 1.45 / 1.10 / 7.47 | 53 / 50 / 69 | 2.10 / 2.18 / 1.92 | 1.28 / 1.65 / 1.12 | 4.2 / 14.3 / 9.9 | 16.75 / 17.76 / 17.33 |
+| B, second-order, 2.65 pF | 0.92 / 0.98 / 1.12 | 0.99 / 0.96 / 1.97 | 45 / 27 / 57 | 2.11 / 2.18 / 1.92 | 1.29 / 1.66 / 1.12 | 4.1 / 16.6 / 9.8 | 16.75 / 18.19 / 17.33 |
+
+The capacitor was chosen on the earlier fits with sequencer A and the second-order requantizer, by
+adding to cr in copies of the parameters, scaled by the capacitor corner (1.1 at slow, 0.9 at fast).
+
+| cr added at tt | ripple pole at tt | relock_us | lock_wander_khz | peaking_db |
+|---|---|---|---|---|
+| 1.45 pF | 11.4 MHz | 1.31 / 0.95 / 1.33 | 87 / 47 / 88 | 1.22 / 1.57 / 1.23 |
+| 1.65 pF | 10.6 MHz | 1.08 / 0.94 / 1.22 | 41 / 28 / 82 | 1.22 / 1.63 / 1.24 |
+| 1.85 pF | 10.0 MHz | 0.91 / 0.93 / 1.01 | 56 / 35 / 164 | 1.26 / 1.73 / 1.29 |
+
+The wander row is the largest of five 2 us windows, so one stray window sets it. At 1.85 pF the
+164 kHz at fast came from the window 0.5 us after the lock flag at f0 = 4.20 GHz, while the same
+corner in manual mode read 28 kHz.
+
+## Ripple capacitor fault for the 2.65 pF capacitor
+
+The fault patch was written again for the 42 µm capacitor. Each slip below was first entered as the
+cr or rr that the loop-filter fit would read, in copies of the parameters of the clean model bench at
+slow and fast (cap_cmim at 1.5 fF/µm², scaled by the capacitor corner, 1.1 at slow and 0.9 at fast),
+and run through `jcmodel` (model, schematic fits). The kept slip was then run through the model bench
+itself on a patched copy of the tree at tt, slow and fast.
+
+| slip in `prop_rc` | C_r or R_r | peaking_db slow / fast | lock_us slow / fast |
+|---|---|---|---|
+| none | 2.65 pF | 1.66 / 1.12 | 18.19 / 17.33 |
+| l = 92 µm, w = 42 µm | 5.8 pF | 3.22 / 1.41 | 18.91 / 17.71 |
+| 72 µm square | 7.8 pF | 4.70 / 1.95 | 20.06 / 17.91 |
+| l = 142 µm, w = 42 µm | 9.3 pF | 5.56 / 2.40 | 22.27 / 17.87 |
+| 82 µm square (kept) | 10.1 pF | 5.86 / 3.06 | 23.57 / 17.69 |
+| 92 µm square | 12.7 pF | no figure, every cold start at slow ends in cal_fail | |
+| R_r l = 88.4 µm | 11.5 kΩ | 3.50 / 1.31 | 18.79 / 17.57 |
+| R_r l = 98.4 µm | 12.8 kΩ | 3.93 / 1.44 | 18.38 / 17.59 |
+
+Fast sets the choice, because its lower resistor and capacitor put its ripple pole highest. On the
+patched copy the model bench fitted cr at 10.45, 11.47 and 9.44 pF and read peaking 4.09, 5.81 and
+3.03 dB at tt, slow and fast, against 1.29, 1.66 and 1.12 dB on the clean tree. Every cold start
+locked, with lock 18.74, 24.97 and 19.02 us.
+
+## Settling run: lock_wander
+
+The row holds the peak of the 100 ns mean frequency over the last 1 us of the loop bench's jump run
+(transistor core with a fitted behavioural oscillator and divider, schematic). Runs carried to 3.4 us,
+so that the window starts well after the jump.
+
+| attempt | run | peak / rms |
+|---|---|---|
+| first loop as built | settling run at tt, 3.4 us | 280 / 117 kHz |
+| bleeder on vrefdac, so that code bursts no longer dip the DAC reference | settling run at tt | 186 / 84 kHz |
+| bleeder, and the modulator's known quantization cancelled in the integral path (`+cancel` in the co-simulated jc_loop) | settling runs at tt, slow and fast | 148, 65 and 106 kHz peak |
+| DAC fed from an ideal reference, cancelling on, to bound what the reference still adds | settling run at tt | 130 / 60 kHz |
+| bleeder, second-order requantizer and the 2.65 pF ripple capacitor, cancelling off as the loop bench runs today | loop bench at tt, slow and fast | 262, 426 and 228 kHz peak |
+
+What is left at tt with the cancelling on is mostly the modulator's quantization through the
+proportional path, 74 kHz rms on vprop against 55 kHz in the behavioural loop, which points at the
+pump and PFD folding quantization noise into the band. The loop bench does not apply the cancelling
+yet, because its runs co-simulate jc_loop from presets rather than jc_logic, which enables it in lock.
