@@ -22,53 +22,53 @@ row names that part, and the part stands in ``signoff/pending``.
      - Counts serve the band search only. K_fine comes from the settled accumulator with the loop closed
        at f0 and at f0 + 115 MHz.
      - Model rows bandwidth, peaking, relock and lock_time, and a logic-bench case with the oscillator
-       gain 50 % off (model and logic bench, pending).
+       gain 50 % off (``kfine_minus50pct``).
    * - R2
      - R_p·I_cp follows the beta-multiplier's 1/(µR), so the bandwidth moves by 0.8 to 1.4 times over
        corners where no trim sees it.
      - major
      - The pump reference is V_x/R_x with R_x an rppd matched to R_p. A closed-loop trim sets icp.
-     - ``bias_bm`` makes ``icp_ref`` from V/R_x, and ``benches/cp.sp`` prints R_p·I_cp. Bandwidth and
-       peaking at every corner come with the model bench (pending).
+     - ``bias_bm`` makes ``icp_ref`` from V/R_x, and ``benches/cp.sp`` prints R_p·I_cp. Model rows
+       bandwidth and peaking at every corner, with the icp that the trim chooses.
    * - R3
      - Integral gain in powers of two puts the zero at f_c/2.7 at fast, with 2.2 dB of peaking.
      - major
      - K_I = m·2^(g−10) with a 3-bit mantissa.
-     - ``jc_intfilt`` has the mantissa. The peaking row at the frame's lowest and highest segments comes
-       with the model bench (pending).
+     - ``jc_intfilt`` has the mantissa. Model row peaking at the frame's lowest and highest segments.
    * - R4
      - The tank sits at VREG while both varactors are ground-referenced, so regulator noise reaches the
        oscillator at 420 to 620 MHz/V.
      - major
      - Both varactors are AC-coupled through MIM with their gate bias from ``vref``. The regulator's
        reference is filtered to a pole at or below 100 kHz.
-     - The ``osc`` bench prints pushing. The jitter estimate with the regulator's .noise comes with the
-       model bench (pending).
+     - The ``osc`` bench prints pushing. The jitter estimate with the regulator's .noise is not built yet
+       (``signoff/pending``).
    * - R5
      - clk_div runs up to 182 MHz and is unrelated to clk_ref, so a flow that times both at 6.67 ns passes
        a part that fails.
      - major
      - The clocks are asynchronous. The word crosses by a synchroniser, and clk_div is constrained at
        5.5 ns.
-     - ``jc_wordsync`` in the closed loop. Flow slack rows and logic-bench runs at 161 and 182 MHz come
-       with the logic bench and flow (pending).
+     - ``jc_wordsync`` in the closed loop and the logic bench's runs at 161 and 182 MHz. The flow's slack
+       rows are not built yet (``signoff/pending``).
    * - R6
      - Lock flagged from counts and TDC sums with 160 to 250 kHz of error left.
      - major
      - Lock when the accumulator settles, with the TDC out of saturation. C4 below reworks the test.
-     - Model row lock_time, which also checks the frequency at the flag (pending).
+     - Model row lock_time, which also checks the frequency at the flag.
    * - R7
      - The requantizer reaches 256 and wraps to 0, a drop of 255 LSB.
      - major
      - Saturating accumulator and requantizer. Codes 0 to 15 and 240 to 255 are guard codes.
-     - ``jc_intfilt`` saturates, and the ``osc`` bench counts the fine range over codes 16 to 239.
-       Logic-bench cases above 250 and below 5 come with the logic bench (pending).
+     - ``jc_intfilt`` saturates, and the ``osc`` bench counts the fine range over codes 16 to 239. The
+       logic bench drives the accumulator above 250 and below 5.
    * - R8
      - A frame moved by 80 MHz reloads stale codes and never re-runs the band search.
      - major
      - A frame write clears the code store and re-runs band search and calibration when the frame leaves
        the band. Loss of lock escalates to a band search, then to ``cal_fail``.
-     - Logic-bench case that moves the frame by 80 MHz while locked (pending).
+     - The logic bench's frame writes, one of which moves the frame by 80 MHz into another band, and its
+       forced 20 MHz step with the escalation.
    * - R9
      - A short transistor run cannot settle, and a long one breaks the CI budget.
      - major
@@ -80,8 +80,8 @@ row names that part, and the part stands in ``signoff/pending``.
        0.8 to 1.3 rad.
      - minor
      - The reload is applied five cycles ahead of its N step.
-     - ``jc_intfilt`` takes the feed-forward step ahead of the word in the ``loop`` bench. Rows
-       chirp_error and relock_reload come with the model (pending).
+     - ``jc_chirp`` applies the reload five cycles ahead of the N step. Model rows chirp_error and
+       relock_reload.
    * - R11
      - Tables of the plan disagreed.
      - minor
@@ -93,7 +93,7 @@ row names that part, and the part stands in ``signoff/pending``.
      - major
      - At a frame start with no stored code, preload a code interpolated from the calibration's two
        settled points for the new f0, and start the ramp only after lock there.
-     - Sequencer (pending): a logic-bench case writes f0 from 4.200 to 4.210 GHz during a frame.
+     - The logic bench writes f0 from 4.20 to 4.21 GHz during a frame.
    * - C2
      - A 64-cycle count resolves 68 MHz, so at f0 = 4.2245 GHz a reading of 63 sends the band search below
        centre, beyond what one neighbour can reach, and ``cal_fail`` is raised though a higher band holds
@@ -101,36 +101,35 @@ row names that part, and the part stands in ``signoff/pending``.
      - major
      - Search for the frame's centre. After the last decision, a 256-cycle count shifts the band by the
        whole remaining error, followed by a recount.
-     - Band search (pending): logic-bench sweep of f0 and of the count's phase.
+     - The logic bench sweeps f0 and the count's phase, and the fault ``search_aims_at_f0`` must fail it.
    * - C3
      - With K_fine unknown the loop slews 115 MHz at 6 to 9 MHz/µs, so K_fine calibration takes 6 to 19 µs
        and cold start passes 20 µs.
      - major
      - Preload each calibration step with the code from the nominal K_fine, keep the raised K_I until the
        TDC leaves saturation, and redo the time budget with one band retry.
-     - Calibration (pending): model row lock_time at every corner.
+     - Model row lock_time at every corner.
    * - C4
      - Over 128 cycles the accumulator moves by an even multiple of K_I (40 to 60 kHz), so a 50 kHz lock
        threshold needs exactly 64 ones, and a ramp alone moves 427 kHz a window.
      - major
      - Compare window averages of the accumulator with the commanded ramp removed, against a threshold set
        from the simulated spread in lock.
-     - Lock detector (pending): model row lock_time and a logic-bench case that flags lock during a ramp.
+     - Model row lock_time and the logic bench's lock detection during ramps.
    * - C5
      - With the TDC pump's inputs open, the proportional path alone removes the 30 ps step and carries a
        5 MHz step with feed-forward, so the lock rows pass with no integral action.
      - major
      - A second settling run steps the word by 5 MHz without feed-forward. Its phase error at 1.2 µs must
        have fallen well below the 142 ps that the proportional path alone would hold.
-     - Row ``integral_action`` of the ``integ`` bench now. The comparison with the model's trace within
-       20 % of 142 ps comes with the model (pending).
+     - Row ``integral_action`` of the ``loop`` bench at every corner. The comparison with the model's trace
+       is not built yet (``signoff/pending``).
    * - C6
      - The DAC reference, V_cm and the varactor gate bias had no block and no noise budget, and the DAC
        reference would reach the oscillator at up to 420 MHz/V.
      - major
      - The ``vref`` block drives all three, each with a noise limit from its own MHz/V.
-     - ``benches/bias.sp`` prints each output's noise. Their place in the jitter figure comes with the
-       model bench (pending).
+     - ``benches/bias.sp`` prints each output's noise. Their place in the jitter figure is not built yet.
 
 Review after the first closed loop
 ----------------------------------
@@ -170,7 +169,9 @@ belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet
      - major
      - The loop bench prints both rows as locked. Own rows add ``integral_action`` at every corner and
        ``agree_trace``, the 64-cycle phase-error traces after a word step without feed-forward.
-     - ``meas`` tests on recorded traces, where a dead TDC path and a halved K_prop fail ``agree_trace``.
+     - Row ``integral_action`` at every corner, and ``meas`` tests on recorded traces, where a dead TDC
+       path and a halved K_prop fail ``agree_trace``. The loop bench does not run the model on its
+       presets yet, so the agreement rows are listed in ``signoff/pending``.
    * - R15
      - The 100 ns mean in lock wandered 200 kHz rms and 600 kHz peak, past the relock threshold.
      - major

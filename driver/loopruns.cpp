@@ -17,6 +17,7 @@
 
 #include <unistd.h>
 
+#include "fitmath.hpp"
 #include "jcmeas.hpp"
 #include "jobs.hpp"
 #include "oscfit.hpp"
@@ -267,14 +268,7 @@ std::vector<double> rising(const RawPlot& raw, const std::string& name, double v
 
 // value of a signal at time t, linear between points
 double sample(const RawPlot& raw, const std::string& name, double t) {
-    const auto& time = raw.scale();
-    const auto& value = raw.get(name);
-    auto after = std::lower_bound(time.begin(), time.end(), t);
-    if (after == time.begin()) return value.front();
-    if (after == time.end()) return value.back();
-    const std::size_t i = static_cast<std::size_t>(after - time.begin());
-    const double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
-    return value[i - 1] + share * (value[i] - value[i - 1]);
+    return sample_at(raw.scale(), raw.get(name), t);
 }
 
 // divisions[j] for the period from div[j] to div[j + 1]: the word that the modulator held when it set

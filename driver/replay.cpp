@@ -14,6 +14,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "fitmath.hpp"
+
 namespace jc {
 
 namespace {
@@ -22,20 +24,13 @@ constexpr double bridge_delay = 10e-12;
 
 int level(double value, double vdd) { return value >= 0.5 * vdd ? 1 : 0; }
 
-double sample_at(const RawPlot& raw, const std::string& name, double t) {
-    const auto& time = raw.scale();
-    const auto& value = raw.get(name);
-    auto after = std::lower_bound(time.begin(), time.end(), t);
-    if (after == time.begin()) return value.front();
-    if (after == time.end()) return value.back();
-    const std::size_t i = static_cast<std::size_t>(after - time.begin());
-    const double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
-    return value[i - 1] + share * (value[i] - value[i - 1]);
+double raw_at(const RawPlot& raw, const std::string& name, double t) {
+    return sample_at(raw.scale(), raw.get(name), t);
 }
 
 int pins_at(const RawPlot& raw, const std::string& prefix, int width, double t, double vdd) {
     int value = 0;
-    for (int i = 0; i < width; ++i) value |= level(sample_at(raw, prefix + std::to_string(i), t), vdd) << i;
+    for (int i = 0; i < width; ++i) value |= level(raw_at(raw, prefix + std::to_string(i), t), vdd) << i;
     return value;
 }
 

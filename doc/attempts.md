@@ -153,7 +153,7 @@ so that the window starts well after the jump.
 | bleeder on vrefdac, so that code bursts no longer dip the DAC reference | settling run at tt | 186 / 84 kHz |
 | bleeder, and the modulator's known quantization cancelled in the integral path (`+cancel` in the co-simulated jc_loop) | settling runs at tt, slow and fast | 148, 65 and 106 kHz peak |
 | DAC fed from an ideal reference, cancelling on, to bound what the reference still adds | settling run at tt | 130 / 60 kHz |
-| bleeder, second-order requantizer and the 2.65 pF ripple capacitor, cancelling off as the loop bench runs today | loop bench at tt, slow and fast | 262, 426 and 228 kHz peak |
+| bleeder, second-order requantizer and the 2.65 pF ripple capacitor, cancelling off as the loop bench runs today | loop bench at tt, slow and fast, whose jump run ends 1.2 us after the jump, so its last 1 us still holds the relock transient | 262, 426 and 228 kHz peak |
 
 What is left at tt with the cancelling on is mostly the modulator's quantization through the
 proportional path, 74 kHz rms on vprop against 55 kHz in the behavioural loop, which points at the

@@ -4,8 +4,8 @@ jurachirp synthesizes 4.20 to 4.40 GHz from a 150 MHz reference for an FMCW rada
 hybrid fractional-N PLL in IHP SG13G2 at 1.2 V. Its proportional path is analog and its integral path
 runs through a first-order continuous-time delta-sigma TDC into a digital accumulator and an 8-bit DAC.
 Every figure below names the run that made it and says whether it comes from the schematic, the model
-or an extracted layout. Today all of them come from schematics. The loop model, the chirp frames and the
-drawn pump block come later.
+or an extracted layout. The model's figures come from the event-driven loop model with its parameters
+fitted to schematic block runs at each corner. The drawn pump block and the jitter estimate come later.
 
 ## Pins of the loop top `jc_pll`
 
@@ -37,32 +37,49 @@ drawn pump block come later.
 
 ## Performance
 
-From the CI run named in the README, on schematics. The model rows (relock, lock time, chirp error,
-bandwidth, peaking and jitter) are not built yet.
+From the CI run named in the README. Jitter, the logic's flow and the model's agreement with the
+transistors are not built yet.
 
 | row | figure | limit | tt | slow | fast | run and source |
 |---|---|---|---|---|---|---|
-| `band_low` | lowest band frequency, codes 16..239 | at most 4.20 GHz | 3.984 | 3.884 | 4.091 | osc bench, schematic |
-| `band_high` | highest band frequency | at least 4.40 GHz | 4.640 | 4.538 | 4.737 | osc bench, schematic |
-| `band_span` | worst span held by one band's fine range | at least 130 MHz | 245 | 240 | 244 | osc bench, schematic |
-| `lock_typical` | frequency error over the last 1 µs | at most 100 kHz (tt) | 47.5 | – | – | loop bench, settling run: transistor core, fitted behavioural oscillator and divider; schematic |
-| `lock_typical_settled` | phase drift between the last two 64-cycle windows | at most 10 ps (tt) | 1.21 | – | – | as above |
-| `lock_every_corner` | frequency error over the last 1 µs | at most 100 kHz | 47.5 | 554.3 | 18.2 | as above |
-| `lock_every_corner_settled` | phase drift between the last two 64-cycle windows | at most 10 ps | 1.21 | 15.67 | 0.05 | as above |
+| `band_low` | lowest band frequency, codes 16..239 | at most 4.20 GHz | 3.98 | 3.88 | 4.09 | osc bench, schematic |
+| `band_high` | highest band frequency | at least 4.40 GHz | 4.64 | 4.54 | 4.74 | osc bench, schematic |
+| `band_span` | worst span held by one band's fine range | at least 130 MHz | 246 | 241 | 245 | osc bench, schematic |
+| `relock` | relock after a 5 MHz jump, no stored code, worst segment | at most 2.0 µs | 1.00 | 0.907 | 1.31 | model bench, model fitted to schematic block runs |
+| `lock_time` | enable to lock, worst of f0 = 4.20, 4.24, 4.28 GHz | at most 20 µs | 17.5 | 18.3 | 17.4 | as above |
+| `chirp_error` | rms error of 1 µs means over the ramps | at most 50 kHz | 4.0 | 14.1 | 9.68 | as above |
+| `bandwidth` | −3 dB bandwidth nearest either limit | 1.5 to 3.0 MHz | 2.5 | 2.18 | 1.92 | as above |
+| `peaking` | largest peaking | at most 2.0 dB | 1.09 | 1.65 | 1.09 | as above |
+| `relock_reload` | relock with reloaded codes (stretch) | at most 1.0 µs | 1.01 | 0.907 | 1.17 | as above |
+| `lock_wander_model` | peak of the 100 ns mean in lock | at most 80 kHz | 50.3 | 52.3 | 53.8 | as above |
+| `lock_typical` | frequency error over the last 1 µs | at most 100 kHz (tt) | 23.7 | – | – | loop bench, settling run: transistor core, fitted behavioural oscillator and divider; schematic |
+| `lock_typical_settled` | phase drift between the last two 64-cycle windows | at most 10 ps (tt) | 1.14 | – | – | as above |
+| `lock_every_corner` | frequency error over the last 1 µs | at most 100 kHz | 23.7 | 85.7 | 15 | as above |
+| `lock_every_corner_settled` | phase drift between the last two 64-cycle windows | at most 10 ps | 1.14 | 0.322 | 0.605 | as above |
+| `lock_wander` | peak of the 100 ns mean over the jump run's last 1 µs | at most 80 kHz | 262 | 426 | 228 | as above |
+| `integral_action` | share of a 5 MHz step without feed-forward on the fine DAC after 1.2 µs | at least 40 % | 58.8 | 62.9 | 67.5 | as above, run without feed-forward |
+| `logic_replay` | co-simulated runs whose pins differ from the RTL replay | 0 | 0 | 0 | 0 | loop bench, every co-simulated run |
 | `transistor_count` | divider periods off the modulator's P | 0 | 0 | 0 | 0 | loop bench, eleven cycles on transistors, schematic |
 | `transistor_correction` | correction of a 30 ps offset has the right sign | 1 | 1 | 1 | 1 | as above, aligned and late runs |
-| `power` | power from 1.2 V, output buffer included | at most 50 mW (tt) | 16.9 | – | – | as above, aligned run |
-| `integral_action` | share of a 5 MHz step on the fine DAC after 1.2 µs | at least 40 % (tt) | 67 | – | – | integ bench, settling run's loop; schematic |
+| `power` | power from 1.2 V, output buffer included | at most 50 mW (tt) | 17.4 | – | – | as above, aligned run |
 | `psrr` | regulator rejection at 1 MHz | at least 30 dB | 42.7 | 36.3 | 47.2 | reg bench, schematic |
-| `reg_vout` | regulator output at 7 mA | 0.95 to 1.05 V | 1.014 | 0.989 | 0.979 | reg bench, schematic |
+| `reg_vout` | regulator output at 7 mA | 0.95 to 1.05 V | 1.01 | 0.989 | 0.979 | reg bench, schematic |
 | `pump_mismatch` | worst pump up/down mismatch, 10 samples | at most 5 % | 3.12 worst | – | – | pump bench, mismatch samples at tt, schematic |
-| `noise_vrefdac` | DAC reference noise at 1 MHz | at most 31 nV/√Hz | 24.8 | 28.2 | 22.5 | bias bench, .noise, schematic |
+| `noise_vrefdac` | DAC reference noise at 1 MHz | at most 31 nV/√Hz | 23.9 | 26.5 | 22.1 | bias bench, .noise, schematic |
 | `noise_vcm` | V_cm noise at 1 MHz | at most 69 nV/√Hz | 18.2 | 26.1 | 13.6 | bias bench, .noise, schematic |
-| `noise_vvar` | varactor bias noise at 1 MHz | at most 22 nV/√Hz | 2.2 | 2.1 | 2.3 | bias bench, .noise, schematic |
-| `pump_gain_ratio` | R_p times the pump reference current | 0.11 to 0.14 V | 0.124 | 0.120 | 0.121 | bias bench, schematic |
+| `noise_vvar` | varactor bias noise at 1 MHz | at most 22 nV/√Hz | 2.16 | 2.12 | 2.27 | bias bench, .noise, schematic |
+| `pump_gain_ratio` | R_p times the pump reference current | 0.11 to 0.14 V | 0.124 | 0.12 | 0.121 | bias bench, schematic |
+| `logic_bench` | failed checks of the logic bench | 0 (tt) | 0 | – | – | logic bench, Verilated jc_logic around the model |
+| `logic_cases` | cases run | at least 8 (tt) | 22 | – | – | as above |
+| `logic_reset` | unknown outputs after reset | 0 (tt) | 0 | – | – | Icarus reset test |
 
-The loop draws 16.9 mW from 1.2 V at tt in the aligned transistor run. The output buffer into 100 Ω
+The loop draws 17.4 mW from 1.2 V at tt in the aligned transistor run. The output buffer into 100 Ω
 takes 5.9 mA of that in the oscillator bench at tt.
+
+## Registers
+
+The logic's register map, with reset values and status fields, is in [registers.md](registers.md), and
+the start-up sequence with its cold-start budget is in [sequencer.md](sequencer.md).
 
 ## Plots
 
