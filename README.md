@@ -157,9 +157,9 @@ figures are somewhat higher than on a quiet machine.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` (oscillator fit, three settling runs, two transistor runs, replays) | 54.8 | 54.1 | 56.5 |
+| `loop` (oscillator fit, three settling runs, two transistor runs, replays) | 56.5 | 54.1 | 54.8 |
 | a whole 2.4 µs transistor run, scaled from the transistor cycles (`full_run_estimate_minutes`) | 334 | 296 | 313 |
-| `model` (block fits and the model) | 4.4 | 3.7 | 4.3 |
+| `model` (block fits and the model) | 4.3 | 3.7 | 4.4 |
 | `osc` | 10.0 | 8.8 | 10.7 |
 | `logic`, `reg`, `bias`, `pump` | under 0.5 each | | |
 | faults: `ripple_cap_side` reruns `model` at each corner | about 12 in all | | |

@@ -193,26 +193,27 @@ fails with K_prop or K_I doubled. Garbled, missing, repeated and miscounted para
 
 ## Figures at each corner
 
-These come from `signoff sim signoff/jurachirp.toml model --corner C`, model on parameters fitted to
-schematic block runs at that corner, with the RTL and circuits of the tree as it stands (second-order
-requantizer, 2.65 pF ripple capacitor, word-offset pump trim). The fits read the ripple resistor and
-vprop capacitance as 5.00 kΩ and 3.00 pF at tt, 5.60 kΩ and 3.28 pF at slow and 4.46 kΩ and
-2.74 pF at fast. The bench took 4.9, 3.1 and 3.8 CPU minutes at tt, slow and fast (`cpu_minutes`,
-on a loaded machine), of which the model is about 2 CPU seconds.
+These come from the last CI run (`signoff run signoff/jurachirp.toml`, bench `model`), model on
+parameters fitted to schematic block runs at that corner, with the second-order requantizer, the
+2.65 pF ripple capacitor, the word-offset pump trim and KNOM at the designed slope. The fits read the
+ripple resistor and vprop capacitance as 5.00 kΩ and 3.00 pF at tt, 5.60 kΩ and 3.28 pF at slow and
+4.46 kΩ and 2.74 pF at fast. The bench took 4.3, 3.7 and 4.4 CPU minutes at tt, slow and fast
+(`cpu_minutes`, on a loaded machine), of which the model is about 2 CPU seconds.
 
 | row | tt | slow | fast | limit |
 |---|---|---|---|---|
-| `lock_us` | 16.75 | 18.19 | 17.33 | 20 |
-| `lock_flag_error_khz` | 21 | 5 | 23 | |
-| `relock_us` | 0.92 | 0.98 | 1.12 | 2.0 |
-| `relock_reload_us` | 0.99 | 0.96 | 1.97 | 1.0 (stretch) |
-| `chirp_rms_khz` | 4.1 | 16.6 | 9.8 | 50 |
-| `bw_mhz` | 2.11 | 2.18 | 1.92 | 1.5 to 3.0 |
-| `peaking_db` | 1.29 | 1.66 | 1.12 | 2.0 |
-| `lock_wander_khz` | 45 | 27 | 57 | 80 |
-| `model_speed_us_per_cpu_s` | 961 | 1011 | 1088 | |
+| `lock_us` | 17.54 | 18.34 | 17.40 | 20 |
+| `lock_flag_error_khz` | 35 | 12 | 34 | |
+| `relock_us` | 1.00 | 0.91 | 1.31 | 2.0 |
+| `relock_reload_us` | 1.01 | 0.91 | 1.17 | 1.0 (stretch) |
+| `chirp_rms_khz` | 4.0 | 14.1 | 9.7 | 50 |
+| `bw_mhz` | 2.50 | 2.18 | 1.92 | 1.5 to 3.0 |
+| `peaking_db` | 1.09 | 1.65 | 1.09 | 2.0 |
+| `lock_wander_khz` | 50 | 52 | 54 | 80 |
+| `model_speed_us_per_cpu_s` | 1574 | 1214 | 1268 | |
 
-The sequencer calibrated these gains and codes:
+In a run before KNOM took the designed slope (the same fits, `signoff sim`), the sequencer calibrated
+these gains and codes:
 
 | corner | f0 | band | icp | m, g | K_fine (MHz/LSB) | code at f0 |
 |---|---|---|---|---|---|---|
@@ -220,9 +221,9 @@ The sequencer calibrated these gains and codes:
 | slow | 4.20 / 4.24 / 4.28 GHz | 11 / 12 / 14 | 5 / 4 / 4 | 6, 2 | 1.77 / 1.77 / 1.80 | 99 / 106 / 95 |
 | fast | 4.20 / 4.24 / 4.28 GHz | 3 / 5 / 7 | 3 / 3 / 3 | 5, 2 | 1.96 / 1.98 / 1.99 | 102 / 99 / 95 |
 
-The lock flags come 15.8 to 18.2 us after enable. In the first frame every jump settles within
-0.71 to 1.12 us. The one row missed is the stretch row at fast, where 9 of the 21 jumps in the second
-frame take longer than 1.0 us with the reloaded codes, the longest 1.97 us at f0 = 4.28 GHz. The
+In that run the lock flags came 15.8 to 18.2 us after enable, and in the first frame every jump settled
+within 0.71 to 1.12 us. In the CI run the one row missed is the stretch row `relock_reload` at tt and
+fast (1.01 and 1.17 us against 1.0 us). The
 specification's jitter row is not printed by the bench yet, so sign-off reports it as not measured.
 
 The wander in lock is mostly the modulator's quantization reaching the oscillator through the
@@ -230,8 +231,7 @@ proportional path. The integral path cancels it through the DAC with a gain set 
 average of K_fine, so the cancelling is incomplete where the local slope of the S-shaped fine curve
 differs from that average. The ripple pole at 10.6 MHz takes much of the quantization off vprop, and
 the second-order requantizer no longer moves a code frozen near an integer in single-cycle pulses,
-which with the first-order one had moved the 100 ns mean by up to one LSB. The largest window is
-57 kHz at fast and f0 = 4.28 GHz, and the manual runs read 18 to 44 kHz.
+which with the first-order one had moved the 100 ns mean by up to one LSB.
 
 The runs that led to this tree, with the first-order requantizer and the 1 pF ripple capacitor
 among them, are listed in `doc/attempts.md`.
