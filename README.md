@@ -164,7 +164,8 @@ figures are somewhat higher than on a quiet machine.
 | `logic`, `reg`, `bias`, `pump` | under 0.5 each | | |
 | faults: `ripple_cap_side` reruns `model` at each corner | about 12 in all | | |
 
-That is about 220 CPU minutes, and CI took 30 minutes of wall time on 8 cores. It is over the 150 CPU
+That comes to about 220 CPU minutes. A later CI run of the same tree printed 201 CPU minutes for the
+whole `.ci/run` (`CI CPU minutes`) and took 27 minutes of wall time on 8 cores. It is over the 150 CPU
 minutes that CI aims at, and a 2-core machine would need close to two hours. Most of it is the loop
 bench, whose settling runs (about 9 minutes each) and two transistor runs (about 7 minutes each)
 dominate.
