@@ -30,12 +30,13 @@ cxx: $(BUILD)/cmake/CMakeCache.txt
 test: all rtl-lint
 	ctest --test-dir $(BUILD)/cmake --output-on-failure
 
-# every module must compile alone in Icarus and lint clean in Verilator, under both tops
+# every module must compile in Icarus and lint clean in Verilator under the top, and the loop runs'
+# wrapper must compile around them
 rtl-lint:
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $(BUILD)/rtl_lint.vvp rtl/*.sv
-	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module jc_loop rtl/*.sv
 	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module jc_logic rtl/*.sv
+	iverilog -g2012 -Wall -s jc_logic_cosim -o $(BUILD)/cosim_lint.vvp rtl/*.sv benches/cosim/jc_logic_cosim.sv
 
 # Reset test of the logic top: prints reset_unknowns and fails on any unknown output bit, or when
 # the simulator does not run or prints no verdict.
@@ -88,7 +89,7 @@ loop-full: all $(BUILD)/corners/$(CORNER).spice $(BUILD)/cells.spice
 # the behavioural loop around the same logic, at tt
 loop-beh: $(BUILD)/corners/tt.spice
 	rm -rf $(BUILD)/runs/loop_beh && mkdir -p $(BUILD)/runs/loop_beh
-	cd $(BUILD)/runs/loop_beh && iverilog -g2012 -o jc_loop_cosim $(abspath rtl)/*.sv $(abspath benches/cosim/jc_loop_cosim.sv)
+	cd $(BUILD)/runs/loop_beh && iverilog -g2012 -s jc_logic_cosim -o jc_logic_cosim $(abspath rtl)/*.sv $(abspath benches/cosim/jc_logic_cosim.sv)
 	printf 'set num_threads=1\nset ng_nomodcheck\n' > $(BUILD)/runs/loop_beh/.spiceinit
 	for model in mosvar psp103 psp103_nqs r3_cmc; do \
 	    echo "osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$$model.osdi" >> $(BUILD)/runs/loop_beh/.spiceinit; done

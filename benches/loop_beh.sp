@@ -4,7 +4,7 @@ jurachirp behavioural loop: 30 ps reference phase step, then a 5 MHz word step w
 
 * presets; the same values go to the logic's sim_args below
 .param word_start=1878699 word_next=1880884 code_start=131072 band_start=8 icp_start=4
-.param jump_cycle=180
+.param word_cycle=181
 .param p_start={floor(word_start/65536)-16}
 .param tphase=200n phase_step=30p vcm_start=0.6
 * divider edges ahead of the reference by the mean quantization phase of the modulator's first
@@ -39,9 +39,10 @@ abridge_out [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dp3 dp2 dp1 dp0 dband3 dband2 dband
 + band0x icp2x icp1x icp0x word_new] logic_out
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-.model logic d_cosim simulation="ivlng" delay=150p sim_args=["jc_loop_cosim" "+word=1878699"
-+ "+code=131072" "+band=8" "+icp=4" "+m=7" "+g=2" "+jump_cycle=180" "+jump_step=3658"
-+ "+word_cycle=181" "+word_next=1880884"]
+* +knom is 115 MHz in 8.8 codes at osc_kfine and a 3.904 mV code (1 V reference): 82.18 codes
+.model logic d_cosim simulation="ivlng" delay=150p sim_args=["jc_logic_cosim" "+word=1878699"
++ "+code=131072" "+band=8" "+icp=4" "+m=7" "+g=2" "+jump_cycle=181" "+jump_step=3658"
++ "+word_cycle=181" "+word_next=1880884" "+knom=21039"]
 
 * The logic's outputs are ZERO in the operating point and reach their presets only after the
 * co-simulation's delay. Until then each pin is held at its preset by a max() with a release
@@ -111,7 +112,8 @@ ricp1 icp1y icp1 1k
 ricp0 icp0y icp0 1k
 
 .csparam f_target={word_next/65536*0.15}
-.csparam t_jump={1.695n + (jump_cycle - 1)/150e6}
+* the jump is raised on the reference edge before the word step
+.csparam t_jump={1.695n + (word_cycle - 2)/150e6}
 
 .control
 save clk_ref clk_div bit p3 p2 p1 p0 v(xpll.vp) v(xpll.vint) v(xpll.vfine) v(xpll.vprop)

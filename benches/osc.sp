@@ -88,8 +88,10 @@ let bands = vector(16)
 compose codes values 16 72 128 184 239
 compose push_vreg values 0.95 1.0 1.05
 compose kprop_vprop values 0.55 0.6 0.65
-let t_settle = 3n
-let t_stop = 6n
+* With the regulator ideal here, the frequency settles within 1.5 ns of the kick, and seven periods
+* after that read it to well under a MHz. A longer window costs CPU at three corners for nothing.
+let t_settle = 1.5n
+let t_stop = 3.2n
 
 * logic high level of this run
 op

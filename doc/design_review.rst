@@ -150,9 +150,12 @@ belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet
      - The first CI run took 169 CPU minutes for a third of the specification, and a model-row fault
        would rerun a long bench at every corner.
      - major
-     - A bench's independent ngspice runs go in parallel, one folder and one thread each. The word step
-       without feed-forward rides in the loop bench's settling runs, so the ``integ`` bench is gone. The
-       model's fault is aimed at the short ``model`` bench.
+     - A bench's independent ngspice runs go in parallel, one folder and one thread each, and every run
+       holds one of nproc slots of the machine, so the benches and corners that sign-off starts together
+       never oversubscribe it. The word step without feed-forward rides in the loop bench's settling
+       runs, so the ``integ`` bench is gone. The loop bench carries two settling runs, ten and four
+       transistor cycles and its oscillator fit in two rounds, and the ``osc`` bench reads each point
+       over 1.5 to 3.2 ns. The model's fault is aimed at the short ``model`` bench.
      - The CPU table in the README, from the CI run.
    * - R13
      - The cold start with one band retry came to 21.5 µs by cycle counts, and the K_fine preload from a
@@ -160,27 +163,33 @@ belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet
      - major
      - The cold-start table in ``doc/sequencer.md`` is counted in cycles from the model. KNOM resets to
        the designed slope, the lock wait uses 64-cycle windows, and the band search stops within one
-       band step.
-     - Model row ``lock_time`` at every corner and the logic bench's cold starts. A start that needs the
-       neighbour band still takes about 24 µs and is listed in ``signoff/pending``.
+       band step. The neighbour band is chosen at the close, before K_fine is measured, so a retry
+       repeats only the close, and the trim counts 64 cycles.
+     - Model row ``lock_time`` at every corner and the logic bench's six retry cases, whose starts lock
+       within 20 µs (17.2 to 19.6 µs at tt, up to 19.4 µs at slow and fast on the model bench's
+       parameter files).
    * - R14
      - The locked agreement rows pass a model whose TDC path is dead, because the proportional path alone
        stays within 20 % of the step.
      - major
      - The loop bench prints both rows as locked. Own rows add ``integral_action`` at every corner and
        ``agree_trace``, the 64-cycle phase-error traces after a word step without feed-forward.
-     - Row ``integral_action`` at every corner, and ``meas`` tests on recorded traces, where a dead TDC
-       path and a halved K_prop fail ``agree_trace``. The loop bench does not run the model on its
-       presets yet, so the agreement rows are listed in ``signoff/pending``.
+     - Rows ``integral_action`` and ``agree_trace`` at every corner, where the loop bench runs the model
+       on the settling runs' presets, and ``meas`` tests on recorded traces, where a dead TDC path and
+       a halved K_prop fail ``agree_trace``.
    * - R15
      - The 100 ns mean in lock wandered 200 kHz rms and 600 kHz peak, past the relock threshold.
      - major
      - Most of the 600 kHz was the relock transient in too short a run. Of the rest, the DAC reference
        sagged under code bursts (a bleeder on vrefdac), the modulator's quantization reached vprop (the
        integral path cancels the known part, and the ripple pole moves to about 10 MHz), and the
-       first-order requantizer idled near integer codes (second order now).
-     - Own row ``lock_wander`` from the model at every corner, the loop bench's ``lock_wander_khz``, and
-       ``relock`` at every corner.
+       first-order requantizer idled near integer codes (second order now). With ``jc_logic``
+       co-simulated, the cancelling adds wander on transistors (360 against 66 kHz at fast), because
+       the R-2R legs turn on later than they turn off and every crossing of code 128 dips vfine
+       (``doc/failures/dac-major-carry-cancel.md``). The leg's fix is not applied yet.
+     - Own rows ``lock_wander_model`` and ``lock_wander`` (the phase step's settling run, its last 1 µs)
+       at every corner, and ``relock`` at every corner. ``lock_wander`` is listed in
+       ``signoff/pending`` with its attempts in ``doc/attempts.md``.
    * - R16
      - The DAC filter's delay is 34 ns, not the 11 and 13 MHz poles once written, so the −115 MHz wrap
        left 190 ps at the PFD against a 160 ps full scale.

@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
-#include <condition_variable>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -20,6 +19,7 @@
 #include "fitmath.hpp"
 #include "jcmeas.hpp"
 #include "jobs.hpp"
+#include "modelfit.hpp"
 #include "oscfit.hpp"
 #include "replay.hpp"
 #include "spice.hpp"
@@ -40,10 +40,21 @@ constexpr int window = 64;
 constexpr double start_pulse = 3e-9;
 
 // Every step comes at this reference cycle, once the start-up transient has settled and with 64
-// settled cycles before it for the traces' reference.
+// settled cycles before it for the traces' reference. The phase step's run goes on in lock for its
+// lock figures and wander, which the 100 ns mean shows settled from about 90 cycles after the step.
 constexpr int step_cycle = 90;
+// The logic's wrapper has WORD_HI sampled on this reference edge (counted from 0, as step_cycle
+// counts from 1), two cycles ahead of the word's step, and the model's scenario writes it on the
+// same edge. Both word-step traces start there.
+constexpr int word_write_edge = step_cycle - 3;
 constexpr int trace_cycles = 160;
-constexpr double after_jump = 1.2e-6;
+constexpr int lock_cycles_after_phase = 255;
+constexpr double after_word_step = 1.2e-6;
+constexpr double beh_div_delay = 400e-12;
+
+// the transistor runs: the aligned run counts ten cycles, the late one only shows the correction
+constexpr double aligned_cycles = 10.5;
+constexpr double late_cycles = 4.5;
 
 double division(int word) { return word / 65536.0; }
 
@@ -63,46 +74,8 @@ void print_figure(const std::string& name, double value) { std::printf("%s = %.6
 
 // ---- parallel runs ----
 
-// Threads start every independent run of the bench, and these slots hold the ngspice runs at once to
-// JC_JOBS, or else to the number of processors.
-class RunSlots {
-public:
-    RunSlots() {
-        const long cores = sysconf(_SC_NPROCESSORS_ONLN);
-        free_ = std::getenv("JC_JOBS") ? job_slots() : static_cast<int>(std::max(1L, cores));
-    }
-    void acquire() {
-        std::unique_lock<std::mutex> hold(lock_);
-        ready_.wait(hold, [this] { return free_ > 0; });
-        --free_;
-    }
-    void release() {
-        {
-            std::lock_guard<std::mutex> hold(lock_);
-            ++free_;
-        }
-        ready_.notify_one();
-    }
-
-private:
-    std::mutex lock_;
-    std::condition_variable ready_;
-    int free_ = 1;
-};
-
-RunSlots& run_slots() {
-    static RunSlots slots;
-    return slots;
-}
-
-class SlotHold {
-public:
-    SlotHold() { run_slots().acquire(); }
-    ~SlotHold() { run_slots().release(); }
-    SlotHold(const SlotHold&) = delete;
-    SlotHold& operator=(const SlotHold&) = delete;
-};
-
+// Threads start every independent run of the bench; run_spice holds each ngspice run to a slot of
+// the machine's.
 void run_parallel(const std::vector<std::function<void()>>& tasks) {
     run_jobs(tasks, static_cast<int>(tasks.size()));
 }
@@ -118,6 +91,7 @@ struct Presets {
     int word_cycle = -1;   // clk_ref cycle of the word step, -1 for none
     int jump_cycle = -1;   // clk_ref cycle of the feed-forward step
     int jump_step = 0;     // 2^-10 LSB
+    int knom = 0;          // KNOM, the code difference for 115 MHz in 8.8
     double vcm = 0.6;      // V, where vp and vint start
     std::string core = "xcore";  // the core's instance path in the deck
     std::string vfine_node;  // where vfine starts at vfine; empty leaves it to the operating point
@@ -152,7 +126,7 @@ double integral_gain(const Presets& presets, double k_code) {
 
 int bit(int value, int position) { return (value >> position) & 1; }
 
-// the logic's plusargs, read by benches/cosim/jc_loop_cosim.sv
+// the logic's plusargs, read by the co-simulation wrapper in benches/cosim
 std::vector<std::string> logic_args(const Presets& presets) {
     const int code_fixed = static_cast<int>(std::lround(presets.code * 1024.0));
     return {"+word=" + std::to_string(word_start),
@@ -164,7 +138,8 @@ std::vector<std::string> logic_args(const Presets& presets) {
             "+g=" + std::to_string(presets.shift),
             "+word_cycle=" + std::to_string(presets.word_cycle),
             "+jump_cycle=" + std::to_string(presets.jump_cycle),
-            "+jump_step=" + std::to_string(presets.jump_step)};
+            "+jump_step=" + std::to_string(presets.jump_step),
+            "+knom=" + std::to_string(presets.knom)};
 }
 
 // The logic's model, the logic pins at their presets in the operating point, and the run's params.
@@ -175,7 +150,7 @@ std::string presets_text(const Presets& presets, const Corner& corner) {
     text << "* presets of this run\n";
     text << ".param ref_t0=" << fmt(presets.ref_t0, 12) << " tphase=" << fmt(presets.tphase, 9)
          << " phase_step=" << fmt(presets.step, 6) << " p_start=" << p_start << "\n";
-    text << ".model jc_logic d_cosim simulation=\"ivlng\" delay=150p sim_args=[\"jc_loop_cosim\"";
+    text << ".model jc_logic d_cosim simulation=\"ivlng\" delay=150p sim_args=[\"" << cosim_top() << "\"";
     for (const std::string& arg : logic_args(presets)) text << " \"" << arg << "\"";
     text << "]\n";
     auto level = [&](int value) { return fmt(value * corner.vdd, 4); };
@@ -199,13 +174,13 @@ std::string presets_text(const Presets& presets, const Corner& corner) {
 }
 
 // The logic's sources are copied into the run folder, where the replay later compiles the same
-// ones, so that an edit of rtl/ during a run cannot part the two. Only jc_loop_cosim is elaborated
-// as a root, which keeps other modules in rtl/ out of the run.
+// ones, so that an edit of rtl/ during a run cannot part the two. Only the wrapper is elaborated as a
+// root, which keeps other modules in rtl/ out of the run.
 void compile_logic(const Corner& corner, const std::string& folder) {
     std::string command = "mkdir -p '" + folder + "/logic' && cp";
     for (const std::string& source : replay_sources(corner.root)) command += " '" + source + "'";
-    command += " '" + folder + "/logic/' && cd '" + folder + "' && iverilog -g2012 -s jc_loop_cosim" +
-               " -o jc_loop_cosim logic/*.sv";
+    command += " '" + folder + "/logic/' && cd '" + folder + "' && iverilog -g2012 -s " + cosim_top() +
+               " -o " + cosim_top() + " logic/*.sv";
     if (std::system(command.c_str()) != 0) throw std::runtime_error("iverilog failed in " + folder);
 }
 
@@ -223,7 +198,6 @@ SpiceRun run_loop_deck(const Corner& corner, const std::string& folder, const st
     write_text(folder + "/presets.spice", presets_text(presets, corner) + extra);
     const std::string text =
         fill_template(read_text(corner.root + "/benches/" + deck), deck_keys(corner, presets.tstop));
-    const SlotHold slot;
     const SpiceRun run = run_spice(corner, folder, text);
     note("  " + folder.substr(corner.dir.size() + 1) + ": " + fmt(presets.tstop * 1e6, 3) + " us in " +
          fmt(run.cpu_seconds / 60.0, 3) + " CPU minutes");
@@ -489,6 +463,7 @@ Presets base_presets(const OscFit& fit) {
     presets.vcm = fit.vcm;
     presets.code = fit.code + (fit.target - fit.freq) / fit.k_code;
     choose_gain(presets, fit.k_code, fit.k_prop);
+    presets.knom = static_cast<int>(std::lround(115e6 / fit.k_code * 256.0));
     return presets;
 }
 
@@ -574,8 +549,8 @@ double mean_power_mw(const RawPlot& raw, double vdd, double t0, double t1) {
 
 // ---- the oscillator at the corner ----
 
-// Band and code for the target, with the local gains, in three rounds of parallel runs: the bank's
-// two ends, two codes in the chosen band, and V_cm plus and minus 50 mV at the code.
+// Band and code for the target, with the local gains, in two rounds of parallel runs: the bank's two
+// ends, then two codes and V_cm plus and minus 50 mV in the chosen band.
 OscFit corner_fit(const Corner& corner) {
     const double target = division(word_start) * f_ref;
     const std::string folder = corner.dir + "/osc";
@@ -591,7 +566,6 @@ OscFit corner_fit(const Corner& corner) {
         for (std::size_t i = 0; i < wanted.size(); ++i) {
             const std::string where = folder + "/point" + std::to_string(++count);
             tasks.push_back([&, i, where] {
-                const SlotHold slot;
                 points[i] = osc_point(corner, where, wanted[i].band, wanted[i].code, wanted[i].offset);
             });
         }
@@ -606,43 +580,49 @@ OscFit corner_fit(const Corner& corner) {
     if (fit.band_step <= 0.0) throw std::runtime_error("band code 15 is not above band code 0 at mid code");
     int band = std::max(0, std::min(15, static_cast<int>(std::lround((target - ends[0].freq) / fit.band_step))));
 
+    // Each band tried gets its slope and, in the same round, V_cm plus and minus 50 mV at mid code.
     // A target half-way between two bands' mid codes would move the search back and forth, so it
     // stops at a band already measured and keeps the one whose code is nearest 128.
-    std::map<int, std::vector<OscPoint>> slopes;
+    std::map<int, std::vector<OscPoint>> tried;
     auto exact_code = [&](const std::vector<OscPoint>& points) {
         return 96.0 + (target - points[0].freq) * 64.0 / (points[1].freq - points[0].freq);
     };
-    for (int tries = 0; tries < 3 && !slopes.count(band); ++tries) {
-        const std::vector<OscPoint> points = measure({{band, 96, 0.0}, {band, 160, 0.0}});
+    for (int tries = 0; tries < 3 && !tried.count(band); ++tries) {
+        const std::vector<OscPoint> points =
+            measure({{band, 96, 0.0}, {band, 160, 0.0}, {band, 128, -0.05}, {band, 128, 0.05}});
         if (points[1].freq <= points[0].freq) throw std::runtime_error("frequency does not rise with the DAC code");
-        slopes[band] = points;
+        tried[band] = points;
         const double mid = 0.5 * (points[0].freq + points[1].freq);
         band = std::max(0, std::min(15, band + static_cast<int>(std::lround((target - mid) / fit.band_step))));
     }
-    for (const auto& [measured, points] : slopes)
-        if (!slopes.count(band) || std::abs(exact_code(points) - 128.0) < std::abs(exact_code(slopes[band]) - 128.0))
+    for (const auto& [measured, points] : tried)
+        if (!tried.count(band) || std::abs(exact_code(points) - 128.0) < std::abs(exact_code(tried[band]) - 128.0))
             band = measured;
-    const std::vector<OscPoint>& slope = slopes.at(band);
-    fit.k_code = (slope[1].freq - slope[0].freq) / 64.0;
-    fit.k_fine = (slope[1].freq - slope[0].freq) / (slope[1].vfine - slope[0].vfine);
-    const double exact = exact_code(slope);
+    const std::vector<OscPoint>& points = tried.at(band);
+    const OscPoint& below = points[0];
+    const OscPoint& above = points[1];
+    const OscPoint& minus = points[2];
+    const OscPoint& plus = points[3];
+    fit.k_code = (above.freq - below.freq) / 64.0;
+    fit.k_fine = (above.freq - below.freq) / (above.vfine - below.vfine);
+    const double exact = exact_code(points);
     if (exact < 16.0 || exact > 239.0)
         throw std::runtime_error("band " + std::to_string(band) + " needs code " + fmt(exact, 4) +
                                  " for the target, outside 16..239");
     fit.band = band;
     fit.code = static_cast<int>(std::lround(exact));
-
-    const std::vector<OscPoint> prop = measure({{band, fit.code, -0.05}, {band, fit.code, 0.05}});
-    const OscPoint& minus = prop[0];
-    const OscPoint& plus = prop[1];
     fit.k_prop = (plus.freq - minus.freq) / (plus.vprop - minus.vprop);
     if (fit.k_prop <= 0.0) throw std::runtime_error("frequency does not rise with vprop");
-    fit.freq = 0.5 * (plus.freq + minus.freq);
-    fit.vfine = 0.5 * (plus.vfine + minus.vfine);
-    fit.vcm = 0.5 * (plus.vcm + minus.vcm);
-    fit.vreg = 0.5 * (plus.vreg + minus.vreg);
-    fit.lsb = (slope[1].vfine - slope[0].vfine) / 64.0;
-    fit.sag = 0.5 * (plus.rectified + minus.rectified) * plus.dac_rout;
+
+    // the point at the code, between the slope's two, as the behavioural oscillator is linear
+    const double share = (fit.code - 96.0) / 64.0;
+    auto at_code = [&](double low, double high) { return low + share * (high - low); };
+    fit.freq = at_code(below.freq, above.freq);
+    fit.vfine = at_code(below.vfine, above.vfine);
+    fit.vcm = at_code(below.vcm, above.vcm);
+    fit.vreg = at_code(below.vreg, above.vreg);
+    fit.lsb = (above.vfine - below.vfine) / 64.0;
+    fit.sag = at_code(below.rectified * below.dac_rout, above.rectified * above.dac_rout);
     fit.runs = count;
     note(describe(fit));
     return fit;
@@ -664,7 +644,7 @@ void print_cycles(const CycleFigures& figures) {
     print_figure("full_run_estimate_minutes", figures.full_estimate);
 }
 
-// Eleven reference cycles on transistors alone, twice from the same presets: aligned, and with the
+// Ten reference cycles on transistors alone from the presets, and four from the same presets with the
 // reference 30 ps late. The oscillator's bias networks settle over microseconds after its start, so
 // the runs share that drift, and their difference is the loop's own answer to the 30 ps.
 CycleFigures cycle_figures(const Corner& corner, const TransistorResult& tr, const TransistorResult& stepped,
@@ -686,7 +666,7 @@ CycleFigures cycle_figures(const Corner& corner, const TransistorResult& tr, con
                 t_end = aligned.t_ref;
             }
     const std::size_t cycles_paired = difference.size();
-    if (cycles_paired < 8) throw std::runtime_error("fewer than 8 cycles paired in both transistor runs");
+    if (cycles_paired < 4) throw std::runtime_error("fewer than 4 cycles paired in both transistor runs");
     const double start_error = 0.5 * (difference[0] + difference[1]);
     const double end_error = 0.5 * (difference[cycles_paired - 1] + difference[cycles_paired - 2]);
     const double vp_moved = sample(stepped.raw, "v(xpll.xcore.vp)", t_end) - sample(tr.raw, "v(xpll.xcore.vp)", t_end);
@@ -720,28 +700,21 @@ private:
 
 struct SettleSet {
     Presets phase;
-    Presets jump;
-    Presets no_ff;
+    Presets word;
 };
 
-// Three runs from the same presets, each with one step at step_cycle: the reference phase step, the
-// 5 MHz jump with feed-forward and boost, and the same word step without either.
-SettleSet settle_presets(const Presets& base, const OscFit& fit) {
+// Two runs from the same presets, each with one step at step_cycle: the 30 ps reference phase step,
+// which then runs on in lock, and the 5 MHz word step without feed-forward.
+SettleSet settle_presets(const Presets& base) {
     SettleSet set;
     set.phase = base;
     set.phase.tphase = base.ref_t0 + (step_cycle - 1.5) * t_ref;
     set.phase.step = phase_step;
-    set.phase.tstop = base.ref_t0 + (step_cycle + trace_cycles + 3) * t_ref;
+    set.phase.tstop = base.ref_t0 + (step_cycle + lock_cycles_after_phase) * t_ref;
 
-    set.jump = base;
-    set.jump.word_cycle = step_cycle;
-    set.jump.jump_cycle = step_cycle;
-    set.jump.jump_step = static_cast<int>(std::lround(5e6 / fit.k_code * 1024.0));
-    set.jump.tstop = base.ref_t0 + (step_cycle - 1) * t_ref + after_jump;
-
-    set.no_ff = base;
-    set.no_ff.word_cycle = step_cycle;
-    set.no_ff.tstop = base.ref_t0 + (step_cycle - 1) * t_ref + after_jump;
+    set.word = base;
+    set.word.word_cycle = step_cycle;
+    set.word.tstop = base.ref_t0 + (step_cycle - 1) * t_ref + after_word_step;
     return set;
 }
 
@@ -755,12 +728,80 @@ Trace trace_of(const SettleResult& run, StepKind kind, double step, bool feed_fo
     return step_trace(heading, run.ref, run.div, run.counts, run.divisions, f_ref, t_step, trace_cycles, window);
 }
 
+// ---- the model on the settling runs' presets ----
+
+LinearOscillator linear_oscillator(const OscFit& fit) {
+    LinearOscillator oscillator;
+    oscillator.band = fit.band;
+    oscillator.code = fit.code;
+    oscillator.freq = fit.freq;
+    oscillator.k_fine = fit.k_fine;
+    oscillator.k_prop = fit.k_prop;
+    oscillator.band_step = fit.band_step;
+    oscillator.vcm = fit.vcm;
+    oscillator.vreg = fit.vreg;
+    oscillator.div_delay = beh_div_delay;
+    return oscillator;
+}
+
+// The model's reference edges fall at k T from its start, and the run's at ref_t0 + k T, so each
+// step is placed at the same edge index: the phase step half a period before edge step_cycle - 1,
+// and the WORD_HI write half a period before the wrapper's edge. From the same presets the model
+// at slow still drifts by 17 ps at 0.6 us, so its steps come 360 cycles later, where it has settled.
+constexpr double model_lead = 360 * t_ref;
+
+std::string scenario_text(const Presets& presets, const std::string& kind, double step) {
+    std::ostringstream text;
+    text << "# the settling run's presets and step\n";
+    text << "kind = " << kind << "\nstep = " << fmt(step, 8) << "\n";
+    if (kind == "word_step") text << "feedforward = no\n";
+    text << "f = " << fmt(division(word_start) * f_ref, 12) << "\n";
+    text << "band = " << presets.band << "\ncode = " << fmt(presets.code, 10) << "\nicp = " << presets.icp
+         << "\nm = " << presets.mantissa << "\ng = " << presets.shift << "\nword = " << word_start
+         << "\nknom = " << presets.knom << "\n";
+    const double t_step = (kind == "phase_step" ? step_cycle - 1.5 : word_write_edge - 0.5) * t_ref + model_lead;
+    text << "t_step = " << fmt(t_step, 12) << "\ncycles = " << trace_cycles << "\n";
+    return text.str();
+}
+
+struct ModelTraces {
+    Trace phase;
+    Trace word;
+};
+
+ModelTraces model_traces(const Corner& corner, const std::string& folder, const OscFit& fit, const Presets& presets) {
+    const std::string params = folder + "/params.txt";
+    loop_model_params(corner, folder, linear_oscillator(fit), params);
+    const std::string model = corner.root + "/build/bin/jcmodel";
+    if (access(model.c_str(), X_OK) != 0) throw std::runtime_error(model + " is not built");
+    auto trace = [&](const std::string& kind, double step) {
+        const std::string scenario = folder + "/" + kind + ".scenario";
+        const std::string out = folder + "/" + kind + ".trace";
+        write_text(scenario, scenario_text(presets, kind, step));
+        const std::string command = "'" + model + "' '" + params + "' --trace '" + scenario + "' '" + out + "' 2> '" +
+                                    folder + "/" + kind + ".log'";
+        if (std::system(command.c_str()) != 0)
+            throw std::runtime_error("the model's " + kind + " trace failed, see " + folder + "/" + kind + ".log");
+        return read_trace(out);
+    };
+    ModelTraces traces;
+    traces.phase = trace("phase_step", phase_step);
+    traces.word = trace("word_step", 5e6);
+    return traces;
+}
+
+void note_agreement(const std::string& name, const Agreement& agreement, double unit, const std::string& unit_name) {
+    note(name + ": " + fmt(agreement.percent, 3) + " % of " + fmt(agreement.scale / unit, 4) + " " + unit_name +
+         " at cycle " + std::to_string(agreement.worst_cycle) + ", model " + fmt(agreement.model / unit, 4) +
+         ", transistors " + fmt(agreement.transistor / unit, 4));
+}
+
 int loop_bench(const Corner& corner) {
     const Clock clock;
     const std::string dir = corner.dir;
     ReplayTally replay;
 
-    note("loop bench at " + corner.name + ": oscillator characterisation, two transistor runs of the oscillator at a time");
+    note("loop bench at " + corner.name + ": oscillator characterisation, two rounds of transistor runs of the oscillator");
     const OscFit fit = corner_fit(corner);
     // The settling runs start a quarter period before a reference edge, with clk_ref and clk_div
     // low. Both high at the operating point left a latch of the PFD set, and the pump's first
@@ -768,83 +809,98 @@ int loop_bench(const Corner& corner) {
     Presets presets = base_presets(fit);
     presets.ref_t0 = 0.25 * t_ref;
     note("integral gain m " + std::to_string(presets.mantissa) + ", g " + std::to_string(presets.shift) + ": " +
-         fmt(integral_gain(presets, fit.k_code) / 1e3, 4) + " kHz a bit");
+         fmt(integral_gain(presets, fit.k_code) / 1e3, 4) + " kHz a bit; KNOM " + std::to_string(presets.knom));
 
-    // Two chains side by side: the settling runs after their alignment probes, and the transistor
-    // runs after theirs.
-    const SettleSet set = settle_presets(presets, fit);
-    note("loop bench at " + corner.name + ": alignment probes, then three settling runs (phase step, jump with " +
-         "feed-forward, word step without it, " + fmt(set.jump.tstop * 1e6, 3) + " us at most) and two " +
-         "transistor runs of eleven cycles");
-    SettleResult phase_run, jump_run, no_ff_run;
+    // Three chains side by side: the settling runs after their alignment probes, the transistor runs
+    // after theirs, and the model's block fits and traces.
+    const SettleSet set = settle_presets(presets);
+    note("loop bench at " + corner.name + ": alignment probes, then two settling runs (phase step and lock, " +
+         fmt(set.phase.tstop * 1e6, 3) + " us; word step without feed-forward, " + fmt(set.word.tstop * 1e6, 3) +
+         " us), two transistor runs of " + fmt(aligned_cycles, 3) + " and " + fmt(late_cycles, 3) +
+         " cycles, and the model on the same presets");
+    SettleResult phase_run, word_run;
     TransistorResult aligned, stepped;
+    ModelTraces model;
     Presets cycles = transistor_presets(fit);
     auto settle_chain = [&] {
         double vtrip = 0.0;
         const double phase0 = aligned_phase0(corner, dir + "/settle", fit, presets, vtrip, replay);
         note("loop bench at " + corner.name + ": settling runs started");
         run_parallel(
-            {[&] { jump_run = settle_run(corner, dir + "/settle/jump", fit, set.jump, phase0, vtrip, replay); },
-             [&] { no_ff_run = settle_run(corner, dir + "/settle/no_ff", fit, set.no_ff, phase0, vtrip, replay); },
-             [&] { phase_run = settle_run(corner, dir + "/settle/phase", fit, set.phase, phase0, vtrip, replay); }});
+            {[&] { phase_run = settle_run(corner, dir + "/settle/phase", fit, set.phase, phase0, vtrip, replay); },
+             [&] { word_run = settle_run(corner, dir + "/settle/word", fit, set.word, phase0, vtrip, replay); }});
         note("loop bench at " + corner.name + ": settling runs done after " + minutes(clock.seconds()) + " minutes");
     };
     auto transistor_chain = [&] {
         double vtrip = 0.0;
         cycles = align_transistor(corner, dir + "/tr", cycles, 0.0, vtrip, replay);
-        cycles.tstop = cycles.ref_t0 + 11.5 * t_ref;
         Presets late = cycles;
+        cycles.tstop = cycles.ref_t0 + aligned_cycles * t_ref;
         late.ref_t0 += phase_step;
+        late.tstop = late.ref_t0 + late_cycles * t_ref;
         note("loop bench at " + corner.name + ": transistor runs started");
         run_parallel({[&] { aligned = transistor_run(corner, dir + "/tr/aligned", cycles, vtrip, replay); },
                       [&] { stepped = transistor_run(corner, dir + "/tr/late", late, vtrip, replay); }});
         note("loop bench at " + corner.name + ": transistor runs done after " + minutes(clock.seconds()) +
              " minutes");
     };
-    run_parallel({settle_chain, transistor_chain});
+    auto model_chain = [&] {
+        model = model_traces(corner, dir + "/model", fit, presets);
+        note("loop bench at " + corner.name + ": model traces done after " + minutes(clock.seconds()) + " minutes");
+    };
+    run_parallel({settle_chain, transistor_chain, model_chain});
     note("loop bench at " + corner.name + ": runs done after " + minutes(clock.seconds()) + " minutes, measuring");
 
-    // lock: the end of the run with the jump
+    // lock: the end of the phase step's run
     const LockFigures lock =
-        lock_figures(jump_run.ref, jump_run.div, jump_run.counts, jump_run.divisions, set.jump.tstop);
+        lock_figures(phase_run.ref, phase_run.div, phase_run.counts, phase_run.divisions, set.phase.tstop);
     const std::string source = "settling run at " + corner.name + ", schematic";
     write_lock_data(dir + "/lock.dat",
                     "settling run at " + corner.name + ", schematic: transistor core, behavioural oscillator and "
-                    "divider; 5 MHz jump with feed-forward at " + fmt(jump_run.ref.at(step_cycle - 1) * 1e6, 3) + " us",
-                    lock, jump_run.ref, jump_run.div, jump_run.counts, jump_run.divisions);
+                    "divider; 30 ps reference step at " + fmt(set.phase.tphase * 1e6, 3) + " us",
+                    lock, phase_run.ref, phase_run.div, phase_run.counts, phase_run.divisions);
 
-    // step traces for the comparison with the model
-    const double t_word = jump_run.ref.at(step_cycle - 1) - 1e-12;
-    write_trace(dir + "/phase_step.trace",
-                trace_of(phase_run, StepKind::phase_step, phase_step, false, set.phase.tphase, source));
-    write_trace(dir + "/word_step_ff.trace", trace_of(jump_run, StepKind::word_step, 5e6, true, t_word, source));
-    write_trace(dir + "/word_step_no_ff.trace",
-                trace_of(no_ff_run, StepKind::word_step, 5e6, false, no_ff_run.ref.at(step_cycle - 1) - 1e-12, source));
+    // step traces, and the model's on the same presets
+    const Trace phase_trace = trace_of(phase_run, StepKind::phase_step, phase_step, false, set.phase.tphase, source);
+    const Trace word_trace =
+        trace_of(word_run, StepKind::word_step, 5e6, false, word_run.ref.at(word_write_edge) - 1e-12, source);
+    write_trace(dir + "/phase_step.trace", phase_trace);
+    write_trace(dir + "/word_step_no_ff.trace", word_trace);
+    const Agreement agree_phase_step = agree_phase(model.phase, phase_trace);
+    const Agreement agree_word_step = agree_freq(model.word, word_trace);
+    const Agreement agree_word_trace = agree_trace(model.word, word_trace);
+    note_agreement("phase step, phase error", agree_phase_step, 1e-12, "ps");
+    note_agreement("word step, frequency error", agree_word_step, 1e3, "kHz");
+    note_agreement("word step, phase error over 64 cycles", agree_word_trace, 1e-12, "ps");
 
-    // integral action: the move of vfine over 64 cycles 1.2 us after the step without feed-forward
-    const auto& time = no_ff_run.raw.scale();
-    const double t_step = no_ff_run.ref.at(step_cycle - 1);
-    const double t_last = set.no_ff.tstop - window * t_ref;
-    const double vfine_before = mean_over(time, no_ff_run.raw.get("v(vfine)"), t_step - 30 * t_ref, t_step);
-    const double vfine_after = mean_over(time, no_ff_run.raw.get("v(vfine)"), t_last, set.no_ff.tstop);
-    const double vp_before = mean_over(time, no_ff_run.raw.get("v(xcore.vp)"), t_step - 30 * t_ref, t_step);
-    const double vp_after = mean_over(time, no_ff_run.raw.get("v(xcore.vp)"), t_last, set.no_ff.tstop);
+    // integral action: the move of vfine over 64 cycles 1.2 us after the word step
+    const auto& time = word_run.raw.scale();
+    const double t_step = word_run.ref.at(step_cycle - 1);
+    const double t_last = set.word.tstop - window * t_ref;
+    const double vfine_before = mean_over(time, word_run.raw.get("v(vfine)"), t_step - 30 * t_ref, t_step);
+    const double vfine_after = mean_over(time, word_run.raw.get("v(vfine)"), t_last, set.word.tstop);
+    const double vp_before = mean_over(time, word_run.raw.get("v(xcore.vp)"), t_step - 30 * t_ref, t_step);
+    const double vp_after = mean_over(time, word_run.raw.get("v(xcore.vp)"), t_last, set.word.tstop);
     note("integral path: vfine moved " + fmt((vfine_after - vfine_before) * 1e3, 4) + " mV, vp " +
          fmt((vp_after - vp_before) * 1e3, 4) + " mV, over the last 64 cycles of 1.2 us after the step");
 
     const CycleFigures tr = cycle_figures(corner, aligned, stepped, cycles.tstop);
-    const double t_wander = jump_run.div.back();
-    const Wander wander = frequency_wander(jump_run.div, jump_run.counts, jump_run.divisions, f_ref,
+    const double t_wander = phase_run.div.back();
+    const Wander wander = frequency_wander(phase_run.div, phase_run.counts, phase_run.divisions, f_ref,
                                            t_wander - 1e-6, t_wander, 100e-9);
 
-    note("settling runs: freq_error_khz, phase_drift_ps, static_offset_ps and lock_wander_khz from the jump, "
-         "int_share_pct from the word step without feed-forward; transistor runs: power_mw and tr_*");
+    note("settling runs: freq_error_khz, phase_drift_ps, static_offset_ps, lock_wander_khz and agree_phase_pct from "
+         "the phase step's run, int_share_pct, agree_freq_pct and agree_trace_pct from the word step's; "
+         "transistor runs: power_mw and tr_*");
     print_figure("freq_error_khz", lock.freq_error_khz);
     print_figure("phase_drift_ps", lock.phase_drift_ps);
     print_figure("static_offset_ps", lock.static_offset * 1e12);
     print_figure("lock_wander_khz", wander.peak_hz / 1e3);
     print_figure("int_share_pct", 100.0 * (vfine_after - vfine_before) * fit.k_fine / 5e6);
     print_figure("prop_share_pct", 100.0 * (vp_after - vp_before) * fit.k_prop / 5e6);
+    print_figure("agree_phase_pct", agree_phase_step.percent);
+    print_figure("agree_freq_pct", agree_word_step.percent);
+    print_figure("agree_trace_pct", agree_word_trace.percent);
     print_cycles(tr);
     print_figure("replay_runs", replay.runs());
     print_figure("replay_mismatches", replay.mismatches());
@@ -862,9 +918,10 @@ int cycles_bench(const Corner& corner) {
     Presets cycles = transistor_presets(fit);
     double vtrip = 0.0;
     cycles = align_transistor(corner, corner.dir + "/tr", cycles, 0.0, vtrip, replay);
-    cycles.tstop = cycles.ref_t0 + 11.5 * t_ref;
     Presets late = cycles;
+    cycles.tstop = cycles.ref_t0 + aligned_cycles * t_ref;
     late.ref_t0 += phase_step;
+    late.tstop = late.ref_t0 + late_cycles * t_ref;
     TransistorResult aligned, stepped;
     run_parallel({[&] { aligned = transistor_run(corner, corner.dir + "/tr/aligned", cycles, vtrip, replay); },
                   [&] { stepped = transistor_run(corner, corner.dir + "/tr/late", late, vtrip, replay); }});

@@ -111,6 +111,7 @@ struct Fits {
     double div_delay = 0.0;
     StartRun start;
     double vco_start = 0.0;
+    int kprop_band = 8;
 };
 
 // CPU seconds of each kind of block run, for the bench's budget
@@ -539,15 +540,33 @@ void fit_oscillator_table(Fits& fits, const std::vector<OscRun>& table, const st
     need(std::abs(fits.kpush) < 300e6, "oscillator pushing", "reads " + fmt(fits.kpush / 1e6, 4) + " MHz/V");
 }
 
+void fit_tdc(Fits& fits, const TdcRun& tdc) {
+    fits.tdc_cint = tdc.cint;
+    fits.tdc_offset = tdc.threshold.mean();
+    fits.tdc_hysteresis = tdc.threshold.rising - tdc.threshold.falling;
+    need(fits.tdc_cint > 0.3e-12 && fits.tdc_cint < 5e-12, "TDC capacitance", "reads " + fmt(fits.tdc_cint * 1e12, 4) + " pF");
+}
+
+// every fit but the oscillator's and the divider's
+void fit_blocks(Fits& fits, const PumpRun& pump_high, const PumpRun& pump_low, const TdcRun& tdc, const RcFit& rc,
+                const TwoPoles& dac, const StartRun& start, double vco_start) {
+    fit_pumps(fits, pump_high, pump_low);
+    fit_tdc(fits, tdc);
+    fits.rc = rc;
+    fits.dac = dac;
+    fits.start = start;
+    fits.vco_start = vco_start;
+}
+
 std::string joined(const std::vector<double>& values) {
     std::ostringstream out;
     for (std::size_t i = 0; i < values.size(); ++i) out << (i ? " " : "") << fmt(values[i], 8);
     return out.str();
 }
 
-std::string params_text(const Corner& corner, const Fits& fits) {
+std::string params_text(const Corner& corner, const Fits& fits, const std::string& source) {
     std::ostringstream out;
-    out << "# model parameters at " << corner.name << ", fitted by the model bench to block runs on schematics\n";
+    out << "# model parameters at " << corner.name << ", " << source << "\n";
     out << "corner = " << corner.name << "\n";
     out << "f_ref = " << fmt(f_ref, 8) << "\n";
     out << "vdd = " << fmt(corner.vdd, 6) << "\n";
@@ -557,7 +576,7 @@ std::string params_text(const Corner& corner, const Fits& fits) {
     out << "osc_vfine = " << joined(fits.levels.vfine) << "\n";
     for (int band = 0; band < 16; ++band) out << "osc_band_" << band << " = " << joined(fits.osc_table[band]) << "\n";
     out << "osc_kprop = " << fmt(fits.kprop, 6) << "\n";
-    out << "osc_kprop_band = " << kprop_band << "\n";
+    out << "osc_kprop_band = " << fits.kprop_band << "\n";
     out << "osc_kpush = " << fmt(fits.kpush, 6) << "\n";
     out << "vreg = " << fmt(fits.levels.vreg, 6) << "\n";
     out << "vcm = " << fmt(fits.levels.vcm, 6) << "\n";
@@ -664,6 +683,54 @@ int run_model(const std::string& model, const std::string& params) {
 
 }  // namespace
 
+void loop_model_params(const Corner& corner, const std::string& folder, const LinearOscillator& oscillator,
+                       const std::string& path) {
+    Fits fits;
+    fits.levels = operating_levels(corner, folder + "/ops");
+    const Levels& levels = fits.levels;
+    PumpRun pump_high, pump_low;
+    TdcRun tdc;
+    StartRun start;
+    RcFit rc;
+    TwoPoles dac;
+    double vco_start = 0.0;
+    std::vector<std::function<void()>> tasks;
+    tasks.push_back([&] { vco_start = vco_start_run(corner, folder + "/vco_start", levels); });
+    tasks.push_back([&] { tdc = tdc_run(corner, folder + "/tdc", levels); });
+    tasks.push_back([&] { pump_high = pump_run(corner, folder + "/pump_high", levels, levels.vcm + vint_step); });
+    tasks.push_back([&] { pump_low = pump_run(corner, folder + "/pump_low", levels, levels.vcm - vint_step); });
+    tasks.push_back([&] { start = start_run(corner, folder + "/start"); });
+    tasks.push_back([&] { dac = dac_run(corner, folder + "/dac", levels); });
+    tasks.push_back([&] { rc = rc_run(corner, folder + "/rc", levels); });
+    run_jobs(tasks, job_slots());
+
+    // The table is linear in the DAC's own levels at the corner, referred to the level at the code
+    // where the oscillator was measured, as the behavioural oscillator of the settling runs.
+    need(oscillator.k_fine > 0.0 && oscillator.k_prop > 0.0 && oscillator.band_step > 0.0, "linear oscillator",
+         "its gains must be positive");
+    std::vector<double> codes(osc_codes.begin(), osc_codes.end());
+    std::size_t segment = 0;
+    while (segment + 2 < codes.size() && oscillator.code > codes[segment + 1]) ++segment;
+    const double share = (oscillator.code - codes[segment]) / (codes[segment + 1] - codes[segment]);
+    const double vfine_at_code = levels.vfine[segment] + share * (levels.vfine[segment + 1] - levels.vfine[segment]);
+    fits.osc_table.assign(16, std::vector<double>(codes.size(), 0.0));
+    for (int band = 0; band < 16; ++band)
+        for (std::size_t c = 0; c < codes.size(); ++c)
+            fits.osc_table[band][c] = oscillator.freq + oscillator.k_fine * (levels.vfine[c] - vfine_at_code) +
+                                      (band - oscillator.band) * oscillator.band_step;
+    fits.kprop = oscillator.k_prop;
+    fits.kprop_band = oscillator.band;
+    fits.kpush = 0.0;
+    fits.levels.vreg = oscillator.vreg;
+    fits.levels.vcm = oscillator.vcm;
+    fits.div_delay = oscillator.div_delay;
+
+    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, start, vco_start);
+    write_text(path, params_text(corner, fits,
+                                 "fitted by the loop bench to block runs on schematics, with the settling runs' "
+                                 "linear oscillator and divider"));
+}
+
 int model_bench() {
     const Corner corner = corner_from_env();
     const std::string dir = corner.dir + "/fit";
@@ -732,19 +799,11 @@ int model_bench() {
     run_jobs(tasks, slots);
 
     fit_oscillator_table(fits, table, full, kprop_low, kprop_high, push_low, push_high);
-    fit_pumps(fits, pump_high, pump_low);
-    fits.tdc_cint = tdc.cint;
-    fits.tdc_offset = tdc.threshold.mean();
-    fits.tdc_hysteresis = tdc.threshold.rising - tdc.threshold.falling;
-    need(fits.tdc_cint > 0.3e-12 && fits.tdc_cint < 5e-12, "TDC capacitance", "reads " + fmt(fits.tdc_cint * 1e12, 4) + " pF");
-    fits.rc = rc;
-    fits.dac = dac;
+    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, start, vco_start);
     fits.div_delay = div_delay;
-    fits.start = start;
-    fits.vco_start = vco_start;
 
     const std::string params = corner.dir + "/params.txt";
-    write_text(params, params_text(corner, fits));
+    write_text(params, params_text(corner, fits, "fitted by the model bench to block runs on schematics"));
     print_fits(fits);
     for (const auto& kind : cpu_by_kind)
         std::fprintf(stderr, "CPU of the %s runs: %.1f s\n", kind.first.c_str(), kind.second);

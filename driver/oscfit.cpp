@@ -65,60 +65,6 @@ OscPoint osc_point(const Corner& corner, const std::string& folder, int band, in
     return point;
 }
 
-OscFit fit_oscillator(const Corner& corner, const std::string& folder, double target) {
-    OscFit fit;
-    fit.target = target;
-    int count = 0;
-    auto measure = [&](int band, int code, double offset) {
-        ++count;
-        return osc_point(corner, folder + "/point" + std::to_string(count), band, code, offset);
-    };
-
-    // band from the two ends of the bank at mid code
-    const OscPoint low = measure(0, 128, 0.0);
-    const OscPoint high = measure(15, 128, 0.0);
-    fit.band_step = (high.freq - low.freq) / 15.0;
-    if (fit.band_step <= 0.0)
-        throw std::runtime_error("band code 15 is not above band code 0 at mid code");
-    int band = static_cast<int>(std::lround((target - low.freq) / fit.band_step));
-    band = std::max(0, std::min(15, band));
-    OscPoint mid = band == 0 ? low : band == 15 ? high : measure(band, 128, 0.0);
-    for (int tries = 0; tries < 2; ++tries) {
-        const int shift = static_cast<int>(std::lround((target - mid.freq) / fit.band_step));
-        const int next = std::max(0, std::min(15, band + shift));
-        if (next == band) break;
-        band = next;
-        mid = measure(band, 128, 0.0);
-    }
-
-    // fine gain and code in that band
-    const OscPoint below = measure(band, 96, 0.0);
-    const OscPoint above = measure(band, 160, 0.0);
-    fit.k_code = (above.freq - below.freq) / 64.0;
-    fit.k_fine = (above.freq - below.freq) / (above.vfine - below.vfine);
-    if (fit.k_code <= 0.0) throw std::runtime_error("frequency does not rise with the DAC code");
-    const double exact = 128.0 + (target - mid.freq) / fit.k_code;
-    if (exact < 16.0 || exact > 239.0)
-        throw std::runtime_error("band " + std::to_string(band) + " needs code " + fmt(exact, 4) +
-                                 " for the target, outside 16..239");
-    fit.band = band;
-    fit.code = static_cast<int>(std::lround(exact));
-
-    // proportional gain around V_cm
-    const OscPoint minus = measure(band, fit.code, -0.05);
-    const OscPoint plus = measure(band, fit.code, 0.05);
-    fit.k_prop = (plus.freq - minus.freq) / (plus.vprop - minus.vprop);
-    if (fit.k_prop <= 0.0) throw std::runtime_error("frequency does not rise with vprop");
-    fit.freq = 0.5 * (plus.freq + minus.freq);
-    fit.vfine = 0.5 * (plus.vfine + minus.vfine);
-    fit.vcm = 0.5 * (plus.vcm + minus.vcm);
-    fit.vreg = 0.5 * (plus.vreg + minus.vreg);
-    fit.lsb = (above.vfine - below.vfine) / 64.0;
-    fit.sag = 0.5 * (plus.rectified + minus.rectified) * plus.dac_rout;
-    fit.runs = count;
-    return fit;
-}
-
 std::string describe(const OscFit& fit) {
     std::ostringstream out;
     out << "oscillator at the corner: band " << fit.band << ", code " << fit.code << ", "

@@ -41,10 +41,6 @@ struct OscFit {
 OscPoint osc_point(const Corner& corner, const std::string& folder, int band, int code,
                    double vprop_offset);
 
-// Band and code for target, with the local gains. Throws when no band holds the target within codes
-// 16..239.
-OscFit fit_oscillator(const Corner& corner, const std::string& folder, double target);
-
 std::string describe(const OscFit& fit);
 
 }  // namespace jc

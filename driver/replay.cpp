@@ -102,6 +102,8 @@ std::string us(double t) {
 
 }  // namespace
 
+const char* cosim_top() { return "jc_logic_cosim"; }
+
 PinTrace pin_trace(const RawPlot& raw, double vdd, const std::vector<std::string>& args,
                    const std::string& title, const std::string& dac_prefix, const std::string& p_prefix) {
     PinTrace trace;
@@ -205,7 +207,7 @@ std::vector<std::string> replay_sources(const std::string& project) {
     char resolved[PATH_MAX];
     if (!realpath(project.c_str(), resolved)) throw std::runtime_error("cannot find the project at " + project);
     const std::string root = resolved;
-    std::vector<std::string> sources{root + "/driver/replay.sv", root + "/benches/cosim/jc_loop_cosim.sv"};
+    std::vector<std::string> sources{root + "/driver/replay.sv", root + "/benches/cosim/" + cosim_top() + ".sv"};
     glob_t found{};
     if (glob((root + "/rtl/*.sv").c_str(), 0, nullptr, &found) != 0) throw std::runtime_error("no RTL in " + root);
     for (std::size_t i = 0; i < found.gl_pathc; ++i) sources.push_back(found.gl_pathv[i]);
@@ -224,18 +226,18 @@ ReplayResult replay_check(const PinTrace& trace, const std::vector<std::string>&
         }
         if (!events) throw std::runtime_error("cannot write " + folder + "/events.txt");
     }
-    std::string compile = "cd " + quote(folder) + " && iverilog -g2012 -s jc_loop_replay -o jc_loop_replay";
+    std::string compile = "cd " + quote(folder) + " && iverilog -g2012 -s jc_logic_replay -o jc_logic_replay";
     for (const std::string& source : sources) compile += " " + quote(source);
     compile += " > replay.log 2>&1";
     if (std::system(compile.c_str()) != 0) throw std::runtime_error("iverilog failed on the replay in " + folder);
-    std::string run = "cd " + quote(folder) + " && vvp -n jc_loop_replay +events=events.txt +changes=changes.txt";
+    std::string run = "cd " + quote(folder) + " && vvp -n jc_logic_replay +events=events.txt +changes=changes.txt";
     for (const std::string& arg : trace.args) run += " " + quote(arg);
     run += " >> replay.log 2>&1";
     const int status = std::system(run.c_str());
     std::ifstream log_file(folder + "/replay.log");
     std::stringstream log;
     log << log_file.rdbuf();
-    if (status != 0 || log.str().find("jc_loop_replay: done") == std::string::npos)
+    if (status != 0 || log.str().find("jc_logic_replay: done") == std::string::npos)
         throw std::runtime_error("the replay did not finish in " + folder + " (see replay.log)");
     const std::vector<Change> changes = read_changes(folder + "/changes.txt");
 

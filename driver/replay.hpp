@@ -43,7 +43,10 @@ struct ReplayResult {
     std::string first_difference;  // empty when they match
 };
 
-// The replay's sources in a project: driver/replay.sv, benches/cosim/jc_loop_cosim.sv and rtl/*.sv.
+// The co-simulated wrapper around the logic, the root that a run elaborates from the same sources.
+const char* cosim_top();
+
+// The replay's sources in a project: driver/replay.sv, benches/cosim/jc_logic_cosim.sv and rtl/*.sv.
 std::vector<std::string> replay_sources(const std::string& root);
 
 // Runs the trace's inputs through the wrapper and RTL among sources in Icarus, in folder, and

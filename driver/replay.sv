@@ -1,7 +1,7 @@
 `timescale 1ps / 1fs
 
 // Replays a co-simulated loop run through the same wrapper and RTL, from the logic's input changes.
-module jc_loop_replay;
+module jc_logic_replay;
 
   logic [2:0]  in;
   logic [19:0] out;
@@ -10,7 +10,7 @@ module jc_loop_replay;
   real         t_event;
   int          ref_level, div_level, bit_level;
 
-  jc_loop_cosim logic_copy (.in(in), .out(out));
+  jc_logic_cosim logic_copy (.in(in), .out(out));
 
   // every output change, in ps, with the DAC code and P as the pins get them
   always @(out)
@@ -19,11 +19,11 @@ module jc_loop_replay;
 
   initial begin
     if (!$value$plusargs("events=%s", events_path) || !$value$plusargs("changes=%s", changes_path))
-      $fatal(1, "jc_loop_replay: +events= and +changes= are needed");
+      $fatal(1, "jc_logic_replay: +events= and +changes= are needed");
     changes = $fopen(changes_path, "w");
     events = $fopen(events_path, "r");
     if (changes == 0 || events == 0)
-      $fatal(1, "jc_loop_replay: cannot open %s or %s", events_path, changes_path);
+      $fatal(1, "jc_logic_replay: cannot open %s or %s", events_path, changes_path);
 
     // Each line is a time in ps and the three input levels from then on. The first line is time 0,
     // where d_cosim hands over the operating point's levels.
@@ -33,10 +33,10 @@ module jc_loop_replay;
       in = {1'(ref_level), 1'(div_level), 1'(bit_level)};
     end
     if (!$feof(events))
-      $fatal(1, "jc_loop_replay: unreadable line in %s", events_path);
+      $fatal(1, "jc_logic_replay: unreadable line in %s", events_path);
     #1000;
     $fclose(changes);
-    $display("jc_loop_replay: done");
+    $display("jc_logic_replay: done");
     $finish;
   end
 

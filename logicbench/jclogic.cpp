@@ -432,6 +432,76 @@ void calibration_fails(Tally& tally, const Params& params) {
                   state_list(run, 0.0).c_str()));
 }
 
+// The band that the search picks at f0, from a run up to the end of the search
+int searched_band(const Params& params, double f0) {
+    Run run(params);
+    const double enable_edge = start(run, f0);
+    run.run(enable_edge + 15e-6, [](Run& r) { return r.state() >= close; });
+    if (run.state() != close) throw std::runtime_error(format("the search at %.3f GHz did not end", f0 / 1e9));
+    return run.pins().band;
+}
+
+// One band squeezed on one side so that it cannot hold the frame at f0. Below code 128 the curve is
+// raised until f0 lies 2 MHz above code 16, or above it lowered until f0 + 115 MHz lies 2 MHz beyond
+// code 239. Code 128 keeps its frequency, so the search still picks that band.
+Params squeezed(Params params, int band, double f0, bool top) {
+    const double f_start = word_frequency(word_for(f0, params.f_ref), params.f_ref);
+    const double f_top = word_frequency(word_for(f0, params.f_ref) + 50244, params.f_ref);
+    auto& table = params.osc_band.at(static_cast<std::size_t>(band));
+    const double f128 = table[2];
+    if (top) {
+        table[4] = std::min(table[4], f_top - 2e6);
+        table[3] = std::min(table[3], table[4] - 0.3 * (table[4] - f128));
+    } else {
+        table[0] = std::max(table[0], f_start + 2e6);
+        table[1] = std::max(table[1], table[0] + 0.3 * (f128 - table[0]));
+    }
+    return params;
+}
+
+int times_entered(const Run& run, int state) {
+    int entries = 0, last = -1;
+    for (const Transition& step : run.log()) {
+        if (step.state == state && last != state) ++entries;
+        last = step.state;
+    }
+    return entries;
+}
+
+// The searched band cannot hold the frame, so the start moves once to the neighbour band, below
+// for f0 under code 16 and above for a top over code 239. It must lock within 20 us and never close
+// again after K_fine has started.
+void band_retry(Tally& tally, const Params& params) {
+    for (bool top : {false, true})
+        for (double f0 : {4.20e9, 4.24e9, 4.28e9}) {
+            Case c(tally, format("retry_%s_%.0f", top ? "high" : "low", f0 / 1e6));
+            const int band = searched_band(params, f0);
+            const int neighbour = top ? band + 1 : band - 1;
+            if (!c.check(neighbour >= 0 && neighbour < band_count, format("band %d has no neighbour there", band)))
+                continue;
+            Run run(squeezed(params, band, f0, top));
+            const double enable_edge = start(run, f0);
+            run.run(enable_edge + 40e-6, settled);
+
+            std::vector<int> bands;
+            for (const Transition& step : run.log())
+                if (step.t >= run.entered(close) && (bands.empty() || bands.back() != step.band))
+                    bands.push_back(step.band);
+            c.check(bands.size() == 2 && bands.front() == band && bands.back() == neighbour,
+                    format("band %d, then %zu band changes to band %d; states %s", band, bands.size() - 1,
+                           run.pins().band, state_list(run, 0.0).c_str()));
+            c.check(times_entered(run, close) == 1 && times_entered(run, kfine) == 1,
+                    format("CLOSE entered %d times, KFINE %d times", times_entered(run, close),
+                           times_entered(run, kfine)));
+
+            // the neighbour's code 128 lies a band step further from the frame's centre
+            Expect expect;
+            expect.centre_tolerance += 30e6;
+            check_cold(c, run, f0, enable_edge, expect);
+            c.note(format("searched band %d, states %s", band, state_list(run, enable_edge).c_str()));
+        }
+}
+
 // Band search over f0 and the phase of clk_div at the count's start, up to the end of the search.
 void search_sweep(Tally& tally, const Params& params) {
     Case c(tally, "search_sweep");
@@ -662,7 +732,9 @@ void loss_escalation(Tally& tally, const Params& params) {
 
 // Manual mode driven past the top and the bottom code: the DAC saturates and never wraps. The
 // second-order requantizer puts the DAC 1 below to 2 above the code's integer part, so it may step
-// by 3 there, and the quantization cancelling by one more, while a wrap would step by about 255.
+// by 3 there. Manual mode cancels the quantization from its first cycle, and the phase can move by
+// up to 2 periods a cycle at 3.5 codes a period (the reset KFINE), so the bound is 10, while a wrap
+// would step by about 255.
 void rails(Tally& tally, const Params& params) {
     Case c(tally, "accumulator_rails");
     const Tuning tuning(params);
@@ -693,7 +765,7 @@ void rails(Tally& tally, const Params& params) {
         }
         const char* side = rail.top ? "top" : "bottom";
         c.check(beyond > 100, format("%s: the code reached only %.2f", side, extreme));
-        c.check(worst_jump <= 4, format("%s: the DAC jumped by %d codes at the rail", side, worst_jump));
+        c.check(worst_jump <= 10, format("%s: the DAC jumped by %d codes at the rail", side, worst_jump));
         c.note(format("%s: code reached %.2f, %d cycles past %s, largest DAC step %d", side, extreme, beyond,
                       rail.top ? "250" : "5", worst_jump));
     }
@@ -895,6 +967,7 @@ int main(int argc, char** argv) {
         late_oscillator(tally, params);
         fine_gain_off(tally, params);
         search_sweep(tally, params);
+        band_retry(tally, params);
         frame_write(tally, params, "frame_write_inside", 4.20e9, 4.21e9);
         frame_write(tally, params, "frame_write_80mhz", 4.20e9, 4.28e9);
         // At 0.6 of the fitted fine curve the band of the 4.20 GHz frame would need codes past 300

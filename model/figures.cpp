@@ -89,7 +89,7 @@ TraceScenario parse_trace_scenario(std::istream& in, const std::string& source, 
         throw std::runtime_error(source + (line > 0 ? ":" + std::to_string(line) : "") + ": " + what);
     };
     const std::vector<std::string> known{"kind", "step", "feedforward", "f", "t_step", "cycles",
-                                         "band", "code", "icp", "m", "g", "word"};
+                                         "band", "code", "icp", "m", "g", "word", "knom"};
     while (std::getline(in, text)) {
         ++number;
         const std::size_t hash = text.find('#');
@@ -152,6 +152,7 @@ TraceScenario parse_trace_scenario(std::istream& in, const std::string& source, 
     if (values.count("m")) scenario.presets.m = static_cast<int>(whole("m", 1, 7));
     if (values.count("g")) scenario.presets.g = static_cast<int>(whole("g", 0, 7));
     if (values.count("word")) scenario.presets.word = static_cast<std::uint32_t>(whole("word", 1835008, 1922389));
+    if (values.count("knom")) scenario.presets.knom = static_cast<unsigned>(whole("knom", 1, 65535));
     return scenario;
 }
 

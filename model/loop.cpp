@@ -608,13 +608,14 @@ struct Loop::State {
         for (int i = 0; i < 4; ++i) pulse(i % 2);
 
         const unsigned code = static_cast<unsigned>(std::lround(presets.code * 256.0)) & 0xffff;
-        const std::vector<std::pair<unsigned, unsigned>> sequence{
+        std::vector<std::pair<unsigned, unsigned>> sequence{
             {reg::man_band, static_cast<unsigned>(presets.band)},
             {reg::man_code, code},
             {reg::man_gain, static_cast<unsigned>(presets.icp << 6 | presets.g << 3 | presets.m)},
             {reg::word_lo, presets.word & 0xffff},
             {reg::word_hi, presets.word >> 16 & 0x1f},
             {reg::ctrl, ctrl::enable | ctrl::manual}};
+        if (presets.knom != 0) sequence.insert(sequence.begin(), {reg::knom, presets.knom & 0xffff});
         for (const auto& [addr, data] : sequence) {
             logic->addr = addr;
             logic->wdata = static_cast<std::uint16_t>(data);

@@ -13,7 +13,7 @@ namespace jc::model {
 // register map of jc_logic
 namespace reg {
 constexpr unsigned ctrl = 0x00, f0_lo = 0x01, f0_hi = 0x02, man_band = 0x03, man_code = 0x04, man_gain = 0x05,
-                   word_lo = 0x06, word_hi = 0x07, jump = 0x08, status = 0x10, kfine = 0x11, trim = 0x12,
+                   word_lo = 0x06, word_hi = 0x07, jump = 0x08, knom = 0x09, status = 0x10, kfine = 0x11, trim = 0x12,
                    code = 0x13, count = 0x14;
 }
 namespace ctrl {
@@ -28,6 +28,7 @@ struct Presets {
     int m = 7;
     int g = 2;
     std::uint32_t word = 1878699;
+    unsigned knom = 0;  // KNOM written before manual mode starts, 0 keeps its reset
 };
 
 // band, code and gains that the design's rules give for f at the output: the band whose code

@@ -279,9 +279,10 @@ module jc_logic (
   // Quantization cancelling at 0.82 of 2 pi f_c / K_fine, with f_c trimmed to 1.3 MHz and
   // K_fine = 115 MHz / diff: diff / 16 - diff / 256. The match of the DAC filter to the
   // proportional path's is best a little below full gain. It starts once the calibrations are
-  // done, so that they see the loop they were designed for, and lock is judged with it on.
+  // done, so that they see the loop they were designed for, and lock is judged with it on. Manual
+  // mode closes the loop at once with the nominal or measured K_fine, and cancels from its first cycle.
   assign cancel_full = (diff >> 4) - (diff >> 8);
-  assign cancel_gain = !(locked || state == 4'd9) ? '0 : cancel_full > 18'd8191 ? 13'd8191 : cancel_full[12:0];
+  assign cancel_gain = !(locked || state == 4'd9 || state == 4'd11) ? '0 : cancel_full > 18'd8191 ? 13'd8191 : cancel_full[12:0];
 
   jc_intfilt integral (
     .clk           (clk_ref),

@@ -4,8 +4,10 @@
 // nearest the frame centre by counting clk_div with the modulator at an integer word, then closes
 // the loop at f0 and calibrates: K_fine from the settled accumulator at f0 + 115 MHz and back at
 // f0, icp from the TDC bit mean with the integral path frozen and the word offset by 2 MHz, and
-// m and g from the measured K_fine. Lock is declared from window means of the accumulator; a
-// loss of lock first re-closes from the calibrated code, then searches again, then gives up.
+// m and g from the measured K_fine. A band that cannot hold the frame shows at the close or at the
+// step up, and the neighbour band carries on from there. Lock is declared from window means of
+// the accumulator, and a loss of lock first re-closes from the calibrated code, then searches
+// again, then gives up.
 
 module jc_seq (
   input  logic               clk,
@@ -97,7 +99,10 @@ module jc_seq (
   localparam logic [11:0] STEP_LEAD      = 12'd2;
   localparam logic [11:0] STEP_HOLD      = 12'd48;
   localparam logic [11:0] TRIM_SETTLE    = 12'd24;
+  localparam logic [11:0] TRIM_WINDOW    = 12'd64;
   localparam logic [11:0] TRIM_RELAX     = 12'd16;
+  localparam logic [11:0] PROBE_SETTLE   = 12'd48;
+  localparam logic [11:0] PROBE_WINDOW   = 12'd64;
   localparam logic [4:0]  SETTLE_WINDOWS = 5'd16;
   localparam logic [4:0]  LOCK_WINDOWS   = 5'd24;
   localparam logic [6:0]  HELD_WINDOWS   = 7'd64;
@@ -110,6 +115,7 @@ module jc_seq (
   localparam logic [17:0] CODE_LOW   = 18'd16 << 10;
   localparam logic [17:0] CODE_HIGH  = 18'd239 << 10;
   localparam logic [17:0] CODE_MAX   = '1;
+  localparam logic [17:0] PROBE_TRAVEL = 18'd20 << 10;
 
   typedef enum logic [3:0] {
     IDLE     = 4'd0,
@@ -128,7 +134,7 @@ module jc_seq (
   } state_t;
 
   typedef enum logic [3:0] {
-    LOAD, APPLY, HOLD, ACQUIRE, SETTLE, MEASURE, DECIDE, CHECK, MOVE, RESTORE
+    LOAD, APPLY, HOLD, ACQUIRE, SETTLE, MEASURE, DECIDE, CHECK, MOVE, RESTORE, PROBE
   } step_t;
 
   state_t             state;
@@ -149,6 +155,8 @@ module jc_seq (
   logic [6:0]         held;
   logic [5:0]         quiet;
   logic               stuck_seen, reversed;
+  logic               probed, probe_low, sampling;
+  logic               started, predicted;
   logic [7:0]         ones, ones_raised;
   logic               trim_minus;
   logic [17:0]        code_close, code_high;
@@ -167,6 +175,12 @@ module jc_seq (
   logic [18:0]        nominal_slope;
   logic signed [44:0] close_offset;
   logic [18:0]        high_code;
+  logic [17:0]        band_codes;
+  logic               top_over;
+  logic [17:0]        probe_from, probe_middle;
+  logic               far_up, far_down;
+  logic               probe_done, probe_beyond;
+  logic               side_low, side_known;
   logic [4:0]         search_whole;
   logic               pinned;
   logic               slewing;
@@ -202,6 +216,26 @@ module jc_seq (
                        : CODE_MID - 18'(close_offset);
   assign high_code    = {1'b0, code_close} + {1'b0, nominal_diff};
 
+  // a nominal band step in codes, a top past 239 at KNOM, and a run far from the preload
+  assign band_codes   = 18'((34'(band_step) * 34'(nominal_slope)) >> 16);
+  assign top_over     = {1'b0, code} + {1'b0, nominal_diff} > {1'b0, CODE_HIGH};
+  assign far_up       = {1'b0, code} > {1'b0, preload_code} + {1'b0, PROBE_TRAVEL};
+  assign far_down     = {1'b0, code} + {1'b0, PROBE_TRAVEL} < {1'b0, preload_code};
+
+  // Edge probe. An acquisition that has run more than PROBE_TRAVEL toward 16 or 239 with the TDC
+  // on its rail jumps to that code and holds it with the integral path frozen. After PROBE_SETTLE
+  // cycles the TDC's ones over PROBE_WINDOW cycles tell on which side of the target the oscillator
+  // runs there: more zeros at 16, or more ones at 239, put the target outside the band. Otherwise
+  // the target lies between the edge and the code the probe left, and the acquisition goes on from
+  // halfway.
+  assign probe_done   = step == PROBE && sampling && timer == 0;
+  assign probe_middle = 18'(({1'b0, probe_from} + {1'b0, probe_low ? CODE_LOW : CODE_HIGH}) >> 1);
+  assign probe_beyond = probe_low ? ones < 8'(PROBE_WINDOW >> 1) : ones >= 8'(PROBE_WINDOW >> 1);
+
+  // side of a close that timed out: the range it left, or the way the TDC still pushes it
+  assign side_low   = out_low || (!out_high && !tdc_bit);
+  assign side_known = out_low || out_high || run >= 7'd48;
+
   assign out_low  = code < CODE_LOW;
   assign out_high = code > CODE_HIGH;
   assign pinned   = (out_low || out_high) && run == 7'd127;
@@ -219,7 +253,8 @@ module jc_seq (
     wanted   = 0;
     trim_icp = icp;
     if (deficit > 0) begin
-      wanted = (4 + int'(icp)) * int'(deficit);
+      // TRIMREF counts over 128 cycles
+      wanted = (4 + int'(icp)) * int'(deficit) * (128 / int'(TRIM_WINDOW));
       best   = 1 << 20;
       for (int candidate = 0; candidate < 8; candidate++) begin
         distance = (4 + candidate) * int'(trim_reference) - wanted;
@@ -279,7 +314,10 @@ module jc_seq (
   assign chirp_enable = state == LOCKED;
   assign boost_hold   = (state == CLOSE && step == ACQUIRE)
                      || (state == KFINE && (step == ACQUIRE || step == SETTLE));
-  assign lock_short   = state == KFINE || state == LOCKWAIT;
+  // A re-close after a loss waits for lock on 128-cycle windows. Held 20 MHz off near the lower
+  // knee, the 64-cycle means moved by about the 50 kHz threshold from window to window, and three
+  // steady ones in a row came only after 24 windows.
+  assign lock_short   = state == KFINE || (state == LOCKWAIT && !reclosing);
   // 50 kHz of code for lock (diff / 2300, or 29 / 2^16 of diff), 200 kHz while calibrating
   assign lock_threshold = state == KFINE ? 18'((36'(diff) * 36'd116) >> 16)
                                          : 18'((36'(diff) * 36'd29) >> 16);
@@ -292,6 +330,7 @@ module jc_seq (
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
+    logic retry, retry_low;
     if (!rst_n) begin
       state           <= IDLE;
       step            <= LOAD;
@@ -311,6 +350,12 @@ module jc_seq (
       quiet           <= '0;
       stuck_seen      <= 1'b0;
       reversed        <= 1'b0;
+      probed          <= 1'b0;
+      probe_low       <= 1'b0;
+      started         <= 1'b0;
+      predicted       <= 1'b0;
+      probe_from      <= CODE_MID;
+      sampling        <= 1'b0;
       ones            <= '0;
       ones_raised     <= '0;
       trim_minus      <= 1'b0;
@@ -354,6 +399,12 @@ module jc_seq (
         stuck_seen <= 1'b1;
       if (stuck_seen && run == '0)
         reversed <= 1'b1;
+      if (step == PROBE && timer == 0 && !sampling) begin
+        ones     <= '0;
+        sampling <= 1'b1;
+        timer    <= PROBE_WINDOW;
+      end else if (step == PROBE && sampling && timer != 0)
+        ones <= ones + 8'(tdc_bit);
 
       if (f0_write)
         f0_pending <= 1'b1;
@@ -394,9 +445,12 @@ module jc_seq (
           VCO:
             if (timer == 0) begin
               if (manual) begin
+                // no calibration has run, so the cancelling takes the nominal K_fine
                 state        <= MANUAL;
                 band         <= man_band;
                 icp          <= man_icp;
+                diff         <= nominal_diff;
+                gain_diff    <= nominal_diff;
                 freeze       <= 1'b0;
                 preload      <= 1'b1;
                 preload_code <= {man_code, 2'b00};
@@ -424,6 +478,7 @@ module jc_seq (
                 bit_index       <= 3'd4;
                 recounts        <= '0;
                 waits           <= '0;
+                started         <= 1'b0;
                 neighbour_tried <= 1'b0;
                 diff            <= nominal_diff;
                 gain_diff       <= nominal_diff;
@@ -438,13 +493,15 @@ module jc_seq (
                   step         <= MEASURE;
                 end
               // A first count far below any band means the oscillator is not running yet, so it
-              // is taken again, up to seven times, rather than steering the search.
+              // is taken again, up to seven times, rather than steering the search. The window after
+              // such a count may hold the oscillator's start, so it is taken once more as well.
               MEASURE:
                 if (count_done) begin
-                  if (bit_index == 3'd4 && count < FIRST_COUNT_MIN && waits != 3'd7) begin
-                    waits <= waits + 1'b1;
-                    timer <= SEARCH_SETTLE;
-                    step  <= SETTLE;
+                  if (bit_index == 3'd4 && waits != 3'd7 && (count < FIRST_COUNT_MIN || (waits != 0 && !started))) begin
+                    started <= count >= FIRST_COUNT_MIN;
+                    waits   <= waits + 1'b1;
+                    timer   <= SEARCH_SETTLE;
+                    step    <= SETTLE;
                   end else begin
                     error <= error_now;
                     step  <= DECIDE;
@@ -494,13 +551,16 @@ module jc_seq (
             endcase
 
           // close at f0 and acquire with the gain raised
-          CLOSE:
+          CLOSE: begin
+            retry     = 1'b0;
+            retry_low = 1'b0;
             case (step)
               LOAD: begin
                 freeze       <= 1'b0;
                 preload      <= 1'b1;
                 preload_code <= reclosing ? code_cal : close_code;
                 target       <= f0_active;
+                probed       <= 1'b0;
                 timer        <= ACQUIRE_LIMIT;
                 step         <= APPLY;
               end
@@ -509,35 +569,76 @@ module jc_seq (
                 quiet <= '0;
                 step  <= ACQUIRE;
               end
+              // A settled code below 16, or one that leaves less than the nominal 115 MHz of codes
+              // below 239, means that the band cannot hold the frame. The neighbour is tried before
+              // K_fine, so such a retry repeats only the close.
               ACQUIRE:
                 if (quiet >= 6'd32) begin
                   code_close <= code;
+                  predicted  <= 1'b0;
                   if (reclosing) begin
                     state        <= LOCKWAIT;
                     windows      <= '0;
                     lock_restart <= 1'b1;
+                  end else if (out_low || top_over) begin
+                    retry     = 1'b1;
+                    retry_low = out_low;
                   end else begin
                     state    <= KFINE;
                     going_up <= 1'b1;
                   end
                   step <= LOAD;
+                end else if (!reclosing && !probed && run >= 7'd48 && (tdc_bit ? far_up : far_down)) begin
+                  preload      <= 1'b1;
+                  preload_code <= tdc_bit ? CODE_HIGH : CODE_LOW;
+                  freeze       <= 1'b1;
+                  probed       <= 1'b1;
+                  probe_low    <= !tdc_bit;
+                  probe_from   <= code;
+                  sampling     <= 1'b0;
+                  timer        <= PROBE_SETTLE;
+                  step         <= PROBE;
                 end else if (timer == 0 || pinned) begin
                   if (reclosing) begin
                     recovery <= 2'd2;
                     state    <= SEARCH;
-                  end else if (out_low || out_high) begin
-                    if (neighbour_tried || (out_low && band == 0) || (out_high && band == 4'd15))
-                      state <= FAIL;
-                    else begin
-                      neighbour_tried <= 1'b1;
-                      band            <= out_low ? band - 1'b1 : band + 1'b1;
-                    end
+                  end else if (side_known) begin
+                    retry     = 1'b1;
+                    retry_low = side_low;
                   end else
                     state <= FAIL;
                   step <= LOAD;
                 end
+              PROBE:
+                if (probe_done) begin
+                  if (probe_beyond) begin
+                    retry     = 1'b1;
+                    retry_low = probe_low;
+                    step      <= LOAD;
+                  end else begin
+                    preload      <= 1'b1;
+                    preload_code <= probe_middle;
+                    freeze       <= 1'b0;
+                    timer        <= ACQUIRE_LIMIT;
+                    quiet        <= '0;
+                    step         <= ACQUIRE;
+                  end
+                end
               default: step <= LOAD;
             endcase
+
+            // the neighbour band, preloaded one nominal band step over
+            if (retry) begin
+              if (neighbour_tried || (retry_low && band == 0) || (!retry_low && band == 4'd15))
+                state <= FAIL;
+              else begin
+                neighbour_tried <= 1'b1;
+                band            <= retry_low ? band - 1'b1 : band + 1'b1;
+                error           <= retry_low ? error - $signed({10'b0, band_step})
+                                             : error + $signed({10'b0, band_step});
+              end
+            end
+          end
 
           // K_fine: settled codes at f0 + 115 MHz and back at f0
           KFINE:
@@ -547,6 +648,7 @@ module jc_seq (
                 preload      <= 1'b1;
                 preload_code <= !going_up ? code_close : high_code[18] ? '1 : high_code[17:0];
                 target       <= going_up ? f0_active + FRAME : f0_active;
+                probed       <= 1'b0;
                 timer        <= STEP_LEAD;
                 step         <= APPLY;
               end
@@ -565,9 +667,10 @@ module jc_seq (
               // is frozen; running, the boosted gain wound the code 10 LSB past its target.
               // The step back to f0 is preloaded with a settled code, so the freeze is held in
               // 16-cycle steps, up to 112 more, until the TDC has been off its rail for 16 cycles.
-              // Released on the rail, the boosted gain wound the code 5 LSB away and back.
+              // Released on the rail, the boosted gain wound the code 5 LSB away and back. After a
+              // move to the band above, the preload is only predicted and the hold stays at 48.
               HOLD:
-                if (timer == 0 && !going_up && quiet < 6'd16 && waits != 3'd7) begin
+                if (timer == 0 && !going_up && !predicted && quiet < 6'd16 && waits != 3'd7) begin
                   waits <= waits + 1'b1;
                   timer <= 12'd16;
                 end else if (timer == 0) begin
@@ -584,8 +687,18 @@ module jc_seq (
               ACQUIRE:
                 if (stuck_seen && run == '0 && !reversed && travelled > {overshoot[16:0], 1'b0}) begin
                   preload      <= 1'b1;
-                  preload_code <= tdc_bit ? (code > CODE_MAX - overshoot ? CODE_MAX : code + overshoot)
-                                          : (code < overshoot ? '0 : code - overshoot);
+                  preload_code <= code > preload_code ? (code < overshoot ? '0 : code - overshoot)
+                                                      : (code > CODE_MAX - overshoot ? CODE_MAX : code + overshoot);
+                end else if (going_up && !probed && tdc_bit && run >= 7'd48 && far_up) begin
+                  preload      <= 1'b1;
+                  preload_code <= CODE_HIGH;
+                  freeze       <= 1'b1;
+                  probed       <= 1'b1;
+                  probe_low    <= 1'b0;
+                  probe_from   <= code;
+                  sampling     <= 1'b0;
+                  timer        <= PROBE_SETTLE;
+                  step         <= PROBE;
                 end else if (quiet >= 6'd32) begin
                   lock_restart <= 1'b1;
                   windows      <= '0;
@@ -620,6 +733,23 @@ module jc_seq (
                     step        <= DECIDE;
                   end
                 end
+              PROBE:
+                if (probe_done) begin
+                  if (probe_beyond) begin
+                    misfit_low  <= 1'b0;
+                    misfit_high <= 1'b1;
+                    step        <= DECIDE;
+                  end else begin
+                    preload      <= 1'b1;
+                    preload_code <= probe_middle;
+                    freeze       <= 1'b0;
+                    timer        <= ACQUIRE_LIMIT;
+                    quiet        <= '0;
+                    stuck_seen   <= 1'b0;
+                    reversed     <= 1'b0;
+                    step         <= ACQUIRE;
+                  end
+                end
               MEASURE: begin
                 // both codes inside the guard range
                 if (code_high > code_cal) begin
@@ -629,15 +759,23 @@ module jc_seq (
                   state <= FAIL;
                 step <= LOAD;
               end
+              // A code outside 16..239 tries the neighbour band once. The band above holds f0 + 115 MHz
+              // about one band step of codes lower, and f0 as much, so a top found above the band
+              // carries on there without a new close.
               DECIDE: begin
-                // a code outside 16..239 tries the neighbour band once
                 if (neighbour_tried || misfit_low == misfit_high
                     || (misfit_low && band == 0) || (misfit_high && band == 4'd15))
                   state <= FAIL;
                 else begin
                   neighbour_tried <= 1'b1;
                   band            <= misfit_low ? band - 1'b1 : band + 1'b1;
-                  state           <= CLOSE;
+                  error           <= misfit_low ? error - $signed({10'b0, band_step})
+                                                : error + $signed({10'b0, band_step});
+                  if (going_up && misfit_high) begin
+                    code_close <= code_close > band_codes ? code_close - band_codes : '0;
+                    predicted  <= 1'b1;
+                  end else
+                    state <= CLOSE;
                 end
                 step <= LOAD;
               end
@@ -657,7 +795,7 @@ module jc_seq (
               SETTLE:
                 if (timer == 0) begin
                   ones  <= '0;
-                  timer <= 12'd128;
+                  timer <= TRIM_WINDOW;
                   step  <= MEASURE;
                 end
               MEASURE:

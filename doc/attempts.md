@@ -83,6 +83,30 @@ tree (second-order requantizer) was in place for every run.
 The fast row is set by the wander in lock after the flag (135 kHz), not by the sequence, whose
 flags are 17.18 to 18.97 us there.
 
+## Cold start with a band retry
+
+The logic bench's `retry_low` and `retry_high` cases squeeze the searched band so that f0 lies 2 MHz
+below its code 16, or f0 + 115 MHz 2 MHz above its code 239. Each change below was added to the one
+before unless the row says otherwise, and judged by the logic bench on the tt file and on the model
+bench's parameters of slow and fast, and by `jcmodel` at the three corners (model, schematic fits).
+Times are from enable to the lock flag.
+
+| attempt | run | result |
+|---|---|---|
+| the tree as it stood: a code outside 16..239 after K_fine closes and calibrates the neighbour again | logic bench, tt | high retries 22.1 / 22.1 / 25.4 us; low ones end in FAIL at the close's time-out |
+| neighbour decided at the close from the settled code and the top at KNOM, a close timed out on the TDC's rail tries the side it heads for, a top above the band carries on in the band above | logic bench, tt | low retries 20.7 to 23.0 us, high ones 18.7 to 20.6 us |
+| edge probe after 20 LSB of travel, 48 cycles of hold and 64 of count | logic bench, three corners | low retries 18.1 to 22.4 us, high ones 18.7 to 21.4 us |
+| step back after a long slew toward the preload (kept) | logic bench, slow | low retry at 4.20 GHz 22.4 to 20.1 us |
+| close at f0 + 115 MHz and one step down to f0, with no step back (not kept) | logic bench, three corners | normal starts 0.5 to 1.5 us shorter at tt and fast, one 0.9 us longer at slow; a start below the band shows only after the top's windows, and low retries took 20.3 to 28.2 us |
+| trim counts of 64 cycles (kept) | logic bench, `jcmodel` | every start 0.85 us shorter; icp 5 instead of 4 at slow and 4.28 GHz, peaking 1.63 to 1.82 dB |
+| step back's windows left to LOCKWAIT, whose lock window gives the f0 code (not kept) | logic bench, `jcmodel` | lock_wander 84 kHz at tt, K_fine 1.0 MHz/LSB ends in FAIL, high retries up to 24.5 us |
+| probe of 16 cycles of hold and 48 of count (not kept) | logic bench, tt | K_fine 1.0 MHz/LSB and −50 % end in FAIL |
+| freeze hold at the close in the neighbour band (not kept) | logic bench, three corners | low retries 1.0 us shorter to 1.6 us longer |
+| the window after a late first count taken once more (kept) | logic bench, fast | search 675 cycles instead of 874, starts 1.3 us shorter |
+| step back after a move up held 48 cycles only (kept) | logic bench, three corners | high retries up to 1.1 us shorter |
+| probe after 14 LSB at the close (not kept) | logic bench, tt | low retries 0.5 to 0.9 us shorter; 20 LSB kept against the 9 LSB that normal closes run |
+| re-close after a loss judged on 128-cycle lock windows (kept) | logic bench | `loss_escalation` passes at tt, slow and fast |
+
 ## Second-order requantizer and a 2.65 pF ripple capacitor
 
 These entries were run on the RTL and circuits of the tree, with `prop_rc` at C_r = 2.65 pF
@@ -159,3 +183,49 @@ What is left at tt with the cancelling on is mostly the modulator's quantization
 proportional path, 74 kHz rms on vprop against 55 kHz in the behavioural loop, which points at the
 pump and PFD folding quantization noise into the band. The loop bench does not apply the cancelling
 yet, because its runs co-simulate jc_loop from presets rather than jc_logic, which enables it in lock.
+
+The loop bench then co-simulated `jc_logic` in manual mode with the cancelling on, and the row moved
+to the phase step's run, which runs on in lock for 255 cycles after the step.
+
+| attempt | run | peak / rms |
+|---|---|---|
+| jc_logic in manual mode, cancelling on, window 165 to 255 cycles after the 30 ps step | loop bench (`signoff sim`) at tt, slow and fast | 95, 150 and 270 kHz peak |
+| the same presets without a step, cancelling on (`+knom=14427`), 0.4 to 1.4 us | settling run at fast | 360 / 137 kHz |
+| the same run with the cancel gain at zero (`+knom=1`) | settling run at fast | 66 / 34 kHz |
+| the same run with a third of the cancel gain (`+knom=4809`) | settling run at fast | 97 / 47 kHz |
+| the same at slow, cancel gain zero against the phase step's run with it on | settling runs at slow | 34 / 17 kHz against 157 / 72 kHz |
+
+On transistors the cancelling now adds wander instead of removing it, four to five times. The model
+on the same presets gives about 25 kHz either way, and its cold starts need the cancelling: without it
+`lock_wander_model` reads 215, 173 and 194 kHz and the relock rows fail (a build of the model with
+the cancel gain held at zero). A cycle-by-cycle comparison at fast found the phase errors, P, TDC bit
+densities and DAC codes of the two loops in step, and the difference in vfine itself. The R-2R legs
+turn on later than they turn off, so every crossing of code 128 takes about 3.8 pV s from vfine, and
+the cancelling makes the code cross it on 7 % of the cycles (`doc/failures/dac-major-carry-cancel.md`).
+Resizing the predriver on vdd moves the skew at every corner alike; feeding it from vrefdac leaves a
+fixed skew to trim, which is not done yet. At slow the same pattern bench shows only 0.02 mV, while
+the cancelling still raises the wander from 34 to 157 kHz, so a second cause remains there. The row
+stays listed until the leg is fixed, because
+switching the cancelling off would meet it on transistors and break the model's relock rows.
+
+## Agreement of the model with the settling runs
+
+The loop bench runs the model on the settling runs' presets (`doc/agreement.md`). Figures in % from
+`signoff sim signoff/jurachirp.toml loop` at each corner on the final tree of this change, model on the
+loop bench's block fits with the settling runs' linear oscillator, against the settling runs (schematic).
+
+| attempt | corner | `agree_phase_pct` | `agree_freq_pct` | `agree_trace_pct` |
+|---|---|---|---|---|
+| model stepped at the same edge as the settling run (0.6 us) | tt | 25.6 | 13.8 | 8.75 |
+| | slow | 63.2 | 19.4 | 15.5 |
+| | fast | 20.1 | 31.1 | 9.76 |
+| model stepped 360 cycles later, where it has settled | tt | 18.1 | 14.7 | 11.2 |
+| | slow | 19.6 | 19.9 | 8.42 |
+| | fast | 17.3 | 29.5 | 9.42 |
+
+At slow the model from the same presets still drifted by 17 ps at 0.6 us, which shifted its whole
+phase trace. The word step's traces agree within 2 ps for the first 30 cycles at tt. After that the
+transistors turn the phase error back a few cycles earlier than the model (135 against 142 ps at the
+peak), so `agree_trace` reads 11.2 % at tt. At fast the frequency row's worst cycle is one divider
+period on transistors 1.5 MHz below its neighbours (cycle 62, −703 kHz against the model's 772 kHz),
+of the size that the DAC's major-carry dip gives for one cycle (`doc/failures/dac-major-carry-cancel.md`).

@@ -229,7 +229,7 @@ The deck needs the co-simulated logic compiled into the folder that ngspice runs
 header in front of it that sets `vdd`:
 
 ```
-iverilog -g2012 -o jc_loop_cosim rtl/*.sv benches/cosim/jc_loop_cosim.sv
+iverilog -g2012 -s jc_logic_cosim -o jc_logic_cosim rtl/*.sv benches/cosim/jc_logic_cosim.sv
 ngspice -b RUN.sp        # RUN.sp = title, corner header, then benches/loop_beh.sp
 ```
 

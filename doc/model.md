@@ -174,6 +174,7 @@ A scenario is a short text file of `key = value` lines with `#` comments, for ex
 | `feedforward` | `yes` or `no`, word steps only: `yes` writes JUMP with the code step for `step` at the preset code, then WORD_HI with bit 15 |
 | `f` | output frequency before the step; the presets follow the design rules for it |
 | `band`, `code`, `icp`, `m`, `g`, `word` | optional overrides of the presets (code in LSB with fraction, word in 5.16) |
+| `knom` | optional KNOM written before manual mode, the code difference for 115 MHz in 8.8, which sets the quantization cancelling's gain |
 | `t_step` | time of the step, at least 64 cycles after the start (default 1 us) |
 | `cycles` | cycles written from the step on, at least 150 (default 200) |
 

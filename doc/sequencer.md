@@ -47,9 +47,12 @@ sweep of f0 and of the count's phase on the fitted tt oscillator it landed withi
 The waits of BIAS, REG and VCO match the start-up times of the tt parameters with little to spare.
 When the oscillator starts late, the first 64-cycle window holds fewer edges than any band gives
 (below 48), and the count is taken again, up to seven times, before bit 3 is decided. Deciding on
-such a count would keep bit 3 and send the search to the upper bands, which costs a recount. In the
-logic bench a regulator 0.3 µs and an oscillator 0.2 µs late cost one window (69 cycles), and the
-start locks in 15.8 µs.
+such a count would keep bit 3 and send the search to the upper bands, which costs a recount. The
+window after a late one may hold the oscillator's start and read a few edges short, so it is taken
+once more as well. At fast the regulator needs 2.8 µs, the oscillator starts 0.5 µs into the search,
+and the partial window read 63 edges where band 8 gives 67. Bit 3 then went the wrong way and every
+start at fast paid a recount (`doc/failures/logic-search-partial-window.md`). The extra window costs
+69 cycles there and saves the recount's 266.
 
 For example at f0 = 4.20 GHz on the typed tt oscillator of `tests/cases/model_params_tt.txt`
 (band B at code 128 is 4.084 GHz + B · 27 MHz) the centre is 4.2575 GHz. Band 8 reads 65 edges, +8 MHz; band 4 reads 64,
@@ -92,29 +95,74 @@ only a preload miss of more than a few MHz causes, the gain is doubled once more
 The TDC integrator leaves its rail about 48 cycles after the frequency has crossed, and the slew runs
 on meanwhile, so a run that has moved the code by more than twice that much ends with a step back
 by 48 cycles of slew (10.5 LSB at m = 7, g = 2). After a short run the step back would exceed the
-miss, and none is made.
+miss, and none is made. The step back goes toward the preload. It used to follow the TDC bit of the
+cycle after the reversal, which may already have flipped again, and at slow it then moved the code
+7 LSB further past its target (`doc/failures/logic-kfine-reversal-sign.md`).
 
 The pump trim holds the integral path frozen at the settled f0 code and offsets the word by +874
 and then −874 LSB (±2.0 MHz). The proportional path alone then holds each offset as a static phase,
-so the TDC's ones over 128 cycles at each offset differ by an amount inversely proportional to
+so the TDC's ones at each offset differ by an amount inversely proportional to
 K_prop·R_p·I_cp. A word offset moves the target by exactly 2 MHz wherever the code sits on the fine
 curve. The first version offset the code by 2 MHz at the 115 MHz average of K_fine, which near the
 curve's lower knee is only about half that, so it read the gain as high and chose icp 0 or 1 at fast
 (`doc/failures/logic-trim-code-offset.md`). Taking both signs cancels whatever frequency error the
 integral path had left at the freeze. The new icp is the one whose (4 + icp) · TRIMREF is nearest
-(4 + icp_old) times the measured difference. The word returns to f0 and the phase is given 16
-cycles to relax before the integral path runs again. The trim takes 326 cycles.
+(4 + icp_old) times the measured difference. The ones are counted over 64 cycles at each offset and
+the difference is doubled, because TRIMREF stands for 128-cycle counts. Counts of 128 cycles took
+0.85 µs more and chose the same icp at tt and fast. At slow they chose icp 4 instead of 5 at
+4.28 GHz. The word returns to f0 and the phase is given 16 cycles to relax before the integral path
+runs again. The trim takes 198 cycles.
 
 The integral gain follows from K_fine: m · 2^g is 39 kHz / K_fine · 1024, that is KFINE · 4 / 2949,
 with the mantissa kept in 4 to 7. The shift goes up only where 7.5 · 2^g would round to 8 · 2^g, so
 1.4 MHz/LSB gives m = 7, g = 2 and 1.0 MHz/LSB gives m = 5, g = 3.
+
+## Neighbour band
+
+The search leaves the frame's centre within a band step and one count of code 128, and on the
+fitted curves of every corner the chosen band then holds the frame with room at both ends. A band
+whose fine range falls short on one side still shows its code 128 where the count saw it, so the
+search cannot tell. The shortfall appears at the close for the frame's start and at the step up for
+its top, and the sequencer then moves once to the neighbour band on that side. What has been
+measured in the chosen band and still holds is kept, so a retry repeats only one acquisition.
+
+- At the close, a settled code below 16 means that f0 lies below the band. A settled code above 239
+  less KNOM means that the top cannot fit, because the fine curve only flattens toward 239. The
+  band moves one step, the search's error moves by one nominal step (STEP), and the loop closes again
+  with the preload that follows. K_fine has not started.
+- At the step up, a top above 239 moves the band up one step, and the word stays at f0 + 115 MHz.
+  The codes of the band above lie about one band step lower, so the close's code less a nominal band
+  step of codes (STEP at KNOM, 13 LSB) serves as f0's code there, for the preload of this step and of
+  the step back. No second close is made. The step back then holds its freeze for 48 cycles only,
+  because its preload is predicted rather than settled.
+- A code found outside 16 to 239 later, at the step back, closes again in the neighbour band and
+  calibrates again. It is not seen on the fitted curves.
+
+We decide at the close, and carry the step up into the band above, because each acquisition in this
+loop takes 1 to 2 µs. A retry after the whole K_fine calibration repeated the close and both steps
+and took 22 to 25 µs.
+
+The fine curve is flat below code 72 and above 184 (0.3 to 0.8 MHz/LSB), so a target just past code
+16 or 239 first draws the code through 50 to 80 LSB at the raised gain of 0.08 LSB a cycle. At tt the
+close then timed out with the code still inside the range and the start ended in FAIL
+(`doc/failures/logic-retry-close-timeout.md`). An acquisition that has run more than 20 LSB beyond
+its preload toward 16 or 239, with the TDC on its rail for 48 cycles, therefore jumps to that code and
+holds it with the integral path frozen. After 48 cycles the ones of the next 64 tell on which side of
+the target the oscillator runs there. More zeros at 16, or more ones at 239, put the target outside
+the band, and the neighbour is taken at once. Otherwise the acquisition resumes halfway between the
+edge and the code it left. In the normal starts of the three corners the close ran at most 9 LSB
+from its preload and the step up 14 LSB, so the probe never acts there. It does act when a preload
+misses by more than 20 LSB, for example on a curve 50 % off KNOM, and then costs the probe's 112
+cycles and the way back from halfway. A shorter probe and a resume from the code it left both sent
+such starts into FAIL (`doc/failures/logic-retry-probe.md`). A close that times out while the TDC
+still pushes toward one end also tries the neighbour on that side.
 
 ## Lock detection
 
 The detector averages the accumulator over 128-cycle windows and calls a window steady when its
 mean moved less than 50 kHz of code (KFINE / 2300) from the one before, once the expected move is
 taken off. Lock is declared after three steady windows in a row with the TDC not saturated. In
-LOCKWAIT the windows are 64 cycles, so lock takes at least four windows (1.7 µs). The 128-cycle
+the LOCKWAIT of a start the windows are 64 cycles, so lock takes at least four windows (1.7 µs). The 128-cycle
 windows had spent 3.4 µs of the cold start on means that already agreed. A window is saturated
 when fewer than 16 or more than 112 of its 128 bits are ones (8 and 56 of 64).
 
@@ -134,10 +182,9 @@ While frames run, the flag stays high and the detector keeps judging the ramps. 
 jump the integral path settles with the loop's zero, and in the logic bench on the fitted tt
 parameters the detector reports lock again 6.8 µs into each ramp at most.
 
-A code outside 16 to 239, either settled or pinned there with the TDC stuck for 127 cycles, means
-that the band cannot hold the frame, and the loop closes again in the neighbour band on that side.
-The sequence ends in FAIL when the neighbour fails too, when an acquisition times out (768 cycles)
-or a settle takes more than 16 windows with the code inside the range, or when lock does not come
+The sequence ends in FAIL when the neighbour band cannot hold the frame either, when the close times
+out (768 cycles) with its code inside the range and the TDC off its rail, when a K_fine step times
+out or takes more than 16 settle windows with its code inside the range, or when lock does not come
 within 24 windows. In FAIL the pumps are off and `cal_fail` is set until CTRL.enable is cleared.
 
 ## Loss of lock
@@ -153,6 +200,12 @@ The test takes two windows because a 20 MHz step of the oscillator saturates the
 cycles would catch that only at some alignments (`doc/failures/logic-loss-window-count.md`). Frames
 never saturate a window in the model, so two is still clear of false alarms. In the logic bench
 each of three such steps is flagged 2.3 µs after it.
+
+The re-close waits for lock on 128-cycle windows. With the bench's 20 MHz step held on, the loop sits
+near the lower knee at tt, and its 64-cycle means moved by about the 50 kHz threshold from one window
+to the next. Three steady windows in a row then took 24 windows, the limit, and came or did not with
+the start's timing (`doc/failures/logic-relock-short-windows.md`). On 128-cycle windows the re-close
+locked 12 µs after the loss in a model run of the same step.
 
 ## Frames
 
@@ -195,24 +248,28 @@ in the logic as built.
 ## Cold-start time
 
 The table gives the cycles spent in each state from CTRL.enable to `locked`, counted by the logic
-bench (`build/bin/jclogic tests/cases/model_params_fitted_tt.txt`) around the model with the
+bench (`build/bin/jclogic tests/cases/model_params_fitted_tt.txt`, model) around the model with the
 parameters that the model bench fitted to the schematic block runs at tt. BIAS, REG and VCO are
-fixed waits for the analog start-up, and the rest depends on the loop.
+fixed waits for the analog start-up, and the rest depends on the loop. The retry starts are the
+bench's `retry_low` and `retry_high` cases. Each squeezes the band that the search picks on one
+side, with its code 128 kept, until f0 lies 2 MHz below the band's code 16 (low) or f0 + 115 MHz
+2 MHz above its code 239 (high). A low retry moves down a band within CLOSE, and a high one moves up
+a band within KFINE.
 
-| state | 4.20 GHz | 4.24 GHz | 4.28 GHz |
-|---|---|---|---|
-| IDLE | 1 | 1 | 1 |
-| BIAS | 151 | 151 | 151 |
-| REG | 302 | 302 | 302 |
-| VCO | 46 | 46 | 46 |
-| SEARCH | 537 | 537 | 803 |
-| CLOSE | 225 | 228 | 155 |
-| KFINE | 649 | 507 | 619 |
-| TRIM | 326 | 326 | 326 |
-| GAIN | 1 | 1 | 1 |
-| LOCKWAIT | 258 | 258 | 258 |
-| total cycles | 2496 | 2357 | 2662 |
-| µs | 16.64 | 15.71 | 17.75 |
+| state | normal 4.20 GHz | 4.24 GHz | 4.28 GHz | low retry 4.20 GHz | 4.24 GHz | 4.28 GHz | high retry 4.20 GHz | 4.24 GHz | 4.28 GHz |
+|---|---|---|---|---|---|---|---|---|---|
+| IDLE | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| BIAS | 151 | 151 | 151 | 151 | 151 | 151 | 151 | 151 | 151 |
+| REG | 302 | 302 | 302 | 302 | 302 | 302 | 302 | 302 | 302 |
+| VCO | 46 | 46 | 46 | 46 | 46 | 46 | 46 | 46 | 46 |
+| SEARCH | 537 | 537 | 803 | 537 | 537 | 803 | 537 | 537 | 803 |
+| CLOSE | 216 | 219 | 148 | 504 | 498 | 626 | 190 | 194 | 194 |
+| KFINE | 600 | 512 | 596 | 587 | 582 | 556 | 1167 | 954 | 970 |
+| TRIM | 198 | 198 | 198 | 198 | 198 | 198 | 198 | 198 | 198 |
+| GAIN | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| LOCKWAIT | 258 | 322 | 258 | 258 | 322 | 257 | 258 | 258 | 257 |
+| total cycles | 2310 | 2289 | 2504 | 2585 | 2638 | 2941 | 2851 | 2642 | 2923 |
+| µs | 15.40 | 15.26 | 16.69 | 17.23 | 17.59 | 19.61 | 19.01 | 17.61 | 19.49 |
 
 `jcmodel` on the parameters of the model bench at each corner (model, schematic fits) gives these
 lock flags and `lock_us`, the later of the flag and the last 100 ns mean more than 100 kHz off in
@@ -220,23 +277,35 @@ the 2.5 µs after it:
 
 | corner | flags at 4.20 / 4.24 / 4.28 GHz | lock_us | K_fine read |
 |---|---|---|---|
-| tt | 16.63 / 15.71 / 17.74 µs | 17.74 | 1.87 to 1.96 MHz/LSB |
-| slow | 17.31 / 18.06 / 17.80 µs | 18.06 | 1.75 to 1.79 MHz/LSB |
-| fast | 18.97 / 18.80 / 17.18 µs | 20.63 | 1.73 to 1.80 MHz/LSB |
+| tt | 15.39 / 15.25 / 16.69 µs | 16.69 | 1.90 to 1.98 MHz/LSB |
+| slow | 15.91 / 17.06 / 16.29 µs | 17.06 | 1.77 to 1.80 MHz/LSB |
+| fast | 15.71 / 15.37 / 15.75 µs | 15.75 | 1.96 to 1.99 MHz/LSB |
 
-At fast the flags are within 20 µs, but the loop's own wander in lock (135 kHz at fast, the
-`lock_wander` row) keeps the 100 ns mean straying past 100 kHz until 20.63 µs, and it was 114 kHz
-off at the 4.28 GHz flag. The start there waits for the wander to come down, not for the sequence.
-At fast the searches at 4.20 and 4.24 GHz also take two recounts (873 and 875 cycles).
+The logic bench run on the model bench's parameters of each corner gives these lock times (model):
+
+| corner | normal 4.20 / 4.24 / 4.28 GHz | low retry | high retry |
+|---|---|---|---|
+| tt | 15.40 / 15.26 / 16.69 µs | 17.23 / 17.59 / 19.61 µs | 19.01 / 17.61 / 19.49 µs |
+| slow | 15.91 / 17.07 / 16.30 µs | 18.81 / 18.97 / 18.79 µs | 18.67 / 18.59 / 19.39 µs |
+| fast | 15.71 / 15.37 / 15.76 µs | 18.27 / 18.95 / 18.03 µs | 18.29 / 17.67 / 18.74 µs |
+
+Every retry start locks within 19.61 µs, so the margin to the specification's 20 µs is 0.4 µs at
+worst. The slowest are the starts at 4.28 GHz on the tt file, whose search already takes a recount,
+and the high retries, whose step back lands near the new band's lower knee (codes 72 to 81), where
+the loop settles slowly. Off the tt file the logic bench misses on cases that were set up for it,
+as it did before (`knom_reset` and `frame_write_80mhz` at slow, `clk_div_161` and `clk_div_182` at
+fast, and `kfine_minus50pct` at both).
 
 The starts met 20 µs once KNOM stood for the oscillator as designed. It used to stand for the
 typed 1.4 MHz/LSB, so the 115 MHz preload landed 27 to 46 MHz beyond the target and KFINE took 900
 to 1080 cycles (`doc/failures/logic-kfine-preload-slope.md`). The rest came from the longer freeze
 of the step back to f0, the 200 kHz agreement of the calibration windows and the 64-cycle windows
-of LOCKWAIT (`doc/attempts.md`). A search recount adds 266 cycles, and a regulator or oscillator
-later than the fixed waits one window of 69. A neighbour-band retry after calibration repeats CLOSE
-and KFINE, which is outside 20 µs; it is taken only when the searched band cannot hold the frame.
+of LOCKWAIT (`doc/attempts.md`). A search recount adds 266 cycles, and a late oscillator one or two
+windows of 69. The 64-cycle trim counts took 0.85 µs off every start, and the extra first window of
+the search 1.3 µs more at fast. Before the neighbour band was decided at the close, a high retry
+took 22.1 to 25.4 µs on the tt file and a low one ended in FAIL.
 
-On the typed tt parameters, whose fine curve is a straight 1.4 MHz/LSB, the cold starts take 2738,
-2795 and 2671 cycles (18.3, 18.6 and 17.8 µs). That file no longer stands for the design, and the
-logic bench's `knom_reset` case fails on it.
+On the typed tt parameters, whose fine curve is a straight 1.4 MHz/LSB, the preloads miss by more
+than 20 LSB and the probe acts. The cold starts take 3544, 3513 and 2944 cycles (23.6, 23.4 and
+19.6 µs), against 18.2 to 18.4 µs before these changes. That file no longer stands for the design, and
+the logic bench's `knom_reset` case fails on it.
