@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <exception>
 #include <ctime>
 #include <filesystem>
 #include <fstream>
@@ -61,9 +62,12 @@ public:
     Case(Tally& tally, std::string name) : tally_(tally), name_(std::move(name)), start_(std::clock()) {
         ++tally_.cases;
     }
+    // A case left by an exception counts as failed; the suite's guard prints the error.
     ~Case() {
         const double cpu = static_cast<double>(std::clock() - start_) / CLOCKS_PER_SEC;
-        std::printf("case %-26s %s  (%.2f CPU s)\n", name_.c_str(), misses_ ? "MISS" : "ok", cpu);
+        const bool stopped = std::uncaught_exceptions() > 0;
+        if (stopped) ++tally_.failures;
+        std::printf("case %-26s %s  (%.2f CPU s)\n", name_.c_str(), stopped ? "ERROR" : misses_ ? "MISS" : "ok", cpu);
         std::fflush(stdout);
     }
     bool check(bool good, const std::string& reason) {
@@ -961,24 +965,34 @@ int main(int argc, char** argv) {
         const std::clock_t begin = std::clock();
         Tally tally;
 
-        nominal_slope(tally, params);
-        cold_starts(tally, params);
-        calibration_fails(tally, params);
-        late_oscillator(tally, params);
-        fine_gain_off(tally, params);
-        search_sweep(tally, params);
-        band_retry(tally, params);
-        frame_write(tally, params, "frame_write_inside", 4.20e9, 4.21e9);
-        frame_write(tally, params, "frame_write_80mhz", 4.20e9, 4.28e9);
-        // At 0.6 of the fitted fine curve the band of the 4.20 GHz frame would need codes past 300
-        // for the 4.28 GHz frame, so the write must search again.
-        frame_write(tally, fine_gain(params, 0.6), "frame_write_80mhz_refit", 4.20e9, 4.28e9);
-        ramp_lock(tally, params);
-        loss_escalation(tally, params);
-        rails(tally, params);
-        fast_divider(tally, params);
-        resets(tally, params);
-        f0_range(tally, params);
+        // An error in one suite fails its case and the bench goes on with the next suite.
+        auto guarded = [&](const char* suite, const std::function<void()>& run) {
+            try {
+                run();
+            } catch (const std::exception& error) {
+                std::fprintf(stderr, "miss %s: stopped by an error: %s\n", suite, error.what());
+            }
+        };
+        guarded("nominal_slope", [&] { nominal_slope(tally, params); });
+        guarded("cold_starts", [&] { cold_starts(tally, params); });
+        guarded("calibration_fails", [&] { calibration_fails(tally, params); });
+        guarded("late_oscillator", [&] { late_oscillator(tally, params); });
+        guarded("fine_gain_off", [&] { fine_gain_off(tally, params); });
+        guarded("search_sweep", [&] { search_sweep(tally, params); });
+        guarded("band_retry", [&] { band_retry(tally, params); });
+        guarded("frame_write", [&] {
+            frame_write(tally, params, "frame_write_inside", 4.20e9, 4.21e9);
+            frame_write(tally, params, "frame_write_80mhz", 4.20e9, 4.28e9);
+            // At 0.6 of the fitted fine curve the band of the 4.20 GHz frame would need codes past
+            // 300 for the 4.28 GHz frame, so the write must search again.
+            frame_write(tally, fine_gain(params, 0.6), "frame_write_80mhz_refit", 4.20e9, 4.28e9);
+        });
+        guarded("ramp_lock", [&] { ramp_lock(tally, params); });
+        guarded("loss_escalation", [&] { loss_escalation(tally, params); });
+        guarded("rails", [&] { rails(tally, params); });
+        guarded("fast_divider", [&] { fast_divider(tally, params); });
+        guarded("resets", [&] { resets(tally, params); });
+        guarded("f0_range", [&] { f0_range(tally, params); });
 
         const int unknowns = reset_test();
         std::printf("model runs took %.1f CPU s\n", static_cast<double>(std::clock() - begin) / CLOCKS_PER_SEC);

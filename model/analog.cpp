@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace jc::model {
 
@@ -205,11 +206,15 @@ double Curve::slope(double x) const {
     return (d00 * y_[i] + d01 * y_[i + 1]) / h + d10 * slope_[i] + d11 * slope_[i + 1];
 }
 
+// A curve that flattens at an end never reaches some values; those are an error after 64 spans.
 double Curve::inverse(double y) const {
+    const double span = x_.back() - x_.front();
     double low = x_.front() - 1.0;
     double high = x_.back() + 1.0;
-    while (value(low) > y) low -= (x_.back() - x_.front());
-    while (value(high) < y) high += (x_.back() - x_.front());
+    for (int spans = 0; value(low) > y; ++spans, low -= span)
+        if (spans == 64) throw std::runtime_error("Curve::inverse: " + std::to_string(y) + " lies below the curve");
+    for (int spans = 0; value(high) < y; ++spans, high += span)
+        if (spans == 64) throw std::runtime_error("Curve::inverse: " + std::to_string(y) + " lies above the curve");
     for (int i = 0; i < 200 && high - low > 1e-12 * (std::abs(low) + std::abs(high) + 1e-30); ++i) {
         const double middle = 0.5 * (low + high);
         (value(middle) < y ? low : high) = middle;

@@ -133,3 +133,12 @@ JC_TEST(tuning_curve) {
         last = now;
     }
 }
+
+JC_TEST(tuning_curve_out_of_reach) {
+    // flat beyond its last point, so no code reaches a higher frequency
+    const Curve flat({0.0, 0.5, 1.0}, {4.1e9, 4.3e9, 4.3e9});
+    CHECK_NEAR(flat.inverse(4.2e9), 0.25, 0.05);
+    CHECK_THROWS(flat.inverse(4.4e9), "lies above the curve");
+    const Curve low_flat({0.0, 0.5, 1.0}, {4.1e9, 4.1e9, 4.3e9});
+    CHECK_THROWS(low_flat.inverse(4.0e9), "lies below the curve");
+}

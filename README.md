@@ -24,10 +24,10 @@ a 4-bit MIM bank runs at the output frequency, and a CML/TSPC chain of 2/3 cells
 
 Figures from the last CI run (`signoff run signoff/jurachirp.toml` in a clean clone). The verdict is
 SIGNOFF OPEN: every row that fails is listed in `signoff/pending`. A dash marks a row that the
-specification holds at typical alone. Jitter, the logic's flow and the agreement of the model with the
-transistors are not built yet. The rows `lock_wander`, `lock_wander_model`, `integral_action`,
-`logic_replay`, `transistor_count`, `transistor_correction`, the three `noise_` rows and
-`pump_gain_ratio` are the project's own.
+specification holds at typical alone. Jitter and the logic's flow are not built yet. The rows
+`lock_wander`, `lock_wander_model`, `integral_action`, `agree_trace`, `logic_replay`,
+`transistor_count`, `transistor_correction`, the three `noise_` rows and `pump_gain_ratio` are the
+project's own.
 
 | row | figure | limit | tt | slow | fast | run and source |
 |---|---|---|---|---|---|---|
