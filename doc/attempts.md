@@ -229,3 +229,15 @@ transistors turn the phase error back a few cycles earlier than the model (135 a
 peak), so `agree_trace` reads 11.2 % at tt. At fast the frequency row's worst cycle is one divider
 period on transistors 1.5 MHz below its neighbours (cycle 62, −703 kHz against the model's 772 kHz),
 of the size that the DAC's major-carry dip gives for one cycle (`doc/failures/dac-major-carry-cancel.md`).
+
+## CI cost
+
+CI aims at 150 CPU minutes for `.ci/run` as a whole (`CI CPU minutes`, user and system time of every
+process it waited for).
+
+| attempt | run | CPU minutes | wall minutes on 8 cores |
+|---|---|---|---|
+| first loop: one settling run, transistor cycles, the `integ` bench | CI run | 169 | 45 |
+| parallel runs, `integ` folded into three settling runs, two transistor runs of eleven cycles | CI run on a clean clone | 201 | 27 |
+| two settling runs, ten and four transistor cycles, the oscillator fit in two rounds, nproc run slots for the whole machine, the `osc` bench's window halved | CI run on a clean clone, with other work on the machine | about 170 (loop bench 43, 41.7, 41.4) | 29 |
+| the same tree | CI run on a clean clone, the machine otherwise idle | 150.3 (loop bench 35.8, 36.0, 35.7) | 25 |

@@ -37,30 +37,32 @@ fitted to schematic block runs at each corner. The drawn pump block and the jitt
 
 ## Performance
 
-From the CI run named in the README. Jitter, the logic's flow and the model's agreement with the
-transistors are not built yet.
+From the CI run named in the README. Jitter and the logic's flow are not built yet.
 
 | row | figure | limit | tt | slow | fast | run and source |
 |---|---|---|---|---|---|---|
 | `band_low` | lowest band frequency, codes 16..239 | at most 4.20 GHz | 3.98 | 3.88 | 4.09 | osc bench, schematic |
-| `band_high` | highest band frequency | at least 4.40 GHz | 4.64 | 4.54 | 4.74 | osc bench, schematic |
-| `band_span` | worst span held by one band's fine range | at least 130 MHz | 246 | 241 | 245 | osc bench, schematic |
-| `relock` | relock after a 5 MHz jump, no stored code, worst segment | at most 2.0 µs | 1.00 | 0.907 | 1.31 | model bench, model fitted to schematic block runs |
-| `lock_time` | enable to lock, worst of f0 = 4.20, 4.24, 4.28 GHz | at most 20 µs | 17.5 | 18.3 | 17.4 | as above |
-| `chirp_error` | rms error of 1 µs means over the ramps | at most 50 kHz | 4.0 | 14.1 | 9.68 | as above |
-| `bandwidth` | −3 dB bandwidth nearest either limit | 1.5 to 3.0 MHz | 2.5 | 2.18 | 1.92 | as above |
-| `peaking` | largest peaking | at most 2.0 dB | 1.09 | 1.65 | 1.09 | as above |
-| `relock_reload` | relock with reloaded codes (stretch) | at most 1.0 µs | 1.01 | 0.907 | 1.17 | as above |
-| `lock_wander_model` | peak of the 100 ns mean in lock | at most 80 kHz | 50.3 | 52.3 | 53.8 | as above |
-| `lock_typical` | frequency error over the last 1 µs | at most 100 kHz (tt) | 23.7 | – | – | loop bench, settling run: transistor core, fitted behavioural oscillator and divider; schematic |
-| `lock_typical_settled` | phase drift between the last two 64-cycle windows | at most 10 ps (tt) | 1.14 | – | – | as above |
-| `lock_every_corner` | frequency error over the last 1 µs | at most 100 kHz | 23.7 | 85.7 | 15 | as above |
-| `lock_every_corner_settled` | phase drift between the last two 64-cycle windows | at most 10 ps | 1.14 | 0.322 | 0.605 | as above |
-| `lock_wander` | peak of the 100 ns mean over the jump run's last 1 µs | at most 80 kHz | 262 | 426 | 228 | as above |
-| `integral_action` | share of a 5 MHz step without feed-forward on the fine DAC after 1.2 µs | at least 40 % | 58.8 | 62.9 | 67.5 | as above, run without feed-forward |
+| `band_high` | highest band frequency | at least 4.40 GHz | 4.64 | 4.54 | 4.73 | osc bench, schematic |
+| `band_span` | worst span held by one band's fine range | at least 130 MHz | 245 | 241 | 244 | osc bench, schematic |
+| `relock` | relock after a 5 MHz jump, no stored code, worst segment | at most 2.0 µs | 0.900 | 0.860 | 1.03 | model bench, model fitted to schematic block runs |
+| `lock_time` | enable to lock, worst of f0 = 4.20, 4.24, 4.28 GHz | at most 20 µs | 16.7 | 17.1 | 15.8 | as above |
+| `chirp_error` | rms error of 1 µs means over the ramps | at most 50 kHz | 4.01 | 14.0 | 9.75 | as above |
+| `bandwidth` | −3 dB bandwidth nearest either limit | 1.5 to 3.0 MHz | 2.49 | 2.45 | 1.92 | as above |
+| `peaking` | largest peaking | at most 2.0 dB | 1.11 | 1.82 | 1.09 | as above |
+| `relock_reload` | relock with reloaded codes (stretch) | at most 1.0 µs | 0.993 | 0.873 | 1.19 | as above |
+| `lock_wander_model` | peak of the 100 ns mean in lock | at most 80 kHz | 63.9 | 52.1 | 73.0 | as above |
+| `lock_typical` | frequency error over the last 1 µs | at most 100 kHz (tt) | 0.54 | – | – | loop bench, settling run with the phase step: transistor core, fitted behavioural oscillator and divider; schematic |
+| `lock_typical_settled` | phase drift between the last two 64-cycle windows | at most 10 ps (tt) | 0.13 | – | – | as above |
+| `lock_every_corner` | frequency error over the last 1 µs | at most 100 kHz | 0.54 | 2.12 | 10.7 | as above |
+| `lock_every_corner_settled` | phase drift between the last two 64-cycle windows | at most 10 ps | 0.13 | 1.31 | 0.18 | as above |
+| `lock_wander` | peak of the 100 ns mean over the phase step run's last 1 µs | at most 80 kHz | 102 | 150 | 270 | as above |
+| `integral_action` | share of a 5 MHz step without feed-forward on the fine DAC after 1.2 µs | at least 40 % | 57.9 | 64.1 | 68.4 | loop bench, settling run with the word step |
+| `agree_phase_step` | model against the settling run after the 30 ps phase step, worst cycle | at most 20 % | 18.1 | 19.6 | 17.3 | loop bench, model on the loop bench's fits against the settling run |
+| `agree_freq_step` | the same for the frequency error after the 5 MHz word step | at most 20 % | 14.7 | 19.9 | 29.5 | as above |
+| `agree_trace` | phase error over 64 cycles after the word step, in % of its peak | at most 10 % | 11.2 | 8.42 | 9.42 | as above |
 | `logic_replay` | co-simulated runs whose pins differ from the RTL replay | 0 | 0 | 0 | 0 | loop bench, every co-simulated run |
-| `transistor_count` | divider periods off the modulator's P | 0 | 0 | 0 | 0 | loop bench, eleven cycles on transistors, schematic |
-| `transistor_correction` | correction of a 30 ps offset has the right sign | 1 | 1 | 1 | 1 | as above, aligned and late runs |
+| `transistor_count` | divider periods off the modulator's P | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, schematic |
+| `transistor_correction` | correction of a 30 ps offset has the right sign | 1 | 1 | 1 | 1 | as above, aligned run and four cycles with the reference late |
 | `power` | power from 1.2 V, output buffer included | at most 50 mW (tt) | 17.4 | – | – | as above, aligned run |
 | `psrr` | regulator rejection at 1 MHz | at least 30 dB | 42.7 | 36.3 | 47.2 | reg bench, schematic |
 | `reg_vout` | regulator output at 7 mA | 0.95 to 1.05 V | 1.01 | 0.989 | 0.979 | reg bench, schematic |
@@ -70,7 +72,7 @@ transistors are not built yet.
 | `noise_vvar` | varactor bias noise at 1 MHz | at most 22 nV/√Hz | 2.16 | 2.12 | 2.27 | bias bench, .noise, schematic |
 | `pump_gain_ratio` | R_p times the pump reference current | 0.11 to 0.14 V | 0.124 | 0.12 | 0.121 | bias bench, schematic |
 | `logic_bench` | failed checks of the logic bench | 0 (tt) | 0 | – | – | logic bench, Verilated jc_logic around the model |
-| `logic_cases` | cases run | at least 8 (tt) | 22 | – | – | as above |
+| `logic_cases` | cases run | at least 8 (tt) | 28 | – | – | as above |
 | `logic_reset` | unknown outputs after reset | 0 (tt) | 0 | – | – | Icarus reset test |
 
 The loop draws 17.4 mW from 1.2 V at tt in the aligned transistor run. The output buffer into 100 Ω
@@ -86,3 +88,8 @@ the start-up sequence with its cold-start budget is in [sequencer.md](sequencer.
 ![Tuning curves](plots/tuning_curves.png)
 
 ![Lock transient](plots/lock_transient.png)
+
+The lock transient is the loop bench's settling run with the 30 ps reference step at tt (`make loop`,
+`signoff sim signoff/jurachirp.toml loop --corner tt`), transistor core with a fitted behavioural
+oscillator and divider, schematic. The phase trace is referred to the raw PFD offset over its last two
+64-cycle windows.

@@ -196,22 +196,27 @@ fails with K_prop or K_I doubled. Garbled, missing, repeated and miscounted para
 
 These come from the last CI run (`signoff run signoff/jurachirp.toml`, bench `model`), model on
 parameters fitted to schematic block runs at that corner, with the second-order requantizer, the
-2.65 pF ripple capacitor, the word-offset pump trim and KNOM at the designed slope. The fits read the
-ripple resistor and vprop capacitance as 5.00 kΩ and 3.00 pF at tt, 5.60 kΩ and 3.28 pF at slow and
-4.46 kΩ and 2.74 pF at fast. The bench took 4.3, 3.7 and 4.4 CPU minutes at tt, slow and fast
-(`cpu_minutes`, on a loaded machine), of which the model is about 2 CPU seconds.
+2.65 pF ripple capacitor, the word-offset pump trim, KNOM at the designed slope, the neighbour band
+chosen at the close and the 64-cycle trim. The fits read the ripple resistor and vprop capacitance as
+5.00 kΩ and 3.00 pF at tt, 5.60 kΩ and 3.28 pF at slow and 4.46 kΩ and 2.74 pF at fast. The bench took
+4.0, 3.7 and 4.2 CPU minutes at tt, slow and fast (`cpu_minutes`), of which the model is about
+2 CPU seconds.
 
 | row | tt | slow | fast | limit |
 |---|---|---|---|---|
-| `lock_us` | 17.54 | 18.34 | 17.40 | 20 |
-| `lock_flag_error_khz` | 35 | 12 | 34 | |
-| `relock_us` | 1.00 | 0.91 | 1.31 | 2.0 |
-| `relock_reload_us` | 1.01 | 0.91 | 1.17 | 1.0 (stretch) |
-| `chirp_rms_khz` | 4.0 | 14.1 | 9.7 | 50 |
-| `bw_mhz` | 2.50 | 2.18 | 1.92 | 1.5 to 3.0 |
-| `peaking_db` | 1.09 | 1.65 | 1.09 | 2.0 |
-| `lock_wander_khz` | 50 | 52 | 54 | 80 |
-| `model_speed_us_per_cpu_s` | 1574 | 1214 | 1268 | |
+| `lock_us` | 16.69 | 17.06 | 15.75 | 20 |
+| `lock_flag_error_khz` | 11 | 10 | 27 | |
+| `relock_us` | 0.90 | 0.86 | 1.03 | 2.0 |
+| `relock_reload_us` | 0.99 | 0.87 | 1.19 | 1.0 (stretch) |
+| `chirp_rms_khz` | 4.0 | 14.0 | 9.7 | 50 |
+| `bw_mhz` | 2.49 | 2.45 | 1.92 | 1.5 to 3.0 |
+| `peaking_db` | 1.11 | 1.82 | 1.09 | 2.0 |
+| `lock_wander_khz` | 64 | 52 | 73 | 80 |
+| `model_speed_us_per_cpu_s` | 1248 | 1041 | 1343 | |
+
+The bandwidth and peaking at slow moved from 2.18 MHz and 1.65 dB with the 64-cycle trim, which
+picks icp 5 instead of 4 at 4.28 GHz there. The wander rows rose at tt and fast because the lock
+flag now comes earlier, and the row samples the 2 µs after it.
 
 In a run before KNOM took the designed slope (the same fits, `signoff sim`), the sequencer calibrated
 these gains and codes:
