@@ -165,14 +165,15 @@ simulations than there are processors.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` (oscillator fit, two settling runs, ten and four transistor cycles, the model's block fits, replays) | 35.8 | 36.0 | 35.7 |
-| a whole 2.4 µs transistor run, scaled from the transistor cycles (`full_run_estimate_minutes`) | 285 | 284 | 297 |
-| `model` (block fits and the model) | 4.7 | 3.9 | 4.7 |
-| `osc` | 5.2 | 4.3 | 5.4 |
+| `loop` (oscillator fit, two settling runs, ten and four transistor cycles, the model's block fits, replays) | 35.9 | 32.1 | 36.4 |
+| a whole 2.4 µs transistor run, scaled from the transistor cycles (`full_run_estimate_minutes`) | 308 | 228 | 286 |
+| `model` (block fits and the model) | 3.4 | 3.6 | 3.5 |
+| `osc` | 5.0 | 4.2 | 5.5 |
 | `logic`, `reg`, `bias`, `pump` | under 0.5 each | | |
 | faults: `ripple_cap_side` reruns `model` at each corner | about 12 in all | | |
 
-The whole `.ci/run` printed 150 CPU minutes (`CI CPU minutes`, 150.3 before rounding) and took 25
-minutes of wall time on 8 cores. That is at the 150 CPU minutes that CI aims at, with no margin: an
-earlier run of nearly the same tree, with other work on the machine, put 41 to 43 CPU minutes on each
-corner of the loop bench instead of 36. On a 2-core machine the same work would take about 80 minutes.
+The whole `.ci/run` printed 144 CPU minutes (`CI CPU minutes`, 143.8 before rounding) and took 24
+minutes of wall time on 8 cores, the machine otherwise idle. That is within the 150 CPU minutes that
+CI aims at, with little margin: the run before it, of nearly the same tree, printed 150, and one with
+other work on the machine put 41 to 43 CPU minutes on each corner of the loop bench instead of 32 to
+36. On a 2-core machine the same work would take about 75 minutes.

@@ -239,5 +239,6 @@ process it waited for).
 |---|---|---|---|
 | first loop: one settling run, transistor cycles, the `integ` bench | CI run | 169 | 45 |
 | parallel runs, `integ` folded into three settling runs, two transistor runs of eleven cycles | CI run on a clean clone | 201 | 27 |
-| two settling runs, ten and four transistor cycles, the oscillator fit in two rounds, nproc run slots for the whole machine, the `osc` bench's window halved | CI run on a clean clone, with other work on the machine | about 170 (loop bench 43, 41.7, 41.4) | 29 |
+| two settling runs, ten and four transistor cycles, the oscillator fit in two rounds, nproc run slots for the whole machine, the `osc` bench's window halved | CI run on a clean clone, with other work on the machine; it stopped at a fault run that hung the logic bench for its 10-minute time-out | about 170 by the benches' own figures (loop bench 43, 41.7, 41.4) | 38 |
 | the same tree | CI run on a clean clone, the machine otherwise idle | 150.3 (loop bench 35.8, 36.0, 35.7) | 25 |
+| the same, with longer bench time-outs | CI run on a clean clone, the machine otherwise idle | 143.8 (loop bench 35.9, 32.1, 36.4) | 24 |
