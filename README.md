@@ -172,8 +172,8 @@ simulations than there are processors.
 | `logic`, `reg`, `bias`, `pump` | under 0.5 each | | |
 | faults: `ripple_cap_side` reruns `model` at each corner | about 12 in all | | |
 
-The whole `.ci/run` printed 144 CPU minutes (`CI CPU minutes`, 143.8 before rounding) and took 24
-minutes of wall time on 8 cores, the machine otherwise idle. That is within the 150 CPU minutes that
-CI aims at, with little margin: the run before it, of nearly the same tree, printed 150, and one with
-other work on the machine put 41 to 43 CPU minutes on each corner of the loop bench instead of 32 to
-36. On a 2-core machine the same work would take about 75 minutes.
+The last CI run on a clean clone printed 152 CPU minutes (`CI CPU minutes`) for the whole `.ci/run`
+and took 23 minutes of wall time on 8 cores, the machine otherwise idle, and the two runs before it
+printed 144 and 150 on nearly the same tree. That is at the 150 CPU minutes that CI aims at, with no
+margin, and a run with other work on the machine put 41 to 43 CPU minutes on each corner of the loop
+bench instead of 32 to 36. On a 2-core machine the same work would take about 75 minutes.

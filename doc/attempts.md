@@ -242,3 +242,4 @@ process it waited for).
 | two settling runs, ten and four transistor cycles, the oscillator fit in two rounds, nproc run slots for the whole machine, the `osc` bench's window halved | CI run on a clean clone, with other work on the machine; it stopped at a fault run that hung the logic bench for its 10-minute time-out | about 170 by the benches' own figures (loop bench 43, 41.7, 41.4) | 38 |
 | the same tree | CI run on a clean clone, the machine otherwise idle | 150.3 (loop bench 35.8, 36.0, 35.7) | 25 |
 | the same, with longer bench time-outs | CI run on a clean clone, the machine otherwise idle | 143.8 (loop bench 35.9, 32.1, 36.4) | 24 |
+| the same, documents only changed | CI run on a clean clone, the machine otherwise idle | 152 | 23 |
