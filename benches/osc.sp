@@ -88,10 +88,10 @@ let bands = vector(16)
 compose codes values 16 72 128 184 239
 compose push_vreg values 0.95 1.0 1.05
 compose kprop_vprop values 0.55 0.6 0.65
-* With the regulator ideal here, the frequency settles within 1.5 ns of the kick, and seven periods
+* With the regulator ideal here, the frequency settles within 1.5 ns of the kick, and five periods
 * after that read it to well under a MHz. A longer window costs CPU at three corners for nothing.
 let t_settle = 1.5n
-let t_stop = 3.2n
+let t_stop = 2.7n
 
 * logic high level of this run
 op

@@ -120,8 +120,8 @@ met so far has a short note in `doc/failures/`, each attempt at a missed row is 
 
 `make` takes `CORNER=tt|slow|fast`. The build needs cmake and g++ (Debian packages). ngspice 45 with the
 kit's OSDI models, Icarus Verilog, Verilator and the IHP SG13G2 kit under `$PDK_ROOT` come with the
-machine. `make loop` took 15.8 minutes at tt from a clean tree, the build included, while two other
-simulations shared the machine; the loop bench itself took 14.6 of them (45 CPU minutes).
+machine. `make loop` took 11.7 minutes at tt from a clean clone on an otherwise idle machine of 8 processors,
+the build included; the loop bench itself took 10.6 of them (32 CPU minutes).
 
 ## Sign-off
 

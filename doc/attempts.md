@@ -106,6 +106,13 @@ Times are from enable to the lock flag.
 | step back after a move up held 48 cycles only (kept) | logic bench, three corners | high retries up to 1.1 us shorter |
 | probe after 14 LSB at the close (not kept) | logic bench, tt | low retries 0.5 to 0.9 us shorter; 20 LSB kept against the 9 LSB that normal closes run |
 | re-close after a loss judged on 128-cycle lock windows (kept) | logic bench | `loss_escalation` passes at tt, slow and fast |
+| the model with the V_cm buffer, logic as it stood | logic bench, tt | 2 failures: low retry at 4.28 GHz 20.01 us (one more calibration window, means 209 kHz apart), K_fine 1.0 MHz/LSB flag −100 kHz off; with the buffer keys at 0, worst retry 19.61 us and that flag +61 kHz |
+| boost dropped in the K_fine settling windows (not kept) | logic bench, tt | 5 failures: high retries 22.5 and 23.3 us, K_fine 1.0 MHz/LSB and the refit frame end in FAIL |
+| boost kept for the first settling window only (not kept) | logic bench, tt | 3 failures: high retries 20.35 and 20.75 us, K_fine 1.0 MHz/LSB ends in FAIL |
+| calibration windows agreeing within 250 kHz (not kept) | logic bench, tt | low retry 19.59 us; K_fine 1.0 MHz/LSB read 1.09 % low |
+| cancelling four times stronger, K_fine 1.0 MHz/LSB start only (not kept) | logic bench's start, tt | wander after the flag 43 kHz instead of 118 kHz; not run on a frame, whose middle is steeper |
+| calibration windows agreeing within 300 kHz (not kept) | logic bench and `jcmodel`, tt | 0 failures; retries 17.71 to 19.59 us, worst flag miss 44 kHz; model bench lock 16.93 us (17.36 us with 200 kHz) |
+| V_cm follower at 320 uA instead of 40 uA, its output under 160 ohm at every corner, 200 kHz agreement kept (kept) | logic bench on the refitted tt file, 200 and 300 kHz alike | 0 failures; worst retry 19.59 us, K_fine 1.0 MHz/LSB flag 72 kHz off |
 
 ## Second-order requantizer and a 2.65 pF ripple capacitor
 
@@ -208,6 +215,22 @@ the cancelling still raises the wander from 34 to 157 kHz, so a second cause rem
 stays listed until the leg is fixed, because
 switching the cancelling off would meet it on transistors and break the model's relock rows.
 
+A leg with a predriver for each switch half was then tried (not kept), and settling runs with the
+rungs trimmed for one corner at a time found the cause in the ladder's static step at code 128
+(`doc/failures/dac-major-carry-cancel.md`). Settling runs without a step, cancelling on, 100 ns means
+over 0.4 to 1.4 us (schematic transistor core):
+
+| attempt | run | peak / rms |
+|---|---|---|
+| split predrivers, each switch gate swinging to its own source's supply (glitch at the carry +0.01 mV at fast, was +0.36; not kept) | settling run at fast | 307 / 119 kHz |
+| split predrivers, rungs 38.903 um so that the DNL at 128 is 0 at fast (+0.099 LSB as drawn) | settling run at fast | 56 / 20 kHz |
+| old leg, last rung 39.02 um so that the DNL at 128 is 0 at slow (-0.108 LSB as drawn) | settling run at slow, against 142 / 65 kHz as drawn | 70 / 40 kHz |
+
+With one ladder for every corner, the row needs the DNL at 128 within about 0.02 LSB at fast and
+0.035 LSB at slow. The switches' on-resistance against the 20 kOhm legs sets its spread: three times
+the switch width gives +0.031 and -0.039 LSB at fast and slow (static runs), still short of that and at
+three times the gate charge on vrefdac. The ladder keeps its drawn rungs, and the row stays listed.
+
 ## Agreement of the model with the settling runs
 
 The loop bench runs the model on the settling runs' presets (`doc/agreement.md`). Figures in % from
@@ -229,6 +252,22 @@ transistors turn the phase error back a few cycles earlier than the model (135 a
 peak), so `agree_trace` reads 11.2 % at tt. At fast the frequency row's worst cycle is one divider
 period on transistors 1.5 MHz below its neighbours (cycle 62, −703 kHz against the model's 772 kHz),
 of the size that the DAC's major-carry dip gives for one cycle (`doc/failures/dac-major-carry-cancel.md`).
+
+The tt difference comes from the V_cm buffer, whose output impedance adds to R_p near the crossover
+on transistors and not in the model (`doc/failures/model-vcm-buffer-impedance.md`). Both of the
+following were run at every corner with the loop bench and the model bench (`signoff sim`), and
+neither is applied, because the stiff buffer moves `agree_phase_pct` over its limit at slow and fast.
+
+| attempt | corner | `agree_phase_pct` | `agree_freq_pct` | `agree_trace_pct` |
+|---|---|---|---|---|
+| the buffer's network fitted into the model, buffer as drawn (recorded runs replayed through the model) | tt | | | 3.89 |
+| | slow | | | 9.58 |
+| | fast | | | 2.69 |
+| and the buffer's follower at 320 uA, with a predriver for each DAC switch half | tt | 14.5 | 8.83 | 3.62 |
+| | slow | 25.1 | 15.9 | 4.00 |
+| | fast | 21.9 | 10.8 | 3.55 |
+
+With the buffer as drawn, the first row's model reads 2.69 dB of peaking at slow in the model bench.
 
 ## CI cost
 

@@ -11,9 +11,6 @@ which is 0.15 LSB for one cycle. An ideal vrefdac gives nearly the same result, 
 the ladder's switching and not from vrefdac loading. Repeating the pattern 127, 131, 133 instead of 128, 130, 133
 gives the same mean code but 0.51 mV less vfine, while the static steps account for only 0.13 mV of it.
 
-Fix proposed, not yet applied: match the legs' turn-on and turn-off times so that crossing the major
-carry no longer dips vfine, and add the glitch to the model's DAC so that the model sees it.
-
 ## Cause of the corner spread
 
 The glitch is the difference of the two pattern results less the difference of their static levels.
@@ -30,10 +27,62 @@ It was measured with the ladder fed from an ideal source at each corner's vrefda
 The switch's trip point follows vrefdac, while its gate swings to vdd, so the falling gate edge
 spends longer above the trip point than the rising edge spends below it. The lag grows with vdd less
 vrefdac, which is 0.27 V at fast and 0.14 V at slow. That is why sizing the predriver on vdd moves every
-corner by about the same amount and cannot null all three. With the predriver fed from vrefdac the
-spread between corners falls to 0.09 mV, and what is left is a fixed skew. It can be trimmed with the
-predriver's PMOS to NMOS ratio.
+corner by about the same amount and cannot null all three.
 
-Fix not yet applied. The predriver must still be trimmed. The loop run must also show that the gate
-charge drawn from vrefdac (about 40 fC a leg turning off) does not bring back a carry-dependent dip on
-the reference.
+A single predriver on vrefdac does not solve it either. Its PMOS ratio can null one corner, but its
+NMOS gate still swings to vdd while its PMOS works from vrefdac, so the two halves drift apart with
+the corner. At a 4.1 um PMOS the glitch was -0.01 mV at tt, +0.58 mV at slow and -0.55 mV at fast.
+
+## A predriver for each switch half
+
+A leg was tried in which each switch half has its own inverting predriver. The NMOS half is driven
+from vdd as before, and the PMOS half from vrefdac, so each gate swings between ground and the supply of its own source. The
+rise and fall of a leg then scale alike with the corner, and the small skew left was trimmed with the
+NMOS of the PMOS predriver (1.3 um, against a 3 um PMOS). The gate levels of the switch are those of
+the old leg, so the static levels did not move by more than 1 uV and the DNL at code 128 stays
++0.03, -0.10 and +0.09 LSB at tt, slow and fast, with an LSB of 4.00, 3.88 and 3.87 mV.
+
+The figures below are schematic runs of the same pattern bench.
+
+| leg | tt (mV) | slow (mV) | fast (mV) |
+|---|---|---|---|
+| old leg, ideal vrefdac | -0.04 | -0.02 | +0.36 |
+| split predrivers, ideal vrefdac | -0.05 | +0.03 | +0.01 |
+| old leg, vref cell | -0.05 | -0.02 | +0.35 |
+| split predrivers, vref cell | -0.02 | +0.08 | +0.03 |
+
+The last two rows feed vrefdac from the project's vref cell, biased by bias_bm, instead of an ideal
+source, and use that run's own static levels. The PMOS predriver takes the gate charge of the PMOS
+half from vrefdac, so the patterns that cross code 128 pull vrefdac lower than their static codes
+do. That adds about +0.03, +0.05 and +0.02 mV to the glitch at tt, slow and fast.
+
+In the fast settling run with cancelling on (schematic transistor core, no step), the in-lock wander over
+0.4 to 1.4 us fell only from 360 to 307 kHz peak and from 137 to 119 kHz rms in 100 ns means. The
+run without cancelling gives 66 and 34 kHz. The glitch at the major carry is therefore not the main
+source of that wander, so the leg as drawn was kept.
+
+## The static step at the major carry
+
+The remaining source is the ladder's static step at code 128. The rungs carry 0.35 um of extra length
+(about 90 ohm) for half a switch's on-resistance, which holds the ladder binary at tt only. At fast
+the switches are stronger and the DNL at 128 reads +0.10 LSB, at slow they are weaker and it reads
+-0.11 LSB (static runs of every code, full-scale LSB). The cancelling dithers the code by about three
+codes a cycle around its lock point, and the loop bench locks at the code nearest 128, so the share
+of cycles above the carry varies from window to window and the step of 0.4 mV comes out as wander.
+
+Two settling runs with the rungs trimmed for that corner alone show it (schematic transistor core,
+cancelling on, no step, 100 ns means over 0.4 to 1.4 us):
+
+| corner | DNL at 128 | rungs | peak / rms |
+|---|---|---|---|
+| slow, old leg | -0.108 LSB | 38.95 um | 142 / 65 kHz |
+| slow, old leg | about 0 | last rung 39.02 um | 70 / 40 kHz |
+| fast, split predrivers | +0.099 LSB | 38.95 um | 307 / 119 kHz |
+| fast, split predrivers | -0.001 LSB | 38.903 um | 56 / 20 kHz |
+
+Holding `lock_wander` at 80 kHz needs the DNL at 128 within about 0.02 LSB at fast and 0.035 LSB at
+slow, at every corner with one ladder. Wider switches lower the on-resistance against the 20 kOhm
+legs: three times the width gives +0.031, +0.009 and -0.039 LSB at fast, tt and slow, still short, and
+triples the gate charge that the PMOS predriver takes from vrefdac. Not fixed yet. A ladder whose
+binary weights do not rest on the switches' on-resistance, such as segmented upper bits with a
+smaller share of the switch in each weight, is the next step.
