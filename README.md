@@ -33,7 +33,7 @@ project's own.
 |---|---|---|---|---|---|---|
 | `band_low` | lowest band frequency, codes 16..239 | at most 4.20 GHz | 3.98 | 3.88 | 4.09 | osc bench, schematic |
 | `band_high` | highest band frequency | at least 4.40 GHz | 4.64 | 4.54 | 4.73 | osc bench, schematic |
-| `band_span` | worst span held by one band's fine range | at least 130 MHz | 245 | 241 | 244 | osc bench, schematic |
+| `band_span` | worst span held by one band's fine range | at least 130 MHz | 245 | 241 | 243 | osc bench, schematic |
 | `relock` | relock after a 5 MHz jump, no stored code, worst segment | at most 2.0 µs | 0.900 | 0.860 | 1.03 | model bench, model fitted to schematic block runs |
 | `lock_time` | enable to lock, worst of f0 = 4.20, 4.24, 4.28 GHz | at most 20 µs | 16.7 | 17.1 | 15.8 | as above |
 | `chirp_error` | rms error of 1 µs means over the ramps | at most 50 kHz | 4.01 | 14.0 | 9.75 | as above |
@@ -159,21 +159,22 @@ bench therefore uses the specification's two-run fallback, and each figure names
 Every co-simulated run writes the DAC code and P at the logic's pins, and an Icarus replay of the same
 RTL from that run's clocks and TDC bits must give the same pins in every cycle (`replay_mismatches`).
 
-CPU minutes of each bench in the last CI run, on one ngspice thread a run. Every ngspice run of every
-bench holds one of nproc slots of the machine, so sign-off's benches and corners never run more
-simulations than there are processors.
+CPU minutes of each bench in the last CI run, on one ngspice thread a run. Every ngspice run of a
+command bench (`loop`, `model`) holds one of the machine's run slots, nproc of them, or `JC_JOBS` when
+it is set. CI sets `JC_JOBS` two below nproc on more than four processors, because sign-off runs its
+deck benches (`osc`, `reg`, `bias`, `pump`) beside them.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` (oscillator fit, two settling runs, ten and four transistor cycles, the model's block fits, replays) | 35.9 | 32.1 | 36.4 |
-| a whole 2.4 µs transistor run, scaled from the transistor cycles (`full_run_estimate_minutes`) | 308 | 228 | 286 |
-| `model` (block fits and the model) | 3.4 | 3.6 | 3.5 |
-| `osc` | 5.0 | 4.2 | 5.5 |
+| `loop` (oscillator fit, two settling runs, ten and four transistor cycles, the model's block fits, replays) | 33.7 | 35.1 | 33.9 |
+| a whole 2.4 µs transistor run, scaled from the transistor cycles (`full_run_estimate_minutes`) | 235 | 276 | 251 |
+| `model` (block fits and the model) | 3.3 | 3.1 | 3.5 |
+| `osc` | 3.6 | 3.0 | 3.8 |
 | `logic`, `reg`, `bias`, `pump` | under 0.5 each | | |
-| faults: `ripple_cap_side` reruns `model` at each corner | about 12 in all | | |
+| faults: `ripple_cap_side` reruns `model` at each corner | 9.3 in all | | |
 
-The last CI run on a clean clone printed 152 CPU minutes (`CI CPU minutes`) for the whole `.ci/run`
-and took 23 minutes of wall time on 8 cores, the machine otherwise idle, and the two runs before it
-printed 144 and 150 on nearly the same tree. That is at the 150 CPU minutes that CI aims at, with no
-margin, and a run with other work on the machine put 41 to 43 CPU minutes on each corner of the loop
-bench instead of 32 to 36. On a 2-core machine the same work would take about 75 minutes.
+The last CI run on a clean clone printed 136 CPU minutes (`CI CPU minutes`) for the whole `.ci/run`
+and took 24 minutes of wall time on 8 cores, the machine otherwise idle. The run before it, on the
+same benches with every processor busy, printed 154, with the loop bench at 39.6, 36.8 and 35.3 CPU
+minutes: each run costs 25 to 45 % more CPU time when no processor is left free. On a 2-core
+machine the same work would take about 75 minutes.

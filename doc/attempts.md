@@ -282,3 +282,5 @@ process it waited for).
 | the same tree | CI run on a clean clone, the machine otherwise idle | 150.3 (loop bench 35.8, 36.0, 35.7) | 25 |
 | the same, with longer bench time-outs | CI run on a clean clone, the machine otherwise idle | 143.8 (loop bench 35.9, 32.1, 36.4) | 24 |
 | the same, documents only changed | CI run on a clean clone, the machine otherwise idle | 152 | 23 |
+| the `osc` bench's window 1.5 to 2.7 ns (3.6 CPU minutes at tt alone) | CI run on a clean clone, the machine otherwise idle | 154 (loop bench 39.6, 36.8, 35.3; `osc` 4.9, 4.2, 5.3) | 25 |
+| the same, with the command benches' run slots two below nproc | CI run on a clean clone, the machine otherwise idle | 136 (loop bench 33.7, 35.1, 33.9; `osc` 3.6, 3.0, 3.8) | 24 |

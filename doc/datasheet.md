@@ -43,7 +43,7 @@ From the CI run named in the README. Jitter and the logic's flow are not built y
 |---|---|---|---|---|---|---|
 | `band_low` | lowest band frequency, codes 16..239 | at most 4.20 GHz | 3.98 | 3.88 | 4.09 | osc bench, schematic |
 | `band_high` | highest band frequency | at least 4.40 GHz | 4.64 | 4.54 | 4.73 | osc bench, schematic |
-| `band_span` | worst span held by one band's fine range | at least 130 MHz | 245 | 241 | 244 | osc bench, schematic |
+| `band_span` | worst span held by one band's fine range | at least 130 MHz | 245 | 241 | 243 | osc bench, schematic |
 | `relock` | relock after a 5 MHz jump, no stored code, worst segment | at most 2.0 µs | 0.900 | 0.860 | 1.03 | model bench, model fitted to schematic block runs |
 | `lock_time` | enable to lock, worst of f0 = 4.20, 4.24, 4.28 GHz | at most 20 µs | 16.7 | 17.1 | 15.8 | as above |
 | `chirp_error` | rms error of 1 µs means over the ramps | at most 50 kHz | 4.01 | 14.0 | 9.75 | as above |
