@@ -41,6 +41,11 @@ transistors. Scaling the model's pump or TDC currents by 0.8 to 1.2 leaves the r
 at 0.8 the model follows the transistors within 1 ps for the first 40 cycles, and then it still
 settles 4 ps above its own level before the step, even with the TDC currents at 0.3, while the
 transistors come back to their level. That static shift after a phase step is where to look first.
+Replaying the slow run's own PFD edges through the model's pumps and filter with the stiff buffer's
+network gives the run's vprop within 0.4 mV, 8 % low at most, so the proportional path holds. Both
+loops' TDCs give 1.5 to 3 fewer ones after the step, so the accumulators move alike, by about
+0.05 LSB. The model's vfine then sits 0.3 mV low for 100 cycles, and the run's vfine moves by
+0.3 mV from window to window in lock at slow, which hides whether it follows.
 The buffer as drawn adds about that overshoot to the transistor loop at slow, which is why the two
 agreed there. The model's proportional path at slow must be found wrong first, and the buffer and the
 model's network go in together after it.
