@@ -184,9 +184,11 @@ belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet
        sagged under code bursts (a bleeder on vrefdac), the modulator's quantization reached vprop (the
        integral path cancels the known part, and the ripple pole moves to about 10 MHz), and the
        first-order requantizer idled near integer codes (second order now). With ``jc_logic``
-       co-simulated, the cancelling adds wander on transistors (360 against 66 kHz at fast), because
-       the R-2R legs turn on later than they turn off and every crossing of code 128 dips vfine
-       (``doc/failures/dac-major-carry-cancel.md``). The leg's fix is not applied yet.
+       co-simulated, the cancelling adds wander on transistors (360 against 66 kHz at fast). The
+       cause is the ladder's static step at code 128 (DNL -0.11 LSB at slow, +0.10 at fast), which
+       the cancelling's code activity turns into wander; rungs trimmed for one corner give 56 kHz at
+       fast and 70 kHz at slow (``doc/failures/dac-major-carry-cancel.md``). A ladder that holds the
+       step within 0.02 LSB at every corner is not built yet.
      - Own rows ``lock_wander_model`` and ``lock_wander`` (the phase step's settling run, its last 1 µs)
        at every corner, and ``relock`` at every corner. ``lock_wander`` is listed in
        ``signoff/pending`` with its attempts in ``doc/attempts.md``.
