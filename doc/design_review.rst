@@ -173,7 +173,9 @@ belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet
        stays within 20 % of the step.
      - major
      - The loop bench prints both rows as locked. Own rows add ``integral_action`` at every corner and
-       ``agree_trace``, the 64-cycle phase-error traces after a word step without feed-forward.
+       ``agree_trace``, the 64-cycle phase-error traces after a word step without feed-forward. The
+       model still lacks the V_cm buffer's output impedance, which leaves ``agree_trace`` at 11.2 % at
+       tt (``doc/failures/model-vcm-buffer-impedance.md``).
      - Rows ``integral_action`` and ``agree_trace`` at every corner, where the loop bench runs the model
        on the settling runs' presets, and ``meas`` tests on recorded traces, where a dead TDC path and
        a halved K_prop fail ``agree_trace``.
