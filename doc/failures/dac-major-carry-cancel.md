@@ -40,7 +40,8 @@ from vdd as before, and the PMOS half from vrefdac, so each gate swings between 
 rise and fall of a leg then scale alike with the corner, and the small skew left was trimmed with the
 NMOS of the PMOS predriver (1.3 um, against a 3 um PMOS). The gate levels of the switch are those of
 the old leg, so the static levels did not move by more than 1 uV and the DNL at code 128 stays
-+0.03, -0.10 and +0.09 LSB at tt, slow and fast, with an LSB of 4.00, 3.88 and 3.87 mV.
++0.03, -0.10 and +0.09 LSB at tt, slow and fast against the LSB of codes 120 to 136 (4.00, 3.88
+and 3.87 mV).
 
 The figures below are schematic runs of the same pattern bench.
 
