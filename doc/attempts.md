@@ -212,8 +212,8 @@ the cancelling makes the code cross it on 7 % of the cycles (`doc/failures/dac-m
 Resizing the predriver on vdd moves the skew at every corner alike; feeding it from vrefdac leaves a
 fixed skew to trim, which is not done yet. At slow the same pattern bench shows only 0.02 mV, while
 the cancelling still raises the wander from 34 to 157 kHz, so a second cause remains there. The row
-stays listed until the leg is fixed, because
-switching the cancelling off would meet it on transistors and break the model's relock rows.
+stays listed, and switching the cancelling off would meet it on transistors and break the model's
+relock rows.
 
 A leg with a predriver for each switch half was then tried (not kept), and settling runs with the
 rungs trimmed for one corner at a time found the cause in the ladder's static step at code 128

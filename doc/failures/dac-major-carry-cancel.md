@@ -1,4 +1,8 @@
-# DAC major-carry glitch with quantization cancelling
+# DAC major carry under quantization cancelling
+
+The in-lock wander on transistors comes from the R-2R ladder's static step at code 128, which the
+cancelling's code activity turns into wander (last section). The switching glitch at the carry was
+suspected first, and the sections before the last record that reading and the leg tried against it.
 
 On the fast settling run with the transistor core, the in-lock wander was 358 kHz with quantization
 cancelling and 72 kHz without it. The model gives 26 kHz and 24 kHz on the same presets. Most of the
