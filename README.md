@@ -166,15 +166,18 @@ deck benches (`osc`, `reg`, `bias`, `pump`) beside them.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` (oscillator fit, two settling runs, ten and four transistor cycles, the model's block fits, replays) | 33.7 | 35.1 | 33.9 |
-| a whole 2.4 µs transistor run, scaled from the transistor cycles (`full_run_estimate_minutes`) | 235 | 276 | 251 |
-| `model` (block fits and the model) | 3.3 | 3.1 | 3.5 |
-| `osc` | 3.6 | 3.0 | 3.8 |
+| `loop` (oscillator fit, two settling runs, ten and four transistor cycles, the model's block fits, replays) | 43.6 | 42.3 | 42.8 |
+| a whole 2.4 µs transistor run, scaled from the transistor cycles (`full_run_estimate_minutes`) | 348 | 312 | 331 |
+| `model` (block fits and the model) | 4.0 | 3.5 | 4.3 |
+| `osc` | 4.4 | 3.8 | 4.8 |
 | `logic`, `reg`, `bias`, `pump` | under 0.5 each | | |
-| faults: `ripple_cap_side` reruns `model` at each corner | 9.3 in all | | |
+| faults: `ripple_cap_side` reruns `model` at each corner | 12.2 in all | | |
 
-The last CI run on a clean clone printed 136 CPU minutes (`CI CPU minutes`) for the whole `.ci/run`
-and took 24 minutes of wall time on 8 cores, the machine otherwise idle. The run before it, on the
-same benches with every processor busy, printed 154, with the loop bench at 39.6, 36.8 and 35.3 CPU
-minutes: each run costs 25 to 45 % more CPU time when no processor is left free. On a 2-core
+The last CI run on a clean clone printed 170 CPU minutes (`CI CPU minutes`) for the whole `.ci/run`
+and took 31 minutes of wall time on 8 cores, over the 150 CPU minutes and 30 minutes that CI aims at.
+The run before it, on the same tree but for documents, printed 136 CPU minutes and 24 minutes, with
+the loop bench at 33.7, 35.1 and 33.9 CPU minutes. The machine itself had slowed between the two: a
+fixed 0.3 µs settling run alone took 111 CPU seconds after the last run against 86 four hours
+earlier. A run with every processor busy (`JC_JOBS` at nproc) printed 154 on the faster machine,
+because each simulation costs 25 to 45 % more CPU time when no processor is left free. On a 2-core
 machine the same work would take about 75 minutes.

@@ -284,3 +284,4 @@ process it waited for).
 | the same, documents only changed | CI run on a clean clone, the machine otherwise idle | 152 | 23 |
 | the `osc` bench's window 1.5 to 2.7 ns (3.6 CPU minutes at tt alone) | CI run on a clean clone, the machine otherwise idle | 154 (loop bench 39.6, 36.8, 35.3; `osc` 4.9, 4.2, 5.3) | 25 |
 | the same, with the command benches' run slots two below nproc | CI run on a clean clone, the machine otherwise idle | 136 (loop bench 33.7, 35.1, 33.9; `osc` 3.6, 3.0, 3.8) | 24 |
+| the same tree, documents only changed | CI run on a clean clone, the machine otherwise idle but slower: a fixed 0.3 us settling run took 111 CPU s against 86 s earlier | 170 (loop bench 43.6, 42.3, 42.8; `osc` 4.4, 3.8, 4.8) | 31 |
