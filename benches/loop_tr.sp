@@ -37,6 +37,7 @@ ikick tank_n tank_p pulse(0 20m 0 10p 10p 20p 1)
 .control
 save clk_ref clk_div bit v(tank_p) v(tank_n) v(xpll.xcore.vp) v(xpll.xcore.vint) v(xpll.vfine)
 + v(xpll.xcore.xrefbuf.bias) i(vdd) p3 p2 p1 p0 d7 d6 d5 d4 d3 d2 d1 d0 word_new
+@STOP@
 tran 4.6p @TSTOP@ 0 4.6p
 write tr.raw
 .endc

@@ -52,9 +52,8 @@ constexpr int lock_cycles_after_phase = 255;
 constexpr double after_word_step = 1.2e-6;
 constexpr double beh_div_delay = 400e-12;
 
-// the transistor runs: the aligned run counts ten cycles, the late one only shows the correction
-constexpr double aligned_cycles = 10.5;
-constexpr double late_cycles = 4.5;
+// the transistor run: ten cycles from the first reference edge, and half a period for the last edge
+constexpr double transistor_cycles = 10.5;
 
 double division(int word) { return word / 65536.0; }
 
@@ -184,21 +183,23 @@ void compile_logic(const Corner& corner, const std::string& folder) {
     if (std::system(command.c_str()) != 0) throw std::runtime_error("iverilog failed in " + folder);
 }
 
-std::map<std::string, std::string> deck_keys(const Corner& corner, double tstop) {
+std::map<std::string, std::string> deck_keys(const Corner& corner, double tstop, const std::string& stop) {
     return {{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"ROOT", corner.root},
-            {"TSTOP", fmt(tstop, 9)}};
+            {"TSTOP", fmt(tstop, 9)}, {"STOP", stop}};
 }
 
-// prepares a run folder: logic compiled, presets written, deck filled
+// prepares a run folder: logic compiled, presets written, deck filled; stop is a control line that
+// may end the run early
 SpiceRun run_loop_deck(const Corner& corner, const std::string& folder, const std::string& deck,
-                       const Presets& presets, const std::string& extra) {
+                       const Presets& presets, const std::string& extra, RunPriority priority,
+                       const std::string& stop = "") {
     std::string mkdir = "mkdir -p '" + folder + "'";
     if (std::system(mkdir.c_str()) != 0) throw std::runtime_error("cannot make " + folder);
     compile_logic(corner, folder);
     write_text(folder + "/presets.spice", presets_text(presets, corner) + extra);
     const std::string text =
-        fill_template(read_text(corner.root + "/benches/" + deck), deck_keys(corner, presets.tstop));
-    const SpiceRun run = run_spice(corner, folder, text);
+        fill_template(read_text(corner.root + "/benches/" + deck), deck_keys(corner, presets.tstop, stop));
+    const SpiceRun run = run_spice(corner, folder, text, priority);
     note("  " + folder.substr(corner.dir.size() + 1) + ": " + fmt(presets.tstop * 1e6, 3) + " us in " +
          fmt(run.cpu_seconds / 60.0, 3) + " CPU minutes");
     return run;
@@ -394,9 +395,11 @@ std::string beh_params(const OscFit& fit, double delay, double phase0) {
 }
 
 SettleResult settle_run(const Corner& corner, const std::string& folder, const OscFit& fit,
-                        const Presets& presets, double phase0, double vtrip, ReplayTally& replay) {
+                        const Presets& presets, double phase0, double vtrip, ReplayTally& replay,
+                        RunPriority priority) {
     const SpiceRun run = run_loop_deck(corner, folder, "loop_settle.sp", presets,
-                                       beh_params(fit, 400e-12, phase0) + refbuf_start(presets, vtrip, "xcore"));
+                                       beh_params(fit, 400e-12, phase0) + refbuf_start(presets, vtrip, "xcore"),
+                                       priority);
     SettleResult result;
     result.raw = read_raw(run.folder + "/settle.raw");
     replay.check(result.raw, corner, presets, folder, "settling run at " + corner.name + ", " + folder);
@@ -432,22 +435,25 @@ double phase_of(const std::vector<double>& ref, const std::vector<double>& div, 
     return std::atan2(y, x) * t_ref / (2.0 * M_PI);
 }
 
-// The divider's first edge is placed on a reference edge: short runs measure the offset. The first
-// run reads the reference buffer's trip level at the operating point.
+// The reference buffer's trip level at the operating point, from the settling deck, which holds the
+// same buffer and loads as the whole loop.
+double refbuf_trip(const Corner& corner, const std::string& folder, const OscFit& fit, Presets presets) {
+    presets.tstop = 0.5e-9;
+    const SpiceRun run =
+        run_loop_deck(corner, folder, "loop_settle.sp", presets, beh_params(fit, 400e-12, 0.0), RunPriority::probe);
+    return read_raw(run.folder + "/settle.raw").get("v(xcore.xrefbuf.bias)").front();
+}
+
+// The divider's first edge is placed on a reference edge: short runs measure the offset.
 double aligned_phase0(const Corner& corner, const std::string& folder, const OscFit& fit, Presets presets,
-                      double& vtrip, ReplayTally& replay) {
+                      double vtrip, ReplayTally& replay) {
     const double t_div = division(word_start) / fit.freq;
     double phase0 = 0.0;
-    presets.tstop = 0.5e-9;
-    {
-        const SpiceRun run =
-            run_loop_deck(corner, folder + "/trip", "loop_settle.sp", presets, beh_params(fit, 400e-12, 0.0));
-        vtrip = read_raw(run.folder + "/settle.raw").get("v(xcore.xrefbuf.bias)").front();
-    }
     presets.tstop = 30e-9;
     for (int tries = 0; tries < 3; ++tries) {
         const SettleResult probe =
-            settle_run(corner, folder + "/align" + std::to_string(tries), fit, presets, phase0, vtrip, replay);
+            settle_run(corner, folder + "/align" + std::to_string(tries), fit, presets, phase0, vtrip, replay,
+                       RunPriority::probe);
         const double offset = phase_of(probe.ref, probe.div, 3);
         note("settling alignment " + std::to_string(tries) + ": divider " + fmt(offset * 1e12, 4) +
              " ps after the reference");
@@ -488,9 +494,16 @@ struct TransistorResult {
     double cpu_seconds = 0.0;
 };
 
+// With to_first_edge the run ends at the divider's first edge after the start pulse, once the edge
+// has passed the hysteresis of the edge search.
 TransistorResult transistor_run(const Corner& corner, const std::string& folder, const Presets& presets,
-                                double vtrip, ReplayTally& replay) {
-    const SpiceRun run = run_loop_deck(corner, folder, "loop_tr.sp", presets, refbuf_start(presets, vtrip, "xpll.xcore"));
+                                double vtrip, ReplayTally& replay, bool to_first_edge = false) {
+    const RunPriority priority = to_first_edge ? RunPriority::probe : RunPriority::longest;
+    const std::string stop = to_first_edge ? "stop when time > " + fmt(start_pulse, 6) + " when v(clk_div) > " +
+                                                 fmt(0.8 * corner.vdd, 6)
+                                           : "";
+    const SpiceRun run =
+        run_loop_deck(corner, folder, "loop_tr.sp", presets, refbuf_start(presets, vtrip, "xpll.xcore"), priority, stop);
     TransistorResult result;
     result.raw = read_raw(run.folder + "/tr.raw");
     result.cpu_seconds = run.cpu_seconds;
@@ -507,39 +520,43 @@ TransistorResult transistor_run(const Corner& corner, const std::string& folder,
     return result;
 }
 
-// The reference is moved until its first edge lands on the divider's first edge plus offset. The
-// oscillator's start sets the divider's first edge whatever the reference does, so a probe only has
-// to reach that edge. The second probe corrects the reference buffer's delay, which moves by tens
-// of ps with the reference's starting phase; a third would move it by a few ps more.
-Presets align_transistor(const Corner& corner, const std::string& folder, Presets presets, double offset,
-                         double& vtrip, ReplayTally& replay) {
+// The reference's first edge is placed on the divider's first edge. The oscillator's start sets that
+// edge whatever the reference does, so one transistor run stopped at it finds it. The reference
+// buffer's delay moves by tens of ps with the reference's starting phase, and it is read from the
+// settling deck, whose buffer and loads are those of the whole loop, until it holds within 0.5 ps.
+Presets align_transistor(const Corner& corner, const std::string& folder, Presets presets, const OscFit& fit,
+                         double vtrip, ReplayTally& replay) {
     presets.ref_t0 = 0.0;
-    presets.tstop = 8e-9;
-    vtrip = 0.0;
-    for (int tries = 0; tries < 2; ++tries) {
-        const std::string run_folder = folder + "/align" + std::to_string(tries);
-        TransistorResult probe = transistor_run(corner, run_folder, presets, vtrip, replay);
-        if (tries == 0) vtrip = probe.raw.get("v(xpll.xcore.xrefbuf.bias)").front();
-        if (probe.div.empty() && presets.tstop < 12e-9) {
-            presets.tstop = 12e-9;
-            probe = transistor_run(corner, run_folder + "_long", presets, vtrip, replay);
-        }
-        if (probe.div.empty() || probe.ref.empty())
-            throw std::runtime_error("no divider or reference edge within " + fmt(presets.tstop * 1e9, 3) +
-                                     " ns of the start");
-        const double delay = probe.ref.front() - presets.ref_t0 -
-                             t_ref * std::floor((probe.ref.front() - presets.ref_t0) / t_ref);
-        const double first_div = probe.div.front();
-        if (first_div - offset - delay > t_ref)
+    presets.tstop = 12e-9;
+    // without the buffer's start, which the divider's edge does not need and which slows the run
+    const TransistorResult probe = transistor_run(corner, folder + "/first_edge", presets, 0.0, replay, true);
+    if (probe.div.empty())
+        throw std::runtime_error("no divider edge within " + fmt(presets.tstop * 1e9, 3) + " ns of the start");
+    const double first_div = probe.div.front();
+    note("transistor alignment: first divider edge " + fmt(first_div * 1e9, 5) + " ns, " +
+         fmt(probe.raw.scale().back() * 1e9, 4) + " ns run");
+
+    double delay = 0.0;
+    for (int tries = 0;; ++tries) {
+        if (tries == 4) throw std::runtime_error("the reference buffer's delay did not hold within 0.5 ps");
+        presets.ref_t0 = first_div - delay;
+        if (presets.ref_t0 < 0.0 || first_div - delay > t_ref)
             throw std::runtime_error("the divider's first edge comes " + fmt(first_div * 1e9, 4) +
-                                     " ns after the start, later than one reference period");
-        const double wanted = first_div + offset - delay;
-        const double moved = std::abs(wanted - presets.ref_t0);
-        note("transistor alignment " + std::to_string(tries) + ": first divider edge " + fmt(first_div * 1e9, 5) +
-             " ns, reference moved " + fmt(moved * 1e12, 4) + " ps");
-        presets.ref_t0 = wanted;
-        presets.tstop = std::max(first_div, wanted + delay) + 1e-9;
+                                     " ns after the start, outside the reference's first period");
+        presets.tstop = first_div + 1e-9;
+        const SpiceRun run = run_loop_deck(corner, folder + "/delay" + std::to_string(tries), "loop_settle.sp", presets,
+                                           beh_params(fit, 400e-12, 0.0) + refbuf_start(presets, vtrip, "xcore"),
+                                           RunPriority::probe);
+        const std::vector<double> ref = rising(read_raw(run.folder + "/settle.raw"), "clk_ref", corner.vdd);
+        if (ref.empty()) throw std::runtime_error("no reference edge in " + run.folder);
+        const double measured = ref.front() - presets.ref_t0 - t_ref * std::floor((ref.front() - presets.ref_t0) / t_ref);
+        note("transistor alignment " + std::to_string(tries) + ": reference buffer delay " +
+             fmt(measured * 1e12, 5) + " ps");
+        const bool held = std::abs(measured - delay) < 0.5e-12;
+        delay = measured;
+        if (held) break;
     }
+    presets.ref_t0 = first_div - delay;
     return presets;
 }
 
@@ -632,7 +649,7 @@ OscFit corner_fit(const Corner& corner) {
 
 struct CycleFigures {
     int division_errors = 0;
-    bool right_sign = false;
+    Correction correction;
     double power_mw = 0.0;
     double full_estimate = 0.0;
 };
@@ -640,47 +657,37 @@ struct CycleFigures {
 void print_cycles(const CycleFigures& figures) {
     print_figure("power_mw", figures.power_mw);
     print_figure("tr_division_errors", figures.division_errors);
-    print_figure("tr_correction_ok", figures.right_sign ? 1 : 0);
+    print_figure("tr_correction_ok", figures.correction.right_sign ? 1 : 0);
+    print_figure("tr_start_error_ps", figures.correction.start_error * 1e12);
+    print_figure("tr_vp_move_mv", figures.correction.vp_move * 1e3);
+    print_figure("tr_freq_move_mhz", figures.correction.freq_move / 1e6);
+    print_figure("tr_phase_move_ps", figures.correction.phase_move * 1e12);
     print_figure("full_run_estimate_minutes", figures.full_estimate);
 }
 
-// Ten reference cycles on transistors alone from the presets, and four from the same presets with the
-// reference 30 ps late. The oscillator's bias networks settle over microseconds after its start, so
-// the runs share that drift, and their difference is the loop's own answer to the 30 ps.
-CycleFigures cycle_figures(const Corner& corner, const TransistorResult& tr, const TransistorResult& stepped,
-                           double tstop) {
+// Ten reference cycles on transistors alone, with the reference's first edge on the divider's first
+// edge. The modulator's quantization phase then has a mean of some hundred ps early against that
+// edge (about 170 ps at the word of the presets), so the run starts off the loop's lock point and
+// the loop must pull the divider later: vp and the oscillator's frequency fall.
+CycleFigures cycle_figures(const Corner& corner, const TransistorResult& tr, const Presets& presets) {
     // count: every divider period against the word the modulator set
     const std::vector<int> counts = periods_per_division(tr.vco, tr.div);
     const std::pair<int, int> lag = division_lag(tr.raw, tr.div, counts, corner.vdd);
 
-    // correction: with the divider early against the reference, vp must end lower and the phase
-    // difference shrink
-    const PhaseErrors aligned_errors = phase_errors(tr.ref, tr.div, 0.2);
-    const PhaseErrors late_errors = phase_errors(stepped.ref, stepped.div, 0.2);
-    std::vector<double> difference;
-    double t_end = 0.0;
-    for (const PhasePair& aligned : aligned_errors.pairs)
-        for (const PhasePair& shifted : late_errors.pairs)
-            if (shifted.ref_index == aligned.ref_index) {
-                difference.push_back(shifted.error - aligned.error);
-                t_end = aligned.t_ref;
-            }
-    const std::size_t cycles_paired = difference.size();
-    if (cycles_paired < 4) throw std::runtime_error("fewer than 4 cycles paired in both transistor runs");
-    const double start_error = 0.5 * (difference[0] + difference[1]);
-    const double end_error = 0.5 * (difference[cycles_paired - 1] + difference[cycles_paired - 2]);
-    const double vp_moved = sample(stepped.raw, "v(xpll.xcore.vp)", t_end) - sample(tr.raw, "v(xpll.xcore.vp)", t_end);
-
-    note("transistors, late reference against aligned: phase " + fmt(start_error * 1e12, 4) + " ps at the start, " +
-         fmt(end_error * 1e12, 4) + " ps after " + std::to_string(cycles_paired) + " cycles; vp " +
-         fmt(vp_moved * 1e3, 4) + " mV; divider periods " + std::to_string(lag.second) + " wrong at a lag of " +
-         std::to_string(lag.first));
+    std::vector<double> vp;
+    for (double t : tr.ref) vp.push_back(sample(tr.raw, "v(xpll.xcore.vp)", t));
     CycleFigures figures;
+    figures.correction = correction(tr.ref, tr.div, tr.vco, vp, division(word_start), f_ref, presets.ref_t0);
+    const Correction& c = figures.correction;
+    note("transistors: divider " + fmt(c.start_error * 1e12, 4) + " ps against the reference on average over " +
+         std::to_string(c.cycles) + " cycles; vp moved " + fmt(c.vp_move * 1e3, 4) + " mV, the oscillator " +
+         fmt(c.freq_move / 1e6, 4) + " MHz, the divider " + fmt(c.phase_move * 1e12, 4) +
+         " ps against the reference source; divider periods " + std::to_string(lag.second) + " wrong at a lag of " +
+         std::to_string(lag.first));
     figures.division_errors = lag.second;
-    figures.right_sign = start_error < 0.0 && vp_moved < 0.0 && std::abs(end_error) < std::abs(start_error);
     figures.power_mw = mean_power_mw(tr.raw, corner.vdd, tr.div[tr.div.size() - 6], tr.div.back());
-    // the whole 2.4 us run on transistors, scaled from the aligned run's CPU time
-    figures.full_estimate = tr.cpu_seconds * 2.4e-6 / tstop / 60.0;
+    // the whole 2.4 us run on transistors, scaled from this run's CPU time
+    figures.full_estimate = tr.cpu_seconds * 2.4e-6 / presets.tstop / 60.0;
     return figures;
 }
 
@@ -811,38 +818,37 @@ int loop_bench(const Corner& corner) {
     note("integral gain m " + std::to_string(presets.mantissa) + ", g " + std::to_string(presets.shift) + ": " +
          fmt(integral_gain(presets, fit.k_code) / 1e3, 4) + " kHz a bit; KNOM " + std::to_string(presets.knom));
 
-    // Three chains side by side: the settling runs after their alignment probes, the transistor runs
-    // after theirs, and the model's block fits and traces.
+    // Three chains side by side, after the reference buffer's trip level: the settling runs after their
+    // alignment probes, the transistor run after its own, and the model's block fits and traces.
     const SettleSet set = settle_presets(presets);
     note("loop bench at " + corner.name + ": alignment probes, then two settling runs (phase step and lock, " +
          fmt(set.phase.tstop * 1e6, 3) + " us; word step without feed-forward, " + fmt(set.word.tstop * 1e6, 3) +
-         " us), two transistor runs of " + fmt(aligned_cycles, 3) + " and " + fmt(late_cycles, 3) +
-         " cycles, and the model on the same presets");
+         " us), a transistor run of " + fmt(transistor_cycles, 3) + " cycles, and the model on the same presets");
     SettleResult phase_run, word_run;
-    TransistorResult aligned, stepped;
+    TransistorResult cycles_run;
     ModelTraces model;
     Presets cycles = transistor_presets(fit);
+    const double vtrip = refbuf_trip(corner, dir + "/settle/trip", fit, presets);
     auto settle_chain = [&] {
-        double vtrip = 0.0;
         const double phase0 = aligned_phase0(corner, dir + "/settle", fit, presets, vtrip, replay);
         note("loop bench at " + corner.name + ": settling runs started");
         run_parallel(
-            {[&] { phase_run = settle_run(corner, dir + "/settle/phase", fit, set.phase, phase0, vtrip, replay); },
-             [&] { word_run = settle_run(corner, dir + "/settle/word", fit, set.word, phase0, vtrip, replay); }});
+            {[&] {
+                 phase_run = settle_run(corner, dir + "/settle/phase", fit, set.phase, phase0, vtrip, replay,
+                                        RunPriority::longest);
+             },
+             [&] {
+                 word_run = settle_run(corner, dir + "/settle/word", fit, set.word, phase0, vtrip, replay,
+                                       RunPriority::medium);
+             }});
         note("loop bench at " + corner.name + ": settling runs done after " + minutes(clock.seconds()) + " minutes");
     };
     auto transistor_chain = [&] {
-        double vtrip = 0.0;
-        cycles = align_transistor(corner, dir + "/tr", cycles, 0.0, vtrip, replay);
-        Presets late = cycles;
-        cycles.tstop = cycles.ref_t0 + aligned_cycles * t_ref;
-        late.ref_t0 += phase_step;
-        late.tstop = late.ref_t0 + late_cycles * t_ref;
-        note("loop bench at " + corner.name + ": transistor runs started");
-        run_parallel({[&] { aligned = transistor_run(corner, dir + "/tr/aligned", cycles, vtrip, replay); },
-                      [&] { stepped = transistor_run(corner, dir + "/tr/late", late, vtrip, replay); }});
-        note("loop bench at " + corner.name + ": transistor runs done after " + minutes(clock.seconds()) +
-             " minutes");
+        cycles = align_transistor(corner, dir + "/tr", cycles, fit, vtrip, replay);
+        cycles.tstop = cycles.ref_t0 + transistor_cycles * t_ref;
+        note("loop bench at " + corner.name + ": transistor run started");
+        cycles_run = transistor_run(corner, dir + "/tr/cycles", cycles, vtrip, replay);
+        note("loop bench at " + corner.name + ": transistor run done after " + minutes(clock.seconds()) + " minutes");
     };
     auto model_chain = [&] {
         model = model_traces(corner, dir + "/model", fit, presets);
@@ -884,7 +890,7 @@ int loop_bench(const Corner& corner) {
     note("integral path: vfine moved " + fmt((vfine_after - vfine_before) * 1e3, 4) + " mV, vp " +
          fmt((vp_after - vp_before) * 1e3, 4) + " mV, over the last 64 cycles of 1.2 us after the step");
 
-    const CycleFigures tr = cycle_figures(corner, aligned, stepped, cycles.tstop);
+    const CycleFigures tr = cycle_figures(corner, cycles_run, cycles);
     const double t_wander = phase_run.div.back();
     const Wander wander = frequency_wander(phase_run.div, phase_run.counts, phase_run.divisions, f_ref,
                                            t_wander - 1e-6, t_wander, 100e-9);
@@ -915,17 +921,13 @@ int loop_bench(const Corner& corner) {
 int cycles_bench(const Corner& corner) {
     ReplayTally replay;
     const OscFit fit = corner_fit(corner);
-    Presets cycles = transistor_presets(fit);
-    double vtrip = 0.0;
-    cycles = align_transistor(corner, corner.dir + "/tr", cycles, 0.0, vtrip, replay);
-    Presets late = cycles;
-    cycles.tstop = cycles.ref_t0 + aligned_cycles * t_ref;
-    late.ref_t0 += phase_step;
-    late.tstop = late.ref_t0 + late_cycles * t_ref;
-    TransistorResult aligned, stepped;
-    run_parallel({[&] { aligned = transistor_run(corner, corner.dir + "/tr/aligned", cycles, vtrip, replay); },
-                  [&] { stepped = transistor_run(corner, corner.dir + "/tr/late", late, vtrip, replay); }});
-    print_cycles(cycle_figures(corner, aligned, stepped, cycles.tstop));
+    Presets settle = base_presets(fit);
+    settle.ref_t0 = 0.25 * t_ref;
+    const double vtrip = refbuf_trip(corner, corner.dir + "/trip", fit, settle);
+    Presets cycles = align_transistor(corner, corner.dir + "/tr", transistor_presets(fit), fit, vtrip, replay);
+    cycles.tstop = cycles.ref_t0 + transistor_cycles * t_ref;
+    const TransistorResult run = transistor_run(corner, corner.dir + "/tr/cycles", cycles, vtrip, replay);
+    print_cycles(cycle_figures(corner, run, cycles));
     print_figure("replay_mismatches", replay.mismatches());
     print_figure("cpu_minutes", spice_cpu_seconds() / 60.0);
     return 0;
@@ -935,9 +937,10 @@ int full_bench(const Corner& corner) {
     const std::string dir = corner.dir;
     ReplayTally replay;
     const OscFit fit = corner_fit(corner);
-    Presets presets = transistor_presets(fit);
-    double vtrip = 0.0;
-    presets = align_transistor(corner, dir + "/full", presets, 0.0, vtrip, replay);
+    Presets settle = base_presets(fit);
+    settle.ref_t0 = 0.25 * t_ref;
+    const double vtrip = refbuf_trip(corner, dir + "/full/trip", fit, settle);
+    Presets presets = align_transistor(corner, dir + "/full", transistor_presets(fit), fit, vtrip, replay);
     presets.tphase = 0.1e-6;
     presets.step = phase_step;
     presets.word_cycle = 180;

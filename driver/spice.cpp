@@ -17,7 +17,7 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "jobs.hpp"
+#include "slots.hpp"
 
 namespace jc {
 
@@ -43,6 +43,13 @@ double to_number(const std::string& text, const char* what) {
     }
 }
 
+double cpu_seconds(const rusage& usage) {
+    return usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
+           usage.ru_stime.tv_usec * 1e-6;
+}
+
+}  // namespace
+
 void make_dirs(const std::string& path) {
     std::string partial;
     std::stringstream parts(path);
@@ -55,47 +62,6 @@ void make_dirs(const std::string& path) {
             throw std::runtime_error("cannot make folder " + partial + ": " + std::strerror(errno));
     }
 }
-
-// Every ngspice run of every bench on the machine holds one of nproc slots (JC_JOBS when it is
-// set), each a lock file in the temporary folder, so that benches and corners that sign-off starts
-// side by side never run more simulations than there are processors. A lock dies with its holder.
-class MachineSlot {
-public:
-    MachineSlot() {
-        const char* base = std::getenv("TMPDIR");
-        const std::string folder = std::string(base && *base ? base : "/tmp") + "/jurachirp-slots-" +
-                                   std::to_string(static_cast<long>(getuid()));
-        make_dirs(folder);
-        const long cores = sysconf(_SC_NPROCESSORS_ONLN);
-        const int count = std::getenv("JC_JOBS") ? job_slots() : static_cast<int>(std::max(1L, cores));
-        for (int round = 0;; ++round) {
-            for (int slot = 0; slot < count; ++slot) {
-                const std::string path = folder + "/slot" + std::to_string(slot);
-                file_ = open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
-                if (file_ < 0) throw std::runtime_error("cannot open the run slot " + path);
-                if (flock(file_, LOCK_EX | LOCK_NB) == 0) return;
-                close(file_);
-                file_ = -1;
-            }
-            usleep(static_cast<useconds_t>(std::min(200000, 20000 * (round + 1))));
-        }
-    }
-    ~MachineSlot() {
-        if (file_ >= 0) close(file_);
-    }
-    MachineSlot(const MachineSlot&) = delete;
-    MachineSlot& operator=(const MachineSlot&) = delete;
-
-private:
-    int file_ = -1;
-};
-
-double cpu_seconds(const rusage& usage) {
-    return usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
-           usage.ru_stime.tv_usec * 1e-6;
-}
-
-}  // namespace
 
 Corner corner_from_env() {
     Corner corner;
@@ -144,7 +110,8 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
     return out;
 }
 
-SpiceRun run_spice(const Corner& corner, const std::string& folder, const std::string& deck_text) {
+SpiceRun run_spice(const Corner& corner, const std::string& folder, const std::string& deck_text,
+                   RunPriority priority) {
     make_dirs(folder);
     const char* pdk_env = std::getenv("PDK_ROOT");
     const std::string pdk = pdk_env && *pdk_env ? pdk_env : "/opt/pdk";
@@ -162,7 +129,7 @@ SpiceRun run_spice(const Corner& corner, const std::string& folder, const std::s
     run.log = folder + "/run.log";
     write_text(run.deck, deck_text);
 
-    const MachineSlot slot;
+    const MachineSlot slot(machine_slot_folder(), machine_slot_count(), priority);
     pid_t pid = fork();
     if (pid < 0) throw std::runtime_error("cannot start ngspice");
     if (pid == 0) {

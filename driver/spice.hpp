@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "slots.hpp"
+
 namespace jc {
 
 struct Corner {
@@ -33,8 +35,13 @@ struct SpiceRun {
 };
 
 // Makes folder (with a .spiceinit for one thread and the kit's OSDI models), writes the deck and runs
-// ngspice in batch mode. Throws when ngspice fails or its log reports an error.
-SpiceRun run_spice(const Corner& corner, const std::string& folder, const std::string& deck_text);
+// ngspice in batch mode in one of the machine's run slots. Throws when ngspice fails or its log
+// reports an error.
+SpiceRun run_spice(const Corner& corner, const std::string& folder, const std::string& deck_text,
+                   RunPriority priority = RunPriority::fit);
+
+// Makes a folder and its parents.
+void make_dirs(const std::string& path);
 
 // CPU seconds of every ngspice run so far.
 double spice_cpu_seconds();

@@ -84,6 +84,25 @@ SettledPhase settled_phase_counts(const std::vector<double>& ref_edges,
                                   const std::vector<double>& divisions, double f_ref,
                                   std::size_t window = 64, double max_unpaired_share = 0.05);
 
+// the loop's correction in a short run started off its lock point
+
+struct Correction {
+    std::size_t cycles = 0;     // paired reference cycles
+    double start_error = 0.0;   // mean t_div - t_ref over the paired cycles
+    double vp_move = 0.0;       // V, last paired reference edge against the first
+    double freq_move = 0.0;     // Hz, oscillator over the last three reference periods against the first three
+    double phase_move = 0.0;    // s, divider against the reference source, quantization removed
+    bool right_sign = false;
+};
+
+// A correction has the right sign when the divider starts at least min_offset early (or late) on
+// average and vp and the oscillator's frequency fall (or rise) while the divider moves later (or
+// earlier) against the reference source. vp[k] is vp at ref_edges[k]; the source's rising zero
+// crossings fall at source_t0 + k / f_ref. The oscillator's edges give the modulator's counts.
+Correction correction(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                      const std::vector<double>& vco_edges, const std::vector<double>& vp,
+                      double division, double f_ref, double source_t0, double min_offset = 30e-12);
+
 // frequency wander in lock
 
 struct Wander {

@@ -52,8 +52,8 @@ project's own.
 | `agree_trace` | phase error over 64 cycles after the word step, in % of its peak | at most 10 % | 11.2 | 8.42 | 9.42 | as above |
 | `logic_replay` | co-simulated runs whose pins differ from the RTL replay | 0 | 0 | 0 | 0 | loop bench, every co-simulated run |
 | `transistor_count` | divider periods off the modulator's P | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, schematic |
-| `transistor_correction` | correction of a 30 ps offset has the right sign | 1 | 1 | 1 | 1 | as above, aligned run and four cycles with the reference late |
-| `power` | power from 1.2 V, output buffer included | at most 50 mW (tt) | 17.4 | – | – | as above, aligned run |
+| `transistor_correction` | the loop's correction of the divider's 170 ps mean offset has the right sign | 1 | 1 | 1 | 1 | as above |
+| `power` | power from 1.2 V, output buffer included | at most 50 mW (tt) | 17.4 | – | – | as above |
 | `psrr` | regulator rejection at 1 MHz | at least 30 dB | 42.7 | 36.3 | 47.2 | reg bench, schematic |
 | `reg_vout` | regulator output at 7 mA | 0.95 to 1.05 V | 1.01 | 0.989 | 0.979 | reg bench, schematic |
 | `pump_mismatch` | worst pump up/down mismatch, 10 samples | at most 5 % | 3.12 worst | – | – | pump bench, mismatch samples at tt, schematic |
@@ -149,8 +149,16 @@ bench therefore uses the specification's two-run fallback, and each figure names
    step without feed-forward and ends 1.2 µs later. It gives `int_share_pct`, the share of the step on
    the fine DAC 1.2 µs after it, which is zero with the TDC path dead.
 2. Ten reference cycles of the whole loop on transistors alone, started from the same presets with the
-   divider's first edge on a reference edge, and four more from the same presets with the reference
-   30 ps late. They give `tr_division_errors`, `tr_correction_ok` and `power_mw`.
+   reference's first edge on the divider's first edge. One transistor run stopped at that edge finds
+   it, and short runs of the settling deck, which holds the same reference buffer and loads, give the
+   buffer's delay. The modulator's quantization phase leaves the divider about 170 ps early on
+   average from there, so the run starts off the loop's lock point, and the loop must pull the
+   divider later. The run gives `tr_division_errors`, `power_mw` and `tr_correction_ok`, which needs
+   vp and the oscillator's frequency to fall and the divider, with its quantization phase removed, to
+   move later against the reference source (`tr_start_error_ps`, `tr_vp_move_mv`,
+   `tr_freq_move_mhz`, `tr_phase_move_ps`). The divider is timed against the source rather than
+   clk_ref, because the reference buffer's AC coupling still settles over the first cycles and
+   moves clk_ref by up to 50 ps.
 3. The model on the settling runs' presets and steps, with the oscillator and divider of the settling
    runs and every other parameter fitted by the model bench's own block runs at that corner. Its traces
    against the settling runs' give `agree_phase_pct`, `agree_freq_pct` and `agree_trace_pct`
