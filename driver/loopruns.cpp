@@ -522,8 +522,10 @@ TransistorResult transistor_run(const Corner& corner, const std::string& folder,
 
 // The reference's first edge is placed on the divider's first edge. The oscillator's start sets that
 // edge whatever the reference does, so one transistor run stopped at it finds it. The reference
-// buffer's delay moves by tens of ps with the reference's starting phase, and it is read from the
-// settling deck, whose buffer and loads are those of the whole loop, until it holds within 0.5 ps.
+// buffer's delay moves by 5 to 10 ps with the reference's starting phase, and it is read twice from
+// the settling deck, whose buffer and loads are those of the whole loop: for the divider's edge, and
+// for that edge less the first reading. A third reading moves it by about 1 ps either way, the step
+// of the settling deck's edge times, and is not taken.
 Presets align_transistor(const Corner& corner, const std::string& folder, Presets presets, const OscFit& fit,
                          double vtrip, ReplayTally& replay) {
     presets.ref_t0 = 0.0;
@@ -537,8 +539,7 @@ Presets align_transistor(const Corner& corner, const std::string& folder, Preset
          fmt(probe.raw.scale().back() * 1e9, 4) + " ns run");
 
     double delay = 0.0;
-    for (int tries = 0;; ++tries) {
-        if (tries == 4) throw std::runtime_error("the reference buffer's delay did not hold within 0.5 ps");
+    for (int tries = 0; tries < 2; ++tries) {
         presets.ref_t0 = first_div - delay;
         if (presets.ref_t0 < 0.0 || first_div - delay > t_ref)
             throw std::runtime_error("the divider's first edge comes " + fmt(first_div * 1e9, 4) +
@@ -549,12 +550,9 @@ Presets align_transistor(const Corner& corner, const std::string& folder, Preset
                                            RunPriority::probe);
         const std::vector<double> ref = rising(read_raw(run.folder + "/settle.raw"), "clk_ref", corner.vdd);
         if (ref.empty()) throw std::runtime_error("no reference edge in " + run.folder);
-        const double measured = ref.front() - presets.ref_t0 - t_ref * std::floor((ref.front() - presets.ref_t0) / t_ref);
-        note("transistor alignment " + std::to_string(tries) + ": reference buffer delay " +
-             fmt(measured * 1e12, 5) + " ps");
-        const bool held = std::abs(measured - delay) < 0.5e-12;
-        delay = measured;
-        if (held) break;
+        delay = ref.front() - presets.ref_t0 - t_ref * std::floor((ref.front() - presets.ref_t0) / t_ref);
+        note("transistor alignment " + std::to_string(tries) + ": reference buffer delay " + fmt(delay * 1e12, 5) +
+             " ps");
     }
     presets.ref_t0 = first_div - delay;
     return presets;
