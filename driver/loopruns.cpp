@@ -440,7 +440,7 @@ double phase_of(const std::vector<double>& ref, const std::vector<double>& div, 
 double refbuf_trip(const Corner& corner, const std::string& folder, const OscFit& fit, Presets presets) {
     presets.tstop = 0.5e-9;
     const SpiceRun run =
-        run_loop_deck(corner, folder, "loop_settle.sp", presets, beh_params(fit, 400e-12, 0.0), RunPriority::probe);
+        run_loop_deck(corner, folder, "loop_settle.sp", presets, beh_params(fit, 400e-12, 0.0), RunPriority::short_run);
     return read_raw(run.folder + "/settle.raw").get("v(xcore.xrefbuf.bias)").front();
 }
 
@@ -453,7 +453,7 @@ double aligned_phase0(const Corner& corner, const std::string& folder, const Osc
     for (int tries = 0; tries < 3; ++tries) {
         const SettleResult probe =
             settle_run(corner, folder + "/align" + std::to_string(tries), fit, presets, phase0, vtrip, replay,
-                       RunPriority::probe);
+                       RunPriority::short_run);
         const double offset = phase_of(probe.ref, probe.div, 3);
         note("settling alignment " + std::to_string(tries) + ": divider " + fmt(offset * 1e12, 4) +
              " ps after the reference");
@@ -498,7 +498,7 @@ struct TransistorResult {
 // has passed the hysteresis of the edge search.
 TransistorResult transistor_run(const Corner& corner, const std::string& folder, const Presets& presets,
                                 double vtrip, ReplayTally& replay, bool to_first_edge = false) {
-    const RunPriority priority = to_first_edge ? RunPriority::probe : RunPriority::longest;
+    const RunPriority priority = to_first_edge ? RunPriority::short_run : RunPriority::longest;
     const std::string stop = to_first_edge ? "stop when time > " + fmt(start_pulse, 6) + " when v(clk_div) > " +
                                                  fmt(0.8 * corner.vdd, 6)
                                            : "";
@@ -547,7 +547,7 @@ Presets align_transistor(const Corner& corner, const std::string& folder, Preset
         presets.tstop = first_div + 1e-9;
         const SpiceRun run = run_loop_deck(corner, folder + "/delay" + std::to_string(tries), "loop_settle.sp", presets,
                                            beh_params(fit, 400e-12, 0.0) + refbuf_start(presets, vtrip, "xcore"),
-                                           RunPriority::probe);
+                                           RunPriority::short_run);
         const std::vector<double> ref = rising(read_raw(run.folder + "/settle.raw"), "clk_ref", corner.vdd);
         if (ref.empty()) throw std::runtime_error("no reference edge in " + run.folder);
         delay = ref.front() - presets.ref_t0 - t_ref * std::floor((ref.front() - presets.ref_t0) / t_ref);
@@ -837,7 +837,7 @@ int loop_bench(const Corner& corner) {
              },
              [&] {
                  word_run = settle_run(corner, dir + "/settle/word", fit, set.word, phase0, vtrip, replay,
-                                       RunPriority::medium);
+                                       RunPriority::word_step);
              }});
         note("loop bench at " + corner.name + ": settling runs done after " + minutes(clock.seconds()) + " minutes");
     };

@@ -38,7 +38,7 @@ OscPoint osc_point(const Corner& corner, const std::string& folder, int band, in
     for (int bit = 0; bit < 4; ++bit) keys["B" + std::to_string(bit)] = std::to_string((band >> bit) & 1);
     for (int bit = 0; bit < 8; ++bit) keys["D" + std::to_string(bit)] = std::to_string((code >> bit) & 1);
     const std::string deck = fill_template(read_text(corner.root + "/benches/loop_osc.sp"), keys);
-    const SpiceRun run = run_spice(corner, folder, deck, RunPriority::probe);
+    const SpiceRun run = run_spice(corner, folder, deck, RunPriority::short_run);
 
     const RawPlot raw = read_raw(run.folder + "/osc.raw");
     const auto& time = raw.scale();

@@ -5,10 +5,10 @@
 
 namespace jc {
 
-// A waiting run takes a free slot only while no run of a higher priority waits. The loop bench's
-// probes come first, because each holds up a long run, then its two longest runs, then the word
-// step's run, then the block runs of the model fits.
-enum class RunPriority { fit = 0, medium = 1, longest = 2, probe = 3 };
+// A waiting run takes a free slot only while no run of a higher priority waits. Short runs come
+// first, because each holds up a long run or a whole bench, then the loop bench's two longest runs,
+// so that they start early, and the word step's run last.
+enum class RunPriority { word_step = 0, longest = 1, short_run = 2 };
 
 // Holds one of count slots in folder, each a lock file, from construction until destruction. A lock
 // dies with its holder, and so does a waiting run's mark.

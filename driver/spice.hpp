@@ -38,7 +38,7 @@ struct SpiceRun {
 // ngspice in batch mode in one of the machine's run slots. Throws when ngspice fails or its log
 // reports an error.
 SpiceRun run_spice(const Corner& corner, const std::string& folder, const std::string& deck_text,
-                   RunPriority priority = RunPriority::fit);
+                   RunPriority priority = RunPriority::short_run);
 
 // Makes a folder and its parents.
 void make_dirs(const std::string& path);

@@ -44,47 +44,47 @@ void wait_for(const std::function<bool()>& done) {
 }  // namespace
 
 JC_TEST(slot_goes_to_the_higher_priority) {
-    // One slot, held. A probe has waited a second, so it polls at its slowest, when a block run
-    // starts waiting just before the slot is freed; the block run would poll first, and must still
-    // leave the slot to the probe.
+    // One slot, held. A short run has waited a second, so it polls at its slowest, when the word
+    // step's run starts waiting just before the slot is freed; that run would poll first, and must
+    // still leave the slot to the short one.
     const std::string folder = scratch("slots_priority");
     std::atomic<int> order{0};
-    int fit_turn = 0, probe_turn = 0;
-    auto holder = std::make_unique<MachineSlot>(folder, 1, RunPriority::fit);
-    std::thread probe([&] {
-        const MachineSlot slot(folder, 1, RunPriority::probe);
-        probe_turn = ++order;
+    int word_turn = 0, short_turn = 0;
+    auto holder = std::make_unique<MachineSlot>(folder, 1, RunPriority::longest);
+    std::thread short_run([&] {
+        const MachineSlot slot(folder, 1, RunPriority::short_run);
+        short_turn = ++order;
         std::this_thread::sleep_for(std::chrono::milliseconds(50));
     });
-    wait_for([&] { return marks(folder, RunPriority::probe) == 1; });
+    wait_for([&] { return marks(folder, RunPriority::short_run) == 1; });
     std::this_thread::sleep_for(std::chrono::seconds(1));
-    std::thread fit([&] {
-        const MachineSlot slot(folder, 1, RunPriority::fit);
-        fit_turn = ++order;
+    std::thread word_step([&] {
+        const MachineSlot slot(folder, 1, RunPriority::word_step);
+        word_turn = ++order;
     });
-    wait_for([&] { return marks(folder, RunPriority::fit) == 1; });
+    wait_for([&] { return marks(folder, RunPriority::word_step) == 1; });
     holder.reset();
-    fit.join();
-    probe.join();
-    CHECK(probe_turn == 1);
-    CHECK(fit_turn == 2);
-    CHECK(marks(folder, RunPriority::fit) + marks(folder, RunPriority::probe) == 0);
+    word_step.join();
+    short_run.join();
+    CHECK(short_turn == 1);
+    CHECK(word_turn == 2);
+    CHECK(marks(folder, RunPriority::word_step) + marks(folder, RunPriority::short_run) == 0);
 }
 
 JC_TEST(slot_ignores_a_dead_mark) {
-    // a probe's mark that no process holds, as one that died leaves it, must not hold up a block run
+    // a short run's mark that no process holds, as one that died leaves it, must not hold up another run
     const std::string folder = scratch("slots_dead_mark");
     make_dirs(folder + "/waiting");
-    const int file = open((folder + "/waiting/3-1-0").c_str(), O_RDWR | O_CREAT, 0644);
+    const int file = open((folder + "/waiting/2-1-0").c_str(), O_RDWR | O_CREAT, 0644);
     CHECK(file >= 0);
     close(file);
     const auto start = std::chrono::steady_clock::now();
-    { const MachineSlot slot(folder, 1, RunPriority::fit); }
+    { const MachineSlot slot(folder, 1, RunPriority::word_step); }
     CHECK(std::chrono::steady_clock::now() - start < std::chrono::seconds(2));
-    CHECK(marks(folder, RunPriority::probe) == 0);
+    CHECK(marks(folder, RunPriority::short_run) == 0);
 }
 
 JC_TEST(slot_count_must_be_positive) {
     const std::string folder = scratch("slots_none");
-    CHECK_THROWS(MachineSlot(folder, 0, RunPriority::fit), "at least one slot");
+    CHECK_THROWS(MachineSlot(folder, 0, RunPriority::longest), "at least one slot");
 }
