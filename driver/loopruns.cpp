@@ -522,7 +522,7 @@ TransistorResult transistor_run(const Corner& corner, const std::string& folder,
 
 // The reference's first edge is placed on the divider's first edge. The oscillator's start sets that
 // edge whatever the reference does, so one transistor run stopped at it finds it. The reference
-// buffer's delay moves by 5 to 10 ps with the reference's starting phase, and it is read twice from
+// buffer's delay moves by up to 11 ps with the reference's starting phase, and it is read twice from
 // the settling deck, whose buffer and loads are those of the whole loop: for the divider's edge, and
 // for that edge less the first reading. A third reading moves it by about 1 ps either way, the step
 // of the settling deck's edge times, and is not taken.
@@ -664,9 +664,9 @@ void print_cycles(const CycleFigures& figures) {
 }
 
 // Ten reference cycles on transistors alone, with the reference's first edge on the divider's first
-// edge. The modulator's quantization phase then has a mean of some hundred ps early against that
-// edge (about 170 ps at the word of the presets), so the run starts off the loop's lock point and
-// the loop must pull the divider later: vp and the oscillator's frequency fall.
+// edge. The modulator's quantization phase then leaves the divider 150 to 180 ps early on average
+// at the word of the presets, so the run starts off the loop's lock point and the loop must pull the
+// divider later: vp and the oscillator's frequency fall.
 CycleFigures cycle_figures(const Corner& corner, const TransistorResult& tr, const Presets& presets) {
     // count: every divider period against the word the modulator set
     const std::vector<int> counts = periods_per_division(tr.vco, tr.div);

@@ -52,7 +52,7 @@ project's own.
 | `agree_trace` | phase error over 64 cycles after the word step, in % of its peak | at most 10 % | 11.2 | 8.42 | 9.42 | as above |
 | `logic_replay` | co-simulated runs whose pins differ from the RTL replay | 0 | 0 | 0 | 0 | loop bench, every co-simulated run |
 | `transistor_count` | divider periods off the modulator's P | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, schematic |
-| `transistor_correction` | the loop's correction of the divider's 170 ps mean offset has the right sign | 1 | 1 | 1 | 1 | as above |
+| `transistor_correction` | the loop's correction of the divider's 150 to 180 ps mean offset has the right sign | 1 | 1 | 1 | 1 | as above |
 | `power` | power from 1.2 V, output buffer included | at most 50 mW (tt) | 17.4 | – | – | as above |
 | `psrr` | regulator rejection at 1 MHz | at least 30 dB | 42.7 | 36.3 | 47.2 | reg bench, schematic |
 | `reg_vout` | regulator output at 7 mA | 0.95 to 1.05 V | 1.01 | 0.989 | 0.979 | reg bench, schematic |
@@ -121,7 +121,9 @@ met so far has a short note in `doc/failures/`, each attempt at a missed row is 
 `make` takes `CORNER=tt|slow|fast`. The build needs cmake and g++ (Debian packages). ngspice 45 with the
 kit's OSDI models, Icarus Verilog, Verilator and the IHP SG13G2 kit under `$PDK_ROOT` come with the
 machine. `make loop` took 11.7 minutes at tt from a clean clone on an otherwise idle machine of 8 processors,
-the build included; the loop bench itself took 10.6 of them (32 CPU minutes).
+the build included, with the earlier pair of transistor runs; the loop bench itself took 10.6 of them
+(32 CPU minutes). It was not timed again with the one transistor run, whose settling run with the phase
+step still sets its length.
 
 ## Sign-off
 
@@ -134,7 +136,7 @@ specification that is not built yet, and CI prints it. CI (`.ci/run`) builds fro
 ## The loop bench
 
 The whole loop on transistors costs about 10 CPU s per simulated ns (`doc/runs/loop_full_tt.txt`), so a
-2.4 µs run takes five to six hours a corner (`full_run_estimate_minutes` below). At every corner the loop
+2.4 µs run takes four to five hours a corner (`full_run_estimate_minutes` below). At every corner the loop
 bench therefore uses the specification's two-run fallback, and each figure names its run.
 
 1. Two settling runs from the same presets, in parallel: the transistor core (bias, regulator,
@@ -151,7 +153,7 @@ bench therefore uses the specification's two-run fallback, and each figure names
 2. Ten reference cycles of the whole loop on transistors alone, started from the same presets with the
    reference's first edge on the divider's first edge. One transistor run stopped at that edge finds
    it, and short runs of the settling deck, which holds the same reference buffer and loads, give the
-   buffer's delay. The modulator's quantization phase leaves the divider about 170 ps early on
+   buffer's delay. The modulator's quantization phase leaves the divider 150 to 180 ps early on
    average from there, so the run starts off the loop's lock point, and the loop must pull the
    divider later. The run gives `tr_division_errors`, `power_mw` and `tr_correction_ok`, which needs
    vp and the oscillator's frequency to fall and the divider, with its quantization phase removed, to
@@ -167,25 +169,35 @@ bench therefore uses the specification's two-run fallback, and each figure names
 Every co-simulated run writes the DAC code and P at the logic's pins, and an Icarus replay of the same
 RTL from that run's clocks and TDC bits must give the same pins in every cycle (`replay_mismatches`).
 
-CPU minutes of each bench in the last CI run, on one ngspice thread a run. Every ngspice run of a
-command bench (`loop`, `model`) holds one of the machine's run slots, nproc of them, or `JC_JOBS` when
-it is set. CI sets `JC_JOBS` two below nproc on more than four processors, because sign-off runs its
-deck benches (`osc`, `reg`, `bias`, `pump`) beside them.
+Every ngspice run of a command bench (`loop`, `model`) holds one of the machine's run slots, nproc of
+them, or `JC_JOBS` when it is set, on one thread. A waiting run takes a free slot only while no run of
+a higher priority waits: short runs first (the oscillator fits, probes and block runs), because each
+holds up a long run or a whole bench, then the settling run with the phase step and the transistor
+run, the two longest, and the settling run with the word step last. CI sets `JC_JOBS` three below
+nproc on more than four processors, because sign-off runs its deck benches (`osc`, `reg`, `bias`,
+`pump`) beside them and every simulation takes about a third more CPU time when no processor is free.
+
+CPU minutes of each bench in the last CI run on 8 processors:
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` (oscillator fit, two settling runs, ten and four transistor cycles, the model's block fits, replays) | 43.6 | 42.3 | 42.8 |
-| a whole 2.4 µs transistor run, scaled from the transistor cycles (`full_run_estimate_minutes`) | 348 | 312 | 331 |
-| `model` (block fits and the model) | 4.0 | 3.5 | 4.3 |
-| `osc` | 4.4 | 3.8 | 4.8 |
+| `loop` (oscillator fit, two settling runs, the transistor run and its probes, the model's block fits, replays) | 31.0 | 30.0 | 31.9 |
+| a whole 2.4 µs transistor run, scaled from the transistor run (`full_run_estimate_minutes`) | 267 | 247 | 274 |
+| `model` (block fits and the model) | 4.2 | 3.8 | 4.2 |
+| `osc` | 4.3 | 3.8 | 4.5 |
 | `logic`, `reg`, `bias`, `pump` | under 0.5 each | | |
-| faults: `ripple_cap_side` reruns `model` at each corner | 12.2 in all | | |
+| faults: `ripple_cap_side` reruns `model` at each corner | 3.4 | 3.5 | 3.9 |
 
-The last CI run on a clean clone printed 170 CPU minutes (`CI CPU minutes`) for the whole `.ci/run`
-and took 31 minutes of wall time on 8 cores, over the 150 CPU minutes and 30 minutes that CI aims at.
-The run before it, on the same tree but for documents, printed 136 CPU minutes and 24 minutes, with
-the loop bench at 33.7, 35.1 and 33.9 CPU minutes. The machine itself had slowed between the two: a
-fixed 0.3 µs settling run alone took 111 CPU seconds after the last run against 86 four hours
-earlier. A run with every processor busy (`JC_JOBS` at nproc) printed 154 on the faster machine,
-because each simulation costs 25 to 45 % more CPU time when no processor is left free. On a 2-core
-machine the same work would take about 75 minutes.
+CI's cost, measured on clean clones with an empty HOME on this kind of machine (`doc/attempts.md`
+has every run):
+
+| processors | `CI wall minutes` | `CI CPU minutes` | limit |
+|---|---|---|---|
+| 8 | 27 | 133 | 30 minutes and 150 CPU minutes |
+| 2 (`taskset -c 0,1 bash .ci/run`) | 71 | 131 | 90 minutes |
+
+CPU time is not a fixed price here. The tree with two transistor runs a corner printed 136 CPU minutes
+in 24 minutes on an idle machine, and 267 in 56 minutes on a busier day with every processor busy,
+where the loop bench alone took 72 CPU minutes at tt; on two processors that day it took 114 minutes.
+Most of the loop bench is the two settling runs (about 18 CPU minutes a corner) and the ten transistor
+cycles (about 9), which the rows need as they are.

@@ -271,17 +271,32 @@ With the buffer as drawn, the first row's model reads 2.69 dB of peaking at slow
 
 ## CI cost
 
-CI aims at 150 CPU minutes for `.ci/run` as a whole (`CI CPU minutes`, user and system time of every
-process it waited for).
+CI aims at 150 CPU minutes and 30 minutes for `.ci/run` as a whole on 8 processors (`CI CPU minutes`,
+user and system time of every process it waited for, and `CI wall minutes`), and at 90 minutes on two
+(`taskset -c 0,1 bash .ci/run`, so that nproc reads 2).
 
-| attempt | run | CPU minutes | wall minutes on 8 cores |
-|---|---|---|---|
-| first loop: one settling run, transistor cycles, the `integ` bench | CI run | 169 | 45 |
-| parallel runs, `integ` folded into three settling runs, two transistor runs of eleven cycles | CI run on a clean clone | 201 | 27 |
-| two settling runs, ten and four transistor cycles, the oscillator fit in two rounds, nproc run slots for the whole machine, the `osc` bench's window halved | CI run on a clean clone, with other work on the machine; it stopped at a fault run that hung the logic bench for its 10-minute time-out | about 170 by the benches' own figures (loop bench 43, 41.7, 41.4) | 38 |
-| the same tree | CI run on a clean clone, the machine otherwise idle | 150.3 (loop bench 35.8, 36.0, 35.7) | 25 |
-| the same, with longer bench time-outs | CI run on a clean clone, the machine otherwise idle | 143.8 (loop bench 35.9, 32.1, 36.4) | 24 |
-| the same, documents only changed | CI run on a clean clone, the machine otherwise idle | 152 | 23 |
-| the `osc` bench's window 1.5 to 2.7 ns (3.6 CPU minutes at tt alone) | CI run on a clean clone, the machine otherwise idle | 154 (loop bench 39.6, 36.8, 35.3; `osc` 4.9, 4.2, 5.3) | 25 |
-| the same, with the command benches' run slots two below nproc | CI run on a clean clone, the machine otherwise idle | 136 (loop bench 33.7, 35.1, 33.9; `osc` 3.6, 3.0, 3.8) | 24 |
-| the same tree, documents only changed | CI run on a clean clone, the machine otherwise idle but slower: a fixed 0.3 us settling run took 111 CPU s against 86 s earlier | 170 (loop bench 43.6, 42.3, 42.8; `osc` 4.4, 3.8, 4.8) | 31 |
+| attempt | run | processors | CPU minutes | wall minutes |
+|---|---|---|---|---|
+| first loop: one settling run, transistor cycles, the `integ` bench | CI run | 8 | 169 | 45 |
+| parallel runs, `integ` folded into three settling runs, two transistor runs of eleven cycles | CI run on a clean clone | 8 | 201 | 27 |
+| two settling runs, ten and four transistor cycles, the oscillator fit in two rounds, nproc run slots for the whole machine, the `osc` bench's window halved | CI run on a clean clone, with other work on the machine; it stopped at a fault run that hung the logic bench for its 10-minute time-out | 8 | about 170 by the benches' own figures (loop bench 43, 41.7, 41.4) | 38 |
+| the same tree | CI run on a clean clone, the machine otherwise idle | 8 | 150.3 (loop bench 35.8, 36.0, 35.7) | 25 |
+| the same, with longer bench time-outs | CI run on a clean clone, the machine otherwise idle | 8 | 143.8 (loop bench 35.9, 32.1, 36.4) | 24 |
+| the same, documents only changed | CI run on a clean clone, the machine otherwise idle | 8 | 152 | 23 |
+| the `osc` bench's window 1.5 to 2.7 ns (3.6 CPU minutes at tt alone) | CI run on a clean clone, the machine otherwise idle | 8 | 154 (loop bench 39.6, 36.8, 35.3; `osc` 4.9, 4.2, 5.3) | 25 |
+| the same, with the command benches' run slots two below nproc | CI run on a clean clone, the machine otherwise idle | 8 | 136 (loop bench 33.7, 35.1, 33.9; `osc` 3.6, 3.0, 3.8) | 24 |
+| the same tree, documents only changed | CI run on a clean clone, the machine otherwise idle but slower: a fixed 0.3 us settling run took 111 CPU s against 86 s earlier | 8 | 170 (loop bench 43.6, 42.3, 42.8; `osc` 4.4, 3.8, 4.8) | 31 |
+| the same tree | CI run on a clean clone with an empty HOME, every processor busy, on a slower day | 8 | 267 (loop bench 72, 64, 73) | 56 |
+| the same tree | the same, with `taskset -c 0,1` | 2 | 204 (loop bench 52, 53, 50) | 114 |
+| the same tree, again on two processors | not finished: ended after 50 minutes, with the loop benches at tt and slow half done, to free the machine; `apt-get update` had held the first 8 minutes (`doc/failures/ci-package-lists.md`) | 2 | – | – |
+| one ten-cycle transistor run started off the lock point in place of the aligned and late pair (its first divider edge from a run stopped at that edge, the buffer's delay from settling-deck runs); run slots by priority, probes first and block runs last; package lists fetched only when a package is missing | CI run on a clean clone with an empty HOME | 8 | 152 (loop bench 33.4, 31.8, 39.4; `model` 5.1, 4.3, 5.1; `osc` 5.0, 4.3, 5.3) | 30 |
+| the same, with short runs first, the word step's run last, and the command benches' run slots three below nproc | CI run on a clean clone with an empty HOME | 8 | 133 (loop bench 31.0, 30.0, 31.9; `model` 4.2, 3.8, 4.2; `osc` 4.3, 3.8, 4.5) | 27 |
+| the same tree | the same, with `taskset -c 0,1` | 2 | 131 (loop bench 30.4, 29.8, 35.3; `model` 3.8, 2.6, 3.6; `osc` 3.3, 2.9, 4.1) | 71 |
+
+Both runs end SIGNOFF OPEN with the same failing rows as before, every one in `signoff/pending`, and
+both faults caught. The settling runs are unchanged to the printed digit, and the transistor run gives
+`transistor_count` 0 and `transistor_correction` 1 at every corner (divider 180, 148 and 172 ps early
+on average at tt, slow and fast; vp down 22.8, 16.5 and 23.3 mV; the oscillator down 3.3, 5.4 and
+4.6 MHz; the divider 36, 45 and 92 ps later against the source). On two processors sign-off runs two
+benches at a time, so the loop bench at fast starts only when those at tt and slow have ended, 31
+minutes into sign-off, and runs for the 24 minutes after that.

@@ -62,7 +62,7 @@ From the CI run named in the README. Jitter and the logic's flow are not built y
 | `agree_trace` | phase error over 64 cycles after the word step, in % of its peak | at most 10 % | 11.2 | 8.42 | 9.42 | as above |
 | `logic_replay` | co-simulated runs whose pins differ from the RTL replay | 0 | 0 | 0 | 0 | loop bench, every co-simulated run |
 | `transistor_count` | divider periods off the modulator's P | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, schematic |
-| `transistor_correction` | the loop's correction of the divider's 170 ps mean offset has the right sign | 1 | 1 | 1 | 1 | as above |
+| `transistor_correction` | the loop's correction of the divider's 150 to 180 ps mean offset has the right sign | 1 | 1 | 1 | 1 | as above |
 | `power` | power from 1.2 V, output buffer included | at most 50 mW (tt) | 17.4 | – | – | as above |
 | `psrr` | regulator rejection at 1 MHz | at least 30 dB | 42.7 | 36.3 | 47.2 | reg bench, schematic |
 | `reg_vout` | regulator output at 7 mA | 0.95 to 1.05 V | 1.01 | 0.989 | 0.979 | reg bench, schematic |
