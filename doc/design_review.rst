@@ -152,11 +152,14 @@ belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet
      - major
      - A bench's independent ngspice runs go in parallel, one folder and one thread each, and every run
        holds one of nproc slots of the machine, so the benches and corners that sign-off starts together
-       never oversubscribe it. The word step without feed-forward rides in the loop bench's settling
-       runs, so the ``integ`` bench is gone. The loop bench carries two settling runs, ten and four
-       transistor cycles and its oscillator fit in two rounds, and the ``osc`` bench reads each point
-       over 1.5 to 3.2 ns. The model's fault is aimed at the short ``model`` bench.
-     - The CPU table in the README, from the CI run.
+       never oversubscribe it. Short runs take a free slot first, then the two longest runs, then the
+       word step's run. The word step without feed-forward rides in the loop bench's settling runs, so
+       the ``integ`` bench is gone. The loop bench carries two settling runs, one ten-cycle transistor
+       run started off the lock point, whose first divider edge comes from a run stopped at that edge,
+       and its oscillator fit in two rounds, and the ``osc`` bench reads each point over 1.5 to 3.2 ns.
+       The model's fault is aimed at the short ``model`` bench.
+     - The CPU table and the cost table in the README, from clean-clone CI runs on 8 processors (27
+       minutes, 133 CPU minutes) and on two (71 minutes).
    * - R13
      - The cold start with one band retry came to 21.5 µs by cycle counts, and the K_fine preload from a
        nominal 1.4 MHz/LSB landed 27 to 46 MHz off on the designed curve.
