@@ -194,6 +194,7 @@ has every run):
 | processors | `CI wall minutes` | `CI CPU minutes` | limit |
 |---|---|---|---|
 | 8 | 27 | 133 | 30 minutes and 150 CPU minutes |
+| 8, the same tree with documents changed, a second run | 29 | 141 | as above |
 | 2 (`taskset -c 0,1 bash .ci/run`) | 71 | 131 | 90 minutes |
 
 CPU time is not a fixed price here. The tree with two transistor runs a corner printed 136 CPU minutes

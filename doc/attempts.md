@@ -292,6 +292,7 @@ user and system time of every process it waited for, and `CI wall minutes`), and
 | one ten-cycle transistor run started off the lock point in place of the aligned and late pair (its first divider edge from a run stopped at that edge, the buffer's delay from settling-deck runs); run slots by priority, probes first and block runs last; package lists fetched only when a package is missing | CI run on a clean clone with an empty HOME | 8 | 152 (loop bench 33.4, 31.8, 39.4; `model` 5.1, 4.3, 5.1; `osc` 5.0, 4.3, 5.3) | 30 |
 | the same, with short runs first, the word step's run last, and the command benches' run slots three below nproc | CI run on a clean clone with an empty HOME | 8 | 133 (loop bench 31.0, 30.0, 31.9; `model` 4.2, 3.8, 4.2; `osc` 4.3, 3.8, 4.5) | 27 |
 | the same tree | the same, with `taskset -c 0,1` | 2 | 131 (loop bench 30.4, 29.8, 35.3; `model` 3.8, 2.6, 3.6; `osc` 3.3, 2.9, 4.1) | 71 |
+| the same, documents only changed | CI run on a clean clone with an empty HOME | 8 | 141 | 29 |
 
 Both runs end SIGNOFF OPEN with the same failing rows as before, every one in `signoff/pending`, and
 both faults caught. The settling runs are unchanged to the printed digit, and the transistor run gives
