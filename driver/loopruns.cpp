@@ -755,7 +755,11 @@ LinearOscillator linear_oscillator(const OscFit& fit) {
 // at slow still drifts by 17 ps at 0.6 us, so its steps come 360 cycles later, where it has settled.
 constexpr double model_lead = 360 * t_ref;
 
-std::string scenario_text(const Presets& presets, const std::string& kind, double step) {
+double model_step_time(const std::string& kind) {
+    return (kind == "phase_step" ? step_cycle - 1.5 : word_write_edge - 0.5) * t_ref + model_lead;
+}
+
+std::string scenario_text(const Presets& presets, const std::string& kind, double step, int cycles) {
     std::ostringstream text;
     text << "# the settling run's presets and step\n";
     text << "kind = " << kind << "\nstep = " << fmt(step, 8) << "\n";
@@ -764,25 +768,27 @@ std::string scenario_text(const Presets& presets, const std::string& kind, doubl
     text << "band = " << presets.band << "\ncode = " << fmt(presets.code, 10) << "\nicp = " << presets.icp
          << "\nm = " << presets.mantissa << "\ng = " << presets.shift << "\nword = " << word_start
          << "\nknom = " << presets.knom << "\n";
-    const double t_step = (kind == "phase_step" ? step_cycle - 1.5 : word_write_edge - 0.5) * t_ref + model_lead;
-    text << "t_step = " << fmt(t_step, 12) << "\ncycles = " << trace_cycles << "\n";
+    text << "t_step = " << fmt(model_step_time(kind), 12) << "\ncycles = " << cycles << "\n";
     return text.str();
 }
 
 struct ModelTraces {
     Trace phase;
     Trace word;
+    DividerPeriods phase_periods;  // the whole phase step run
 };
 
-ModelTraces model_traces(const Corner& corner, const std::string& folder, const OscFit& fit, const Presets& presets) {
+// The phase step's model run goes on as long after the step as the settling run, for its wander.
+ModelTraces model_traces(const Corner& corner, const std::string& folder, const OscFit& fit, const Presets& presets,
+                         double after_phase_step) {
     const std::string params = folder + "/params.txt";
     loop_model_params(corner, folder, linear_oscillator(fit), params);
     const std::string model = corner.root + "/build/bin/jcmodel";
     if (access(model.c_str(), X_OK) != 0) throw std::runtime_error(model + " is not built");
-    auto trace = [&](const std::string& kind, double step) {
+    auto trace = [&](const std::string& kind, double step, int cycles) {
         const std::string scenario = folder + "/" + kind + ".scenario";
         const std::string out = folder + "/" + kind + ".trace";
-        write_text(scenario, scenario_text(presets, kind, step));
+        write_text(scenario, scenario_text(presets, kind, step, cycles));
         const std::string command = "'" + model + "' '" + params + "' --trace '" + scenario + "' '" + out + "' 2> '" +
                                     folder + "/" + kind + ".log'";
         if (std::system(command.c_str()) != 0)
@@ -790,8 +796,10 @@ ModelTraces model_traces(const Corner& corner, const std::string& folder, const 
         return read_trace(out);
     };
     ModelTraces traces;
-    traces.phase = trace("phase_step", phase_step);
-    traces.word = trace("word_step", 5e6);
+    const int phase_cycles = std::max(trace_cycles, static_cast<int>(std::ceil(after_phase_step / t_ref)) + 2);
+    traces.phase = trace("phase_step", phase_step, phase_cycles);
+    traces.phase_periods = read_divider_periods(folder + "/phase_step.trace.periods");
+    traces.word = trace("word_step", 5e6, trace_cycles);
     return traces;
 }
 
@@ -849,7 +857,7 @@ int loop_bench(const Corner& corner) {
         note("loop bench at " + corner.name + ": transistor run done after " + minutes(clock.seconds()) + " minutes");
     };
     auto model_chain = [&] {
-        model = model_traces(corner, dir + "/model", fit, presets);
+        model = model_traces(corner, dir + "/model", fit, presets, set.phase.tstop - set.phase.tphase);
         note("loop bench at " + corner.name + ": model traces done after " + minutes(clock.seconds()) + " minutes");
     };
     run_parallel({settle_chain, transistor_chain, model_chain});
@@ -893,6 +901,18 @@ int loop_bench(const Corner& corner) {
     const Wander wander = frequency_wander(phase_run.div, phase_run.counts, phase_run.divisions, f_ref,
                                            t_wander - 1e-6, t_wander, 100e-9);
 
+    // the model's wander over the same stretch after its own step, ending on its last divider edge there
+    const DividerPeriods& periods = model.phase_periods;
+    const double model_end = model_step_time("phase_step") + (t_wander - set.phase.tphase);
+    const auto after = std::upper_bound(periods.edges.begin(), periods.edges.end(), model_end);
+    if (after == periods.edges.begin()) throw std::runtime_error("the model's phase step run has no divider edge");
+    const double t_model_wander = *(after - 1);
+    const Wander model_wander = frequency_wander(periods.edges, periods.counts, periods.divisions, f_ref,
+                                                 t_model_wander - 1e-6, t_model_wander, 100e-9);
+    note("in-lock wander over the last 1 us: settling run " + fmt(wander.peak_hz / 1e3, 4) + " kHz peak, " +
+         fmt(wander.rms_hz / 1e3, 4) + " kHz rms; model " + fmt(model_wander.peak_hz / 1e3, 4) + " kHz peak, " +
+         fmt(model_wander.rms_hz / 1e3, 4) + " kHz rms");
+
     note("settling runs: freq_error_khz, phase_drift_ps, static_offset_ps, lock_wander_khz and agree_phase_pct from "
          "the phase step's run, int_share_pct, agree_freq_pct and agree_trace_pct from the word step's; "
          "transistor runs: power_mw and tr_*");
@@ -900,6 +920,8 @@ int loop_bench(const Corner& corner) {
     print_figure("phase_drift_ps", lock.phase_drift_ps);
     print_figure("static_offset_ps", lock.static_offset * 1e12);
     print_figure("lock_wander_khz", wander.peak_hz / 1e3);
+    print_figure("model_wander_khz", model_wander.peak_hz / 1e3);
+    print_figure("agree_wander_pct", wander_agreement_pct(model_wander.peak_hz, wander.peak_hz));
     print_figure("int_share_pct", 100.0 * (vfine_after - vfine_before) * fit.k_fine / 5e6);
     print_figure("prop_share_pct", 100.0 * (vp_after - vp_before) * fit.k_prop / 5e6);
     print_figure("agree_phase_pct", agree_phase_step.percent);

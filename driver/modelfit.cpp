@@ -55,6 +55,8 @@ constexpr double tdc_t0 = 1e-9;
 const std::vector<double> staircase_mv{-4, -3, -2, -1, 0, 1, 2, 3, 4, 4, 3, 2, 1, 0, -1, -2, -3, -4};
 
 constexpr double dac_step_time = 5.025e-9;
+constexpr std::size_t dac_codes = 256;
+constexpr double levels_tolerance = 20e-6;  // V
 constexpr double start_enable = 100e-9;
 constexpr double vco_enable = 1e-9;
 
@@ -108,6 +110,7 @@ struct Fits {
     double tdc_up = 0.0, tdc_dn = 0.0, tdc_qfb = 0.0, tdc_cint = 0.0, tdc_offset = 0.0, tdc_hysteresis = 0.0;
     RcFit rc;
     TwoPoles dac;
+    std::vector<double> dac_levels;  // static vfine at codes 0 to 255
     double div_delay = 0.0;
     StartRun start;
     double vco_start = 0.0;
@@ -416,6 +419,35 @@ TwoPoles dac_run(const Corner& corner, const std::string& folder, const Levels& 
     return poles;
 }
 
+// ---- DAC static levels ----
+
+// Every code's static vfine, from a DC sweep of the ladder on its own reference with the fine
+// varactor's leakage as its load.
+std::vector<double> dac_levels_run(const Corner& corner, const std::string& folder) {
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_levels.sp", {}), "DAC levels");
+    const RawPlot raw = read_raw(run.folder + "/levels.raw");
+    const auto& codes = raw.scale();
+    const auto& vfine = raw.get("v(vfine)");
+    need(codes.size() == dac_codes, "DAC levels", std::to_string(codes.size()) + " codes swept, 256 are needed");
+    for (std::size_t code = 0; code < codes.size(); ++code)
+        need(std::abs(codes[code] - static_cast<double>(code)) < 1e-6, "DAC levels", "the sweep's codes are not 0 to 255");
+    for (std::size_t code = 1; code < vfine.size(); ++code)
+        need(vfine[code] > vfine[code - 1], "DAC levels",
+             "vfine falls from code " + std::to_string(code - 1) + " to " + std::to_string(code));
+    need(vfine.front() >= 0.0 && vfine.back() < corner.vdd, "DAC levels", "vfine leaves 0 V to vdd");
+    return vfine;
+}
+
+// The sweep and the operating point see the same ladder, reference and varactor, so they must agree
+// at the oscillator's codes, which the oscillator's curve in volts was measured at.
+void check_levels(const Levels& levels, const std::vector<double>& dac_levels) {
+    for (int code : osc_codes) {
+        const double miss = dac_levels.at(static_cast<std::size_t>(code)) - levels.vfine_at.at(code);
+        need(std::abs(miss) < levels_tolerance, "DAC levels",
+             "code " + std::to_string(code) + " reads " + fmt(miss * 1e6, 3) + " uV off the operating point's level");
+    }
+}
+
 double div_run(const Corner& corner, const std::string& folder, const Levels& levels) {
     const std::map<std::string, std::string> keys{{"VREG", fmt(levels.vreg, 8)}, {"IB_CML", fmt(levels.ib_cml, 8)},
                                                   {"AMPLITUDE", "0.42"}, {"FREQ", "4.3e9"}, {"TSTOP", "11.5n"}};
@@ -549,7 +581,9 @@ void fit_tdc(Fits& fits, const TdcRun& tdc) {
 
 // every fit but the oscillator's and the divider's
 void fit_blocks(Fits& fits, const PumpRun& pump_high, const PumpRun& pump_low, const TdcRun& tdc, const RcFit& rc,
-                const TwoPoles& dac, const StartRun& start, double vco_start) {
+                const TwoPoles& dac, const std::vector<double>& dac_levels, const StartRun& start, double vco_start) {
+    check_levels(fits.levels, dac_levels);
+    fits.dac_levels = dac_levels;
     fit_pumps(fits, pump_high, pump_low);
     fit_tdc(fits, tdc);
     fits.rc = rc;
@@ -599,6 +633,7 @@ std::string params_text(const Corner& corner, const Fits& fits, const std::strin
     out << "\n# DAC into the fine varactor\n";
     out << "dac_pole1 = " << fmt(fits.dac.f_low, 6) << "\n";
     out << "dac_pole2 = " << fmt(fits.dac.f_high, 6) << "\n";
+    out << "dac_levels = " << joined(fits.dac_levels) << "\n";
     out << "\n# divider and start-up\n";
     out << "div_delay = " << fmt(fits.div_delay, 6) << "\n";
     out << "bias_start = " << fmt(fits.start.bias, 6) << "\n";
@@ -693,6 +728,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     StartRun start;
     RcFit rc;
     TwoPoles dac;
+    std::vector<double> dac_levels;
     double vco_start = 0.0;
     std::vector<std::function<void()>> tasks;
     tasks.push_back([&] { vco_start = vco_start_run(corner, folder + "/vco_start", levels); });
@@ -701,6 +737,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     tasks.push_back([&] { pump_low = pump_run(corner, folder + "/pump_low", levels, levels.vcm - vint_step); });
     tasks.push_back([&] { start = start_run(corner, folder + "/start"); });
     tasks.push_back([&] { dac = dac_run(corner, folder + "/dac", levels); });
+    tasks.push_back([&] { dac_levels = dac_levels_run(corner, folder + "/levels"); });
     tasks.push_back([&] { rc = rc_run(corner, folder + "/rc", levels); });
     run_jobs(tasks, job_slots());
 
@@ -725,7 +762,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     fits.levels.vcm = oscillator.vcm;
     fits.div_delay = oscillator.div_delay;
 
-    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, start, vco_start);
+    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, start, vco_start);
     write_text(path, params_text(corner, fits,
                                  "fitted by the loop bench to block runs on schematics, with the settling runs' "
                                  "linear oscillator and divider"));
@@ -750,6 +787,7 @@ int model_bench() {
     StartRun start;
     RcFit rc;
     TwoPoles dac;
+    std::vector<double> dac_levels;
 
     // longest runs first, so that the pool ends evenly
     tasks.push_back([&] { div_delay = div_run(corner, dir + "/div", levels); });
@@ -771,6 +809,7 @@ int model_bench() {
         });
     tasks.push_back([&] { start = start_run(corner, dir + "/start"); });
     tasks.push_back([&] { dac = dac_run(corner, dir + "/dac", levels); });
+    tasks.push_back([&] { dac_levels = dac_levels_run(corner, dir + "/levels"); });
     tasks.push_back([&] { rc = rc_run(corner, dir + "/rc", levels); });
     std::size_t run_count = tasks.size() + 1;
     run_jobs(tasks, slots);
@@ -799,7 +838,7 @@ int model_bench() {
     run_jobs(tasks, slots);
 
     fit_oscillator_table(fits, table, full, kprop_low, kprop_high, push_low, push_high);
-    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, start, vco_start);
+    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, start, vco_start);
     fits.div_delay = div_delay;
 
     const std::string params = corner.dir + "/params.txt";

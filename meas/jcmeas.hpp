@@ -118,6 +118,20 @@ Wander frequency_wander(const std::vector<double>& div_edges, const std::vector<
                         const std::vector<double>& divisions, double f_ref, double t_begin,
                         double t_end, double window = 100e-9);
 
+// Divider periods as the model writes them beside a trace, one a line: t_start_s t_end_s count
+// division, after comment lines starting with '#'. Throws on a missing file, a garbled or short
+// line, or periods that do not follow each other.
+struct DividerPeriods {
+    std::vector<double> edges;      // period starts, and the last period's end
+    std::vector<int> counts;
+    std::vector<double> divisions;
+};
+DividerPeriods read_divider_periods(const std::string& path);
+
+// The model's in-lock wander against a run's, in % of the allowance: 25 % of the run's figure or
+// 20 kHz, whichever is larger. 100 % is the edge of the allowance.
+double wander_agreement_pct(double model_hz, double run_hz);
+
 // oscillator tuning
 
 struct TuningPoint {

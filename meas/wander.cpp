@@ -3,6 +3,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -75,6 +77,42 @@ Wander frequency_wander(const std::vector<double>& div_edges, const std::vector<
     if (windows == 0) throw std::runtime_error("frequency_wander: no whole window in the interval");
     result.rms_hz = std::sqrt(square_sum / static_cast<double>(windows));
     return result;
+}
+
+DividerPeriods read_divider_periods(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(path + ": cannot open the divider periods");
+    DividerPeriods periods;
+    std::string text;
+    int number = 0;
+    while (std::getline(in, text)) {
+        ++number;
+        if (text.empty() || text[0] == '#') continue;
+        const std::string where = path + ":" + std::to_string(number) + ": ";
+        std::istringstream words(text);
+        double t_start = 0.0, t_end = 0.0, division = 0.0;
+        int count = 0;
+        std::string extra;
+        if (!(words >> t_start >> t_end >> count >> division) || (words >> extra))
+            throw std::runtime_error(where + "expected 't_start t_end count division', got '" + text + "'");
+        if (!std::isfinite(t_start) || !std::isfinite(t_end) || !(t_end > t_start))
+            throw std::runtime_error(where + "the period does not end after it starts");
+        if (!periods.edges.empty() && std::abs(t_start - periods.edges.back()) > 1e-15)
+            throw std::runtime_error(where + "the period does not start where the one before ended");
+        if (periods.edges.empty()) periods.edges.push_back(t_start);
+        periods.edges.push_back(t_end);
+        periods.counts.push_back(count);
+        periods.divisions.push_back(division);
+    }
+    if (periods.counts.empty()) throw std::runtime_error(path + ": no divider period");
+    return periods;
+}
+
+double wander_agreement_pct(double model_hz, double run_hz) {
+    if (!std::isfinite(model_hz) || !std::isfinite(run_hz) || model_hz < 0.0 || run_hz < 0.0)
+        throw std::runtime_error("wander_agreement_pct: the wanders must be finite and not negative");
+    const double allowance = std::max(0.25 * run_hz, 20e3);
+    return 100.0 * std::abs(model_hz - run_hz) / allowance;
 }
 
 }  // namespace jc

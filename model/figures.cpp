@@ -174,7 +174,8 @@ double code_per_hz(const Params& params, const Presets& presets) {
 
 }  // namespace
 
-std::vector<TracePoint> run_trace(const Params& params, const TraceScenario& scenario) {
+std::vector<TracePoint> run_trace(const Params& params, const TraceScenario& scenario,
+                                  std::vector<DividerPeriod>* periods) {
     Loop loop(params, scenario.presets);
     const double period = loop.reference_period();
     if (scenario.kind == "phase_step") {
@@ -191,6 +192,7 @@ std::vector<TracePoint> run_trace(const Params& params, const TraceScenario& sce
         loop.write(scenario.t_step, reg::word_hi, (word >> 16 & 0x1f) | (scenario.feedforward ? 0x8000u : 0u));
     }
     loop.run_until(scenario.t_step + (scenario.cycles + 2) * period);
+    if (periods) *periods = loop.periods();
 
     const auto& records = loop.records();
     std::size_t first = 0;
@@ -226,6 +228,16 @@ void write_trace(std::ostream& out, const TraceScenario& scenario, const std::st
     for (const TracePoint& point : points) {
         std::snprintf(line, sizeof line, "%d %.6e %.4e %.4e\n", point.cycle, point.t_ref, point.phase_error,
                       point.freq_error);
+        out << line;
+    }
+}
+
+void write_periods(std::ostream& out, const std::string& corner, const std::vector<DividerPeriod>& periods) {
+    char line[120];
+    out << "# divider periods | model at " << corner << "\n# t_start_s t_end_s count division\n";
+    for (const DividerPeriod& divider : periods) {
+        std::snprintf(line, sizeof line, "%.9e %.9e %d %.9f\n", divider.t_start, divider.t_end, divider.count,
+                      divider.division);
         out << line;
     }
 }

@@ -58,7 +58,11 @@ struct TracePoint {
     double phase_error;
     double freq_error;
 };
-std::vector<TracePoint> run_trace(const Params& params, const TraceScenario& scenario);
+// The run's divider periods, from its start to its end, go to periods when it is given.
+std::vector<TracePoint> run_trace(const Params& params, const TraceScenario& scenario,
+                                  std::vector<DividerPeriod>* periods = nullptr);
+// one line a period: t_start_s t_end_s count division
+void write_periods(std::ostream& out, const std::string& corner, const std::vector<DividerPeriod>& periods);
 void write_trace(std::ostream& out, const TraceScenario& scenario, const std::string& corner,
                  const std::vector<TracePoint>& points);
 

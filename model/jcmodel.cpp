@@ -310,11 +310,19 @@ double chirp_rms(const Params& params, const ColdRun& run) {
 int trace_mode(const Params& params, const std::string& scenario_path, const std::string& out_path) {
     const TraceScenario scenario = read_trace_scenario(scenario_path, params);
     const std::clock_t start = std::clock();
-    const auto points = run_trace(params, scenario);
+    std::vector<DividerPeriod> periods;
+    const auto points = run_trace(params, scenario, &periods);
     std::ofstream out(out_path);
     if (!out) throw std::runtime_error(out_path + ": cannot write the trace");
     write_trace(out, scenario, params.corner, points);
     if (!out) throw std::runtime_error(out_path + ": write failed");
+
+    // the divider periods beside the trace, for the wander in lock
+    const std::string periods_path = out_path + ".periods";
+    std::ofstream periods_out(periods_path);
+    if (!periods_out) throw std::runtime_error(periods_path + ": cannot write the divider periods");
+    write_periods(periods_out, params.corner, periods);
+    if (!periods_out) throw std::runtime_error(periods_path + ": write failed");
     std::fprintf(stderr, "trace of %zu cycles in %.2f CPU s\n", points.size(),
                  double(std::clock() - start) / CLOCKS_PER_SEC);
     return 0;

@@ -76,12 +76,12 @@ Scenario& Scenario::run_until(double t) {
 namespace {
 
 struct Tuning {
-    Curve code_level;            // DAC code to static vfine
+    Curve code_level;            // DAC code to static vfine, through the ladder's levels
     std::vector<Curve> bands;    // vfine to frequency, per band
     double kprop = 0.0;
     double kprop_frequency = 0.0;
 
-    explicit Tuning(const Params& params) : code_level(params.osc_codes, params.osc_vfine) {
+    explicit Tuning(const Params& params) : code_level(dac_code_axis(), params.dac_levels) {
         for (const auto& table : params.osc_band) bands.emplace_back(params.osc_vfine, table);
         kprop = params.osc_kprop;
         kprop_frequency = bands.at(static_cast<std::size_t>(params.osc_kprop_band)).value(code_level.value(128.0));

@@ -79,7 +79,7 @@ private:
             std::set<std::string> names{"corner", "f_ref", "vdd", "osc_codes", "osc_vfine", "osc_kprop",
                                         "osc_kprop_band", "osc_kpush", "vreg", "vcm", "pump_up", "pump_dn",
                                         "pfd_reset", "pfd_delay", "tdc_up", "tdc_dn", "tdc_cint", "tdc_qfb",
-                                        "tdc_offset", "rp", "cp", "rr", "cr", "dac_pole1", "dac_pole2",
+                                        "tdc_offset", "rp", "cp", "rr", "cr", "dac_pole1", "dac_pole2", "dac_levels",
                                         "div_delay", "bias_start", "ldo_start", "vco_start"};
             for (int band = 0; band < band_count; ++band) names.insert("osc_band_" + std::to_string(band));
             return names;
@@ -92,6 +92,12 @@ private:
 };
 
 }  // namespace
+
+std::vector<double> dac_code_axis() {
+    std::vector<double> codes(dac_codes);
+    for (std::size_t code = 0; code < dac_codes; ++code) codes[code] = static_cast<double>(code);
+    return codes;
+}
 
 Params parse_params(std::istream& in, const std::string& source) {
     Reader reader(source);
@@ -169,6 +175,12 @@ Params parse_params(std::istream& in, const std::string& source) {
     params.cr = reader.positive("cr");
     params.dac_pole1 = reader.positive("dac_pole1");
     params.dac_pole2 = reader.positive("dac_pole2");
+    params.dac_levels = reader.numbers("dac_levels", dac_codes);
+    for (std::size_t code = 1; code < dac_codes; ++code)
+        if (!(params.dac_levels[code] > params.dac_levels[code - 1]))
+            reader.fail(reader.line("dac_levels").number,
+                        "'dac_levels' must rise with the code, and falls from " + std::to_string(code - 1) + " to " +
+                            std::to_string(code));
 
     params.div_delay = reader.non_negative("div_delay");
     params.bias_start = reader.non_negative("bias_start");

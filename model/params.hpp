@@ -8,6 +8,7 @@
 namespace jc::model {
 
 constexpr int band_count = 16;
+constexpr std::size_t dac_codes = 256;
 
 struct Params {
     std::string corner;
@@ -46,6 +47,7 @@ struct Params {
     // DAC poles, Hz
     double dac_pole1 = 0.0;
     double dac_pole2 = 0.0;
+    std::vector<double> dac_levels;  // static vfine at each code, V
 
     // divider and start-up
     double div_delay = 0.0;
@@ -56,6 +58,9 @@ struct Params {
 
 // Both throw std::runtime_error naming the source and line on an unknown, repeated or missing key,
 // a value that is not a number, or a wrong count of values.
+// the codes 0 to 255 as the abscissa of dac_levels
+std::vector<double> dac_code_axis();
+
 Params parse_params(std::istream& in, const std::string& source);
 Params read_params(const std::string& path);
 

@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <functional>
+#include <string>
 #include <vector>
 
 namespace {
@@ -133,4 +134,31 @@ JC_TEST(wander_bad_input) {
     garbled[170] = std::nan("");
     CHECK_THROWS(jc::frequency_wander(garbled, run.counts, run.divisions, f_ref, 1e-6, 2e-6), "non-finite");
     CHECK_THROWS(jc::frequency_wander(run.edges, run.counts, run.divisions, 0.0, 1e-6, 2e-6), "reference");
+}
+
+JC_TEST(divider_periods_read) {
+    const jc::DividerPeriods periods = jc::read_divider_periods(std::string(JC_CASES_DIR) + "/periods_good.txt");
+    CHECK(periods.counts.size() == 3 && periods.edges.size() == 4);
+    CHECK(periods.counts[1] == 28);
+    CHECK_NEAR(periods.edges.back(), 1.02e-6, 1e-15);
+    CHECK_NEAR(periods.divisions[0], 28.666672, 1e-9);
+}
+
+JC_TEST(divider_periods_bad_input) {
+    const std::string cases = JC_CASES_DIR;
+    CHECK_THROWS(jc::read_divider_periods(cases + "/no_such_periods.txt"), "cannot open");
+    CHECK_THROWS(jc::read_divider_periods(cases + "/periods_gap.txt"), "does not start where");
+    CHECK_THROWS(jc::read_divider_periods(cases + "/periods_garbled.txt"), "expected 't_start");
+    CHECK_THROWS(jc::read_divider_periods(cases + "/raw_ascii.txt"), "expected 't_start");
+}
+
+// 25 % of the run's wander above 80 kHz, 20 kHz below; the same distance either way
+JC_TEST(wander_agreement_allowance) {
+    CHECK_NEAR(jc::wander_agreement_pct(125e3, 100e3), 100.0, 1e-9);
+    CHECK_NEAR(jc::wander_agreement_pct(100e3, 125e3), 80.0, 1e-9);
+    CHECK_NEAR(jc::wander_agreement_pct(50e3, 40e3), 50.0, 1e-9);
+    CHECK_NEAR(jc::wander_agreement_pct(40e3, 50e3), 50.0, 1e-9);
+    CHECK_NEAR(jc::wander_agreement_pct(270e3, 270e3), 0.0, 1e-9);
+    CHECK_THROWS(jc::wander_agreement_pct(-1.0, 50e3), "not negative");
+    CHECK_THROWS(jc::wander_agreement_pct(50e3, std::nan("")), "finite");
 }

@@ -29,6 +29,8 @@ JC_TEST(params_nominal_file) {
     CHECK(params.osc_kprop_band == 8);
     CHECK_NEAR(params.cr, 1.15e-12, 1e-18);
     CHECK_NEAR(params.vco_start, 0.3e-6, 1e-12);
+    CHECK(params.dac_levels.size() == 256);
+    CHECK_NEAR(params.dac_levels[128], 0.5, 1e-9);
 }
 
 JC_TEST(params_missing_key_fails) {
@@ -41,6 +43,10 @@ JC_TEST(params_unknown_key_fails) {
 
 JC_TEST(params_garbled_value_fails) {
     CHECK_THROWS(read_params(cases("model_params_garbled.txt")), "'2.5k' of 'rp' is not a number");
+}
+
+JC_TEST(params_dac_levels_must_rise) {
+    CHECK_THROWS(read_params(cases("model_params_dac_falls.txt")), "falls from 127 to 128");
 }
 
 JC_TEST(params_miscount_fails) {
