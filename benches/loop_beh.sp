@@ -32,8 +32,9 @@ rload out_p out_n 100
 
 * logic
 abridge_in [clk_ref clk_div bit] [dclk_ref dclk_div dbit] logic_in
+* The behavioural loop has no cancel DAC, so the cancel code goes to no pin.
 alogic [dclk_ref dclk_div dbit] [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dp3 dp2 dp1 dp0
-+ dband3 dband2 dband1 dband0 dicp2 dicp1 dicp0 dword_new] logic
++ dband3 dband2 dband1 dband0 dicp2 dicp1 dicp0 dword_new dcxs dcx5 dcx4 dcx3 dcx2 dcx1 dcx0] logic
 abridge_out [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dp3 dp2 dp1 dp0 dband3 dband2 dband1 dband0
 + dicp2 dicp1 dicp0 dword_new] [d7x d6x d5x d4x d3x d2x d1x d0x p3x p2x p1x p0x band3x band2x band1x
 + band0x icp2x icp1x icp0x word_new] logic_out

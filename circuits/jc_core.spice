@@ -1,6 +1,6 @@
 * jc_core: bias, references, phase detector, pumps, TDC, loop filter and fine DAC of jc_pll
 .subckt jc_core vdd vss en ref_in clk_ref clk_div bit icp2 icp1 icp0 d7 d6 d5 d4 d3 d2 d1 d0
-+ vreg vfine vprop vvar ib_vco ib_cml ib_buf
++ cxs cx5 cx4 cx3 cx2 cx1 cx0 vreg vfine vprop vvar ib_vco ib_cml ib_buf
 
 * bias, regulator and references
 xbias vdd vss en ib_vco ib_cml ib_buf ib_ldo ib_ref icp_ref bias_bm
@@ -11,6 +11,7 @@ xref vdd vss en ib_ref vrefdac vcm vvar vref
 xrefbuf ref_in clk_ref vdd vss refbuf
 xpfd clk_ref clk_div up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk_ref bit vcm vdd vss cp_tdc
+xcancel cxs cx5 cx4 cx3 cx2 cx1 cx0 clk_ref icp2 icp1 icp0 icp_ref vp vdd vss cp_cancel
 xrc vp vcm vprop vss prop_rc
 xdac d7 d6 d5 d4 d3 d2 d1 d0 vrefdac vfine vdd vss dac_r2r
 

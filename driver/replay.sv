@@ -4,7 +4,7 @@
 module jc_logic_replay;
 
   logic [2:0]  in;
-  logic [19:0] out;
+  logic [26:0] out;
   string       events_path, changes_path;
   int          events, changes;
   real         t_event;
@@ -15,7 +15,7 @@ module jc_logic_replay;
   // every output change, in ps, with the DAC code and P as the pins get them
   always @(out)
     if (changes != 0)
-      $fdisplay(changes, "%.3f %0d %0d", $realtime, out[19:12], out[11:8]);
+      $fdisplay(changes, "%.3f %0d %0d", $realtime, out[26:19], out[18:15]);
 
   initial begin
     if (!$value$plusargs("events=%s", events_path) || !$value$plusargs("changes=%s", changes_path))

@@ -178,6 +178,7 @@ struct Loop::State {
     // PFD and pumps
     bool pfd_up = false, pfd_dn = false;
     bool pump_up = false, pump_dn = false;
+    bool cancel_window = false;  // clk_ref low, the cancel DAC on vp
     int bit = 0;
 
     // logic pins as last seen
@@ -268,10 +269,18 @@ struct Loop::State {
     bool pumps_on() const { return pins.en_pump && bias_ready; }
     bool held() const { return !pins.en_pump; }
 
+    // The cancel DAC's units are charges over the half period that clk_ref is low, and track the
+    // pump's trim.
     double prop_current() const {
         if (!pumps_on()) return 0.0;
         const double scale = (4.0 + pins.icp) / 8.0;
-        return scale * ((pump_up ? params.pump_up : 0.0) - (pump_dn ? params.pump_dn : 0.0));
+        double current = (pump_up ? params.pump_up : 0.0) - (pump_dn ? params.pump_dn : 0.0);
+        if (cancel_window) {
+            const int units = pins.cancel & 0x3f;
+            const double unit = (pins.cancel & 0x40) ? -params.cancel_sink : params.cancel_source;
+            current += units * unit / (0.5 * t_ref_period);
+        }
+        return scale * current;
     }
 
     double tdc_current() const {
@@ -336,6 +345,7 @@ struct Loop::State {
         now.icp = l.icp & 0x7;
         now.dac = l.dac & 0xff;
         now.p = l.p & 0xf;
+        now.cancel = l.cancel & 0x7f;
         const Pins before = pins;
         pins = now;
 
@@ -407,6 +417,7 @@ struct Loop::State {
     }
 
     void reference_rise() {
+        cancel_window = false;
         pfd_edge(true);
         if (!resets.empty() && resets.front() <= t) {
             resets.pop_front();
@@ -457,6 +468,7 @@ struct Loop::State {
         logic->clk_ref = 0;
         eval();
         sync_pins();
+        cancel_window = true;
     }
 
     void divider_internal_edge() {

@@ -92,6 +92,7 @@ struct DividerPeriod {
 struct Pins {
     bool en_bias, en_ldo, en_vco, en_pump, locked, cal_fail;
     int band, icp, dac, p;
+    int cancel;  // sign (0x40, sinking) and units of the cancel DAC
 };
 
 class Loop {

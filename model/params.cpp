@@ -79,7 +79,7 @@ private:
             std::set<std::string> names{"corner", "f_ref", "vdd", "osc_codes", "osc_vfine", "osc_kprop",
                                         "osc_kprop_band", "osc_kpush", "vreg", "vcm", "pump_up", "pump_dn",
                                         "pfd_reset", "pfd_delay", "tdc_up", "tdc_dn", "tdc_cint", "tdc_qfb",
-                                        "tdc_offset", "rp", "cp", "rr", "cr", "dac_pole1", "dac_pole2", "dac_levels",
+                                        "tdc_offset", "rp", "cp", "rr", "cr", "dac_pole1", "dac_pole2", "dac_levels", "cancel_source", "cancel_sink",
                                         "div_delay", "bias_start", "ldo_start", "vco_start"};
             for (int band = 0; band < band_count; ++band) names.insert("osc_band_" + std::to_string(band));
             return names;
@@ -181,6 +181,9 @@ Params parse_params(std::istream& in, const std::string& source) {
             reader.fail(reader.line("dac_levels").number,
                         "'dac_levels' must rise with the code, and falls from " + std::to_string(code - 1) + " to " +
                             std::to_string(code));
+
+    params.cancel_source = reader.positive("cancel_source");
+    params.cancel_sink = reader.positive("cancel_sink");
 
     params.div_delay = reader.non_negative("div_delay");
     params.bias_start = reader.non_negative("bias_start");

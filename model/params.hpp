@@ -49,6 +49,10 @@ struct Params {
     double dac_pole2 = 0.0;
     std::vector<double> dac_levels;  // static vfine at each code, V
 
+    // cancel DAC, charge of one unit over its half period at icp = 4
+    double cancel_source = 0.0;
+    double cancel_sink = 0.0;
+
     // divider and start-up
     double div_delay = 0.0;
     double bias_start = 0.0;

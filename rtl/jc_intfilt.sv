@@ -5,8 +5,7 @@
 // with K_I = m * 2^(g-10) LSB, and saturates at both ends. A jump adds a signed feed-forward
 // step at once and, when jump_boost is set, raises K_I four times for 75 cycles; boost_hold
 // raises it for as long as it is held. A second-order error-feedback requantizer turns the
-// accumulator, less the modulator's quantization phase times cancel_gain, into the 8-bit DAC
-// code, which saturates at 0 and 255 instead of wrapping.
+// accumulator into the 8-bit DAC code, which saturates at 0 and 255 instead of wrapping.
 
 module jc_intfilt (
   input  logic               clk,
@@ -21,8 +20,6 @@ module jc_intfilt (
   input  logic               jump_boost,
   input  logic signed [18:0] jump_step,
   input  logic               boost_hold,
-  input  logic [12:0]        cancel_gain,
-  input  logic signed [9:0]  quant_phase,
   output logic [17:0]        code,
   output logic [7:0]         dac,
   output logic               boost
@@ -37,13 +34,6 @@ module jc_intfilt (
   logic signed [20:0] sum;
   logic [9:0]         residue, residue_last;
   logic signed [19:0] shaped;
-  logic signed [9:0]  phase_held;
-  // the product's low 8 bits are below the code's resolution
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic signed [23:0] product;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic signed [19:0] wanted;
-  logic [17:0]        cancelled;
 
   // gain in 2^-10 LSB units
   always_comb begin
@@ -87,23 +77,11 @@ module jc_intfilt (
 
   assign boost = boost_count != 0 || boost_hold;
 
-  // The modulator registers its phase on the falling clk_div edge, half a period clear of clk_ref
-  // in lock, so one flop takes it across. With that flop the code moves on the reference edge whose
-  // pump pulse carries the same phase.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) phase_held <= '0;
-    else        phase_held <= quant_phase;
-
-  // quantization cancelling, in 2^-10 LSB: gain in 2^-10 LSB a period, phase in 2^-8 periods
-  assign product   = $signed({11'b0, cancel_gain}) * $signed({{14{phase_held[9]}}, phase_held});
-  assign wanted    = $signed({2'b0, code}) - $signed({{4{product[23]}}, product[23:8]});
-  assign cancelled = wanted < 0 ? '0 : wanted > $signed({2'b0, CODE_MAX}) ? CODE_MAX : wanted[17:0];
-
   // Requantizer. The DAC takes the integer part of code + 2 r1 - r2, so it gets the code less the
   // second difference of the residues, and a code idling near an integer gives no slow tone. The
   // DAC code sits 1 below to 2 above the code's integer part and clips at both ends, while the
   // residues keep the fraction. A preload clears them, so an integer preload reaches the DAC exactly.
-  assign shaped = $signed({2'b0, cancelled}) + $signed({9'b0, residue, 1'b0})
+  assign shaped = $signed({2'b0, code}) + $signed({9'b0, residue, 1'b0})
                 - $signed({10'b0, residue_last});
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -26,6 +26,7 @@ module jc_logic (
   output logic [2:0]  icp,
   output logic [7:0]  dac,
   output logic [3:0]  p,
+  output logic [6:0]  cancel,
   output logic        locked,
   output logic        cal_fail
 );
@@ -58,8 +59,6 @@ module jc_logic (
   logic               f0_pending;
   logic [17:0]        code_cal, diff;
   logic [2:0]         gain_m, gain_g;
-  logic [17:0]        cancel_full;
-  logic [12:0]        cancel_gain;
   logic signed [9:0]  quant_phase;
   logic               freeze, preload;
   logic [17:0]        preload_code;
@@ -276,13 +275,14 @@ module jc_logic (
   assign jump_step  = chirp_enable ? chirp_jump_step : seq_jump_step;
   assign word_ref   = {integer_mode, chirp_enable ? chirp_word : seq_word};
 
-  // Quantization cancelling at 0.82 of 2 pi f_c / K_fine, with f_c trimmed to 1.3 MHz and
-  // K_fine = 115 MHz / diff: diff / 16 - diff / 256. The match of the DAC filter to the
-  // proportional path's is best a little below full gain. It starts once the calibrations are
-  // done, so that they see the loop they were designed for, and lock is judged with it on. Manual
-  // mode closes the loop at once with the nominal or measured K_fine, and cancels from its first cycle.
-  assign cancel_full = (diff >> 4) - (diff >> 8);
-  assign cancel_gain = !(locked || state == 4'd9 || state == 4'd11) ? '0 : cancel_full > 18'd8191 ? 13'd8191 : cancel_full[12:0];
+  // quantization cancelling on vp, while the pump runs
+  jc_cancel cancelling (
+    .clk         (clk_ref),
+    .rst_n       (ref_rst_n),
+    .enable      (en_pump),
+    .quant_phase (quant_phase),
+    .cancel      (cancel)
+  );
 
   jc_intfilt integral (
     .clk           (clk_ref),
@@ -297,8 +297,6 @@ module jc_logic (
     .jump_boost    (jump_boost),
     .jump_step     (jump_step),
     .boost_hold    (boost_hold),
-    .cancel_gain   (cancel_gain),
-    .quant_phase   (quant_phase),
     .code          (code),
     .dac           (dac),
     .boost         (boost)

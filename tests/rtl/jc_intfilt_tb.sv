@@ -17,8 +17,6 @@ module jc_intfilt_tb;
   logic               jump_boost = 1'b1;
   logic signed [18:0] jump_step = '0;
   logic               boost_hold = 1'b0;
-  logic [12:0]        cancel_gain = '0;
-  logic signed [9:0]  quant_phase = '0;
   logic [17:0]        code;
   logic [7:0]         dac;
   logic               boost;
@@ -172,27 +170,6 @@ module jc_intfilt_tb;
     end
     if (worst > 0.015) errors++;
     report(name, errors, $sformatf("filtered 100 ns mean strayed %.4f LSB", worst));
-  endtask
-
-  // mean of 1024 dac samples against the frozen code less gain * phase / 256
-  task automatic cancel_mean(input logic [17:0] value, input int gain, input int phase);
-    int    sum = 0, expected;
-    string name;
-    freeze      = 1'b1;
-    cancel_gain = 13'(gain);
-    quant_phase = 10'(phase);
-    load(value);
-    repeat (3) cycle();
-    repeat (1024) begin
-      sum += $isunknown(dac) ? -100000 : int'(dac);
-      cycle();
-    end
-    expected = int'(value) - ((gain * phase) >>> 8);
-    name = $sformatf("intfilt_cancel_%0d_%0d", gain, phase);
-    report(name, sum - expected > 1 || expected - sum > 1,
-           $sformatf("1024 dac samples sum to %0d, expected %0d", sum, expected));
-    cancel_gain = '0;
-    quant_phase = '0;
   endtask
 
   // A jump in cycle 0 adds its step on top of the normal one. Cycles 1 to 75 step four times
@@ -371,51 +348,6 @@ module jc_intfilt_tb;
     idle_tone((18'd128 << 10) + 18'd1023, (18'd128 << 10) + 18'd1023, "intfilt_tone_128_1023");
     idle_tone(18'd128 << 10, (18'd128 << 10) + 18'd341, "intfilt_tone_128_0_after_341");
     idle_tone((18'd128 << 10) + 18'd20, (18'd128 << 10) + 18'd700, "intfilt_tone_128_20_after_700");
-
-    // quantization cancelling: a late divider edge lowers the code, an early one raises it
-    cancel_mean(18'd128 << 10, 3595, 100);
-    cancel_mean((18'd128 << 10) + 18'd341, 3595, -100);
-    cancel_mean(18'd100 << 10 | 18'd777, 4494, 255);
-    cancel_mean(18'd100 << 10 | 18'd777, 8191, -256);
-
-    // The code moves on the second edge after the phase: one edge takes it across, one makes the code.
-    errors      = 0;
-    freeze      = 1'b1;
-    cancel_gain = 13'd1024;
-    load(18'd128 << 10);
-    repeat (3) cycle();
-    quant_phase = 10'sd256;
-    cycle();
-    if (dac !== 8'd128) errors++;
-    cycle();
-    if (dac !== 8'd127) errors++;
-    quant_phase = -10'sd256;
-    cycle();
-    if (dac !== 8'd127) errors++;
-    cycle();
-    if (dac !== 8'd129) errors++;
-    report("intfilt_cancel_latency", errors, $sformatf("dac %0d", dac));
-
-    // the cancelled code saturates at both ends
-    errors      = 0;
-    cancel_gain = 13'd8191;
-    quant_phase = 10'sd256;
-    load(18'd3 << 10);
-    repeat (3) cycle();
-    repeat (50) begin
-      if (dac !== 8'd0) errors++;
-      cycle();
-    end
-    quant_phase = -10'sd256;
-    load(18'd252 << 10);
-    repeat (3) cycle();
-    repeat (50) begin
-      if (dac !== 8'd255) errors++;
-      cycle();
-    end
-    report("intfilt_cancel_saturate", errors, $sformatf("dac %0d", dac));
-    cancel_gain = '0;
-    quant_phase = '0;
 
     // feed-forward jump and boost
     freeze        = 1'b1;

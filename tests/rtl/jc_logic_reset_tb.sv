@@ -19,6 +19,7 @@ module jc_logic_reset_tb;
   logic [2:0]  icp;
   logic [7:0]  dac;
   logic [3:0]  p;
+  logic [6:0]  cancel;
   logic        locked, cal_fail;
 
   integer seed = 20931;
@@ -56,7 +57,7 @@ module jc_logic_reset_tb;
   // Reset is asserted at a random point of a cycle, held a few cycles and released; then every
   // output bit is checked at each clk_ref edge.
   task automatic reset_and_check(input string point);
-    logic [40:0] outputs;
+    logic [47:0] outputs;
     int          seen = 0;
     #($unsigned($random(seed)) % 6667);
     rst_n = 1'b0;
@@ -66,8 +67,8 @@ module jc_logic_reset_tb;
     repeat (SAMPLES) begin
       @(posedge clk_ref);
       #500;
-      outputs = {rdata, en_bias, en_ldo, en_vco, en_pump, band, icp, dac, p, locked, cal_fail};
-      for (int index = 0; index < 41; index++)
+      outputs = {rdata, en_bias, en_ldo, en_vco, en_pump, band, icp, dac, p, cancel, locked, cal_fail};
+      for (int index = 0; index < 48; index++)
         if ($isunknown(outputs[index]))
           seen++;
     end

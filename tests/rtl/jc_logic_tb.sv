@@ -17,6 +17,7 @@ module jc_logic_tb;
   logic [2:0]  icp;
   logic [7:0]  dac;
   logic [3:0]  p;
+  logic [6:0]  cancel;
   logic        locked, cal_fail;
 
   jc_logic dut (.*);
