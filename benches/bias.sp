@@ -27,13 +27,16 @@ XRseg seg 0 0 rppd w=2u l=19u b=0
 * references, ib_ref through a meter
 Vmref ibref dref 0
 Vmsup vdd vddref 0
-Xref vddref 0 en dref vrefdac vcm vvar vref
+Xref vddref 0 en dref vrefdac vcm vvar vth vref
 
 * DAC ladder, proportional path R_p and C_p, varactor gates
 Rladder vrefdac 0 10k
 XRp vcm vp 0 rppd w=2u l=19u b=0
 XCp vp 0 cap_cmim w=103u l=103u
 Cvar vvar 0 1p
+
+* test current into the return, for its output impedance and its DC load
+Itest 0 vcm dc 0 ac 0
 
 .control
 set noaskquit
@@ -53,6 +56,7 @@ let i_vref = (i(Vmsup) - v(vrefdac)/10k) * ua
 let v_dac = v(vrefdac)
 let v_cm = v(vcm)
 let v_var = v(vvar)
+let v_th = v(vth)
 echo "ib_vco_ua = $&i_vco"
 echo "ib_cml_ua = $&i_cml"
 echo "ib_buf_ua = $&i_buf"
@@ -66,6 +70,24 @@ echo "vref_iq_ua = $&i_vref"
 echo "vrefdac_v = $&v_dac"
 echo "vcm_v = $&v_cm"
 echo "vvar_v = $&v_var"
+echo "vth_v = $&v_th"
+
+* output impedance of the return, 10 kHz to 20 MHz, with the supply quiet
+alter Vdd acmag = 0
+alter Itest acmag = 1
+ac dec 40 1e4 2e7
+let z = mag(v(vcm))
+let z_max = vecmax(z)
+let f_peak = vecmax(real(frequency) * (z ge z_max)) / 1e6
+echo "vcm_zout_ohm = $&z_max"
+echo "vcm_zout_peak_mhz = $&f_peak"
+alter Itest acmag = 0
+alter Vdd acmag = 1
+
+* V_cm shift with the whole pump at icp = 7 drawn from the return and pushed into it
+dc Itest -0.6875m 0.6875m 0.6875m
+let shift = vecmax(abs(v(vcm) - v(vcm)[1])) * 1e3
+echo "vcm_load_shift_mv = $&shift"
 
 * noise densities at 100 kHz and 1 MHz
 noise v(vrefdac) Vdd dec 10 1e4 1e7
@@ -89,6 +111,13 @@ let n_100k = n[10]
 let n_1m = n[20]
 echo "noise_vvar_100khz_nv = $&n_100k"
 echo "noise_vvar_1mhz_nv = $&n_1m"
+noise v(vth) Vdd dec 10 1e4 1e7
+setplot previous
+let n = onoise_spectrum * 1e9
+let n_100k = n[10]
+let n_1m = n[20]
+echo "noise_vth_100khz_nv = $&n_100k"
+echo "noise_vth_1mhz_nv = $&n_1m"
 
 * start-up, time until vrefdac and vcm stay within 1 % of their final values
 tran 5n 8u

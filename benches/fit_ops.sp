@@ -38,7 +38,7 @@ vmbuf ib_buf_s ib_buf 0
 vmcp icp_ref_s icp_ref 0
 vmldo ib_ldo_s ib_ldo 0
 xldo vdd 0 en ib_ldo vreg ldo
-xref vdd 0 en ib_ref vrefdac vcm vvar vref
+xref vdd 0 en ib_ref vrefdac vcm vvar vth vref
 xmcp icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
 * oscillator and its loads

@@ -4,9 +4,10 @@ model bench: loop filter with the proportional varactor, small-signal admittance
 .include @ROOT@/models/coil_pi.spice
 
 vdd vdd 0 {vdd}
+ven enx 0 {vdd}
+ren enx en 1k
 vreg vreg 0 @VREG@
 vvar vvar 0 @VVAR@
-vcm vcm 0 @VCM@
 vfine vfine 0 0.5
 ivco 0 ib_vco @IB_VCO@
 vhigh hx 0 {vdd}
@@ -14,6 +15,17 @@ rb3 hx b3 1k
 rb2 0 b2 1k
 rb1 0 b1 1k
 rb0 0 b0 1k
+
+* R_p returns through the vref cell, so its output impedance is part of the fit
+xbias vdd 0 en ib_vco_s ib_cml ib_buf ib_ldo ib_ref icp_ref bias_bm
+xdvco ib_vco_s ib_vco_s 0 0 sg13_lv_nmos w=4u l=0.3u ng=1
+xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=0.3u ng=1
+xdldo ib_ldo ib_ldo 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xdcp icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xref vdd 0 en ib_ref vrefdac vcm vref_vvar vth vref
+rladder vrefdac 0 10k
+cw_vcm vcm 0 20f
 
 xrc vp vcm vprop 0 prop_rc
 cw_vp vp 0 10f
@@ -26,6 +38,13 @@ ivp 0 vp dc 0 ac 1
 ivprop 0 vprop dc 0 ac 0
 
 .control
+op
+let vp_level = v(vp)
+let vcm_level = v(vcm)
+echo "fit_vp_level = $&vp_level"
+echo "fit_vcm_level = $&vcm_level"
+destroy $curplot
+
 * from vp: impedance at 1 kHz and at 5 MHz, and the ripple filter's transfer at 5 MHz
 ac lin 1 1e3 1e3
 let z_low = real(v(vp))

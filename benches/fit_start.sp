@@ -21,7 +21,7 @@ rload vreg 0 182
 cload vreg 0 10p
 
 * references with the DAC ladder's load
-xref vdd 0 en ib_ref vrefdac vcm vvar vref
+xref vdd 0 en ib_ref vrefdac vcm vvar vth vref
 rladder vrefdac 0 10k
 
 * Gear, because trap rings on the diode meters' currents from one point to the next.

@@ -35,7 +35,7 @@ rd0 d0x d0 1k
 
 xbias vdd 0 en ib_vco ib_cml ib_buf ib_ldo ib_ref icp_ref bias_bm
 xldo vdd 0 en ib_ldo vreg ldo
-xref vdd 0 en ib_ref vrefdac vcm vvar vref
+xref vdd 0 en ib_ref vrefdac vcm vvar vth vref
 xdac d7 d6 d5 d4 d3 d2 d1 d0 vrefdac vfine vdd 0 dac_r2r
 xvco tank_p tank_n 0 b3 b2 b1 b0 vfine vprop vvar ib_vco en vco
 xcoil tank_p tank_n vreg 0 coil_pi

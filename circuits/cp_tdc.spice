@@ -1,5 +1,5 @@
 * cp_tdc: proportional pump, TDC pump, integrator, clocked comparator and one-bit charge feedback
-.subckt cp_tdc up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk bit vcm vdd vss
+.subckt cp_tdc up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk bit vth vdd vss
 
 * reference diode, 4 units of 12.5 uA
 XMref icp_ref icp_ref vss vss sg13_lv_nmos w=16u l=2u ng=4
@@ -95,11 +95,11 @@ XMfn_s fn_mid btn_diode vss vss sg13_lv_nmos w=1.5u l=1u ng=1
 XMck_n clk_sa clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMck_p clk_sa clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* StrongARM latch, cmp_n falls when vint is above vcm
-* Inputs are small because their kickback lands on vint and vcm.
+* StrongARM latch, cmp_n falls when vint is above vth
+* Inputs are small because their kickback lands on vint and vth.
 XMsa_t sa_tail clk_sa vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMsa_ip sa_p vint sa_tail vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMsa_in sa_n vcm sa_tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMsa_in sa_n vth sa_tail vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMsa_np cmp_n cmp_p sa_p vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMsa_nn cmp_p cmp_n sa_n vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMsa_pp cmp_n cmp_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1

@@ -1,12 +1,13 @@
-* vref: quiet references for the DAC ladder, the proportional path and the varactor gates
+* vref: quiet references for the DAC ladder, the proportional path, the comparator and the varactor gates
 
-.subckt vref vdd vss en ib vrefdac vcm vvar
+.subckt vref vdd vss en ib vrefdac vcm vvar vth
 
 * enable and disable switches, minimum size
 XMenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMdm vm enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMds gsf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMdgn gn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMdgp gp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMdp gpass en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * reference, I.R + Vgs, 0.60 V
@@ -18,25 +19,58 @@ XMv vm vm vss vss sg13_lv_nmos w=4u l=1u ng=1
 XRf ib vf vss rppd w=0.5u l=934u b=0
 XCf vf vss cap_cmim w=70u l=70u
 
-* start-up bypass of both filters, 200 kohm and 20 pF, ends about 2.5 us after en rises
+* comparator threshold, 240 kohm and 15 pF from ib, pole near 45 kHz
+* The capacitor takes the StrongARM's kickback (about 0.3 mV). The series switch opens the branch
+* while the bypass holds vth at vcm, so it takes none of ib's charging current.
+XRth ib thf vss rppd w=0.5u l=467u b=0
+XMsth thf bypb vth vss sg13_lv_nmos w=1u l=0.13u ng=1
+XCth vth vss cap_cmim w=70u l=70u m=2
+
+* start-up bypass of the filters, 200 kohm and 20 pF, ends about 2.5 us after en rises
 XRd en dly vss rppd w=0.5u l=385u b=0
 XCd dly vss cap_cmim w=115u l=115u
 XMbp byp dly vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMbn byp dly vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMsw ib byp vf vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMbtn vcm byp vth vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMbtp vcm bypb vth vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMbp2 bypb byp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMbn2 bypb byp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* vcm buffer, amplifier and source follower
-* The 3 um pair and 4 um loads give the gain, the follower sinks 40 uA for the R_p return.
+* vcm return: symmetric OTA driving a class-AB follower pair
+* A follower's output is 1/gm at best, so the pair runs at 1.25 mA at slow for gm_n + gm_p near
+* 45 mS (22 ohm). The OTA only takes out the low-frequency error. Either side can carry several
+* times the quiescent current, so the pump's 0.69 mA at icp = 7 stays in regulation.
+
+* OTA, 10 uA a side, loads mirrored 2:1 into the gate pair
+* Mirrors are 1 um long for poles well above the loop's 1 to 3 MHz crossover, and wide to leave the
+* output source and sink about 50 mV of headroom at slow, where gn sits 0.24 V under vdd.
 XMt1 t1 vm vss vss sg13_lv_nmos w=8u l=1u ng=2
-XMa1 d1 vf t1 vss sg13_lv_nmos w=60u l=3u ng=12
-XMb1 gsf vcm t1 vss sg13_lv_nmos w=60u l=3u ng=12
-XMla1 d1 d1 vdd vdd sg13_lv_pmos w=32u l=4u ng=8
-XMlb1 gsf d1 vdd vdd sg13_lv_pmos w=32u l=4u ng=8
-XCc1 gsf vss cap_cmim w=70u l=70u m=2
-XMsf vdd gsf vcm vss sg13_lv_nmos w=40u l=0.3u ng=8
-XMsk vcm vm vss vss sg13_lv_nmos w=16u l=1u ng=4
+XMa1 da vf t1 vss sg13_lv_nmos w=60u l=3u ng=12
+XMb1 db vcm t1 vss sg13_lv_nmos w=60u l=3u ng=12
+XMla da da vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+XMlb db db vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+XMoa gn da vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=2
+XMob nb db vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+XMnb nb nb vss vss sg13_lv_nmos w=8u l=1u ng=1
+XMno gp nb vss vss sg13_lv_nmos w=8u l=1u ng=1 m=2
+
+* Replica stack, about 20 uA. The pair runs at about 75 times its current, 60 by size and the rest
+* from the followers' larger drain voltage.
+XMrn gn gn rep vss sg13_lv_nmos w=20u l=0.3u ng=1
+XMrp gp gp rep rep sg13_lv_pmos w=40u l=0.2u ng=4
+
+* Gate bypass, 15 pF each. It holds the gates still against the followers' Cgs, so the output
+* stays at 1/gm up to 20 MHz instead of rising towards the OTA's output resistance.
+XCgn gn vss cap_cmim w=70u l=70u m=2
+XCgp gp vss cap_cmim w=70u l=70u m=2
+
+* follower pair, 1.25 to 1.6 mA
+* The NMOS is 0.3 um long because the halo raises its threshold at minimum length, and gn must stay
+* 0.24 V under vdd at slow. PMOS fingers are 10 um, wider ones read a higher threshold. The PMOS
+* body is on its source to keep gp clear of vss.
+XMon vdd gn vcm vss sg13_lv_nmos w=1200u l=0.3u ng=60
+XMop vss gp vcm vcm sg13_lv_pmos w=2400u l=0.2u ng=240
 
 * vcm bypass, 37 pF
 XCcm vcm vss cap_cmim w=70u l=70u m=5
@@ -70,7 +104,8 @@ XRvv vrefdac vvar vss rppd w=0.5u l=389u b=0
 XCvv vvar vss cap_cmim w=70u l=70u m=3
 XMsv vvar bypb vrefdac vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
-* follower gate line, about 100 um
-Cwg gsf vss 20f
+* gate lines to the follower pair, about 100 um
+Cwgn gn vss 20f
+Cwgp gp vss 20f
 
 .ends vref

@@ -1,5 +1,5 @@
 * beh_cp_tdc: both pumps, integrator, comparator on the falling clock edge and one-bit feedback
-.subckt beh_cp_tdc up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk bit vcm vdd vss
+.subckt beh_cp_tdc up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk bit vth vdd vss
 + params: cint=250f
 
 * pin loads
@@ -24,14 +24,14 @@ bpump vss vp i={v(icp_ref)*1m*(4 + 4*(0.5+0.5*tanh(15*(v(icp2)/v(vdd)-0.5)))
 btdc vss vint i={v(icp_ref)*0.2m*(tanh(15*(v(up)/v(vdd)-0.5)) - tanh(15*(v(dn)/v(vdd)-0.5)))/2
 + - v(icp_ref)*9.6u*(0.5+0.5*tanh(15*(v(clk)/v(vdd)-0.5)))*tanh(15*(v(bit_drive)/v(vdd)-0.5))}
 cint vint vss {cint}
-rint vint vcm 1g
+rint vint vth 1g
 
 * The integrator saturates at the rails. Without this a clock held mid-rail in the operating
 * point drives the feedback current into the 1 Gohm and vint starts at 100 kV.
 bclamp vint vss i={1m*(max(v(vint)-v(vdd),0) + min(v(vint),0))}
 
 * comparator, decided on the falling edge of clk and held for a cycle
-bcompare compare vss v={v(vdd)*(0.5+0.5*tanh((v(vint)-v(vcm))/1m))}
+bcompare compare vss v={v(vdd)*(0.5+0.5*tanh((v(vint)-v(vth))/1m))}
 abridge_in [compare clk] [dcompare dclk] beh_cp_tdc_in
 ainvert dclk dclk_n beh_cp_tdc_invert
 alatch dcompare dclk_n null null dbit null beh_cp_tdc_latch

@@ -16,7 +16,7 @@ rout drive vout 0.5
 cout vout vss 1n
 .ends beh_ldo
 
-.subckt beh_vref vdd vss en ib vrefdac vcm vvar
+.subckt beh_vref vdd vss en ib vrefdac vcm vvar vth
 rib ib vss 50k
 benable enable vss v={0.5+0.5*tanh(15*(v(en)/v(vdd)-0.5))}
 bdac dac_drive vss v={1.0*v(enable)}
@@ -24,6 +24,9 @@ rdac dac_drive vrefdac 5
 bcm cm_drive vss v={0.6*v(enable)}
 rcm cm_drive vcm 200
 ccm vcm vss 10p
+bth th_drive vss v={0.6*v(enable)}
+rth th_drive vth 1k
+cth vth vss 15p
 bvar var_drive vss v={1.0*v(enable)}
 rvar var_drive vvar 10k
 .ends beh_vref

@@ -10,12 +10,12 @@
 * bias, regulator and references
 xbias vdd vss en ib_vco ib_cml ib_buf ib_ldo ib_ref icp_ref bias_bm
 xldo vdd vss en ib_ldo vreg beh_ldo
-xref vdd vss en ib_ref vrefdac vcm vvar vref
+xref vdd vss en ib_ref vrefdac vcm vvar vth vref
 
 * reference, phase detector, pumps and TDC
 xrefbuf ref_in clk_ref vdd vss refbuf
 xpfd clk_ref clk_div up upb dn dnb vdd vss pfd
-xcp up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk_ref bit vcm vdd vss cp_tdc
+xcp up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk_ref bit vth vdd vss cp_tdc
 xrc vp vcm vprop vss prop_rc
 xdac d7 d6 d5 d4 d3 d2 d1 d0 vrefdac vfine vdd vss dac_r2r
 
@@ -35,6 +35,7 @@ cw_vp vp vss 10f
 cw_vprop vprop vss 16f
 cw_vfine vfine vss 24f
 cw_vcm vcm vss 20f
+cw_vth vth vss 20f
 cw_vvar vvar vss 20f
 cw_vrefdac vrefdac vss 16f
 cw_icp_ref icp_ref vss 20f
