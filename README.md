@@ -16,8 +16,8 @@ a 4-bit MIM bank runs at the output frequency, and a CML/TSPC chain of 2/3 cells
                      │           [        one-bit charge feedback ◄── bit                    ]
         clk_div ◄────┴─[tspc23]×3◄─[cml23]◄──┐        dac[7:0] ─►[dac_r2r]─► fine varactor
                       (P[3:0] from MASH 1-1)  │                   band[3:0] ─► MIM bank
-  [bias_bm]─► currents  [vref]─► vcm, vrefdac, vvar   [ldo 1.0 V]─► coil centre tap, cml23
-                                              └──────── tank ─[vco]──► [outbuf] ─► 100 Ω
+  [bias_bm]─► currents  [vref]─► vcm, vth, vrefdac, vvar   [ldo 1.0 V]─► coil centre tap, cml23
+                                                   └──────── tank ─[vco]──► [outbuf] ─► 100 Ω
 ```
 
 ## Results
@@ -76,7 +76,7 @@ and their reasons beside the devices. The loop top `circuits/jc_pll.spice` and i
 |---|---|---|
 | `bias_bm` | beta-multiplier with start-up, and a V/R generator whose R_x matches R_p | 32 MOS |
 | `ldo` | PMOS pass, OTA, filtered I·R + Vgs reference with start-up bypass, 1.0 V | 20 MOS |
-| `vref` | quiet V_cm, DAC reference with a bleeder, and varactor gate bias | 25 MOS |
+| `vref` | V_cm return on a class-AB follower pair, comparator threshold, DAC reference with a bleeder, and varactor gate bias | 35 MOS |
 | `vco` | NMOS cross-coupled LC, 4-bit MIM bank, two AC-coupled MOS varactors | 13 MOS |
 | `outbuf` | CML pair into 100 Ω | 4 MOS |
 | `cml23`, `tspc23` | first 2/3 cell in CML at 1.0 V, three TSPC 2/3 cells | 57 + 3 × 28 MOS |

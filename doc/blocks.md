@@ -12,19 +12,71 @@ edges and source resistance of a standard cell, and in benches from sources with
 |---|---|---|
 | `bias_bm` | `vdd vss en ib_vco ib_cml ib_buf ib_ldo ib_ref icp_ref` | every output sources current into a diode-connected NMOS in the receiving block; `ib_vco`, `ib_cml`, `ib_buf` 50 µA from the beta-multiplier; `icp_ref` 50 µA, `ib_ldo` and `ib_ref` 10 µA from V_x/R_x, R_x an rppd of R_p's width and segment |
 | `ldo` | `vdd vss en ib vout` | 1.0 V, load up to 7 mA (oscillator core and CML cell), quiescent at most 0.4 mA |
-| `vref` | `vdd vss en ib vrefdac vcm vvar` | quiet references: `vrefdac` 1.0 V for the DAC ladder, `vcm` 0.6 V for the proportional path and the comparator, `vvar` 1.0 V gate bias of both varactors (no DC load) |
+| `vref` | `vdd vss en ib vrefdac vcm vvar vth` | quiet references: `vrefdac` 1.0 V for the DAC ladder, `vcm` 0.6 V return of R_p that sources and sinks the pump current, `vvar` 1.0 V gate bias of both varactors (no DC load), `vth` 0.6 V threshold of the comparator (no DC load) |
 | `vco` | `tank_p tank_n vss band3 band2 band1 band0 vfine vprop vvar ib en` | NMOS cross-coupled pair and tail; the coil and its centre tap at `vreg` are outside |
 | `outbuf` | `in_p in_n out_p out_n vdd vss ib` | CML pair into 100 Ω differential |
 | `cml23` | `in_p in_n modin p out modout vreg vdd vss ib` | first 2/3 cell, CML at `vreg`, CMOS `modin`, `p`, `out`, `modout` |
 | `tspc23` | `clk modin p out modout vdd vss` | 2/3 cells 2 to 4 |
 | `refbuf` | `ref_in clk_ref vdd vss` | 150 MHz sine in, CMOS clock out |
 | `pfd` | `ref div up upb dn dnb vdd vss` | tristate NAND PFD, reset delay at least 150 ps |
-| `cp_tdc` | `up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk bit vcm vdd vss` | proportional pump into `vp`, TDC pump into `vint`, comparator clocked by `clk`, one-bit feedback |
+| `cp_tdc` | `up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk bit vth vdd vss` | proportional pump into `vp`, TDC pump into `vint`, comparator clocked by `clk`, one-bit feedback |
 | `prop_rc` | `vp vcm vprop vss` | R_p from `vp` to `vcm`, C_p at `vp`, second RC to `vprop` |
 | `dac_r2r` | `d7 d6 d5 d4 d3 d2 d1 d0 vref vfine vdd vss` | 8-bit R-2R, two-pole RC at the output |
 
 The coil is `models/coil_pi.spice`, `coil_pi p n ct vss`: 1.5 nH differential, Q = 10 at 4.3 GHz, with its
 shunt capacitances. It is outside the IP.
+
+## References
+
+`vref` builds every quiet level from one node. The 10 µA of `ib_ref` flows through an rppd and a
+diode-connected NMOS, which puts `ib` at about 0.6 V, and a 480 kΩ, 7.4 pF filter takes that to `vf` for
+both amplifiers. A start-up bypass shorts the filters for about 2.5 µs after `en` rises.
+
+`vcm` is the return of R_p, so the whole pump current flows into or out of it, up to 0.69 mA at icp = 7
+and for microseconds at a time during acquisition. Whatever impedance it keeps adds to R_p near the
+crossover. It is driven by a class-AB pair of source followers, an NMOS of 1200/0.3 µm from `vdd` and a
+PMOS of 2400/0.2 µm to `vss`, at 1.25 to 1.6 mA from slow to fast. A replica stack at about 20 µA
+between the two gates sets that current. Their output is 1/(gm_n + gm_p) and stays there far beyond 20
+MHz, so no fast loop is needed. A symmetric OTA with mirrors of 2 drives the gate pair and removes the
+error below its crossover of 1.2 to 3 MHz, and 15 pF on each gate keeps the followers' Cgs from lifting
+the output impedance towards the OTA's. Either follower can carry several times its quiescent current,
+so the pump's current at the largest trim leaves the output in regulation.
+
+We chose the pair over a regulator with a high-impedance output, whose impedance near its loop's
+crossover is about that of the bypass capacitor there. Against 37 pF it would need a crossover above 100
+MHz to hold 35 Ω. The price is headroom at slow, where the NMOS gate sits 0.24 V under `vdd` and the
+PMOS gate 0.23 V above `vss`. That is why the NMOS is 0.3 µm long (the halo raises its threshold at
+minimum length) and why the OTA's mirrors are wide.
+
+`vth` is the comparator's threshold and carries no current. It has a filter of its own from `ib`, 240 kΩ
+and 15 pF, so R_p's current never reaches it. The capacitor takes the StrongARM's kickback, which moved
+`vth` by 0.3 mV peak to peak in a 200 ns transient of `bias_bm`, `vref` and `cp_tdc` with the clock
+running at tt (a one-off run, not a bench). During the start-up bypass a transmission gate holds `vth`
+at `vcm` and a series switch opens the 240 kΩ branch, which leaves `ib`'s current to the filter of `vf`
+(`doc/failures/bias-vref-vth-start.md`).
+
+The bias bench (`signoff sim signoff/jurachirp.toml bias`, schematic) gives these figures. The impedance
+is the largest over an AC run from 10 kHz to 20 MHz with a test current into `vcm` and the bench's R_p,
+C_p and ladder loads. The shift is the largest change of `vcm` with 0.6875 mA sourced or sunk, from a DC
+sweep. The quiescent current is that of the whole cell, ladder excluded.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| `vcm` level | 0.618 V | 0.600 V | 0.597 V |
+| `vth` level | 0.618 V | 0.602 V | 0.597 V |
+| largest output impedance of `vcm`, 10 kHz to 20 MHz | 16.8 Ω | 22.5 Ω | 13.2 Ω |
+| frequency of that peak | 16.8 MHz | 11.9 MHz | 20 MHz |
+| `vcm` shift at ±0.6875 mA | 0.48 mV | 0.84 mV | 0.30 mV |
+| `vcm` noise at 1 MHz | 19.6 nV/√Hz | 23.9 nV/√Hz | 15.9 nV/√Hz |
+| `vth` noise at 1 MHz | 4.1 nV/√Hz | 3.9 nV/√Hz | 4.3 nV/√Hz |
+| `vref` quiescent current | 1.91 mA | 1.68 mA | 2.13 mA |
+| `vcm` within 1 % after `en` | 1.70 µs | 2.35 µs | 1.26 µs |
+| `vrefdac` within 1 % after `en` | 2.09 µs | 2.77 µs | 1.61 µs |
+
+The peak is a flat plateau, so its frequency says little. The same deck with its AC run taken to 100 MHz
+reads 0.4 to 1.2 Ω at 10 kHz, the plateau from about 5 to 10 MHz on, and a slow fall above 30 MHz as the
+37 pF bypass takes over. With the pair the cell draws 1.41 mA (1.69 mW) more at tt than it did with the
+single 40 µA follower.
 
 ## Division and modulator
 
@@ -46,7 +98,7 @@ changes P just after it.
 | event | response |
 |---|---|
 | reference edge ahead of the divider edge | `up` pulse, `vp` and `vprop` rise, oscillator speeds up |
-| net up charge on `vint` | `vint` above `vcm` at the comparator's edge, `bit` = 1 |
+| net up charge on `vint` | `vint` above `vth` at the comparator's edge, `bit` = 1 |
 | `bit` = 1 | accumulator steps up by K_I, DAC code rises |
 | DAC code, `vfine`, `vprop` rising | frequency rises |
 | band code rising | capacitance falls, frequency rises |
@@ -61,7 +113,7 @@ changes P just after it.
 | TDC pump | 100 µA, not trimmed by icp |
 | Q_fb | 16 fC, so the TDC's full scale is 160 ps |
 | R_p, C_p | 2.5 kΩ rppd, 16 pF cap_cmim |
-| V_cm | 0.6 V |
+| V_cm, V_th | 0.6 V |
 | K_prop | about 190 MHz/V at V_cm |
 | K_fine | 300 to 370 MHz/V as a line over codes 16 to 239; the local slope runs from about 65 to 525 MHz/V along the varactor's C-V curve |
 | fine range | at least 200 MHz over DAC codes 16 to 239, every band |

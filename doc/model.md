@@ -105,7 +105,7 @@ missing key, a value that is not a number, or a wrong count of values.
 | `pfd_delay` | PFD input edge to pump switching | `fit_pump.sp` |
 | `tdc_up`, `tdc_dn` | TDC pump currents | `fit_pump.sp` |
 | `tdc_cint`, `tdc_qfb`, `tdc_offset` | integrator capacitance, feedback charge a cycle, comparator offset | `fit_tdc.sp` |
-| `rp`, `cp`, `rr`, `cr` | R_p, C_p, ripple resistor, and the vprop capacitance (the 2.65 pF ripple capacitor with the varactor, 3.00 pF at tt) | `fit_rc.sp` |
+| `rp`, `cp`, `rr`, `cr` | R_p, C_p, ripple resistor, and the vprop capacitance (the 2.65 pF ripple capacitor with the varactor, 3.00 pF at tt), with R_p returned through `bias_bm` and `vref` | `fit_rc.sp` |
 | `dac_pole1`, `dac_pole2` | the DAC filter's two poles | `fit_dac.sp` |
 | `div_delay` | tank edge to clk_div | `fit_div.sp` |
 | `bias_start`, `ldo_start` | enable to bias and regulator within 1 % | `fit_start.sp` |

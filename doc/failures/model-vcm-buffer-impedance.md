@@ -47,5 +47,20 @@ loops' TDCs give 1.5 to 3 fewer ones after the step, so the accumulators move al
 0.05 LSB. The model's vfine then sits 0.3 mV low for 100 cycles, and the run's vfine moves by
 0.3 mV from window to window in lock at slow, which hides whether it follows.
 The buffer as drawn adds about that overshoot to the transistor loop at slow, which is why the two
-agreed there. The model's proportional path at slow must be found wrong first, and the buffer and the
-model's network go in together after it.
+agreed there.
+
+## The return that replaced it
+
+The buffer is now a class-AB pair of source followers under a symmetric OTA (`doc/blocks.md`,
+References). On the bias bench its output stays at or below 16.8, 22.5 and 13.2 Ω from 10 kHz to
+20 MHz at tt, slow and fast (row `vcm_zout`), a seventh of the 320 µA follower's peak at slow. The
+model's filter fit (`fit_rc.sp`) now returns R_p through `bias_bm` and `vref` instead of an ideal
+source, so what the return keeps is in the fitted R_p, C_p and C_r. On the model bench at tt R_p reads
+2501.3 Ω, against 2500.6 Ω with the ideal source in `tests/cases/model_params_fitted_tt.txt`, and the
+model gives 1.12 dB of peaking and a 2.50 MHz bandwidth.
+The model has no network of the return's own, which at this impedance moves its proportional node by
+under 1 % of R_p's voltage.
+
+The loop bench has not been run with the new return. The 320 µA follower above moved
+`agree_phase_step` over its limit at slow and fast, so the same may happen here, and the model's
+proportional path at slow is still the first place to look.
