@@ -13,7 +13,7 @@ xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xdldo ib_ldo ib_ldo 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xdcp icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xref vdd 0 en ib_ref vrefdac vcm vvar vref
+xref vdd 0 en ib_ref vrefdac vcm vvar vth vref
 
 * code bits from logic levels through 1 kohm
 vcode code 0 dc 128
