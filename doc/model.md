@@ -40,8 +40,13 @@ mismatch at tt), which is a unit test.
 
 Proportional node. With u = vp - vcm and w = vprop - vcm,
 
-    cp du/dt = I_p - u/rp - (u - w)/rr
+    cp du/dt = I_p + I_c - u/rp - (u - w)/rr
     cr dw/dt = (u - w)/rr
+
+I_c is the cancel DAC. While clk_ref is low it carries `(4 + icp)/8 n q/(T/2)`, with n the units of the
+logic's `cancel` pins and q `cancel_source` or, sinking, `-cancel_sink`, and it is 0 while clk_ref is
+high. The logic rounds the modulator's phase for that cycle to 1/32 of an oscillator period
+(`rtl/jc_cancel.sv`), so the charge cancels the pump's error from the same phase.
 
 Both eigenvalues are real and negative, so the solution is the steady state `u = w = I_p rp` plus two
 decaying modes. While en_pump is 0 a switch holds u at 0, and w decays with `rr cr`.
@@ -50,8 +55,11 @@ TDC. `cint dvint/dt = I_t - (2 bit - 1) tdc_qfb f_ref`. The feedback runs for th
 period, as in `cp_tdc`, and bit 1 removes charge. vint is held between 0 and vdd. The comparator is
 clocked on the falling clk_ref edge and the logic samples the bit on the next rising edge.
 
-DAC. The static level `s` of code `dac` is the `osc_vfine` table interpolated at that code (the
-ladder's sag under the varactor is in the table). Two real poles follow in cascade:
+DAC. The static level `s` of code `dac` is `dac_levels[dac]`, the ladder's own level at that code
+from a DC sweep of the ladder on the `vref` cell with the fine varactor's leakage as its load
+(`fit_levels.sp`). The model so carries the ladder's steps at its carries, which move with the corner
+and set part of the in-lock wander. The sweep must agree with the operating point's levels at the
+oscillator table's codes within 20 uV, or the fit fails. Two real poles follow in cascade:
 
     vfine(t) = s + d2 e^(-t/τ2) + d1 τ1/(τ1 - τ2) (e^(-t/τ1) - e^(-t/τ2))
 
@@ -107,6 +115,8 @@ missing key, a value that is not a number, or a wrong count of values.
 | `tdc_cint`, `tdc_qfb`, `tdc_offset` | integrator capacitance, feedback charge a cycle, comparator offset | `fit_tdc.sp` |
 | `rp`, `cp`, `rr`, `cr` | R_p, C_p, ripple resistor, and the vprop capacitance (the 2.65 pF ripple capacitor with the varactor, 3.00 pF at tt), with R_p returned through `bias_bm` and `vref` | `fit_rc.sp` |
 | `dac_pole1`, `dac_pole2` | the DAC filter's two poles | `fit_dac.sp` |
+| `dac_levels` | static vfine at codes 0 to 255, rising, on the `vref` cell with the varactor's leakage | `fit_levels.sp` |
+| `cancel_source`, `cancel_sink` | charge of one cancel DAC unit over half a reference period at icp = 4, each sign | `fit_cancel.sp` |
 | `div_delay` | tank edge to clk_div | `fit_div.sp` |
 | `bias_start`, `ldo_start` | enable to bias and regulator within 1 % | `fit_start.sp` |
 | `vco_start` | en_vco to full swing | `fit_vcostart.sp` |
