@@ -96,6 +96,16 @@ public:
     }
     double code(int band, double f) const { return levels_.inverse(bands_.at(band).inverse(f)); }
     double frequency(int band, double code) const { return bands_.at(band).value(levels_.value(code)); }
+    double gain(int band, double code) const {
+        return bands_.at(band).slope(levels_.value(code)) * levels_.slope(code);
+    }
+
+    // the least local fine gain between two codes, in Hz per LSB
+    double least_gain(int band, double code_from, double code_to) const {
+        double least = gain(band, code_from);
+        for (double code = code_from; code < code_to; code += 0.5) least = std::min(least, gain(band, code));
+        return std::min(least, gain(band, code_to));
+    }
 
 private:
     Curve levels_;
@@ -381,28 +391,39 @@ void cold_starts(Tally& tally, const Params& params) {
     }
 }
 
-// K_fine at the ends of its 1.0 to 1.8 MHz/LSB range and 50 % off its nominal. The preloads miss,
-// so these starts only have to lock within 40 us, with the checks of a cold start otherwise.
+// Fine curves scaled about code 128 while KNOM stays at its reset. The fitted K_fine moves by
+// -8 % to +8 % over the corners and by up to 7 % with the layout (doc/sequencer.md), so starts at
+// 0.85 and 1.15 of the fitted curve, and at 1.8 MHz/LSB, must lock within the cold start's 20 us.
+// The 1.0 MHz/LSB and +-50 % curves lie beyond that range. Their preloads miss by 19 to 96 LSB, and
+// they are held to 40 us.
 void fine_gain_off(Tally& tally, const Params& params) {
     const Tuning tuning(params);
     const double nominal = (tuning.frequency(8, 184.0) - tuning.frequency(8, 72.0)) / 112.0;
     struct Variant {
-        const char* name;
-        double k_fine;
+        std::string name;
+        double factor;
         double f0;
-        double limit;
+        bool beyond;
     };
-    for (const Variant& variant : {Variant{"kfine_1p0_4280", 1.0e6, 4.28e9, 40e-6},
-                                   Variant{"kfine_1p8_4240", 1.8e6, 4.24e9, 40e-6},
-                                   Variant{"kfine_plus50pct", 1.5 * nominal, 4.24e9, 40e-6},
-                                   Variant{"kfine_minus50pct", 0.5 * nominal, 4.24e9, 40e-6}}) {
+    std::vector<Variant> variants;
+    for (double f0 : {4.20e9, 4.24e9, 4.28e9}) {
+        variants.push_back({format("kfine_minus15pct_%.0f", f0 / 1e6), 0.85, f0, false});
+        variants.push_back({format("kfine_plus15pct_%.0f", f0 / 1e6), 1.15, f0, false});
+    }
+    variants.push_back({"kfine_1p8_4240", 1.8e6 / nominal, 4.24e9, false});
+    variants.push_back({"kfine_1p0_4280", 1.0e6 / nominal, 4.28e9, true});
+    variants.push_back({"kfine_plus50pct", 1.5, 4.24e9, true});
+    variants.push_back({"kfine_minus50pct", 0.5, 4.24e9, true});
+    for (const Variant& variant : variants) {
         Case c(tally, variant.name);
-        Run run(fine_gain(params, variant.k_fine / nominal));
+        Run run(fine_gain(params, variant.factor));
         const double enable_edge = start(run, variant.f0);
         run.run(enable_edge + 60e-6, settled);
         Expect expect;
-        expect.lock_limit = variant.limit;
+        expect.lock_limit = variant.beyond ? 40e-6 : lock_budget;
         check_cold(c, run, variant.f0, enable_edge, expect);
+        c.note(format("%.2f of the fitted fine curve, %s", variant.factor,
+                      variant.beyond ? "beyond the corner and layout range, held to 40 us" : "held to 20 us"));
     }
 }
 
@@ -622,13 +643,92 @@ void ramp_lock(Tally& tally, const Params& params) {
                   worst / 1e3, worst_onset * 1e6, fastest / 1e6));
 }
 
-// A frame write during segment 3 acts at the next frame start.
-void frame_write(Tally& tally, const Params& params, const std::string& name, double f0, double f0_new) {
+// Jumps and wraps of the word after t_from. A wrap slews over 256 cycles, and its first falling
+// period marks it.
+struct Boundary {
+    double t;
+    bool jump;
+};
+
+std::vector<Boundary> boundaries(const Run& run, double t_from) {
+    std::vector<Boundary> found;
+    const auto& periods = run.loop().periods();
+    const double jump = 5e6 / run.params().f_ref;
+    for (std::size_t j = 1; j < periods.size(); ++j) {
+        if (periods[j].t_start <= t_from) continue;
+        const double step = periods[j].division - periods[j - 1].division;
+        if (std::abs(step - jump) < 0.3 * jump)
+            found.push_back({periods[j].t_start, true});
+        else if (step < -1e-3 && (found.empty() || found.back().jump || periods[j].t_start > found.back().t + 2e-6))
+            found.push_back({periods[j].t_start, false});
+    }
+    return found;
+}
+
+// The frame that starts at t_first: every jump must settle within the relock limit, the 100 ns mean
+// staying within 100 kHz from then on up to eight cycles before the next jump, and the ramp after
+// the wrap must follow within 100 kHz in 1 us means unless judge_wrap is false.
+void check_frame(Case& c, Run& run, double t_first, bool judge_wrap) {
+    constexpr double relock_limit = 2e-6;
+    const double lead = 8 * run.period();
+    run.run(t_first + frame_time + 25e-6);
+    const auto found = boundaries(run, t_first + 1e-6);
+    std::vector<double> jumps;
+    double t_wrap = -1.0;
+    for (const Boundary& boundary : found) {
+        if (!boundary.jump) {
+            t_wrap = boundary.t;
+            break;
+        }
+        jumps.push_back(boundary.t);
+    }
+    if (!c.check(jumps.size() == 7 && t_wrap > 0.0,
+                 format("%zu jumps and %s wrap found in the frame from %.1f us", jumps.size(), t_wrap > 0.0 ? "a" : "no",
+                        t_first * 1e6)))
+        return;
+
+    const auto means = window_means(run.loop().periods(), run.params().f_ref, 100e-9, t_first);
+    std::string list;
+    double worst = 0.0;
+    int straying = 0;
+    for (std::size_t i = 0; i < jumps.size(); ++i) {
+        const double t_end = (i + 1 < jumps.size() ? jumps[i + 1] : t_wrap) - lead;
+        const double settled_at = last_miss(means, jumps[i], t_end, flag_limit) - jumps[i];
+        if (t_end - jumps[i] - settled_at < relock_limit) ++straying;
+        worst = std::max(worst, settled_at);
+        list += format(" %.2f", settled_at * 1e6);
+    }
+    c.check(worst <= relock_limit && straying == 0,
+            format("jumps settle within 100 kHz after%s us, %d of them not before their segment's last 2 us",
+                   list.c_str(), straying));
+
+    // the ramp after the wrap, from 2 us after its slew
+    const double t_ramp = t_wrap + 256 * run.period();
+    double t_next = run.now();
+    for (const Boundary& boundary : found)
+        if (boundary.t > t_ramp) {
+            t_next = boundary.t;
+            break;
+        }
+    const double after_wrap = worst_mean(run, t_ramp + 2e-6, t_next - lead);
+    if (judge_wrap)
+        c.check(!std::isnan(after_wrap) && after_wrap <= flag_limit,
+                format("the ramp after the wrap misses by %.0f kHz in 1 us means", after_wrap / 1e3));
+    c.note(format("new frame: jumps within 100 kHz after%s us, ramp after the wrap within %.0f kHz%s", list.c_str(),
+                  after_wrap / 1e3, judge_wrap ? "" : " (not judged)"));
+}
+
+// A frame write during segment 3 acts at the next frame start. The sequencer searches again when
+// the band's usable fine range cannot hold the new frame, and the new frame and the ramp after its
+// wrap must then follow as check_frame judges them.
+void frame_write(Tally& tally, const Params& params, const std::string& name, double f0, double f0_new,
+                 bool judge_wrap = true) {
     Case c(tally, name);
     Run run(params);
     const double t_chirp = lock_and_chirp(c, run, f0);
     if (t_chirp < 0.0) return;
     const int band_before = run.pins().band;
+    const double kfine_calibrated = frame_span / (run.loop().read(reg::kfine) / 256.0);
     const double t_write = t_chirp + 3.5 * segment_time;
     run.run(t_write);
     run.write_f0(t_write, word_for(f0_new, params.f_ref));
@@ -640,18 +740,26 @@ void frame_write(Tally& tally, const Params& params, const std::string& name, do
     const double f_new = word_frequency(word_for(f0_new, params.f_ref), params.f_ref);
     const double code_start = tuning.code(band_before, f_new);
     const double code_top = tuning.code(band_before, f_new + frame_span);
-    const bool fits = code_start >= code_low + 2 && code_top <= code_high - 2;
-    const bool misfit = code_start < code_low - 2 || code_top > code_high + 2;
+
+    // The band holds the new frame where the local fine gain stays above 0.7 of the calibrated
+    // average. Between 0.65 and 0.75 either answer is taken.
+    const double least = code_start >= code_low && code_top <= code_high
+                             ? tuning.least_gain(band_before, code_start, code_top) / kfine_calibrated
+                             : 0.0;
+    const bool fits = least >= 0.75;
+    const bool misfit = least < 0.65;
     const double searched = run.entered(search, t_write);
     c.check(!run.pins().cal_fail, "cal_fail after the frame write");
     c.check(run.entered(search, t_write) < 0.0 || run.entered(search, t_write) >= t_wrap - 0.1e-6,
             "the search ran before the frame ended");
     if (fits)
-        c.check(searched < 0.0, format("band %d holds codes %.0f to %.0f, yet the search ran", band_before, code_start,
-                                       code_top));
+        c.check(searched < 0.0, format("band %d holds codes %.0f to %.0f with a local gain down to %.2f of the "
+                                       "calibrated, yet the search ran",
+                                       band_before, code_start, code_top, least));
     if (misfit)
-        c.check(searched >= 0.0, format("band %d would need codes %.0f to %.0f, yet no search ran", band_before,
-                                        code_start, code_top));
+        c.check(searched >= 0.0, format("band %d would need codes %.0f to %.0f with a local gain down to %.2f of the "
+                                        "calibrated, yet no search ran",
+                                        band_before, code_start, code_top, least));
 
     // the new frame: find its first ramp once locked again
     const double relock = run.last_lock_rise();
@@ -669,10 +777,92 @@ void frame_write(Tally& tally, const Params& params, const std::string& name, do
             }
         const double start_miss = division * params.f_ref - f_new;
         c.check(std::abs(start_miss) < 1.5e6, format("the new frame starts %.1f MHz from f0", start_miss / 1e6));
-        c.note(format("band %d -> %d, relock %.1f us after the frame end, search %s, codes in band %d %.0f to %.0f",
+        c.note(format("band %d -> %d, relock %.1f us after the frame end, search %s, codes in band %d %.0f to %.0f "
+                      "with a local gain down to %.2f of the calibrated",
                       band_before, run.pins().band, (relock - t_wrap) * 1e6, searched >= 0.0 ? "ran" : "not run",
-                      band_before, code_start, code_top));
+                      band_before, code_start, code_top, least));
+        check_frame(c, run, relock, judge_wrap);
     }
+}
+
+// The lock flag judges window means of the integral code and the TDC's saturation (doc/datasheet.md).
+// Locked at 4.24 GHz, current doublets into vp (+0.8 uA for 100 ns, then -0.8 uA, every 0.5 us for
+// 6 us) move the 100 ns mean past 100 kHz, and the proportional path takes each back within a
+// window, so the code's 128-cycle means stay within the detector's 50 kHz and the flag stays
+// asserted. A current of 0.32 uA held for 4 us then puts about 150 kHz on the proportional path
+// until the code takes it over: the detector sees that as unsteady windows, and the flag, which
+// after its rise falls only on a loss of lock, stays asserted.
+void flag_short_excursion(Tally& tally, const Params& params) {
+    Case c(tally, "flag_short_excursion");
+    Run run(params);
+    const double enable_edge = start(run, 4.24e9);
+    run.run(enable_edge + 40e-6, settled);
+    if (!c.check(run.pins().locked, format("no lock; states %s", state_list(run, 0.0).c_str()))) return;
+
+    const double window = 128 * run.period();
+    const double t_first = run.now() + 3e-6;
+    const double t_last = t_first + 6e-6;
+    const double t_held = t_last + 3e-6;
+    for (double t = t_first; t < t_last - 1e-9; t += 0.5e-6) {
+        run.loop().disturb(t, t + 100e-9, 0.8e-6);
+        run.loop().disturb(t + 100e-9, t + 200e-9, -0.8e-6);
+    }
+    run.loop().disturb(t_held, t_held + 4e-6, 0.32e-6);
+    run.clear_marks();
+    bool dropped = false, saturated = false;
+    int unsteady_doublets = 0, unsteady_held = 0;
+    run.run(t_held + 8e-6, [&](Run& r) {
+        dropped = dropped || !r.pins().locked;
+        const unsigned value = r.loop().read(reg_lockdet);
+        saturated = saturated || (value & 8) != 0;
+        const bool unsteady = (value & 7) < 3;
+        if (unsteady && r.now() > t_first && r.now() < t_last + window) ++unsteady_doublets;
+        if (unsteady && r.now() > t_held) ++unsteady_held;
+        return false;
+    });
+
+    // the doublets as the 100 ns mean sees them
+    double peak = 0.0;
+    for (const WindowMean& mean : window_means(run.loop().periods(), params.f_ref, 100e-9, t_first))
+        if (mean.t > t_first && mean.t < t_last) peak = std::max(peak, std::abs(mean.freq - mean.target));
+
+    // the code's 128-cycle means, in output frequency at the calibrated K_fine
+    const double kfine = frame_span / (run.loop().read(reg::kfine) / 256.0);
+    auto worst_move = [&](double t_from, double t_to) {
+        std::vector<double> means;
+        double sum = 0.0;
+        int used = 0;
+        for (const CycleRecord& record : run.loop().records()) {
+            if (record.t_ref < t_from || record.t_ref >= t_to) continue;
+            sum += record.code;
+            if (++used == 128) {
+                means.push_back(sum / used);
+                sum = 0.0;
+                used = 0;
+            }
+        }
+        double worst = 0.0;
+        for (std::size_t i = 1; i < means.size(); ++i)
+            worst = std::max(worst, std::abs(means[i] - means[i - 1]) * kfine);
+        return worst;
+    };
+    const double move_doublets = worst_move(t_first - window, t_last + window);
+    const double move_held = worst_move(t_held - window, t_held + 4e-6);
+
+    c.check(peak > 100e3, format("the doublets moved the 100 ns mean by only %.0f kHz", peak / 1e3));
+    c.check(move_doublets < 50e3 && unsteady_doublets == 0,
+            format("with the doublets the code's window means moved by %.0f kHz, and the detector was unsteady for "
+                   "%d cycles",
+                   move_doublets / 1e3, unsteady_doublets));
+    c.check(move_held > 50e3 && unsteady_held > 0,
+            format("the held current moved the code's window means by %.0f kHz, and the detector was unsteady for "
+                   "%d cycles",
+                   move_held / 1e3, unsteady_held));
+    c.check(!dropped && !run.lost_seen() && !saturated,
+            format("the flag fell (%d), lock_lost %d, a window saturated (%d)", dropped, run.lost_seen(), saturated));
+    c.note(format("doublets: 100 ns mean up to %.0f kHz off, code window means moved up to %.0f kHz; held current: "
+                  "code window means moved up to %.0f kHz, detector unsteady for %d cycles; flag held throughout",
+                  peak / 1e3, move_doublets / 1e3, move_held / 1e3, unsteady_held));
 }
 
 // Loss of lock from 20 MHz steps: re-close, then search, then cal_fail. A reference that runs slow
@@ -984,10 +1174,13 @@ int main(int argc, char** argv) {
             frame_write(tally, params, "frame_write_inside", 4.20e9, 4.21e9);
             frame_write(tally, params, "frame_write_80mhz", 4.20e9, 4.28e9);
             // At 0.6 of the fitted fine curve the band of the 4.20 GHz frame would need codes past
-            // 300 for the 4.28 GHz frame, so the write must search again.
-            frame_write(tally, fine_gain(params, 0.6), "frame_write_80mhz_refit", 4.20e9, 4.28e9);
+            // 300 for the 4.28 GHz frame, so the write must search again. That curve lies beyond the
+            // K_fine range of the corners and the layout: no band holds the frame on its steep part,
+            // and the ramp after the wrap is reported but not judged (doc/sequencer.md).
+            frame_write(tally, fine_gain(params, 0.6), "frame_write_80mhz_refit", 4.20e9, 4.28e9, false);
         });
         guarded("ramp_lock", [&] { ramp_lock(tally, params); });
+        guarded("flag_short_excursion", [&] { flag_short_excursion(tally, params); });
         guarded("loss_escalation", [&] { loss_escalation(tally, params); });
         guarded("rails", [&] { rails(tally, params); });
         guarded("fast_divider", [&] { fast_divider(tally, params); });

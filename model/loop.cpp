@@ -19,7 +19,7 @@ namespace {
 constexpr double never = std::numeric_limits<double>::infinity();
 const double missing = std::numeric_limits<double>::quiet_NaN();
 
-enum class EventKind { pump_up, pump_dn, pfd_reset, div_rise, div_fall, bias_ready, ldo_ready, vco_start };
+enum class EventKind { pump_up, pump_dn, pfd_reset, div_rise, div_fall, bias_ready, ldo_ready, vco_start, disturb };
 
 struct Event {
     double time;
@@ -27,6 +27,7 @@ struct Event {
     EventKind kind;
     int value;
     std::uint64_t power;  // power-up generation the event belongs to
+    double amount = 0.0;  // disturbance current
 };
 
 struct Later {
@@ -178,6 +179,7 @@ struct Loop::State {
     // PFD and pumps
     bool pfd_up = false, pfd_dn = false;
     bool pump_up = false, pump_dn = false;
+    double extra_current = 0.0;
     int bit = 0;
 
     // logic pins as last seen
@@ -269,9 +271,10 @@ struct Loop::State {
     bool held() const { return !pins.en_pump; }
 
     double prop_current() const {
-        if (!pumps_on()) return 0.0;
+        const double extra = held() ? 0.0 : extra_current;
+        if (!pumps_on()) return extra;
         const double scale = (4.0 + pins.icp) / 8.0;
-        return scale * ((pump_up ? params.pump_up : 0.0) - (pump_dn ? params.pump_dn : 0.0));
+        return scale * ((pump_up ? params.pump_up : 0.0) - (pump_dn ? params.pump_dn : 0.0)) + extra;
     }
 
     double tdc_current() const {
@@ -315,8 +318,8 @@ struct Loop::State {
         t += span;
     }
 
-    void schedule(double time, EventKind kind, int value = 0) {
-        queue.push({time, order++, kind, value, power});
+    void schedule(double time, EventKind kind, int value = 0, double amount = 0.0) {
+        queue.push({time, order++, kind, value, power, amount});
     }
 
     // logic
@@ -546,6 +549,9 @@ struct Loop::State {
             if (event.power != power || !vco_starting) break;
             start_oscillator();
             break;
+        case EventKind::disturb:
+            extra_current += event.amount;
+            break;
         }
     }
 
@@ -687,6 +693,15 @@ void Loop::modulate(double t, double amplitude, double frequency) {
     auto& list = state_->modulations;
     if (!list.empty() && t < list.back().start) throw std::runtime_error("modulations must come in time order");
     list.push_back({t, amplitude, frequency});
+}
+
+void Loop::disturb(double t_start, double t_end, double current) {
+    State& s = *state_;
+    if (!(t_end > t_start) || t_start < s.t || !std::isfinite(current))
+        throw std::runtime_error("a disturbance needs a finite current and an interval that ends after it starts, "
+                                 "not before the present time");
+    s.schedule(t_start, EventKind::disturb, 0, current);
+    s.schedule(t_end, EventKind::disturb, 0, -current);
 }
 
 void Loop::run_until(double t) { state_->run_until(t); }

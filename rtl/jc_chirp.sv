@@ -6,7 +6,8 @@
 // cycle ahead of the word, so the code arrives at the DAC five cycles before the new division. At
 // the frame wrap the word and the code slew back over 256 cycles without boost, and a frame
 // write takes effect there: a new f0 clears the store and starts from a code interpolated from
-// the calibration, or asks for a new band search when the band cannot hold it.
+// the calibration, or asks for a new band search when the band's usable fine range cannot hold
+// the new frame.
 
 module jc_chirp (
   input  logic               clk,
@@ -39,8 +40,8 @@ module jc_chirp (
   localparam logic [31:0] RAMP_STEP    = 32'd95444;
   localparam logic [31:0] SEGMENT_STEP = 32'd429496730;
   localparam logic [11:0] LAST_CYCLE   = 12'd2999;
-  localparam logic [17:0] CODE_LOW     = 18'd16 << 10;
-  localparam logic [17:0] CODE_HIGH    = 18'd239 << 10;
+  localparam logic [17:0] USABLE_LOW   = 18'd88 << 10;
+  localparam logic [17:0] USABLE_HIGH  = 18'd180 << 10;
 
   typedef enum logic [1:0] {HOLD, SLEW, SETTLE, RAMP} phase_t;
 
@@ -74,13 +75,15 @@ module jc_chirp (
   assign slope        = 19'((37'(diff) * 37'd85482) >> 16);
   assign ramp_window  = phase == RAMP ? 19'((36'(ramp_code) * 36'd2796) >> 16) : '0;
 
-  // interpolated start code and frame fit
+  // Interpolated start code and frame fit. Outside codes 88 to 180 the fine curve's local gain
+  // falls below 0.7 of the calibrated average, and there the jumps' feed-forward and the
+  // quantization cancelling no longer match the oscillator.
   assign frame_f0         = pending ? f0_new : f0;
   assign frequency_offset = $signed({1'b0, frame_f0}) - $signed({1'b0, f0_cal});
   assign product          = 42'(frequency_offset) * $signed({1'b0, slope});
   assign interpolated     = $signed({6'b0, code_cal}) + 24'(product >>> 16);
-  assign fits = interpolated >= $signed({6'b0, CODE_LOW})
-             && interpolated + $signed({6'b0, diff}) <= $signed({6'b0, CODE_HIGH});
+  assign fits = interpolated >= $signed({6'b0, USABLE_LOW})
+             && interpolated + $signed({6'b0, diff}) <= $signed({6'b0, USABLE_HIGH});
 
   assign start_code = !pending && valid[0] ? store[0]
                     : interpolated < 0 ? '0

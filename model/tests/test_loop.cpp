@@ -181,6 +181,41 @@ JC_TEST(pump_mismatch_sets_vp_by_the_reset_overlap) {
     CHECK_NEAR(vp - params.vcm, expected, 0.1 * expected);
 }
 
+JC_TEST(disturbance_current_is_taken_up_by_the_code) {
+    // A steady extra current I into vp lifts vprop by I R_p once the phase error has returned to
+    // zero, so the integral path must lower the code by K_prop I R_p / K_code, and raise it again
+    // when the current stops.
+    const Params params = nominal();
+    const Presets presets = nominal_presets(params, 4.30e9);
+    Loop loop(params, presets);
+    const double current = 4e-6;
+    loop.disturb(3e-6, 12e-6, current);
+    loop.run_until(21e-6);
+
+    auto mean_code = [&](double t_from, double t_to) {
+        double sum = 0.0;
+        int used = 0;
+        for (const auto& record : loop.records())
+            if (record.t_ref >= t_from && record.t_ref < t_to) {
+                sum += record.code;
+                ++used;
+            }
+        return sum / used;
+    };
+    const double before = mean_code(1e-6, 3e-6);
+    const double during = mean_code(9e-6, 12e-6);
+    const double after = mean_code(18e-6, 21e-6);
+    const double expected = -params.osc_kprop * current * params.rp / (358.4e6 / 256.0);
+    std::printf("disturbance of 4 uA: code moved %.3f LSB, expected %.3f; %.3f LSB left after it\n",
+                during - before, expected, after - before);
+    CHECK_NEAR(during - before, expected, 0.1 * std::abs(expected));
+    CHECK_NEAR(after - before, 0.0, 0.1 * std::abs(expected));
+
+    CHECK_THROWS(loop.disturb(30e-6, 30e-6, current), "ends after it starts");
+    CHECK_THROWS(loop.disturb(1e-6, 30e-6, current), "not before the present time");
+    CHECK_THROWS(loop.disturb(30e-6, 31e-6, NAN), "finite current");
+}
+
 JC_TEST(nothing_oscillates_before_start_up) {
     const Params params = nominal();
     const Presets presets = nominal_presets(params, 4.30e9);

@@ -170,7 +170,27 @@ module jc_chirp_tb;
     #2;
     report("chirp_write_feed_forward", jump_step != 19'sd3656, $sformatf("step %0d", jump_step));
 
-    // a frame the band cannot hold asks for a new search at the wrap
+    // A frame inside codes 16 to 239 whose top leaves the usable range asks for a new search at
+    // the wrap: 20 MHz up from code 89 puts the top at 185.
+    f0_new  = F0 + 21'd8738;
+    pending = 1'b1;
+    errors  = 0;
+    while (!refit && !adopt) begin
+      @(posedge clk);
+      #2;
+    end
+    report("chirp_refit_usable_top", !refit, "the frame was taken");
+
+    // the same below: 10 MHz down from code 96 puts the start at 88.9, and from 95 at 87.9
+    f0_new   = F0 - 21'd4369;
+    code_cal = 18'd96 << 10;
+    #2;
+    report("chirp_usable_bottom_fits", !dut.fits, $sformatf("start %0d", dut.interpolated));
+    code_cal = 18'd95 << 10;
+    #2;
+    report("chirp_refit_usable_bottom", dut.fits, $sformatf("start %0d", dut.interpolated));
+
+    // a frame the band cannot hold at all
     f0_new  = F0 + 21'd34952;
     code_cal = 18'd200 << 10;
     pending = 1'b1;

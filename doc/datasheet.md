@@ -78,6 +78,44 @@ From the CI run named in the README. Jitter and the logic's flow are not built y
 The loop draws 17.4 mW from 1.2 V at tt in the ten-cycle transistor run. The output buffer into 100 Ω
 takes 5.9 mA of that in the oscillator bench at tt.
 
+## Lock flag
+
+The `locked` pin (and STATUS.locked) comes from the lock detector, which watches the integral path
+rather than the output frequency. It averages the accumulator code over windows of 64 reference
+cycles (0.43 µs) while a cold start waits for lock, and of 128 cycles (0.85 µs) otherwise. A window is
+steady when its mean moved by less than 50 kHz of output frequency, at the calibrated K_fine, from the
+window before, once the commanded ramp is taken off. It is saturated when fewer than 1/8 or more than
+7/8 of its TDC bits are ones.
+
+A frequency error that the proportional path holds through a window tips the TDC's bits, and the
+accumulator then moves by 39 kHz of output frequency for each net bit (the integral gain that GAIN
+sets from the measured K_fine). The TDC's full scale stands for 5.6 MHz on the proportional path
+(TRIMREF's 46 ones for 4 MHz, which the pump trim holds). An error held through a whole window
+therefore moves the window mean by about 0.45 of itself on 64-cycle windows and 0.9 of itself on
+128-cycle windows. In frequency terms the flag promises this:
+
+| when | criterion | in frequency terms |
+|---|---|---|
+| rise after a cold start | three steady 64-cycle windows in a row, none saturated | no error above about 110 kHz held through any of the last three 0.43 µs windows |
+| rise after a re-close or a frame write | three steady 128-cycle windows in a row, none saturated | no error above about 55 kHz held through any of the last three 0.85 µs windows |
+| while raised | falls only on a loss of lock: two saturated 128-cycle windows in a row, or a window mean outside codes 16 to 239 | falls when about 4 MHz, not yet taken up by the integral path, is held for 1.7 µs (a 20 MHz step is flagged 2.3 µs after it) |
+
+The flag does not see what the proportional path carries and takes back within a window, because
+that moves the accumulator by a few kHz only. The 100 ns mean can be well past 100 kHz while the flag
+is raised: the modulator's quantization reaching the oscillator through the proportional path
+(`lock_wander_model`, 63.9 kHz at tt, and `lock_wander`, up to 270 kHz in the loop bench at fast),
+the relock after each 5 MHz jump of a frame, during which the flag stays raised, and short
+disturbances on vp. The flag therefore does not promise the relock window, and `lock_time` is the
+later of the flag and the last 100 ns mean more than 100 kHz off. Counting the TDC's bits per window
+would not do better: one bit in a 64-cycle window stands for about 170 kHz on the proportional path.
+
+The logic bench's case `flag_short_excursion` (model, fitted tt parameters) shows both sides. Locked
+at 4.24 GHz, current doublets into vp (±0.8 µA for 100 ns each, every 0.5 µs) moved the 100 ns mean
+by up to 342 kHz and the accumulator's 128-cycle means by 14 kHz, and the flag stayed raised. A
+current of 0.32 µA held for 4 µs, about 150 kHz on the proportional path until the integral path had
+taken it over, moved the means by up to 69 kHz a window. The detector reported unsteady windows in
+LOCKDET, and the flag, already raised, stayed raised.
+
 ## Registers
 
 The logic's register map, with reset values and status fields, is in [registers.md](registers.md), and

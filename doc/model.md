@@ -129,7 +129,8 @@ register writes, reference phase steps, sinusoidal phase modulation and a run ti
 cycle gives a `CycleRecord` with the PFD phase error, the error without the modulator's quantization,
 the mean frequency over the divider period ending at the paired edge and its target, and code, dac,
 vp, vprop, vfine, vint, bit, p and locked. Each divider period gives a `DividerPeriod` with its count
-and division.
+and division. `Loop::disturb` adds a current into vp over an interval, on top of the pump's, for the
+logic bench's lock-flag case.
 
 `build/bin/jcmodel PARAMS` prints the rows below as `name = number` lines, with what it found on the
 way on stderr. A row that the design misses is printed with its figure. A row that cannot be
@@ -190,7 +191,9 @@ and the divider edge time. A 30 ps phase step and a 1 MHz word step are compared
 loop built from `doc/loop_dynamics.md`, with average pump currents, the TDC's bit density as e over
 its full scale, and the ripple and DAC poles. The model follows it within 2.8 ps of the 30 ps step
 and within 3.4 ps of the 29 ps peak of the word step. The tests confirm that the same comparison
-fails with K_prop or K_I doubled. Garbled, missing, repeated and miscounted parameter files must fail.
+fails with K_prop or K_I doubled. A disturbance current of 4 µA into vp must move the settled code by
+K_prop · I · R_p / K_code (−1.36 LSB on the typed parameters) within 10 % and let it return when it
+ends, and an interval that ends before it starts, or starts in the past, must fail. Garbled, missing, repeated and miscounted parameter files must fail.
 
 ## Figures at each corner
 

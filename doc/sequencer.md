@@ -182,6 +182,11 @@ While frames run, the flag stays high and the detector keeps judging the ramps. 
 jump the integral path settles with the loop's zero, and in the logic bench on the fitted tt
 parameters the detector reports lock again 6.8 µs into each ramp at most.
 
+The detector judges the integral path, so the flag says nothing about the 100 ns mean. The datasheet
+gives its promise in frequency terms (`datasheet.md`, Lock flag): no error above about 110 kHz held
+through the last three 64-cycle windows at the rise of a cold start, about 55 kHz on 128-cycle
+windows, and after the rise nothing but the absence of a loss of lock.
+
 The sequence ends in FAIL when the neighbour band cannot hold the frame either, when the close times
 out (768 cycles) with its code inside the range and the TDC off its rail, when a K_fine step times
 out or takes more than 16 settle windows with its code inside the range, or when lock does not come
@@ -224,11 +229,52 @@ After the eighth segment the frame wraps by −115 MHz. The word and the code sl
 cycles in 32 steps without boost (R16), the code to the value stored for segment 0.
 
 A write of F0 takes effect at the next frame start, or at once when no frame is running. The code
-store is cleared, and the new start code is interpolated from the two calibration points. If that
-code, or the code 115 MHz above it, falls outside 16 to 239, the band cannot hold the frame and the
-sequencer runs the band search and calibration again for the new f0 (R8). Otherwise the slew goes to
-the new f0 and the interpolated code, and the ramp starts only after three steady windows there
-(rule C1); `locked` is low during that wait.
+store is cleared, and the new start code is interpolated from the two calibration points at the
+calibrated K_fine. The band holds the new frame only where its fine gain stays near the calibrated
+one, so the interpolated start code must be 88 or more and the code 115 MHz above it 180 or less.
+Otherwise the sequencer runs the band search and calibration again for the new f0 (R8, R26). On
+the fitted curves of the three corners the local gain at those two interpolated codes is 0.6 to 0.8
+of the calibrated average, and toward 16 and 239 it falls below half of it. Inside the usable range
+the slew goes to the new f0 and the interpolated code, and the ramp starts only after three steady
+windows there (rule C1). `locked` is low during that wait.
+
+The first version took any frame whose interpolated codes lay within 16 to 239. Locked and chirping
+at 4.20 GHz in band 8 on the fitted tt curve, a write of 4.28 GHz then stayed in band 8 with its
+codes interpolated at 135 to 196, while the oscillator needed codes 137 to 211, where the local gain
+falls to 0.43 of the calibrated. The jumps' feed-forward and the quantization cancelling no longer
+matched the oscillator, and the last two segments never came within 100 kHz before their next jump
+(`doc/failures/logic-frame-write-flat-gain.md`). The logic bench writes f0 in segment 3 of a frame
+and judges the new frame as the relock row does: each jump must be within 100 kHz 2 µs after it and
+stay there up to eight cycles before the next jump. The ramp after the new frame's wrap must follow
+within 100 kHz in 1 µs means from 2 µs after the wrap's slew. For writes from the 4.20 GHz frame in
+band 8 (model, fitted tt parameters, `build/bin/jclogic` with the new f0 stepped):
+
+| new f0 | top code, interpolated | least local gain in the frame | 16 to 239: band, worst jump, ramp after the wrap | 88 to 180: band, worst jump, ramp after the wrap |
+|---|---|---|---|---|
+| 4.21 GHz | 159 | 0.91 | 8, 0.83 µs, 2 kHz | the same |
+| 4.22 GHz | 165 | 0.91 | 8, 0.91 µs, 4 kHz | the same |
+| 4.23 GHz | 170 | 0.91 | 8, 0.92 µs, 8 kHz | the same |
+| 4.24 GHz | 175 | 0.87 | 8, 10.37 µs, 9 kHz | the same |
+| 4.25 GHz | 180.3 | 0.72 | 8, 1.59 µs, 16 kHz | 10, 0.88 µs, 5 kHz |
+| 4.26 GHz | 186 | 0.58 | 8, 10.60 µs, 36 kHz | 10, 0.86 µs, 6 kHz |
+| 4.27 GHz | 191 | 0.49 | 8, 18.74 µs, 69 kHz | 10, 0.90 µs, 7 kHz |
+| 4.28 GHz | 196 | 0.43 | 8, 19.02 µs, 66 kHz | 11, 1.61 µs, 8 kHz |
+
+A search and calibration puts the new frame's lock 11.4 to 12.7 µs after the old frame's end, against
+7.7 µs without. The 4.24 GHz write stays in band 8 under either rule. Its last segment crosses the
+division 29 (4.35 GHz), and one 100 ns mean there strayed to 108 kHz 10.4 µs after the jump. A
+rewrite of the 4.28 GHz frame in band 11 strayed the same way where its segment 4 reaches the
+division 29 (`doc/failures/logic-frame-integer-wander.md`). The bench's cases
+`frame_write_inside` (4.20 to 4.21 GHz) and `frame_write_80mhz` (4.20 to 4.28 GHz) expect no search
+where the frame's least local gain is 0.75 of the calibrated or more, and a search below 0.65.
+
+The case `frame_write_80mhz_refit` runs on 0.6 of the fitted curve, beyond the K_fine range below.
+No band then holds 115 MHz within its usable range, and the search puts the 4.28 GHz frame in band 11
+with its start on the flat lower part. Its jumps settle within 1.3 µs. At the wrap, however, the code
+stored for segment 0 is 16 LSB high, because the store takes the ramp's 10 MHz off at the calibrated
+K_fine, and the local gain at the frame's start is a fraction of it. Without the boost the wrap's
+error takes 5 µs to come within 100 kHz, and the ramp's first judged 1 µs mean misses by 129 kHz. The
+bench reports that figure without judging it (`doc/failures/logic-wrap-flat-reload.md`).
 
 ## Rules from the review of the plan
 
@@ -292,9 +338,44 @@ The logic bench run on the model bench's parameters of each corner gives these l
 Every retry start locks within 19.61 µs, so the margin to the specification's 20 µs is 0.4 µs at
 worst. The slowest are the starts at 4.28 GHz on the tt file, whose search already takes a recount,
 and the high retries, whose step back lands near the new band's lower knee (codes 72 to 81), where
-the loop settles slowly. Off the tt file the logic bench misses on cases that were set up for it,
-as it did before (`knom_reset` and `frame_write_80mhz` at slow, `clk_div_161` and `clk_div_182` at
-fast, and `kfine_minus50pct` at both).
+the loop settles slowly. Off the tt file the logic bench misses on cases that were set up for it
+(`knom_reset` at slow, `clk_div_161` and `clk_div_182` at fast, and `kfine_minus50pct` at both, run
+on the parameter files of `signoff sim signoff/jurachirp.toml model` at slow and fast). Every other
+case passes on both files, the frame writes and the lock flag's case among them.
+
+## Fine gain off the fitted curve
+
+KNOM, from which the start preloads its codes, stands for the fitted tt curve (`registers.md`). The
+fitted K_fine of the three corners differs from tt's by about −8 % and +8 % (osc_kfine 4.54e8, 4.91e8
+and 5.29e8 Hz/V at slow, tt and fast). The layout adds its own share. K_fine at a given output
+frequency scales with the tank's inductance, and the tank lines to the coil (about 150 µm a side,
+which the schematic carries as 30 fF a side only) add about 0.08 nH as a tight pair, 5 % of the
+1.5 nH coil. The extracted capacitance at the varactors' gate nodes, carried as 8 and 12 fF, moves
+the fine varactor's share by about 1 %. We allow ±7 % for the layout, so a start must lock within
+20 µs with the fine curve anywhere from 0.85 to 1.15 of the fitted one and KNOM at its reset. The
+logic bench scales each band's curve about its code 128 (cases `kfine_minus15pct_*`,
+`kfine_plus15pct_*` and `kfine_1p8_4240`, which is 1.04):
+
+| file | 0.85 at 4.20 / 4.24 / 4.28 GHz | 1.15 at 4.20 / 4.24 / 4.28 GHz |
+|---|---|---|
+| tt | 15.27 / 15.23 / 17.80 µs | 17.14 / 16.89 / 17.79 µs |
+| slow | 19.01 / 19.16 / 18.83 µs | 16.22 / 16.45 / 17.15 µs |
+| fast | 16.67 / 16.59 / 16.51 µs | 16.49 / 16.30 / 15.79 µs |
+
+The scale applies to each file's own curve, so the slow row reaches 0.78 of the tt curve. On the tt
+file the margin ends near 0.82. Below it the step up's preload misses by more than about 15 LSB, the
+doubled slew runs some 7 LSB past the target before the TDC leaves its rail, and at 20 LSB from the
+preload the edge probe acts on a target inside the band. The acquisition then resumes halfway to
+code 239 and comes back, which costs about 3 µs. At 0.80 the start at 4.28 GHz, whose search already
+takes a recount, locked after 20.85 µs (`doc/failures/logic-kfine-probe-overshoot.md`).
+
+The 1.0 MHz/LSB (0.58) and ±50 % curves lie beyond the range and are held to 40 µs. On the 1.0 MHz/LSB
+and −50 % curves the frame reaches the flat parts of the band, the quantization cancelling set from
+the 115 MHz average no longer matches the local gain at f0, and the 100 ns mean wanders by 130 to
+160 kHz in lock. Their check of the 100 ns mean at the flag then passes or fails with the flag's
+timing. In runs of the logic bench that differed only in the step's probe travel (24, 26, 27 and 30
+LSB), it read −101, 23, 44 and 19 kHz on the 1.0 MHz/LSB curve and −35, −68, −67 and −103 kHz on the
+−50 % curve.
 
 The starts met 20 µs once KNOM stood for the oscillator as designed. It used to stand for the
 typed 1.4 MHz/LSB, so the 115 MHz preload landed 27 to 46 MHz beyond the target and KFINE took 900
