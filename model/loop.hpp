@@ -113,7 +113,7 @@ public:
     // two and a half cycles later, as at a cold start
     void reset(double t);
     void modulate(double t, double amplitude, double frequency);
-    // an extra current into vp from t_start to t_end, on top of the pump's; several may overlap
+    // an extra current into vp from t_start to t_end, on top of the pump's, and adding up where they overlap
     void disturb(double t_start, double t_end, double current);
     void run_until(double t);
     void play(const Scenario& scenario);

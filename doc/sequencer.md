@@ -271,10 +271,11 @@ where the frame's least local gain is 0.75 of the calibrated or more, and a sear
 The case `frame_write_80mhz_refit` runs on 0.6 of the fitted curve, beyond the K_fine range below.
 No band then holds 115 MHz within its usable range, and the search puts the 4.28 GHz frame in band 11
 with its start on the flat lower part. Its jumps settle within 1.3 µs. At the wrap, however, the code
-stored for segment 0 is 16 LSB high, because the store takes the ramp's 10 MHz off at the calibrated
-K_fine, and the local gain at the frame's start is a fraction of it. Without the boost the wrap's
-error takes 5 µs to come within 100 kHz, and the ramp's first judged 1 µs mean misses by 129 kHz. The
-bench reports that figure without judging it (`doc/failures/logic-wrap-flat-reload.md`).
+stored for segment 0 is 65 where the frame starts at 41, because the store takes the ramp's 10 MHz
+off at the calibrated K_fine, and the local gain at the frame's start is a quarter of it. Without the
+boost the wrap's error takes 5 µs to come within 100 kHz, and the ramp's first judged 1 µs mean
+misses by 129 kHz. The bench reports that figure without judging it
+(`doc/failures/logic-wrap-flat-reload.md`).
 
 ## Rules from the review of the plan
 
@@ -343,6 +344,20 @@ the loop settles slowly. Off the tt file the logic bench misses on cases that we
 on the parameter files of `signoff sim signoff/jurachirp.toml model` at slow and fast). Every other
 case passes on both files, the frame writes and the lock flag's case among them.
 
+The starts met 20 µs once KNOM stood for the oscillator as designed. It used to stand for the
+typed 1.4 MHz/LSB, so the 115 MHz preload landed 27 to 46 MHz beyond the target and KFINE took 900
+to 1080 cycles (`doc/failures/logic-kfine-preload-slope.md`). The rest came from the longer freeze
+of the step back to f0, the 200 kHz agreement of the calibration windows and the 64-cycle windows
+of LOCKWAIT (`doc/attempts.md`). A search recount adds 266 cycles, and a late oscillator one or two
+windows of 69. The 64-cycle trim counts took 0.85 µs off every start, and the extra first window of
+the search 1.3 µs more at fast. Before the neighbour band was decided at the close, a high retry
+took 22.1 to 25.4 µs on the tt file and a low one ended in FAIL.
+
+On the typed tt parameters, whose fine curve is a straight 1.4 MHz/LSB, the preloads miss by more
+than 20 LSB and the probe acts. The cold starts take 3544, 3513 and 2944 cycles (23.6, 23.4 and
+19.6 µs), against 18.2 to 18.4 µs before these changes. That file no longer stands for the design, and
+the logic bench's `knom_reset` case fails on it.
+
 ## Fine gain off the fitted curve
 
 KNOM, from which the start preloads its codes, stands for the fitted tt curve (`registers.md`). The
@@ -376,17 +391,3 @@ the 115 MHz average no longer matches the local gain at f0, and the 100 ns mean 
 timing. In runs of the logic bench that differed only in the step's probe travel (24, 26, 27 and 30
 LSB), it read −101, 23, 44 and 19 kHz on the 1.0 MHz/LSB curve and −35, −68, −67 and −103 kHz on the
 −50 % curve.
-
-The starts met 20 µs once KNOM stood for the oscillator as designed. It used to stand for the
-typed 1.4 MHz/LSB, so the 115 MHz preload landed 27 to 46 MHz beyond the target and KFINE took 900
-to 1080 cycles (`doc/failures/logic-kfine-preload-slope.md`). The rest came from the longer freeze
-of the step back to f0, the 200 kHz agreement of the calibration windows and the 64-cycle windows
-of LOCKWAIT (`doc/attempts.md`). A search recount adds 266 cycles, and a late oscillator one or two
-windows of 69. The 64-cycle trim counts took 0.85 µs off every start, and the extra first window of
-the search 1.3 µs more at fast. Before the neighbour band was decided at the close, a high retry
-took 22.1 to 25.4 µs on the tt file and a low one ended in FAIL.
-
-On the typed tt parameters, whose fine curve is a straight 1.4 MHz/LSB, the preloads miss by more
-than 20 LSB and the probe acts. The cold starts take 3544, 3513 and 2944 cycles (23.6, 23.4 and
-19.6 µs), against 18.2 to 18.4 µs before these changes. That file no longer stands for the design, and
-the logic bench's `knom_reset` case fails on it.
