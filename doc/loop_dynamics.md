@@ -132,12 +132,13 @@ the bleeder now on vrefdac it carries 25 kHz peak.
 |---|---|---|---|---|
 | first vrefdac regulator | 280 | 117 | 73 | 119 |
 | vrefdac with bleeder | 186 | 84 | 84 | 10 |
-| vrefdac with bleeder, quantization cancelled | 148 | 55 | 74 | 66 |
+| vrefdac with bleeder, quantization cancelled in the integral path | 148 | 55 | 74 | 66 |
 
-With the quantization cancelled (below) the other corners read as follows, over the same interval and
-from the same kind of run, with the oscillator and divider fitted at each corner.
+With the quantization cancelled in the integral path, the design before the cancel DAC (below), the
+other corners read as follows, over the same interval and from the same kind of run, with the
+oscillator and divider fitted at each corner.
 
-| settling run, cancelled, 2.4 to 3.4 us | code in lock | peak, kHz | rms, kHz |
+| settling run, integral-path cancelling, 2.4 to 3.4 us | code in lock | peak, kHz | rms, kHz |
 |---|---|---|---|
 | tt | 126.2 | 148 | 55 |
 | slow | 130.6 | 65 | 31 |
@@ -145,31 +146,47 @@ from the same kind of run, with the oscillator and divider fitted at each corner
 
 ### Quantization cancelling
 
-We cancel the modulator's known quantization in the integral path. `jc_mash11` gives its phase
-c2 − first/2^16, the sum of its output less the word's fraction so far, on the falling clk_div edge in
-2^-8 periods. `jc_intfilt` takes it on the next clk_ref edge and subtracts cancel_gain times it from
-the accumulator before the requantizer, so the DAC code moves on the reference edge whose pump pulse
-carries the same phase. The gain is a share of 2π·f_c/K_fine in 2^-10 LSB a period. `jc_logic` sets it
-to diff/16 − diff/256, 0.82 of full gain with f_c trimmed to 1.3 MHz, once the loop is locked, so the
-calibrations run without it. The co-simulation wrapper takes it as the plusarg `cancel`.
+We cancel the modulator's known quantization where it arises, on vp. At every reference edge the
+divider is early or late by the modulator's quantization phase e (−1 < e ≤ 1 oscillator period),
+so the proportional pump puts the known error charge I_cp·e·T_vco on vp. `jc_mash11` gives e as
+c2 − first/2^16 on the falling clk_div edge, in 2^-8 periods. `jc_cancel` takes it on the next clk_ref
+edge, the one whose pump pulse carries it, and rounds it to 1/32 of a period with first-order error
+feedback. `cp_cancel`, a signed current DAC mirrored from the pump reference through the same icp
+trim, then puts n units on vp while clk_ref is low, the half period after the pump pulse. One unit is
+I_cp/(16·28.667) for T/2, the pump's charge for 1/32 of a period at N = 28.667, so the two charges
+cancel within the mirror's accuracy and the 2.3 % that N moves over the band. The cancel charge passes
+exactly the error's own path (R_p, C_p and the ripple pole), and it comes 3.3 to 6.7 ns after it
+against the 40 ns of R_pC_p, so what is left is a short doublet that the 100 ns mean does not see.
 
-The cancelled signal passes the DAC filter (5.8 and 25 MHz) while the pump's passes R_pC_p and the
-ripple pole (4 and 27 MHz with the first 1 pF ripple capacitor), so the two do not match above a few MHz. A linear estimate finds the
-residue smallest near 0.8 of full gain, 15 kHz rms against 67 kHz uncancelled, and 19 to 20 kHz at 0.65
-or 0.95 of full gain. A cycle of delay either way gives 24 to 27 kHz rms. In the behavioural loop at
-0.8 of full gain the wander falls from 164 to 56 kHz peak and from 61 to 21 kHz rms. The cancelling
-changes nothing in the loop's transfer, so f_c (1.30 MHz), the bandwidth (2.16 MHz) and the peaking
-(1.0 dB) of the linear estimate at tt stay as they were.
+The plain rounding that we tried first left a residue that drifts for microseconds while a ramp's
+fraction passes near a simple ratio (`doc/failures/cancel-rounding-drift.md`). With error feedback the
+residue's sum over any window stays within one unit, 3.6 fC, which is at most 0.09 mV on vp over
+100 ns and 17 kHz through K_prop.
 
-On transistors the DAC has to follow a code that now moves by up to ±3.7 LSB every cycle, and the
-gain falls from 3 to 1.5 at tt. Scaling the cancelled signal up or down does not help: a fit of the
-tt run's change against the uncancelled run finds its best scale at 0.87 of the one used, worth 1 kHz
-rms. Nor is vrefdac the limit now: with the ladder fed from an ideal 1.0265 V source in a private
-copy of the cell, the tt run reads 194 kHz peak and 93 kHz rms uncancelled and 130 kHz peak and 60 kHz
-rms cancelled. The proportional path alone carries 88 kHz rms on transistors against 55 in the
-behavioural loop, so the pump and PFD add noise of their own that is not the modulator's known phase,
-most likely its quantization folded by their nonlinearity, and no cancelling in the integral path can
-remove it.
+#### Why not in the integral path
+
+The cancelling first went through the integral path. `jc_intfilt` subtracted 0.82 of 2π·f_c/K_fine
+times e from the accumulator before the requantizer, so that the fine DAC countered the pump's error
+in frequency. In the behavioural loop that took the wander from 164 to 56 kHz peak, because the DAC
+filter (5.8 and 25 MHz) is close to the proportional path's shape below a few MHz. On transistors it
+made the wander worse at every corner. The code then moves by up to ±3.7 LSB a cycle, and the ladder's
+steps at its carries, its switching and its filter turn that activity into frequency. The settling
+runs of the CI tt, slow and fast loop benches before the change, rerun with the cancelling gain held
+at zero and nothing else changed, give (peak of the 100 ns mean over the last 1 us, split by the
+behavioural oscillator's K_fine·vfine and K_prop·vprop):
+
+| settling run, phase step, last 1 us | tt | slow | fast |
+|---|---|---|---|
+| integral-path cancelling, `lock_wander_khz` | 102 | 150 | 270 |
+| no cancelling, peak from K_fine·vfine + K_prop·vprop | 81 | 79 | 79 |
+| code in lock, no cancelling | 133 to 136 | 124 to 127 | 129 to 132 |
+
+No cancelling at all is not enough either. It sits at the 80 kHz limit on transistors in manual mode,
+and the model after a cold start, with the calibrated gains, wanders 134 to 214 kHz and never relocks
+within 100 kHz during the frames. The ladder cannot be trimmed out of the problem: its step at the
+major carry is −0.11 LSB at slow and +0.10 LSB at fast as drawn, and the `dac` bench's ten mismatch
+samples at tt spread it by 0.17 LSB rms. With the cancelling on vp the integral DAC only follows the
+TDC and the requantizer, about ±1.5 codes in lock, and the model at tt reads 29 kHz of wander.
 
 Ripple poles near 5 to 7 MHz in `prop_rc` were weighed and left out. With 5 kΩ and 5 pF the linear
 estimate takes the modulator's share from 67 to 53 kHz rms, but the phase margin falls from 60° to
@@ -235,6 +252,6 @@ ngspice -b RUN.sp        # RUN.sp = title, corner header, then benches/loop_beh.
 
 The presets sit twice in the deck, as `.param` lines for the analog side and as plusargs in the
 d_cosim model's `sim_args` for the logic, and a driver must change both. The plusargs are `word`,
-`word_next`, `code`, `band`, `icp`, `m`, `g`, `jump_cycle`, `jump_step`, `word_cycle`, `integer`,
-`freeze` and `cancel` (the quantization cancelling gain, 0 when absent). Cycles count rising clk_ref edges from 1. The code step reaches the DAC pins at
+`word_next`, `code`, `band`, `icp`, `m`, `g`, `jump_cycle`, `jump_step`, `word_cycle` and `knom`; the
+behavioural loop has no cancel DAC, so the logic's cancel code goes to no pin. Cycles count rising clk_ref edges from 1. The code step reaches the DAC pins at
 `jump_cycle` + 2 and the first divider interval with the new word starts at `word_cycle` + 6.

@@ -91,3 +91,12 @@ legs: three times the width gives +0.031, +0.009 and -0.039 LSB at fast, tt and 
 triples the gate charge that the PMOS predriver takes from vrefdac. Not fixed yet. A ladder whose
 binary weights do not rest on the switches' on-resistance, such as segmented upper bits with a
 smaller share of the switch in each weight, is the next step.
+
+## Fix
+
+No single ladder holds the step within 0.02 LSB at every corner, and the `dac` bench's ten mismatch
+samples at tt spread it by 0.17 LSB rms on their own. The cancelling therefore left the integral path.
+A charge DAC on vp, `cp_cancel`, now takes the modulator's known charge off the proportional node
+(`doc/loop_dynamics.md`), and the integral DAC only follows the TDC and the requantizer, about ±1.5
+codes in lock. The model carries the ladder's 256 static levels, so a lock point on a carry shows
+there too.
