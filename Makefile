@@ -7,7 +7,7 @@ JOBS ?= 2
 BUILD := build
 BIN := $(BUILD)/bin
 CONFIG := signoff/jurachirp.toml
-CELLS := bias_bm ldo vref vco outbuf cml23 tspc23 refbuf pfd cp_tdc prop_rc dac_r2r
+CELLS := bias_bm ldo vref vco outbuf cml23 tspc23 refbuf pfd cp_tdc prop_rc dac_r2r cp_cancel
 
 vdd_tt := 1.2
 temp_tt := 27

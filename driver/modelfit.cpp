@@ -55,6 +55,12 @@ constexpr double tdc_t0 = 1e-9;
 const std::vector<double> staircase_mv{-4, -3, -2, -1, 0, 1, 2, 3, 4, 4, 3, 2, 1, 0, -1, -2, -3, -4};
 
 constexpr double dac_step_time = 5.025e-9;
+
+// cancel DAC: per cycle the sign and the top bit (32 units), from the first rising clk_ref edge
+constexpr double cancel_t0 = 1e-9;
+constexpr int cancel_full = 32;
+const std::vector<int> cancel_signs{0, 0, 0, 0, 1, 1, 1, 1};
+const std::vector<int> cancel_tops{0, 0, 1, 1, 0, 0, 1, 1};
 constexpr std::size_t dac_codes = 256;
 constexpr double levels_tolerance = 20e-6;  // V
 constexpr double start_enable = 100e-9;
@@ -98,6 +104,11 @@ struct RcFit {
     double rp = 0.0, cp = 0.0, rr = 0.0, cr = 0.0;
 };
 
+// charge of one unit over its half period, each sign, and the charge a cycle at code 0
+struct CancelRun {
+    double source = 0.0, sink = 0.0, zero = 0.0;
+};
+
 struct StartRun {
     double bias = 0.0, ldo = 0.0, vcm = 0.0, vrefdac = 0.0;
 };
@@ -111,6 +122,7 @@ struct Fits {
     RcFit rc;
     TwoPoles dac;
     std::vector<double> dac_levels;  // static vfine at codes 0 to 255
+    CancelRun cancel;
     double div_delay = 0.0;
     StartRun start;
     double vco_start = 0.0;
@@ -448,6 +460,53 @@ void check_levels(const Levels& levels, const std::vector<double>& dac_levels) {
     }
 }
 
+// ---- cancel DAC ----
+
+std::string cancel_pwl(const std::vector<int>& levels, double vdd) {
+    std::ostringstream pwl;
+    pwl << "0 " << fmt(levels.front() * vdd, 4);
+    for (std::size_t k = 1; k < levels.size(); ++k) {
+        const double t = cancel_t0 + k * t_ref + 0.2e-9;
+        pwl << " " << fmt(t, 9) << " " << fmt(levels[k - 1] * vdd, 4) << " " << fmt(t + 50e-12, 9) << " "
+            << fmt(levels[k] * vdd, 4);
+    }
+    return pwl.str();
+}
+
+// The charge of each cycle runs from just after its rising clk_ref edge, when the bits change, to
+// just after the next, when the window has closed. The second cycle of each pair is measured. Charge
+// into vp reads positive, as in the pump fit.
+CancelRun cancel_run(const Corner& corner, const std::string& folder, const Levels& levels) {
+    const double stop = cancel_t0 + (cancel_signs.size() + 1) * t_ref + 0.5e-9;
+    const std::map<std::string, std::string> keys{
+        {"ICP_REF", fmt(levels.icp_ref, 8)}, {"VCM", fmt(levels.vcm, 8)}, {"T0", fmt(cancel_t0, 9)},
+        {"PERIOD", fmt(t_ref, 9)}, {"SIGN_PWL", cancel_pwl(cancel_signs, corner.vdd)},
+        {"TOP_PWL", cancel_pwl(cancel_tops, corner.vdd)}, {"TSTOP", fmt(stop, 9)}};
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_cancel.sp", keys), "cancel DAC");
+    const RawPlot raw = read_raw(run.folder + "/cancel.raw");
+    const auto& time = raw.scale();
+    const auto rising = crossings(time, raw.get("v(clk_ref)"), 0.5 * corner.vdd, Edge::rising, 0.1 * corner.vdd);
+    need(rising.size() >= cancel_signs.size(), "cancel DAC",
+         "clk_ref has " + std::to_string(rising.size()) + " rising edges, " + std::to_string(cancel_signs.size()) +
+             " are needed");
+    // rising edge k - 1 opens the cycle whose bits are entry k of the lists
+    auto charge = [&](std::size_t entry) {
+        return integral(time, raw.get("i(vvp)"), rising[entry - 1] + 0.3e-9, rising[entry] + 0.3e-9);
+    };
+    CancelRun out;
+    out.zero = 0.5 * (charge(1) + charge(5));
+    out.source = (charge(3) - charge(1)) / cancel_full;
+    out.sink = (charge(5) - charge(7)) / cancel_full;
+    const double nominal = 0.5e-3 * t_ref / (32.0 * 28.667);
+    for (double unit : {out.source, out.sink})
+        need(unit > 0.5 * nominal && unit < 2.0 * nominal, "cancel DAC",
+             "a unit reads " + fmt(unit * 1e15, 4) + " fC, the pump's charge for 1/32 period is " +
+                 fmt(nominal * 1e15, 4) + " fC");
+    need(std::abs(out.zero) < 0.5 * nominal, "cancel DAC",
+         "code 0 puts " + fmt(out.zero * 1e15, 4) + " fC a cycle on vp");
+    return out;
+}
+
 double div_run(const Corner& corner, const std::string& folder, const Levels& levels) {
     const std::map<std::string, std::string> keys{{"VREG", fmt(levels.vreg, 8)}, {"IB_CML", fmt(levels.ib_cml, 8)},
                                                   {"AMPLITUDE", "0.42"}, {"FREQ", "4.3e9"}, {"TSTOP", "11.5n"}};
@@ -581,9 +640,11 @@ void fit_tdc(Fits& fits, const TdcRun& tdc) {
 
 // every fit but the oscillator's and the divider's
 void fit_blocks(Fits& fits, const PumpRun& pump_high, const PumpRun& pump_low, const TdcRun& tdc, const RcFit& rc,
-                const TwoPoles& dac, const std::vector<double>& dac_levels, const StartRun& start, double vco_start) {
+                const TwoPoles& dac, const std::vector<double>& dac_levels, const CancelRun& cancel,
+                const StartRun& start, double vco_start) {
     check_levels(fits.levels, dac_levels);
     fits.dac_levels = dac_levels;
+    fits.cancel = cancel;
     fit_pumps(fits, pump_high, pump_low);
     fit_tdc(fits, tdc);
     fits.rc = rc;
@@ -634,6 +695,9 @@ std::string params_text(const Corner& corner, const Fits& fits, const std::strin
     out << "dac_pole1 = " << fmt(fits.dac.f_low, 6) << "\n";
     out << "dac_pole2 = " << fmt(fits.dac.f_high, 6) << "\n";
     out << "dac_levels = " << joined(fits.dac_levels) << "\n";
+    out << "\n# cancel DAC, one unit over half a reference period at icp = 4\n";
+    out << "cancel_source = " << fmt(fits.cancel.source, 6) << "\n";
+    out << "cancel_sink = " << fmt(fits.cancel.sink, 6) << "\n";
     out << "\n# divider and start-up\n";
     out << "div_delay = " << fmt(fits.div_delay, 6) << "\n";
     out << "bias_start = " << fmt(fits.start.bias, 6) << "\n";
@@ -672,6 +736,9 @@ void print_fits(const Fits& fits) {
     print_figure("fit_cr_pf", fits.rc.cr * 1e12);
     print_figure("fit_dac_pole1_mhz", fits.dac.f_low / 1e6);
     print_figure("fit_dac_pole2_mhz", fits.dac.f_high / 1e6);
+    print_figure("fit_cancel_source_fc", fits.cancel.source * 1e15);
+    print_figure("fit_cancel_sink_fc", fits.cancel.sink * 1e15);
+    print_figure("fit_cancel_zero_fc", fits.cancel.zero * 1e15);
     print_figure("fit_div_delay_ps", fits.div_delay * 1e12);
     print_figure("fit_bias_start_us", fits.start.bias * 1e6);
     print_figure("fit_ldo_start_us", fits.start.ldo * 1e6);
@@ -729,6 +796,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     RcFit rc;
     TwoPoles dac;
     std::vector<double> dac_levels;
+    CancelRun cancel;
     double vco_start = 0.0;
     std::vector<std::function<void()>> tasks;
     tasks.push_back([&] { vco_start = vco_start_run(corner, folder + "/vco_start", levels); });
@@ -738,6 +806,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     tasks.push_back([&] { start = start_run(corner, folder + "/start"); });
     tasks.push_back([&] { dac = dac_run(corner, folder + "/dac", levels); });
     tasks.push_back([&] { dac_levels = dac_levels_run(corner, folder + "/levels"); });
+    tasks.push_back([&] { cancel = cancel_run(corner, folder + "/cancel", levels); });
     tasks.push_back([&] { rc = rc_run(corner, folder + "/rc", levels); });
     run_jobs(tasks, job_slots());
 
@@ -762,7 +831,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     fits.levels.vcm = oscillator.vcm;
     fits.div_delay = oscillator.div_delay;
 
-    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, start, vco_start);
+    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, cancel, start, vco_start);
     write_text(path, params_text(corner, fits,
                                  "fitted by the loop bench to block runs on schematics, with the settling runs' "
                                  "linear oscillator and divider"));
@@ -788,6 +857,7 @@ int model_bench() {
     RcFit rc;
     TwoPoles dac;
     std::vector<double> dac_levels;
+    CancelRun cancel;
 
     // longest runs first, so that the pool ends evenly
     tasks.push_back([&] { div_delay = div_run(corner, dir + "/div", levels); });
@@ -810,6 +880,7 @@ int model_bench() {
     tasks.push_back([&] { start = start_run(corner, dir + "/start"); });
     tasks.push_back([&] { dac = dac_run(corner, dir + "/dac", levels); });
     tasks.push_back([&] { dac_levels = dac_levels_run(corner, dir + "/levels"); });
+    tasks.push_back([&] { cancel = cancel_run(corner, dir + "/cancel", levels); });
     tasks.push_back([&] { rc = rc_run(corner, dir + "/rc", levels); });
     std::size_t run_count = tasks.size() + 1;
     run_jobs(tasks, slots);
@@ -838,7 +909,7 @@ int model_bench() {
     run_jobs(tasks, slots);
 
     fit_oscillator_table(fits, table, full, kprop_low, kprop_high, push_low, push_high);
-    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, start, vco_start);
+    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, cancel, start, vco_start);
     fits.div_delay = div_delay;
 
     const std::string params = corner.dir + "/params.txt";

@@ -10,10 +10,11 @@ a 4-bit MIM bank runs at the output frequency, and a CML/TSPC chain of 2/3 cells
 
 ```
  ref 150M ─►[refbuf]─┬────────────────────────────────────► clk_ref ─► logic (rtl/, jc_logic)
-                     ▼                                                 │ band icp dac[7:0] P[3:0]
+                     ▼                                                 │ band icp dac[7:0] P[3:0] cancel[6:0]
                   [pfd]──up/dn──►[cp_tdc: pump P ──► vp ─[prop_rc]─► proportional varactor  ]
                      ▲           [        pump I ──► Cint ─► comparator ─► bit ─► logic      ]
                      │           [        one-bit charge feedback ◄── bit                    ]
+                     │           [cp_cancel: cancel[6:0] ──► charge on vp while clk_ref is low ]
         clk_div ◄────┴─[tspc23]×3◄─[cml23]◄──┐        dac[7:0] ─►[dac_r2r]─► fine varactor
                       (P[3:0] from MASH 1-1)  │                   band[3:0] ─► MIM bank
   [bias_bm]─► currents  [vref]─► vcm, vth, vrefdac, vvar   [ldo 1.0 V]─► coil centre tap, cml23
@@ -83,6 +84,7 @@ and their reasons beside the devices. The loop top `circuits/jc_pll.spice` and i
 | `refbuf` | AC-coupled self-biased inverter and chain | 8 MOS |
 | `pfd` | tristate NAND PFD with a reset delay | 72 MOS |
 | `cp_tdc` | both pumps, integrating capacitor, StrongARM comparator, one-bit feedback | 86 MOS |
+| `cp_cancel` | signed 6-bit current DAC on vp, mirrored from the pump reference with its trim, on while clk_ref is low | 46 MOS, 6 unit slices of 36 MOS (1 to 32 units) and 7 input latches of 10 |
 | `prop_rc` | R_p, C_p and a ripple pole near 10 MHz | passives |
 | `dac_r2r` | 8-bit rppd R-2R with CMOS switches and two output poles | 33 MOS |
 
