@@ -227,4 +227,59 @@ Agreement agree_freq(const Trace& model, const Trace& transistor,
 Agreement agree_trace(const Trace& model, const Trace& transistor,
                       std::size_t cycles = trace_window_cycles);
 
+// quantization-cancelling charge DAC
+
+struct CancelCycle {
+    int run = 0;
+    int icp = 0;
+    int sign = 0;         // cxs: 0 sources into vp, 1 sinks from it
+    double vp = 0.0;      // V
+    int code = 0;
+    double charge = 0.0;  // C into vp over one reference cycle
+};
+
+struct PumpCurrent {
+    int icp = 0;
+    double up = 0.0;  // A
+    double down = 0.0;
+};
+
+struct CancelSetting {
+    double f_ref = 150e6;
+    double division = 86.0 / 3.0;  // N at 4.30 GHz
+    double vcm = 0.6;
+    double vp_tolerance = 1e-3;
+    int full_code = 16;
+    int nominal_icp = 4;
+    std::vector<int> gain_icps{4, 7};
+};
+
+struct CancelGain {
+    int icp;
+    int sign;
+    double percent;
+};
+
+struct CancelFigures {
+    double lsb = 0.0;         // C a unit a cycle at the nominal trim and vcm, both signs averaged
+    double lsb_source = 0.0;
+    double lsb_sink = 0.0;
+    double gain_error = 0.0;  // worst |%| of the full code at vcm against I_cp T_ref / N
+    std::vector<CancelGain> gains;
+    double dnl = 0.0;         // worst |step / LSB - 1| over every run that holds each code once
+    double zero = 0.0;        // worst |C| at code 0
+    double vp_change = 0.0;   // worst |%| of the full code away from vcm against the same at vcm
+};
+
+// Tables that the cancel bench writes: run icp sign vp code charge, and icp up down. Throws on a
+// missing file, a garbled or short line, or values out of range.
+std::vector<CancelCycle> read_cancel_cycles(const std::string& path);
+std::vector<PumpCurrent> read_pump_currents(const std::string& path);
+
+// I_cp is the mean of the pump's up and down currents at the same trim. The full code must move
+// charge the way its sign asks; every gain trim needs both signs at vcm, and the figures need a
+// complete ramp, a code 0 and a full code away from vcm, or it throws.
+CancelFigures cancel_figures(const std::vector<CancelCycle>& cycles, const std::vector<PumpCurrent>& pumps,
+                             const CancelSetting& setting = CancelSetting());
+
 }  // namespace jc
