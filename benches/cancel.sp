@@ -36,13 +36,14 @@ Rdnb dnbx dnb 1k
 Vcm vcm vss 0.6
 Vvpp vpp vss 0.6
 Vvint vint vss 0.6
+* the comparator is held in reset, and both pump outputs at 0.6 V
 Xcp up upb dn dnb icp2 icp1 icp0 icp_ref vpp vint vdd bit vcm vdd vss cp_tdc
 .else
 XMref icp_ref icp_ref vss vss sg13_lv_nmos w=16u l=2u ng=4
 .endif
 
-* clk_ref, 150 MHz with 50 ps edges through 100 ohm; cycle m runs from t0 + m per, and clk is high
-* before t0, at the operating point, where the cell is in its steady state at code 0
+* clk_ref, 150 MHz with 50 ps edges through 100 ohm. Cycle m runs from t0 + m per, and clk is high
+* before t0, at the operating point, where the cell is in its steady state at code 0.
 Vclk clkx vss pulse({vdd} 0 {t0 + per/2} 50p 50p {per/2 - 50p} {per})
 Rclk clkx clk 100
 
@@ -66,8 +67,8 @@ Xcc cxs cx4 cx3 cx2 cx1 cx0 clk icp2 icp1 icp0 icp_ref vp vdd_cc vss cp_cancel
 Vvp vp vss {vhold}
 
 * charge into vp, integrated by the simulator itself (1 V per pC), so that it follows the circuit's
-* own charge at every step, breakpoints included; Rq gives the node a DC path (tau = 1 s) and carries
-* the cell's leakage at the operating point, which the control block adds back
+* own charge at every step, breakpoints included. Rq gives the node a DC path (tau = 1 s) and carries
+* the cell's leakage at the operating point, which the control block adds back.
 Fq vss qint Vvp 1
 Cq qint vss 1p
 Rq qint vss 1T

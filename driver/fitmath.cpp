@@ -82,6 +82,37 @@ double integral(const std::vector<double>& time, const std::vector<double>& valu
     return sum;
 }
 
+std::vector<double> integrator_charges(const std::vector<double>& time, const std::vector<double>& volts,
+                                       double capacitance, double resistance, double t_first, double period,
+                                       std::size_t cycles) {
+    check_axes(time, volts, "integrator charges");
+    if (!(capacitance > 0.0) || !(resistance > 0.0) || !(period > 0.0) || cycles == 0)
+        throw std::runtime_error("integrator charges: capacitance, resistance, period and cycles must be positive");
+    if (t_first < time.front() || t_first + cycles * period > time.back())
+        throw std::runtime_error("integrator charges: " + std::to_string(cycles) + " cycles from " +
+                                 std::to_string(t_first) + " s are not inside the trace");
+    std::vector<double> charges;
+    for (std::size_t k = 0; k < cycles; ++k) {
+        const double t0 = t_first + k * period;
+        const double t1 = t0 + period;
+        const double change = sample_at(time, volts, t1) - sample_at(time, volts, t0);
+        charges.push_back(capacitance * change + integral(time, volts, t0, t1) / resistance);
+    }
+    return charges;
+}
+
+CancelUnits cancel_units(double source_full, double source_zero, double sink_full, double sink_zero, int full) {
+    for (double charge : {source_full, source_zero, sink_full, sink_zero})
+        if (!std::isfinite(charge)) throw std::runtime_error("cancel units: a charge is not finite");
+    if (full <= 0) throw std::runtime_error("cancel units: the full code must be positive");
+    if (!(source_full > 0.0)) throw std::runtime_error("cancel units: the source's full code does not add charge");
+    if (!(sink_full < 0.0)) throw std::runtime_error("cancel units: the sink's full code does not take charge");
+    CancelUnits units;
+    units.source = (source_full - source_zero) / full;
+    units.sink = (sink_zero - sink_full) / full;
+    return units;
+}
+
 TwoPoles two_poles_from_step(const std::vector<double>& time, const std::vector<double>& value, double t_step) {
     check_axes(time, value, "step fit");
     for (double v : value)

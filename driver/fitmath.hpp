@@ -51,6 +51,21 @@ struct PumpCurrents {
 // divider lengthens the down pulse. Each side needs two offsets at least, one of them 0.
 PumpCurrents currents_from_charge(const std::vector<std::pair<double, double>>& offset_charge);
 
+// Charge a cycle from an integrator of current: capacitance times the change of its voltage plus
+// what its resistance carried, over cycles periods from t_first. Throws when a cycle leaves the trace.
+std::vector<double> integrator_charges(const std::vector<double>& time, const std::vector<double>& volts,
+                                       double capacitance, double resistance, double t_first, double period,
+                                       std::size_t cycles);
+
+struct CancelUnits {
+    double source = 0.0;  // C a unit a cycle, positive
+    double sink = 0.0;
+};
+
+// Charge a unit of each sign from the charges into vp at codes full and 0, (Q_full - Q_0) / full.
+// The source's full code must add charge and the sink's take it; throws otherwise.
+CancelUnits cancel_units(double source_full, double source_zero, double sink_full, double sink_zero, int full);
+
 // Time within [t0, t1] during which both a and b are above level.
 double overlap(const std::vector<double>& time, const std::vector<double>& a, const std::vector<double>& b,
                double level, double t0, double t1);

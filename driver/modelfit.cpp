@@ -54,6 +54,14 @@ constexpr double vint_step = 0.03;  // V above or below V_cm, for a steady bit
 constexpr double tdc_t0 = 1e-9;
 const std::vector<double> staircase_mv{-4, -3, -2, -1, 0, 1, 2, 3, 4, 4, 3, 2, 1, 0, -1, -2, -3, -4};
 
+// cancel DAC: codes 16 and 0 as a source and then as a sink, and the deck's charge integrator
+constexpr double cancel_t0 = 1e-9;
+constexpr int cancel_full_code = 16;
+constexpr std::size_t cancel_cycles = 4;
+constexpr double cancel_read_delay = 1.5e-9;  // after each rising edge, past the bit changes
+constexpr double cancel_capacitance = 1e-12;
+constexpr double cancel_resistance = 1e12;
+
 constexpr double dac_step_time = 5.025e-9;
 constexpr std::size_t dac_codes = 256;
 constexpr double levels_tolerance = 20e-6;  // V
@@ -111,6 +119,7 @@ struct Fits {
     RcFit rc;
     TwoPoles dac;
     std::vector<double> dac_levels;  // static vfine at codes 0 to 255
+    CancelUnits cancel;              // C a unit a cycle into vp, each sign positive
     double div_delay = 0.0;
     StartRun start;
     double vco_start = 0.0;
@@ -419,6 +428,33 @@ TwoPoles dac_run(const Corner& corner, const std::string& folder, const Levels& 
     return poles;
 }
 
+// ---- cancel DAC ----
+
+// Charge a unit a cycle of each sign at icp = 4 with vp at V_cm, from codes 16 and 0.
+CancelUnits cancel_run(const Corner& corner, const std::string& folder, const Levels& levels) {
+    const double stop = cancel_t0 + cancel_cycles * t_ref + cancel_read_delay + 0.1e-9;
+    const std::map<std::string, std::string> keys{{"ICP_REF", fmt(levels.icp_ref, 8)}, {"VCM", fmt(levels.vcm, 8)},
+                                                  {"T0", fmt(cancel_t0, 9)},           {"PERIOD", fmt(t_ref, 9)},
+                                                  {"TSTOP", fmt(stop, 9)}};
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_cancel.sp", keys), "cancel DAC");
+    const RawPlot raw = read_raw(run.folder + "/cancel.raw");
+    CancelUnits units;
+    try {
+        const std::vector<double> charges =
+            integrator_charges(raw.scale(), raw.get("v(qint)"), cancel_capacitance, cancel_resistance,
+                               cancel_t0 + cancel_read_delay, t_ref, cancel_cycles);
+        units = cancel_units(charges[0], charges[1], charges[2], charges[3], cancel_full_code);
+    } catch (const std::exception& error) {
+        fail("cancel DAC", error.what());
+    }
+    for (double unit : {units.source, units.sink})
+        need(unit > 3e-15 && unit < 15e-15, "cancel DAC",
+             "a unit moves " + fmt(unit * 1e15, 4) + " fC a cycle, outside 3 to 15 fC");
+    need(std::abs(units.source / units.sink - 1.0) < 0.1, "cancel DAC",
+         "source and sink units differ by 10 % or more");
+    return units;
+}
+
 // ---- DAC static levels ----
 
 // Every code's static vfine, from a DC sweep of the ladder on its own reference with the fine
@@ -581,9 +617,11 @@ void fit_tdc(Fits& fits, const TdcRun& tdc) {
 
 // every fit but the oscillator's and the divider's
 void fit_blocks(Fits& fits, const PumpRun& pump_high, const PumpRun& pump_low, const TdcRun& tdc, const RcFit& rc,
-                const TwoPoles& dac, const std::vector<double>& dac_levels, const StartRun& start, double vco_start) {
+                const TwoPoles& dac, const std::vector<double>& dac_levels, const CancelUnits& cancel,
+                const StartRun& start, double vco_start) {
     check_levels(fits.levels, dac_levels);
     fits.dac_levels = dac_levels;
+    fits.cancel = cancel;
     fit_pumps(fits, pump_high, pump_low);
     fit_tdc(fits, tdc);
     fits.rc = rc;
@@ -634,6 +672,9 @@ std::string params_text(const Corner& corner, const Fits& fits, const std::strin
     out << "dac_pole1 = " << fmt(fits.dac.f_low, 6) << "\n";
     out << "dac_pole2 = " << fmt(fits.dac.f_high, 6) << "\n";
     out << "dac_levels = " << joined(fits.dac_levels) << "\n";
+    out << "\n# cancel DAC, charge a unit a cycle into vp at icp = 4, vp at vcm\n";
+    out << "cancel_source = " << fmt(fits.cancel.source, 6) << "\n";
+    out << "cancel_sink = " << fmt(fits.cancel.sink, 6) << "\n";
     out << "\n# divider and start-up\n";
     out << "div_delay = " << fmt(fits.div_delay, 6) << "\n";
     out << "bias_start = " << fmt(fits.start.bias, 6) << "\n";
@@ -672,6 +713,8 @@ void print_fits(const Fits& fits) {
     print_figure("fit_cr_pf", fits.rc.cr * 1e12);
     print_figure("fit_dac_pole1_mhz", fits.dac.f_low / 1e6);
     print_figure("fit_dac_pole2_mhz", fits.dac.f_high / 1e6);
+    print_figure("fit_cancel_source_fc", fits.cancel.source * 1e15);
+    print_figure("fit_cancel_sink_fc", fits.cancel.sink * 1e15);
     print_figure("fit_div_delay_ps", fits.div_delay * 1e12);
     print_figure("fit_bias_start_us", fits.start.bias * 1e6);
     print_figure("fit_ldo_start_us", fits.start.ldo * 1e6);
@@ -729,6 +772,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     RcFit rc;
     TwoPoles dac;
     std::vector<double> dac_levels;
+    CancelUnits cancel;
     double vco_start = 0.0;
     std::vector<std::function<void()>> tasks;
     tasks.push_back([&] { vco_start = vco_start_run(corner, folder + "/vco_start", levels); });
@@ -737,6 +781,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     tasks.push_back([&] { pump_low = pump_run(corner, folder + "/pump_low", levels, levels.vcm - vint_step); });
     tasks.push_back([&] { start = start_run(corner, folder + "/start"); });
     tasks.push_back([&] { dac = dac_run(corner, folder + "/dac", levels); });
+    tasks.push_back([&] { cancel = cancel_run(corner, folder + "/cancel", levels); });
     tasks.push_back([&] { dac_levels = dac_levels_run(corner, folder + "/levels"); });
     tasks.push_back([&] { rc = rc_run(corner, folder + "/rc", levels); });
     run_jobs(tasks, job_slots());
@@ -762,7 +807,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     fits.levels.vcm = oscillator.vcm;
     fits.div_delay = oscillator.div_delay;
 
-    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, start, vco_start);
+    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, cancel, start, vco_start);
     write_text(path, params_text(corner, fits,
                                  "fitted by the loop bench to block runs on schematics, with the settling runs' "
                                  "linear oscillator and divider"));
@@ -788,6 +833,7 @@ int model_bench() {
     RcFit rc;
     TwoPoles dac;
     std::vector<double> dac_levels;
+    CancelUnits cancel;
 
     // longest runs first, so that the pool ends evenly
     tasks.push_back([&] { div_delay = div_run(corner, dir + "/div", levels); });
@@ -809,6 +855,7 @@ int model_bench() {
         });
     tasks.push_back([&] { start = start_run(corner, dir + "/start"); });
     tasks.push_back([&] { dac = dac_run(corner, dir + "/dac", levels); });
+    tasks.push_back([&] { cancel = cancel_run(corner, dir + "/cancel", levels); });
     tasks.push_back([&] { dac_levels = dac_levels_run(corner, dir + "/levels"); });
     tasks.push_back([&] { rc = rc_run(corner, dir + "/rc", levels); });
     std::size_t run_count = tasks.size() + 1;
@@ -838,7 +885,7 @@ int model_bench() {
     run_jobs(tasks, slots);
 
     fit_oscillator_table(fits, table, full, kprop_low, kprop_high, push_low, push_high);
-    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, start, vco_start);
+    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, cancel, start, vco_start);
     fits.div_delay = div_delay;
 
     const std::string params = corner.dir + "/params.txt";

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <atomic>
 #include <cmath>
 #include <stdexcept>
@@ -123,6 +124,37 @@ JC_TEST(charge_of_pulses) {
     CHECK_NEAR(integral(time, current, 0.5e-9, 4e-9), 100e-15, 6e-15);
     CHECK_NEAR(integral(time, current, 4e-9, 9e-9), -30e-15, 4e-15);
     CHECK_THROWS(integral(time, current, 4e-9, 11e-9), "not inside");
+}
+
+JC_TEST(integrator_charge_cycles) {
+    // 1 pF charged by 7 fC a cycle for two cycles, then by nothing, on 240 V that 240 pA hold across
+    // 1 Tohm, so that the resistor's share is the leakage of 1.6 fC a cycle
+    const double period = 6.66667e-9, c = 1e-12, r = 1e12;
+    std::vector<double> time, volts;
+    for (int i = 0; i <= 3000; ++i) {
+        const double t = i * 10e-12;
+        time.push_back(t);
+        const double charged = std::min(std::max(t - 1e-9, 0.0), 2 * period) / period * 7e-15;
+        volts.push_back(240.0 + charged / c);
+    }
+    const std::vector<double> charges = integrator_charges(time, volts, c, r, 1e-9, period, 3);
+    CHECK(charges.size() == 3);
+    const double leak = 240.0 / r * period;
+    CHECK_NEAR(charges[0], 7e-15 + leak, 0.01e-15);
+    CHECK_NEAR(charges[1], 7e-15 + leak, 0.01e-15);
+    CHECK_NEAR(charges[2], leak, 0.01e-15);
+    CHECK_THROWS(integrator_charges(time, volts, c, r, 1e-9, period, 5), "not inside");
+    CHECK_THROWS(integrator_charges(time, volts, 0.0, r, 1e-9, period, 3), "must be positive");
+}
+
+JC_TEST(cancel_units_of_both_signs) {
+    // 116 fC at code 16 as a source, 115 fC taken as a sink, small residues at code 0
+    const CancelUnits units = cancel_units(116e-15, 0.02e-15, -115e-15, -0.01e-15, 16);
+    CHECK_NEAR(units.source, (116e-15 - 0.02e-15) / 16, 1e-21);
+    CHECK_NEAR(units.sink, (115e-15 - 0.01e-15) / 16, 1e-21);
+    CHECK_THROWS(cancel_units(-116e-15, 0.0, -115e-15, 0.0, 16), "source's full code");
+    CHECK_THROWS(cancel_units(116e-15, 0.0, 115e-15, 0.0, 16), "sink's full code");
+    CHECK_THROWS(cancel_units(116e-15, std::nan(""), -115e-15, 0.0, 16), "not finite");
 }
 
 JC_TEST(overlap_of_pulses) {

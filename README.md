@@ -83,6 +83,7 @@ and their reasons beside the devices. The loop top `circuits/jc_pll.spice` and i
 | `refbuf` | AC-coupled self-biased inverter and chain | 8 MOS |
 | `pfd` | tristate NAND PFD with a reset delay | 72 MOS |
 | `cp_tdc` | both pumps, integrating capacitor, StrongARM comparator, one-bit feedback | 86 MOS |
+| `cp_cancel` | signed 5-bit charge DAC on vp while clk_ref is low, for the modulator's known quantization | 46 + 6 × 10 + 31 × 36 MOS |
 | `prop_rc` | R_p, C_p and a ripple pole near 10 MHz | passives |
 | `dac_r2r` | 8-bit rppd R-2R with CMOS switches and two output poles | 33 MOS |
 
