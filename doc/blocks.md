@@ -124,8 +124,9 @@ The model bench fits the charge a unit a cycle of each sign at icp = 4 with vp a
 (`benches/fit_cancel.sp`, codes 16 and 0 as a source and then as a sink) and writes them to the
 model's parameters as `cancel_source` and `cancel_sink`, for the model's proportional node. At tt
 they read 7.29 and 7.26 fC (`signoff sim signoff/jurachirp.toml model --corner tt`, schematic). The
-model's parameter reader does not take the two keys yet, so `jcmodel` refuses that file, and the
-model bench ends there, until the model side of the cancelling is built.
+model's parameter reader does not take the two keys yet, so `jcmodel` refuses that file, and both
+the model bench and the loop bench's model traces stop there until the model side of the cancelling
+is built.
 
 ## Loop numbers at tt
 
