@@ -494,9 +494,15 @@ CancelRun cancel_run(const Corner& corner, const std::string& folder, const Leve
         return integral(time, raw.get("i(vvp)"), rising[entry - 1] + 0.3e-9, rising[entry] + 0.3e-9);
     };
     CancelRun out;
+    CancelUnits units;
+    try {
+        units = cancel_units(charge(3), charge(1), charge(7), charge(5), cancel_full);
+    } catch (const std::exception& error) {
+        fail("cancel DAC", error.what());
+    }
+    out.source = units.source;
+    out.sink = units.sink;
     out.zero = 0.5 * (charge(1) + charge(5));
-    out.source = (charge(3) - charge(1)) / cancel_full;
-    out.sink = (charge(5) - charge(7)) / cancel_full;
     const double nominal = 0.5e-3 * t_ref / (32.0 * 28.667);
     for (double unit : {out.source, out.sink})
         need(unit > 0.5 * nominal && unit < 2.0 * nominal, "cancel DAC",
