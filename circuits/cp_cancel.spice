@@ -1,74 +1,22 @@
 * cp_cancel: signed charge DAC on vp that cancels the modulator's known quantization phase
 
-* one unit: source and sink of one unit current, their steering switches and their gates
-* Each bit is this slice with m = 1 to 16, so every bit has the unit's own timing.
-.subckt cp_cancel_unit bit en_src en_snkb win winb bp vcp bn vcn vp dump vdd vss
-
-* bit complement, settled long before the window
-XMbi_n bitb bit vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMbi_p bitb bit vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-
-* output gates, one stage after the enables
-XMso_n1 src_onb en_src so_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMso_n2 so_mid bit vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMso_p1 src_onb en_src vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMso_p2 src_onb bit vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMko_p1 ko_mid en_snkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMko_p2 snk_on bitb ko_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMko_n1 snk_on en_snkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMko_n2 snk_on bitb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* dump gates, one stage later, so that each output switch closes before its dump opens and opens
-* before it closes
-XMpa_n1 pd_b win pa_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMpa_n2 pa_mid bit vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMpa_p1 pd_b win vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMpa_p2 pd_b bit vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMpi_n pd_off pd_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMpi_p pd_off pd_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMna_p1 na_mid winb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMna_p2 nd_on bitb na_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMna_n1 nd_on winb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMna_n2 nd_on bitb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMni_n nd_offb nd_on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMni_p nd_offb nd_on vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-
-* rail gates: the other array's unit leaves the dump for a rail, which keeps the dump balanced
-XMri_n src_on src_onb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMri_p src_on src_onb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMrk_n snk_onb snk_on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMrk_p snk_onb snk_on vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* one unit: a source and a sink, each steered by its bit to the array's sum node or to the dump
+* Each bit is this slice with m = 1 to 32. The bits only change after the window has closed, while
+* both sum nodes sit on the dump, so a bit change puts no charge on vp and needs no latch.
+.subckt cp_cancel_unit bit bitb bp vcp bn vcn psum nsum dump vdd vss
 
 * source, 1.09 uA at icp = 4, half the pump's current density
-* Switches are triode, and the steering node sits one small drop above vp or the dump, which the
-* buffer holds at vp, so it barely moves as the unit turns on.
 XMps ps bp vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1
 XMpc sp vcp ps vdd sg13_lv_pmos w=0.7u l=0.5u ng=1
-XMpo_sw vp src_onb sp vdd sg13_lv_pmos w=0.18u l=0.13u ng=1
-XMpd_sw dump pd_off sp vdd sg13_lv_pmos w=0.18u l=0.13u ng=1
-XMpr_sw vss snk_onb sp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMpo psum bitb sp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMpd dump bit sp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * sink, the same current
 XMns ns bn vss vss sg13_lv_nmos w=0.917u l=2u ng=1
 XMnc sn vcn ns vss sg13_lv_nmos w=0.7u l=1u ng=1
-XMno_sw vp snk_on sn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMnd_sw dump nd_offb sn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMnr_sw vdd src_on sn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMno nsum bit sn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMnd dump bitb sn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends cp_cancel_unit
-
-* static latch, transparent while len is high
-.subckt cp_cancel_latch d q len lenb vdd vss
-XMi_p1 i_p d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMi_p2 qb lenb i_p vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMi_n2 qb len i_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMi_n1 i_n d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMo_n q qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMo_p q qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMf_p1 f_p q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMf_p2 qb len f_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMf_n2 qb lenb f_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMf_n1 f_n q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-.ends cp_cancel_latch
 
 .subckt cp_cancel cxs cx5 cx4 cx3 cx2 cx1 cx0 clk icp2 icp1 icp0 icp_ref vp vdd vss
 
@@ -83,7 +31,7 @@ XMts_2 bp icp2 tr_2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMts_1 bp icp1 tr_1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMts_0 bp icp0 tr_0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* cascoded diodes of 24 units each, at half the pump's current densities
+* cascoded diodes of 24 units each; the PMOS copy is 1.4 % narrow for the sink diode's higher drain
 XMpd bp_mid bp vdd vdd sg13_lv_pmos w=28.8u l=1u ng=24
 XMpdc bp vcp bp_mid vdd sg13_lv_pmos w=16.8u l=0.5u ng=24
 XMpl bl_mid bp vdd vdd sg13_lv_pmos w=28.4u l=1u ng=24
@@ -97,49 +45,65 @@ XMcpd vcp vcp vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1
 XMcnl vcn vcp vdd vdd sg13_lv_pmos w=0.34u l=1u ng=1
 XMcnd vcn vcn vss vss sg13_lv_nmos w=0.3u l=2u ng=1
 
-* clock buffers and array enables; win, winb and the enables each drive 63 unit inputs
-XMk1_n clk_1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMk1_p clk_1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMk2_n clk_d clk_1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMk2_p clk_d clk_1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMw_n win clk_d vss vss sg13_lv_nmos w=6u l=0.13u ng=4
-XMw_p win clk_d vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-XMwb_n winb win vss vss sg13_lv_nmos w=6u l=0.13u ng=4
-XMwb_p winb win vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-XMes_n1 en_src clk_d vss vss sg13_lv_nmos w=6u l=0.13u ng=4
-XMes_n2 en_src sign vss vss sg13_lv_nmos w=6u l=0.13u ng=4
-XMes_p1 es_mid clk_d vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
-XMes_p2 en_src sign es_mid vdd sg13_lv_pmos w=24u l=0.13u ng=8
-XMek_p1 en_snkb win vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-XMek_p2 en_snkb sign vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-XMek_n1 en_snkb win ek_mid vss sg13_lv_nmos w=12u l=0.13u ng=4
-XMek_n2 ek_mid sign vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+* window, high while clk is low, and the sign
+XMk1_n ck1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMk1_p ck1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMk2_n ck2 ck1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMk2_p ck2 ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMw_n win ck2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMw_p win ck2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMwb_n winb win vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMwb_p winb win vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMs_n signb cxs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMs_p signb cxs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMs2_n sign signb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMs2_p sign signb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* input latches open four stages after the slowest output switch has closed, so that bits which
-* change right after the rising clk edge cannot cut the closing window short
-XMl1_n len_1 winb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMl1_p len_1 winb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMl2_n len_2 len_1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMl2_p len_2 len_1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMl3_n lenb len_2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMl3_p lenb len_2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMl4_n len lenb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMl4_p len lenb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xls cxs sign len lenb vdd vss cp_cancel_latch
-Xl0 cx0 bit0 len lenb vdd vss cp_cancel_latch
-Xl1 cx1 bit1 len lenb vdd vss cp_cancel_latch
-Xl2 cx2 bit2 len lenb vdd vss cp_cancel_latch
-Xl3 cx3 bit3 len lenb vdd vss cp_cancel_latch
-Xl4 cx4 bit4 len lenb vdd vss cp_cancel_latch
-Xl5 cx5 bit5 len lenb vdd vss cp_cancel_latch
+* steering of the sums: to vp for the sign's array, to its rail for the other, to the dump outside
+* the window; ps_vp_b = not(win and not sign), ps_rail_b = not(win and sign)
+XMa1_n ps_vp_b win a1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMa2_n a1 signb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMa1_p ps_vp_b win vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMa2_p ps_vp_b signb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMb1_n ps_rail_b win b1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMb2_n b1 sign vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMb1_p ps_rail_b win vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMb2_p ps_rail_b sign vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMc_n ns_rail ps_vp_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMc_p ns_rail ps_vp_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMd_n ns_vp ps_rail_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMd_p ns_vp ps_rail_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* Sum switches carry up to 50 uA at icp = 7. The PMOS ones are wide because their source sits at vp,
+* so they see only 0.6 V of gate drive, and 80 mV across them would eat the sources' headroom.
+XMpv vp ps_vp_b psum vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMpr vss ps_rail_b psum vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMpdu dump win psum vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMnv vp ns_vp nsum vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMnr vdd ns_rail nsum vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMndu dump winb nsum vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* bit complements
+XMi0_n cx0b cx0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMi0_p cx0b cx0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMi1_n cx1b cx1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMi1_p cx1b cx1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMi2_n cx2b cx2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMi2_p cx2b cx2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMi3_n cx3b cx3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi3_p cx3b cx3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMi4_n cx4b cx4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMi4_p cx4b cx4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMi5_n cx5b cx5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMi5_p cx5b cx5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * binary-weighted bits
-Xbit0 bit0 en_src en_snkb win winb bp vcp bn vcn vp dump vdd vss cp_cancel_unit m=1
-Xbit1 bit1 en_src en_snkb win winb bp vcp bn vcn vp dump vdd vss cp_cancel_unit m=2
-Xbit2 bit2 en_src en_snkb win winb bp vcp bn vcn vp dump vdd vss cp_cancel_unit m=4
-Xbit3 bit3 en_src en_snkb win winb bp vcp bn vcn vp dump vdd vss cp_cancel_unit m=8
-Xbit4 bit4 en_src en_snkb win winb bp vcp bn vcn vp dump vdd vss cp_cancel_unit m=16
-Xbit5 bit5 en_src en_snkb win winb bp vcp bn vcn vp dump vdd vss cp_cancel_unit m=32
+Xbit0 cx0 cx0b bp vcp bn vcn psum nsum dump vdd vss cp_cancel_unit m=1
+Xbit1 cx1 cx1b bp vcp bn vcn psum nsum dump vdd vss cp_cancel_unit m=2
+Xbit2 cx2 cx2b bp vcp bn vcn psum nsum dump vdd vss cp_cancel_unit m=4
+Xbit3 cx3 cx3b bp vcp bn vcn psum nsum dump vdd vss cp_cancel_unit m=8
+Xbit4 cx4 cx4b bp vcp bn vcn psum nsum dump vdd vss cp_cancel_unit m=16
+Xbit5 cx5 cx5b bp vcp bn vcn psum nsum dump vdd vss cp_cancel_unit m=32
 
 * dump buffer, holds the dump at vp; cp_tdc's at a quarter of its current
 XMbu_1 bu_load vp bu_tail vss sg13_lv_nmos w=1u l=0.5u ng=1
@@ -148,4 +112,9 @@ XMbu_3 bu_load bu_load vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 XMbu_4 dump bu_load vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 XMbu_t bu_tail icp_ref vss vss sg13_lv_nmos w=2u l=2u ng=1
 XCdump dump vss cap_cmim w=18u l=18u
+
+* wiring, 0.2 fF/um: the sums run along both arrays
+Cw_psum psum vss 12f
+Cw_nsum nsum vss 12f
+Cw_dump dump vss 12f
 .ends cp_cancel
