@@ -1,10 +1,10 @@
 jurachirp cancel bench: cp_cancel's charge a cycle into vp against cp_tdc's pump current
 .include ../circuits/cp_tdc.spice
 * cp_cancel comes from the cell library that signoff supplies. The deck does not include its file,
-* because signoff would keep the deck's copies of the bit slice and the latch beside its own.
+* because signoff would keep the deck's copy of the bit slice beside its own.
 
 * icp is the trim code, sign the cxs level, vhold the voltage at the cell's vp, and ramp picks the
-* code sequence: 0 to 16, one code a cycle, or 16 and 0
+* code sequence: 0 to 32, one code a cycle, or 32 and 0
 .param per=6.66667n t0=1n tbit=0.2n icp=4 sign=0 vhold=0.6 ramp=1 pumpstate=0
 .options chgtol=1e-15
 
@@ -48,22 +48,24 @@ Vclk clkx vss pulse({vdd} 0 {t0 + per/2} 50p 50p {per/2 - 50p} {per})
 Rclk clkx clk 100
 
 * magnitude bits through 1 kohm, changing tbit after a rising edge. As a ramp they count up from
-* code 0 in cycle 0 to 16 in cycle 16; otherwise cx4 alone gives 16 and 0 in cycles 0 and 1.
+* code 0 in cycle 0 to 32 in cycle 32; otherwise cx5 alone gives 32 and 0 in cycles 0 and 1.
 Vb0 b0x vss pulse(0 {ramp*vdd} {t0 + tbit + per} 50p 50p {per - 50p} {2*per})
 Vb1 b1x vss pulse(0 {ramp*vdd} {t0 + tbit + 2*per} 50p 50p {2*per - 50p} {4*per})
 Vb2 b2x vss pulse(0 {ramp*vdd} {t0 + tbit + 4*per} 50p 50p {4*per - 50p} {8*per})
 Vb3 b3x vss pulse(0 {ramp*vdd} {t0 + tbit + 8*per} 50p 50p {8*per - 50p} {16*per})
-Vb4 b4x vss pulse(0 {vdd} {ramp > 0.5 ? t0 + tbit + 16*per : t0 + tbit} 50p 50p
-+ {ramp > 0.5 ? 16*per - 50p : per - 50p} {ramp > 0.5 ? 32*per : 2*per})
+Vb4 b4x vss pulse(0 {ramp*vdd} {t0 + tbit + 16*per} 50p 50p {16*per - 50p} {32*per})
+Vb5 b5x vss pulse(0 {vdd} {ramp > 0.5 ? t0 + tbit + 32*per : t0 + tbit} 50p 50p
++ {ramp > 0.5 ? 32*per - 50p : per - 50p} {ramp > 0.5 ? 64*per : 2*per})
 Vs sx vss {sign*vdd}
 Rb0 b0x cx0 1k
 Rb1 b1x cx1 1k
 Rb2 b2x cx2 1k
 Rb3 b3x cx3 1k
 Rb4 b4x cx4 1k
+Rb5 b5x cx5 1k
 Rs sx cxs 1k
 
-Xcc cxs cx4 cx3 cx2 cx1 cx0 clk icp2 icp1 icp0 icp_ref vp vdd_cc vss cp_cancel
+Xcc cxs cx5 cx4 cx3 cx2 cx1 cx0 clk icp2 icp1 icp0 icp_ref vp vdd_cc vss cp_cancel
 Vvp vp vss {vhold}
 
 * charge into vp, integrated by the simulator itself (1 V per pC), so that it follows the circuit's
@@ -91,7 +93,7 @@ compose run_icp values 4 4 4 7 7 4 4 4 4
 compose run_sign values 0 0 1 0 1 0 1 0 1
 compose run_vp values 0.6 0.6 0.6 0.6 0.6 0.45 0.45 0.75 0.75
 let runs = length(run_icp)
-let rows = 17 + 2*(runs - 1)
+let rows = 33 + 2*(runs - 1)
 let row_run = 0*vector(rows)
 let row_icp = 0*vector(rows)
 let row_sign = 0*vector(rows)
@@ -131,7 +133,7 @@ while kdx lt 2
   let kdx = kdx + 1
 end
 
-* transients: the first runs the ramp, the others codes 16 and 0
+* transients: the first runs the ramp, the others codes 32 and 0
 alterparam pumpstate = -1
 while rdx lt runs
   let icp_now = run_icp[rdx]
@@ -146,7 +148,7 @@ while rdx lt runs
   save v(qint)
   let cycles = 2
   if rdx = 0
-    let cycles = 17
+    let cycles = 33
   end
   let tend = tstart + cycles*period + 1.6e-9
   tran 25p $&tend 0 100p
@@ -166,7 +168,7 @@ while rdx lt runs
     let row_icp[row] = icp_now
     let row_sign[row] = sign_now
     let row_vp[row] = vp_now
-    let row_code[row] = 16*(mdx = 0)
+    let row_code[row] = 32*(mdx = 0)
     if rdx = 0
       let row_code[row] = mdx
     end

@@ -79,7 +79,7 @@ std::vector<CancelCycle> read_cancel_cycles(const std::string& path) {
         cycle.charge = row[5];
         if (cycle.sign != 0 && cycle.sign != 1) throw std::runtime_error("table " + path + ": sign must be 0 or 1");
         if (cycle.icp < 0 || cycle.icp > 7) throw std::runtime_error("table " + path + ": icp must be 0 to 7");
-        if (cycle.code < 0 || cycle.code > 31) throw std::runtime_error("table " + path + ": code must be 0 to 31");
+        if (cycle.code < 0 || cycle.code > 63) throw std::runtime_error("table " + path + ": code must be 0 to 63");
         cycles.push_back(cycle);
     }
     return cycles;

@@ -30,8 +30,11 @@ struct Figure {
 int main(int argc, char** argv) {
     try {
         const std::string dir = signoff_dir(argc, argv);
+        // six bits of 1/32 period: code 32 is the pump's charge for a whole period
+        jc::CancelSetting setting;
+        setting.full_code = 32;
         const jc::CancelFigures result = jc::cancel_figures(jc::read_cancel_cycles(dir + "/cancel_cycles.txt"),
-                                                            jc::read_pump_currents(dir + "/cancel_pump.txt"));
+                                                            jc::read_pump_currents(dir + "/cancel_pump.txt"), setting);
         std::vector<Figure> figures{
             {"cancel_lsb_fc", result.lsb * 1e15},
             {"cancel_gain_error_pct", result.gain_error},
