@@ -5,14 +5,16 @@
 * both sum nodes sit on the dump, so a bit change puts no charge on vp and needs no latch.
 .subckt cp_cancel_unit bit bitb bp vcp bn vcn psum nsum dump vdd vss
 
-* source, 1.09 uA at icp = 4, half the pump's current density
-XMps ps bp vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1
+* source, 1.06 uA at icp = 4, half the pump's current density
+* The units are 3 % narrower than a diode finger because the clock chain's rise and fall delays make
+* the window about 3 % longer than half a period at tt and fast (5 % at slow).
+XMps ps bp vdd vdd sg13_lv_pmos w=1.164u l=1u ng=1
 XMpc sp vcp ps vdd sg13_lv_pmos w=0.7u l=0.5u ng=1
 XMpo psum bitb sp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMpd dump bit sp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * sink, the same current
-XMns ns bn vss vss sg13_lv_nmos w=0.917u l=2u ng=1
+XMns ns bn vss vss sg13_lv_nmos w=0.89u l=2u ng=1
 XMnc sn vcn ns vss sg13_lv_nmos w=0.7u l=1u ng=1
 XMno nsum bit sn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMnd dump bitb sn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
