@@ -111,15 +111,15 @@ proportional pump puts I_cp·e·T_vco on vp at every reference edge. `cp_cancel`
 vp again in the same cycle, where it arises, so that its correction passes the same R_p C_p and
 ripple filter as the error. It is a signed current DAC that drives vp for the half reference period
 while clk_ref is low, after the pump's pulse. The logic sets its sign and magnitude right after the
-rising clk_ref edge. One unit is I_cp / (8 × 28.667), 2.18 µA at icp = 4, so one unit for the window is
-the pump's charge for 1/16 of an oscillator period at N = 28.667, and code 16 is a whole period. For
-example, a divider edge half a period late lets the up pump add 58 fC at icp = 4, and the logic
-answers with cxs = 1 and code 8, which takes 8 × 7.27 fC off vp.
+rising clk_ref edge. One unit is I_cp / (16 × 28.667), about 1.1 µA at icp = 4, so one unit for the
+window is the pump's charge for 1/32 of an oscillator period at N = 28.667, and code 32 is a whole
+period. For example, a divider edge half a period late lets the up pump add 58 fC at icp = 4, and the
+logic answers with cxs = 1 and code 16, which takes 16 × 3.6 fC off vp.
 
 | port | level | function |
 |---|---|---|
 | `cxs` | CMOS | 0 sources the current into vp, 1 sinks it |
-| `cx4` to `cx0` | CMOS | magnitude, `cx0` one unit, codes 0 to 16 in use |
+| `cx5` to `cx0` | CMOS | magnitude, `cx0` one unit, codes 0 to 33 in use |
 | `clk` | clk_ref | the window, while low |
 | `icp2` to `icp0` | CMOS | the pump's trim, shared with cp_tdc |
 | `icp_ref` | cp_tdc's reference diode | mirrored by the cell's own NMOS |
@@ -127,31 +127,28 @@ answers with cxs = 1 and code 8, which takes 8 × 7.27 fC off vp.
 
 A leg of 1.2 µm NMOS fingers mirrors icp_ref as cp_tdc's pump leg does, at 0.2616 of its current,
 with four fixed units and the three switched ones, so the unit follows the trim as the pump does. The
-leg feeds a cascoded PMOS diode of 12 units for the source array, and a PMOS mirror of that diode feeds
-a cascoded NMOS diode of 12 units for the sink array. vcp comes from cp_tdc's own devices, and the
-source units keep the pump's current densities, switches included, so that they see the pump sources'
-drain voltages. The sink units have long sources and cascodes instead, which hold them within 1 % over
-vp = 0.45 to 0.75 V.
+leg feeds a cascoded PMOS diode of 24 units for the source array, and a PMOS mirror of that diode feeds
+a cascoded NMOS diode of 24 units for the sink array. vcp comes from cp_tdc's own devices. The sink
+units have long sources and cascodes, which hold them within 1 % over vp = 0.45 to 0.75 V.
 
-Each bit is m = 1, 2, 4, 8 or 16 copies of one unit slice, which holds a source, a sink, their
-cascodes, three triode switches each and its own gates. Every bit therefore switches with the edges of
-a single unit. Outside the window all units flow into a dump node, which a small buffer holds at vp,
-so a steering node barely moves when its unit turns to vp. In the window the selected units of one
-array go to vp, and their partners in the other array leave the dump for a rail (vdd for a sink, vss
-for a source), so the dump only carries the two arrays' mismatch. Each output switch turns on one gate
-before its dump switch turns off and turns off one gate before the dump switch turns back on. Latches
-hold cxs and the bits through the window. They are transparent from three gate stages after the last
-output switch is off until three stages after the window opens, because the bits change right after
-the rising edge while the cell's clock path takes up to 300 ps to close the window at slow.
+Each bit is m = 1 to 32 copies of one slice of a source and a sink with their cascodes, each steered
+by the bit to its array's sum node or to a dump node, which a small buffer holds at vp. Each sum has
+three switches. In the window the sign's array goes to vp and the other to its rail (vss for the
+sources, vdd for the sinks), and outside the window both go to the dump. The bits change right after
+the rising edge, when the window has closed and both sums sit on the dump, so a bit change puts no
+charge on vp and the cell needs no input latch. The window is set by the clock chain's edges and is
+about 3 % longer than half a period at tt and fast and 5 % at slow, so the units are 3 % narrower than
+a diode finger (`doc/failures/cancel-window-length.md`). The first cell, with gates in every slice
+and a latch on every input, doubled the loop bench's CPU time (`doc/failures/cancel-simulation-cost.md`).
 
-The cell draws 141 µA at tt (138 µA at slow, 149 µA at fast), of which 68 µA is the two arrays in
-series through the dump at icp = 4.
+The cell draws 142 µA at tt (139 µA at slow, 149 µA at fast), most of it the two arrays in series
+through the dump at the largest code.
 
 The cancel bench (`benches/cancel.sp`) feeds cp_tdc's reference diode 50 µA, drives clk as a 150 MHz
 square with 50 ps edges through 100 Ω and the bits through 1 kΩ, changing 0.2 ns after each rising
 edge, and holds vp with a source at 0.6 V. A current-controlled integrator in the deck takes the charge
 into that source for each cycle, from 1.5 ns after a rising edge to 1.5 ns after the next. One run
-steps codes 0 to 16 as a source at icp = 4, and eight more take codes 16 and 0 at both signs at
+steps codes 0 to 32 as a source at icp = 4, and eight more take codes 32 and 0 at both signs at
 icp = 4 and 7 and at vp = 0.45 and 0.75 V. I_cp is the mean of cp_tdc's up and down currents from DC states
 in the same deck at the same trim. `cancel_post` computes the figures below from the tables that the
 deck writes, and the row `cancel_match` holds the gain error within 5 %. The figures come from
@@ -159,12 +156,11 @@ deck writes, and the row `cancel_match` holds the gain error within 5 %. The fig
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| `cancel_lsb_fc`, charge a unit a cycle at icp = 4, both signs averaged | 7.26 | 7.08 | 7.68 |
-| `cancel_gain_error_pct`, code 16 against I_cp T_ref / 28.667, worst of icp = 4 and 7 and both signs | 1.19 | 2.05 | 0.62 |
-| `cancel_dnl_lsb`, worst step error of codes 0 to 16 as a source | 0.005 | 0.015 | 0.004 |
-| `cancel_zero_fc`, charge a cycle at code 0 | 0.011 | 0.009 | 0.017 |
-| `cancel_vp_pct`, change of code 16 at vp = 0.45 and 0.75 V | 0.33 | 3.37 | 0.39 |
-| `cancel_iq_ua`, supply current at code 0 | 141 | 138 | 149 |
+| `cancel_lsb_fc`, charge a unit a cycle at icp = 4, both signs averaged | 3.62 | 3.60 | 3.80 |
+| `cancel_gain_error_pct`, code 32 against I_cp T_ref / 28.667, worst of icp = 4 and 7 and both signs | 3.00 | 2.92 | 2.78 |
+| `cancel_dnl_lsb`, worst step error of codes 0 to 32 as a source | 0.085 | 0.091 | 0.099 |
+| `cancel_zero_fc`, largest charge a cycle at code 0, vp from 0.45 to 0.75 V | 3.78 | 5.62 | 3.72 |
+| `cancel_vp_pct`, change of code 32 at vp = 0.45 and 0.75 V | 1.81 | 3.97 | 1.70 |
 
 The worst gain error, +2.05 % at slow, is the sink at icp = 7, where cp_tdc's pumps lose about 2 % to
 headroom and the long sink devices do not. cp_tdc's own up and down currents differ by 0.7 to 2 %,
