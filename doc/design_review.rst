@@ -218,3 +218,59 @@ belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet
      - minor
      - The trace is referenced to the raw PFD offset, printed as ``static_offset_ps``.
      - Loop bench figure ``static_offset_ps`` and ``doc/plots/lock_transient.png``.
+   * - R21
+     - R_p returned the pump current through a 40 µA V_cm follower that peaked at 0.93 kΩ near 3 MHz at
+       tt and 1.25 kΩ near 2 MHz at slow, sank 40 µA against a 0.5 mA pump, and was also the TDC
+       comparator's threshold. The model drove V_cm from an ideal source.
+     - major
+     - ``vref`` returns R_p through a class-AB pair of followers biased by a replica (1.25 to 1.6 mA),
+       16.8, 22.5 and 13.2 Ω at most from 10 kHz to 20 MHz at tt, slow and fast, and holds ±0.69 mA
+       within 0.84 mV. The comparator's threshold ``vth`` has its own filter branch. ``fit_rc.sp`` fits
+       R_p, C_p and the ripple section through ``bias_bm`` and ``vref``.
+     - Own row ``vcm_zout`` (bias bench, AC) at every corner, ``noise_vcm``, and the model rows
+       ``peaking`` and ``bandwidth``.
+   * - R22
+     - The model's fine path was a curve through five codes, so its loop wandered 26 kHz in lock where the
+       transistor core wandered 102 to 270 kHz.
+     - major
+     - The model takes the ladder's 256 static levels from ``fit_levels.sp`` (ladder on ``vref`` with the
+       varactor's leakage) and each band's curve in volts. It runs the settling run's presets and step
+       for as long as the settling run, and the loop bench compares the two wanders.
+     - Own row ``agree_wander`` at every corner, listed in ``signoff/pending``: the transistor core still
+       wanders about 2.5 times as far as the model at tt and slow. ``relock``, ``relock_reload``,
+       ``lock_time`` and ``chirp_error`` are measured on that model.
+   * - R23
+     - With the cancelling on the integral DAC, its code crossed the major carry and the ladder's static
+       step there (−0.11 LSB at slow, +0.10 LSB at fast) came out as wander, which no one ladder can trim.
+     - major
+     - The cancelling left the integral path. ``jc_cancel`` rounds the modulator's phase to 1/32 period
+       with error feedback, and ``cp_cancel``, a signed current DAC mirrored from the pump reference with
+       its trim, takes that charge off vp in the half period after the pump pulse
+       (``doc/loop_dynamics.md``). The integral DAC now moves by about ±1.5 codes in lock.
+     - ``lock_wander`` at every corner (met at slow and fast, listed at tt), own rows ``cancel_match``
+       (cancel bench) and ``dac_dnl`` (ten mismatch samples of the ladder at tt).
+   * - R24
+     - The lock flag judged the integral code and the TDC's saturation, so a loop wandering 270 kHz read
+       locked.
+     - minor
+     - The flag's promise is stated in frequency terms in ``doc/datasheet.md``: it sees the integral
+       path's window means and not what the proportional path takes back within a window.
+     - Logic-bench case ``flag_short_excursion``.
+   * - R25
+     - At slow ``agree_phase_step`` held because the soft V_cm gave the transistor loop the overshoot that
+       the model has.
+     - major
+     - With the stiff return the transistor loop recovers from the 30 ps step more slowly than the model
+       over the first 40 cycles at slow and does not overshoot, while the model overshoots by 6 ps. The
+       pump's small-offset gain on transistors does not explain it (``doc/attempts.md``). Not mended yet.
+     - ``agree_phase_step`` at every corner, listed in ``signoff/pending`` at tt and slow;
+       ``agree_freq_step`` and ``agree_trace`` are met at every corner.
+   * - R26
+     - A frame written into the same band could sit where the fine gain has fallen, and its last segments
+       never relocked.
+     - major
+     - A written frame is accepted only if its codes stay within 88 to 180, where the local fine gain stays
+       above about 0.7 of the calibrated one; otherwise the band search and calibration run again. The
+       K_fine cases are held to 20 µs from 0.85 to 1.15 of the fitted gain (corners ±8 %, layout ±7 %).
+     - Logic-bench cases ``frame_write_80mhz``, ``frame_write_inside``, ``kfine_minus15pct`` and
+       ``kfine_plus15pct``.
