@@ -231,6 +231,21 @@ With one ladder for every corner, the row needs the DNL at 128 within about 0.02
 the switch width gives +0.031 and -0.039 LSB at fast and slow (static runs), still short of that and at
 three times the gate charge on vrefdac. The ladder keeps its drawn rungs, and the row stays listed.
 
+The cancelling then moved off the integral path onto vp (`cp_cancel`, `doc/loop_dynamics.md`), and
+R_p's return became a class-AB follower pair. Loop bench (`signoff sim signoff/jurachirp.toml loop`) at
+each corner, phase step run, last 1 us, schematic transistor core:
+
+| attempt | run | tt | slow | fast |
+|---|---|---|---|---|
+| integral-path cancelling held at zero, nothing else changed (rerun of the CI settling runs) | settling runs, peak from K_fine·vfine + K_prop·vprop | 81 kHz | 79 kHz | 79 kHz |
+| cancelling on vp, first cell (5 units of 2.2 uA, latched inputs), stiff V_cm return | loop bench at tt | 103 kHz | | |
+| cancelling on vp, lean cell (6 bits of 1/32 period with error feedback), stiff V_cm return | loop bench at each corner | 106 kHz | 57 kHz | 63 kHz |
+
+The row is met at slow and fast. At tt the fine path alone carries 112 kHz peak while the code stays
+within 132 to 135, where the fitted static steps of the ladder are within 0.03 LSB, and the model on the
+same presets with those levels wanders 41 kHz. What is left at tt is the DAC's dynamic error under the
+requantizer's and the TDC's code activity, which the model does not have; the row stays listed.
+
 ## Agreement of the model with the settling runs
 
 The loop bench runs the model on the settling runs' presets (`doc/agreement.md`). Figures in % from
@@ -268,6 +283,24 @@ neither is applied, because the stiff buffer moves `agree_phase_pct` over its li
 | | fast | 21.9 | 10.8 | 3.55 |
 
 With the buffer as drawn, the first row's model reads 2.69 dB of peaking at slow in the model bench.
+
+Then R_p's return was made stiff (`vref`, 17 to 23 Ω), the model's filter was fitted through it, the
+model took the ladder's 256 levels, and the cancelling moved onto vp. Same runs:
+
+| attempt | corner | `agree_phase_pct` | `agree_freq_pct` | `agree_trace_pct` | `agree_wander_pct` |
+|---|---|---|---|---|---|
+| stiff return, model fitted through `vref`, ladder levels, cancelling on vp | tt | 21.9 | 5.24 | 4.52 | 243 |
+| | slow | 24.5 | 12.1 | 3.70 | 170 |
+| | fast | 23.5 | 9.13 | 3.70 | 46.7 |
+
+`agree_freq_step` and `agree_trace` are met at every corner. After the phase step the model overshoots
+by 4.6, 6.5 and about 5 ps at tt, slow and fast and settles back slowly, while the transistor core at
+slow recovers more slowly over the first 40 cycles (−10.4 against −4.5 ps at cycle 32) and hardly
+overshoots. A lower small-signal gain of the pump on transistors was checked and ruled out: at slow the
+pump's charge against the divider's offset gives 420/426 uA (up/down) for ±200 ps, 459/434 uA for
+±50 ps and 510/391 uA for ±20 ps (`fit_pump.sp` at slow with those offsets), close to the model's
+fitted 420 uA. `agree_wander` misses where the transistor core wanders more than the model (tt and
+slow), for the reason in the lock_wander section.
 
 ## CI cost
 
