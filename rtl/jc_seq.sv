@@ -115,6 +115,7 @@ module jc_seq (
   localparam logic [17:0] CODE_LOW   = 18'd16 << 10;
   localparam logic [17:0] CODE_HIGH  = 18'd239 << 10;
   localparam logic [17:0] CODE_MAX   = '1;
+  localparam logic [17:0] USABLE_LOW = 18'd88 << 10;
   localparam logic [17:0] PROBE_TRAVEL = 18'd20 << 10;
 
   typedef enum logic [3:0] {
@@ -176,6 +177,8 @@ module jc_seq (
   logic signed [44:0] close_offset;
   logic [18:0]        high_code;
   logic [17:0]        band_codes;
+  logic [17:0]        knee_codes, back_code;
+  logic               predicted_back;
   logic               top_over;
   logic [17:0]        probe_from, probe_middle;
   logic               far_up, far_down;
@@ -221,6 +224,16 @@ module jc_seq (
   assign top_over     = {1'b0, code} + {1'b0, nominal_diff} > {1'b0, CODE_HIGH};
   assign far_up       = {1'b0, code} > {1'b0, preload_code} + {1'b0, PROBE_TRAVEL};
   assign far_down     = {1'b0, code} + {1'b0, PROBE_TRAVEL} < {1'b0, preload_code};
+
+  // The band above holds f0 one band step lower on its curve. Below code 88 the curve's gain falls
+  // from three quarters of KNOM's slope to a third at code 72, so a band step there takes more
+  // codes than the nominal. A predicted f0 code below 88 therefore moves down by half its
+  // distance to 88 once more for the step back. The step up keeps the plain prediction, because
+  // the knee lengthens the 115 MHz span above it by about as much.
+  assign predicted_back = predicted && !going_up;
+  assign knee_codes     = (USABLE_LOW - code_close) >> 1;
+  assign back_code      = !predicted || code_close >= USABLE_LOW ? code_close
+                        : code_close > knee_codes ? code_close - knee_codes : '0;
 
   // Edge probe. An acquisition that has run more than PROBE_TRAVEL toward 16 or 239 with the TDC
   // on its rail jumps to that code and holds it with the integral path frozen. After PROBE_SETTLE
@@ -296,7 +309,10 @@ module jc_seq (
   // taken up by the boost alone before that, without the overshoot of the doubled gain. Only the
   // first stuck run gets it, and never the close, whose pumps start at any phase: past the first
   // pull-in the doubled gain winds up on the TDC's rail and the loop hunts by several MHz.
-  assign slewing = state == KFINE && step == ACQUIRE && run >= 7'd48 && !reversed;
+  // A predicted step back does not get it either. Its 48-cycle hold ends with the TDC still on
+  // its rail, and the doubled gain then carried the code 5 LSB past a target at code 73 onto the
+  // flat part of the curve, from where it took some 300 cycles to crawl back.
+  assign slewing = state == KFINE && step == ACQUIRE && run >= 7'd48 && !reversed && !predicted_back;
   assign gain_m  = state == MANUAL ? man_m : auto_m;
   assign overshoot = 18'(({15'd0, auto_m} << (auto_g + 3'd3)) * 18'd48);
   assign travelled = code > preload_code ? code - preload_code : preload_code - code;
@@ -646,7 +662,7 @@ module jc_seq (
               LOAD: begin
                 freeze       <= 1'b1;
                 preload      <= 1'b1;
-                preload_code <= !going_up ? code_close : high_code[18] ? '1 : high_code[17:0];
+                preload_code <= !going_up ? back_code : high_code[18] ? '1 : high_code[17:0];
                 target       <= going_up ? f0_active + FRAME : f0_active;
                 probed       <= 1'b0;
                 timer        <= STEP_LEAD;
@@ -683,9 +699,11 @@ module jc_seq (
                 end
               // The TDC integrator leaves its rail about 48 cycles after the frequency has crossed, so
               // at the first reversal after a long slew the code steps back by what the slew added
-              // meanwhile. After a short one the step back would be larger than the miss.
+              // meanwhile. After a short one the step back would be larger than the miss. A
+              // predicted step back runs without the doubled slew that this amount stands for.
               ACQUIRE:
-                if (stuck_seen && run == '0 && !reversed && travelled > {overshoot[16:0], 1'b0}) begin
+                if (stuck_seen && run == '0 && !reversed && !predicted_back
+                    && travelled > {overshoot[16:0], 1'b0}) begin
                   preload      <= 1'b1;
                   preload_code <= code > preload_code ? (code < overshoot ? '0 : code - overshoot)
                                                       : (code > CODE_MAX - overshoot ? CODE_MAX : code + overshoot);
