@@ -97,7 +97,9 @@ on meanwhile, so a run that has moved the code by more than twice that much ends
 by 48 cycles of slew (10.5 LSB at m = 7, g = 2). After a short run the step back would exceed the
 miss, and none is made. The step back goes toward the preload. It used to follow the TDC bit of the
 cycle after the reversal, which may already have flipped again, and at slow it then moved the code
-7 LSB further past its target (`doc/failures/logic-kfine-reversal-sign.md`).
+7 LSB further past its target (`doc/failures/logic-kfine-reversal-sign.md`). The step back after a
+move to the band above gets neither the doubled gain nor the step back at the reversal, as
+described under Neighbour band.
 
 The pump trim holds the integral path frozen at the settled f0 code and offsets the word by +874
 and then −874 LSB (±2.0 MHz). The proportional path alone then holds each offset as a static phase,
@@ -132,15 +134,33 @@ measured in the chosen band and still holds is kept, so a retry repeats only one
   with the preload that follows. K_fine has not started.
 - At the step up, a top above 239 moves the band up one step, and the word stays at f0 + 115 MHz.
   The codes of the band above lie about one band step lower, so the close's code less a nominal band
-  step of codes (STEP at KNOM, 13 LSB) serves as f0's code there, for the preload of this step and of
-  the step back. No second close is made. The step back then holds its freeze for 48 cycles only,
-  because its preload is predicted rather than settled.
+  step of codes (STEP at KNOM, 13 LSB) serves as f0's code there, for the preload of this step and,
+  corrected for the lower knee, of the step back. No second close is made. The step back then holds
+  its freeze for 48 cycles only, because its preload is predicted rather than settled.
 - A code found outside 16 to 239 later, at the step back, closes again in the neighbour band and
   calibrates again. It is not seen on the fitted curves.
 
 We decide at the close, and carry the step up into the band above, because each acquisition in this
 loop takes 1 to 2 µs. A retry after the whole K_fine calibration repeated the close and both steps
 and took 22 to 25 µs.
+
+In the band above, f0 lies one band step lower on the curve than in the searched band, which puts
+it near the lower knee. Below code 88 the fine curve's gain falls from three quarters of KNOM's
+slope to a third at code 72, so a band step there takes more codes than the nominal 13. A predicted
+f0 code below 88 therefore moves down by half its distance to 88 once more for the step back's
+preload. For example at 4.28 GHz on the fitted tt curve, with band 11 squeezed at the top (case
+`retry_high_4280`), the close settles at code 91.9 and f0 lies at code 73.4 in band 12. The plain
+prediction is 79.2, and the knee takes it to 74.8. The step up keeps the plain prediction, because
+the knee lengthens the 115 MHz span above f0 by about as much, and it landed within 0.4 LSB of its
+target (138.0 against 138.4).
+
+The step back also runs without the doubled gain and without the step back at the first reversal.
+Both stand for a long slew after a large preload miss, while here the 48-cycle hold ends with the
+TDC still on its rail from the word step. With them and the plain prediction, the code ran from
+79.2 to 68.6, onto the flat part below code 72, and crawled back for 2 µs. The calibration windows,
+which must agree within 200 kHz of code at the average gain (0.1 LSB, about 80 kHz at code 73),
+agreed only in the sixth window, and the start locked after 20.06 µs
+(`doc/failures/logic-retry-step-back-knee.md`).
 
 The fine curve is flat below code 72 and above 184 (0.3 to 0.8 MHz/LSB), so a target just past code
 16 or 239 first draws the code through 50 to 80 LSB at the raised gain of 0.08 LSB a cycle. At tt the
@@ -310,39 +330,48 @@ a band within KFINE.
 | REG | 302 | 302 | 302 | 302 | 302 | 302 | 302 | 302 | 302 |
 | VCO | 46 | 46 | 46 | 46 | 46 | 46 | 46 | 46 | 46 |
 | SEARCH | 537 | 537 | 803 | 537 | 537 | 803 | 537 | 537 | 803 |
-| CLOSE | 216 | 219 | 148 | 504 | 498 | 626 | 190 | 194 | 194 |
-| KFINE | 600 | 512 | 596 | 587 | 582 | 556 | 1167 | 954 | 970 |
+| CLOSE | 227 | 210 | 180 | 507 | 493 | 535 | 206 | 184 | 143 |
+| KFINE | 585 | 513 | 572 | 688 | 582 | 551 | 905 | 890 | 854 |
 | TRIM | 198 | 198 | 198 | 198 | 198 | 198 | 198 | 198 | 198 |
 | GAIN | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| LOCKWAIT | 258 | 322 | 258 | 258 | 322 | 257 | 258 | 258 | 257 |
-| total cycles | 2310 | 2289 | 2504 | 2585 | 2638 | 2941 | 2851 | 2642 | 2923 |
-| µs | 15.40 | 15.26 | 16.69 | 17.23 | 17.59 | 19.61 | 19.01 | 17.61 | 19.49 |
+| LOCKWAIT | 450 | 258 | 258 | 258 | 258 | 258 | 258 | 258 | 258 |
+| total cycles | 2498 | 2217 | 2512 | 2689 | 2569 | 2846 | 2605 | 2568 | 2757 |
+| µs | 16.65 | 14.78 | 16.75 | 17.93 | 17.13 | 18.97 | 17.37 | 17.12 | 18.38 |
 
-`jcmodel` on the parameters of the model bench at each corner (model, schematic fits) gives these
-lock flags and `lock_us`, the later of the flag and the last 100 ns mean more than 100 kHz off in
-the 2.5 µs after it:
+The normal start at 4.20 GHz waits three windows longer in LOCKWAIT than the others, because its
+window means near code 107 moved by about the 50 kHz threshold (0.026 LSB) from one window to the
+next.
+
+`jcmodel` on the parameters of the model bench at each corner (model, schematic fits, parameter
+files of `signoff sim signoff/jurachirp.toml model --corner CORNER`) gives these lock flags and
+`lock_us`, the later of the flag and the last 100 ns mean more than 100 kHz off in the 2.5 µs after
+it:
 
 | corner | flags at 4.20 / 4.24 / 4.28 GHz | lock_us | K_fine read |
 |---|---|---|---|
-| tt | 15.39 / 15.25 / 16.69 µs | 16.69 | 1.90 to 1.98 MHz/LSB |
-| slow | 15.91 / 17.06 / 16.29 µs | 17.06 | 1.77 to 1.80 MHz/LSB |
-| fast | 15.71 / 15.37 / 15.75 µs | 15.75 | 1.96 to 1.99 MHz/LSB |
+| tt | 16.65 / 14.77 / 16.74 µs | 16.74 | 1.94 to 1.97 MHz/LSB |
+| slow | 15.43 / 16.99 / 16.31 µs | 16.99 | 1.76 to 1.80 MHz/LSB |
+| fast | 15.37 / 14.86 / 14.93 µs | 15.37 | 1.96 to 1.99 MHz/LSB |
 
-The logic bench run on the model bench's parameters of each corner gives these lock times (model):
+The logic bench run on the same parameter files gives these lock times (model):
 
 | corner | normal 4.20 / 4.24 / 4.28 GHz | low retry | high retry |
 |---|---|---|---|
-| tt | 15.40 / 15.26 / 16.69 µs | 17.23 / 17.59 / 19.61 µs | 19.01 / 17.61 / 19.49 µs |
-| slow | 15.91 / 17.07 / 16.30 µs | 18.81 / 18.97 / 18.79 µs | 18.67 / 18.59 / 19.39 µs |
-| fast | 15.71 / 15.37 / 15.76 µs | 18.27 / 18.95 / 18.03 µs | 18.29 / 17.67 / 18.74 µs |
+| tt | 16.65 / 14.78 / 16.75 µs | 17.93 / 17.13 / 18.97 µs | 17.37 / 17.12 / 18.38 µs |
+| slow | 15.44 / 17.00 / 16.31 µs | 18.96 / 19.29 / 18.67 µs | 18.03 / 17.92 / 18.47 µs |
+| fast | 15.38 / 14.87 / 14.93 µs | 17.77 / 17.53 / 17.43 µs | 17.66 / 17.51 / 18.15 µs |
 
-Every retry start locks within 19.61 µs, so the margin to the specification's 20 µs is 0.4 µs at
-worst. The slowest are the starts at 4.28 GHz on the tt file, whose search already takes a recount,
-and the high retries, whose step back lands near the new band's lower knee (codes 72 to 81), where
-the loop settles slowly. Off the tt file the logic bench misses on cases that were set up for it
-(`knom_reset` at slow, `clk_div_161` and `clk_div_182` at fast, and `kfine_minus50pct` at both, run
-on the parameter files of `signoff sim signoff/jurachirp.toml model` at slow and fast). Every other
-case passes on both files, the frame writes and the lock flag's case among them.
+Every retry start locks within 19.29 µs, so the margin to the specification's 20 µs is 0.7 µs at
+worst, for the low retry at 4.24 GHz on the slow file. On the tt file the slowest are the retries
+at 4.28 GHz, whose search already takes a recount. The high retries' step back lands near the new
+band's lower knee (codes 73 to 92 on the tt file), where the loop settles slowly. Before the knee
+was taken into the step back's preload, the tt file's high retry at 4.28 GHz locked after
+20.06 µs (`doc/failures/logic-retry-step-back-knee.md`).
+
+Off the tt file the logic bench misses on cases that were set up for it (`knom_reset` at slow,
+`clk_div_161` and `clk_div_182` at fast, and `kfine_minus50pct` at both), and at slow on
+`kfine_minus15pct_4200`, which locks after 20.05 µs (see below). Every other case passes on both
+files, the frame writes and the lock flag's case among them.
 
 The starts met 20 µs once KNOM stood for the oscillator as designed. It used to stand for the
 typed 1.4 MHz/LSB, so the 115 MHz preload landed 27 to 46 MHz beyond the target and KFINE took 900
@@ -373,16 +402,19 @@ logic bench scales each band's curve about its code 128 (cases `kfine_minus15pct
 
 | file | 0.85 at 4.20 / 4.24 / 4.28 GHz | 1.15 at 4.20 / 4.24 / 4.28 GHz |
 |---|---|---|
-| tt | 15.27 / 15.23 / 17.80 µs | 17.14 / 16.89 / 17.79 µs |
-| slow | 19.01 / 19.16 / 18.83 µs | 16.22 / 16.45 / 17.15 µs |
-| fast | 16.67 / 16.59 / 16.51 µs | 16.49 / 16.30 / 15.79 µs |
+| tt | 15.68 / 15.20 / 16.81 µs | 16.87 / 16.85 / 18.65 µs |
+| slow | 20.05 / 19.12 / 18.79 µs | 15.95 / 15.99 / 16.63 µs |
+| fast | 15.98 / 15.87 / 15.86 µs | 17.07 / 17.21 / 17.71 µs |
 
-The scale applies to each file's own curve, so the slow row reaches 0.78 of the tt curve. On the tt
-file the margin ends near 0.82. Below it the step up's preload misses by more than about 15 LSB, the
-doubled slew runs some 7 LSB past the target before the TDC leaves its rail, and at 20 LSB from the
-preload the edge probe acts on a target inside the band. The acquisition then resumes halfway to
+The scale applies to each file's own curve, so the slow row reaches 0.78 of the tt curve, and its
+start at 4.20 GHz misses 20 µs by 0.05 µs. On the tt file the margin ends near 0.82. Below it the
+step up's preload misses by more than about 15 LSB, the doubled slew runs some 7 LSB past the
+target before the TDC leaves its rail, and at 20 LSB from the preload the edge probe acts on a
+target inside the band. The acquisition then resumes halfway to
 code 239 and comes back, which costs about 3 µs. At 0.80 the start at 4.28 GHz, whose search already
-takes a recount, locked after 20.85 µs (`doc/failures/logic-kfine-probe-overshoot.md`).
+takes a recount, locked after 20.85 µs (`doc/failures/logic-kfine-probe-overshoot.md`). The slow
+file's start at 4.20 GHz on 0.85 of its curve goes the same way: the probe acts at code 170 and
+KFINE takes 1238 cycles.
 
 The 1.0 MHz/LSB (0.58) and ±50 % curves lie beyond the range and are held to 40 µs. On the 1.0 MHz/LSB
 and −50 % curves the frame reaches the flat parts of the band, the quantization cancelling set from
