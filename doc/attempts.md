@@ -246,6 +246,22 @@ within 132 to 135, where the fitted static steps of the ladder are within 0.03 L
 same presets with those levels wanders 41 kHz. What is left at tt is the DAC's dynamic error under the
 requantizer's and the TDC's code activity, which the model does not have; the row stays listed.
 
+The CI run of the final tree (`.ci/run` on a clean clone) then read 76.6, 59.5 and 62.8 kHz at tt, slow
+and fast with the cancel units 3 % narrower, so the row is met at every corner.
+
+## DAC mismatch: dac_dnl
+
+The `dac` bench sweeps the ladder on its own `vref` and bias, with the fine varactor's leakage, over every
+code, and the row takes the worst |DNL| over codes 16 to 239 in ten fixed-seed mismatch samples at tt.
+
+| attempt | run | worst of ten samples |
+|---|---|---|
+| ladder as drawn (1 um wide rppd legs of two 38.6 um units, rungs 38.95 um), first tree with the row | `signoff sim signoff/jurachirp.toml dac --corner tt`, before the `vref` redraw | 0.36 LSB |
+| the same ladder, samples drawn again with the redrawn `vref` in the netlist | CI run of the final tree | 0.74 LSB (sample 6), 0.09 to 0.48 in the others |
+
+The step at code 128 alone spreads by 0.17 LSB rms over the samples. Legs twice as wide would halve the
+variance of each resistor at twice the ladder's area; that is the next step.
+
 ## Agreement of the model with the settling runs
 
 The loop bench runs the model on the settling runs' presets (`doc/agreement.md`). Figures in % from
