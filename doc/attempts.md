@@ -350,3 +350,13 @@ on average at tt, slow and fast; vp down 22.8, 16.5 and 23.3 mV; the oscillator 
 4.6 MHz; the divider 36, 45 and 92 ps later against the source). On two processors sign-off runs two
 benches at a time, so the loop bench at fast starts only when those at tt and slow have ended, 31
 minutes into sign-off, and runs for the 24 minutes after that.
+
+The cancel DAC on vp and the class-AB V_cm return made the transistor core's runs dearer.
+
+| attempt | run | processors | CPU minutes | wall minutes |
+|---|---|---|---|---|
+| first cancel cell (gates in every slice, latched inputs) | loop bench at tt (`signoff sim`) | 8 | 69 for the loop bench alone | 29 |
+| lean cancel cell (one steering of each sum, no latches) | clean-clone CI run | 8 | about 195 (loop bench 49, 49 and 51 a corner) | 45 |
+
+A 0.03 us alignment run at tt takes 15 CPU seconds without a cancel DAC, 21 with the lean cell and 51
+with the first one. The row stays listed; the next step is a cheaper cell for the settling runs' sake.
