@@ -356,7 +356,7 @@ The cancel DAC on vp and the class-AB V_cm return made the transistor core's run
 | attempt | run | processors | CPU minutes | wall minutes |
 |---|---|---|---|---|
 | first cancel cell (gates in every slice, latched inputs) | loop bench at tt (`signoff sim`) | 8 | 69 for the loop bench alone | 29 |
-| lean cancel cell (one steering of each sum, no latches) | clean-clone CI run | 8 | about 195 (loop bench 49, 49 and 51 a corner) | 45 |
+| lean cancel cell (one steering of each sum, no latches) | clean-clone CI run | 8 | 195 (loop bench 49, 49 and 51 a corner) | 40 |
 
 A 0.03 us alignment run at tt takes 15 CPU seconds without a cancel DAC, 21 with the lean cell and 51
 with the first one. The row stays listed; the next step is a cheaper cell for the settling runs' sake.
