@@ -195,11 +195,12 @@ CPU minutes of each bench in the last CI run on 8 processors:
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` (oscillator fit, two settling runs, the transistor run and its probes, the model's block fits, replays) | 31.0 | 30.0 | 31.9 |
+| `loop` (oscillator fit, two settling runs, the transistor run and its probes, the model's block fits, replays) | 48.8 | 49.1 | 51.1 |
 | a whole 2.4 µs transistor run, scaled from the transistor run (`full_run_estimate_minutes`) | 267 | 247 | 274 |
-| `model` (block fits and the model) | 4.2 | 3.8 | 4.2 |
+| `model` (block fits and the model) | 4.7 | 3.9 | 4.8 |
 | `osc` | 4.3 | 3.8 | 4.5 |
-| `logic`, `reg`, `bias`, `pump` | under 0.5 each | | |
+| `cancel` | 0.6 | 0.5 | 0.5 |
+| `logic`, `reg`, `bias`, `pump`, `dac` | under 0.5 each | | |
 | faults: `ripple_cap_side` reruns `model` at each corner | 3.4 | 3.5 | 3.9 |
 
 CI's cost, measured on clean clones with an empty HOME on this kind of machine (`doc/attempts.md`
@@ -207,9 +208,10 @@ has every run):
 
 | processors | `CI wall minutes` | `CI CPU minutes` | limit |
 |---|---|---|---|
-| 8 | 27 | 133 | 30 minutes and 150 CPU minutes |
+| 8, the tree with the cancel DAC on vp and the class-AB V_cm return (over budget, `ci_cost` in `signoff/pending`) | 40 | 195 | 30 minutes and 150 CPU minutes |
+| 8, the tree before them | 27 | 133 | as above |
 | 8, the same tree with documents changed, a second run | 29 | 141 | as above |
-| 2 (`taskset -c 0,1 bash .ci/run`) | 71 | 131 | 90 minutes |
+| 2 (`taskset -c 0,1 bash .ci/run`), the tree before them; not rerun since | 71 | 131 | 90 minutes |
 
 CPU time is not a fixed price here. The tree with two transistor runs a corner printed 136 CPU minutes
 in 24 minutes on an idle machine, and 267 in 56 minutes on a busier day with every processor busy,
