@@ -13,44 +13,6 @@ namespace jc {
 
 namespace {
 
-std::vector<std::vector<double>> read_table(const std::string& path, std::size_t columns) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("table " + path + ": cannot open");
-
-    std::vector<std::vector<double>> rows;
-    std::string line;
-    int number = 0;
-    while (std::getline(file, line)) {
-        ++number;
-        const std::size_t hash = line.find('#');
-        if (hash != std::string::npos) line.erase(hash);
-        std::istringstream fields(line);
-        std::vector<double> row;
-        std::string token;
-        while (fields >> token) {
-            char* end = nullptr;
-            const double value = std::strtod(token.c_str(), &end);
-            if (end != token.c_str() + token.size() || !std::isfinite(value))
-                throw std::runtime_error("table " + path + " line " + std::to_string(number) + ": cannot parse '" +
-                                         token + "'");
-            row.push_back(value);
-        }
-        if (row.empty()) continue;
-        if (row.size() != columns)
-            throw std::runtime_error("table " + path + " line " + std::to_string(number) + ": " +
-                                     std::to_string(row.size()) + " fields, expected " + std::to_string(columns));
-        rows.push_back(row);
-    }
-    if (rows.empty()) throw std::runtime_error("table " + path + ": no data rows");
-    return rows;
-}
-
-int whole(double value, const std::string& what) {
-    if (value != std::floor(value) || std::abs(value) > 1e6)
-        throw std::runtime_error(what + " " + std::to_string(value) + " is not an integer");
-    return static_cast<int>(value);
-}
-
 std::string setting_name(int icp, int sign) {
     return "icp " + std::to_string(icp) + (sign ? " sink" : " source");
 }
@@ -69,13 +31,13 @@ double magnitude(const CancelCycle& cycle, int full_code) {
 
 std::vector<CancelCycle> read_cancel_cycles(const std::string& path) {
     std::vector<CancelCycle> cycles;
-    for (const std::vector<double>& row : read_table(path, 6)) {
+    for (const std::vector<double>& row : read_number_table(path, 6)) {
         CancelCycle cycle;
-        cycle.run = whole(row[0], "run");
-        cycle.icp = whole(row[1], "icp");
-        cycle.sign = whole(row[2], "sign");
+        cycle.run = whole_number(row[0], "run");
+        cycle.icp = whole_number(row[1], "icp");
+        cycle.sign = whole_number(row[2], "sign");
         cycle.vp = row[3];
-        cycle.code = whole(row[4], "code");
+        cycle.code = whole_number(row[4], "code");
         cycle.charge = row[5];
         if (cycle.sign != 0 && cycle.sign != 1) throw std::runtime_error("table " + path + ": sign must be 0 or 1");
         if (cycle.icp < 0 || cycle.icp > 7) throw std::runtime_error("table " + path + ": icp must be 0 to 7");
@@ -87,8 +49,8 @@ std::vector<CancelCycle> read_cancel_cycles(const std::string& path) {
 
 std::vector<PumpCurrent> read_pump_currents(const std::string& path) {
     std::vector<PumpCurrent> pumps;
-    for (const std::vector<double>& row : read_table(path, 3)) {
-        PumpCurrent pump{whole(row[0], "icp"), row[1], row[2]};
+    for (const std::vector<double>& row : read_number_table(path, 3)) {
+        PumpCurrent pump{whole_number(row[0], "icp"), row[1], row[2]};
         if (!(pump.up > 0.0) || !(pump.down > 0.0))
             throw std::runtime_error("table " + path + ": pump currents at icp " + std::to_string(pump.icp) +
                                      " must be positive");

@@ -25,6 +25,12 @@ struct RawPlot {
 std::vector<RawPlot> read_raw_plots(const std::string& path);
 RawPlot read_raw(const std::string& path);
 
+// number tables written by the decks
+
+// Rows of exactly `columns` numbers; '#' starts a comment. Throws on a bad field or an empty table.
+std::vector<std::vector<double>> read_number_table(const std::string& path, std::size_t columns);
+int whole_number(double value, const std::string& what);
+
 // edges and averages
 
 enum class Edge { rising, falling };

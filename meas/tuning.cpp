@@ -13,47 +13,6 @@ namespace jc {
 
 namespace {
 
-// Splits a table into rows of numbers, dropping comments and blank lines.
-std::vector<std::vector<double>> read_rows(const std::string& path, std::size_t columns) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("table " + path + ": cannot open");
-
-    std::vector<std::vector<double>> rows;
-    std::string line;
-    int number = 0;
-    while (std::getline(file, line)) {
-        ++number;
-        std::size_t hash = line.find('#');
-        if (hash != std::string::npos) line.erase(hash);
-        std::istringstream fields(line);
-        std::vector<double> row;
-        std::string token;
-        while (fields >> token) {
-            char* end = nullptr;
-            double value = std::strtod(token.c_str(), &end);
-            if (end != token.c_str() + token.size() || !std::isfinite(value))
-                throw std::runtime_error("table " + path + " line " + std::to_string(number) +
-                                         ": cannot parse '" + token + "'");
-            row.push_back(value);
-        }
-        if (row.empty()) continue;
-        if (row.size() != columns)
-            throw std::runtime_error("table " + path + " line " + std::to_string(number) + ": " +
-                                     std::to_string(row.size()) + " fields, expected " +
-                                     std::to_string(columns));
-        rows.push_back(row);
-    }
-    if (file.bad()) throw std::runtime_error("table " + path + ": read error");
-    if (rows.empty()) throw std::runtime_error("table " + path + ": no data rows");
-    return rows;
-}
-
-int whole(double value, const std::string& what) {
-    if (value != std::floor(value) || std::abs(value) > 1e6)
-        throw std::runtime_error(what + " " + std::to_string(value) + " is not an integer");
-    return static_cast<int>(value);
-}
-
 // Linear interpolation between the sampled codes of one band.
 double at_code(const std::map<int, double>& curve, int band, double code) {
     auto upper = curve.lower_bound(static_cast<int>(std::ceil(code)));
@@ -70,18 +29,18 @@ double at_code(const std::map<int, double>& curve, int band, double code) {
 
 std::vector<TuningPoint> read_tuning_table(const std::string& path) {
     std::vector<TuningPoint> table;
-    for (const std::vector<double>& row : read_rows(path, 3)) {
+    for (const std::vector<double>& row : read_number_table(path, 3)) {
         if (!(row[2] > 0.0))
             throw std::runtime_error("table " + path + ": frequency " + std::to_string(row[2]) +
                                      " is not positive");
-        table.push_back({whole(row[0], "band"), whole(row[1], "code"), row[2]});
+        table.push_back({whole_number(row[0], "band"), whole_number(row[1], "code"), row[2]});
     }
     return table;
 }
 
 std::vector<std::pair<double, double>> read_xy_table(const std::string& path) {
     std::vector<std::pair<double, double>> points;
-    for (const std::vector<double>& row : read_rows(path, 2)) points.emplace_back(row[0], row[1]);
+    for (const std::vector<double>& row : read_number_table(path, 2)) points.emplace_back(row[0], row[1]);
     return points;
 }
 
