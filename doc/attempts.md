@@ -258,9 +258,14 @@ code, and the row takes the worst |DNL| over codes 16 to 239 in ten fixed-seed m
 |---|---|---|
 | ladder as drawn (1 um wide rppd legs of two 38.6 um units, rungs 38.95 um), first tree with the row | `signoff sim signoff/jurachirp.toml dac --corner tt`, before the `vref` redraw | 0.36 LSB |
 | the same ladder, samples drawn again with the redrawn `vref` in the netlist | CI run of the final tree | 0.74 LSB (sample 6), 0.09 to 0.48 in the others |
+| the same ladder, rerun | `signoff sim signoff/jurachirp.toml dac --corner tt` | 0.74 LSB (sample 6), step at code 128 spread by 0.37 LSB (standard deviation) |
+| the same ladder with mismatch in one group of devices at a time (rppd units, switches, references) | copies of the `dac` deck, seeds 1 to 40 | 0.73, 0.08 and 0.07 LSB in 40 seeds; step at code 128 spread by 0.30, 0.013 and 0.004 LSB |
+| units of 2 × 77 µm, rungs 77.7 µm, C1 unchanged | copy of the `dac` deck, seeds 1 to 10 | 0.29 LSB (sample 6); the step without mismatch +0.069 LSB at tt, the second pole 1.6 % low |
+| units of 2.5 × 96.22 µm, rungs 96.78 µm | as above | 0.47 LSB, with the step at code 128 at −0.20 LSB without mismatch, as the rungs were not re-set; not pursued |
+| units of 2 × 77 µm, rungs 77.695 µm, C1 27.85 µm | `signoff sim signoff/jurachirp.toml dac --corner tt` | 0.29 LSB (sample 6), 0.05 to 0.24 in the others, step at code 128 spread by 0.17 LSB |
 
-The step at code 128 alone spreads by 0.17 LSB rms over the samples. Legs twice as wide would halve the
-variance of each resistor at twice the ladder's area; that is the next step.
+The rppd units set the spread, and four times their area halved it (`doc/failures/dac-mismatch-legs.md`).
+The switches add almost nothing, so they were left as drawn.
 
 ## Agreement of the model with the settling runs
 

@@ -104,6 +104,46 @@ changes P just after it.
 | DAC code, `vfine`, `vprop` rising | frequency rises |
 | band code rising | capacitance falls, frequency rises |
 
+## Fine DAC
+
+`dac_r2r` is the integral path's DAC. It is an 8-bit R-2R ladder of rppd units on `vrefdac`, so one
+LSB is about 4.0 mV at tt (3.90 mV at slow, 3.85 mV at fast). Every unit is 10 kΩ, 2 µm wide and 77 µm
+long. A 2R leg is two units in series, and each leg hangs from a CMOS switch (NMOS 4/0.13 µm to `vss`,
+PMOS 14/0.13 µm to `vref`), about 180 Ω either way at tt, behind an inverting predriver. The termination
+leg has an always-on NMOS dummy of the same size. The switch would make every leg 2R + R_on against
+rungs of R, so every rung is 0.695 µm longer than a unit, about 90 Ω or half a switch
+(`doc/failures/dac-switch-resistance.md`). The step at code 128 moves by about 0.01 LSB for every
+0.01 µm of rung.
+
+The ladder's output at `node7` sees 10 kΩ. C1 (about 1.17 pF) sits there, and two 1 µm units (20 kΩ)
+lead on to C2 (0.5 pF) and the fine varactor at `vfine`. The model bench fits two real poles to a step
+from code 64 to 192 into the oscillator's varactor: 3.17 and 9.95 MHz at tt. C1 is 3 % smaller than it
+was with 1 µm units, because a 2 µm unit carries about three times the rppd capacitance of a 1 µm one.
+With C1 resized, both poles stay within 0.2 % of the old ladder's, at tt in the model bench and at slow
+and fast in copies of its step deck.
+
+The units are large because of matching. In the kit's model, an rppd unit's local spread is about
+0.29 % at 1 × 38.6 µm and 0.13 % at 2 × 77 µm, and it sets almost all of the spread of the step at code
+128 between mismatch samples. The switches add little because R_on is under 1 % of a leg, and the
+reference scales every level alike (`doc/failures/dac-mismatch-legs.md`).
+
+The `dac` bench (`benches/dac.sp`) sweeps every code with the ladder on its own `vref` and `bias_bm`
+and the fine varactor's leakage on `vfine`. It reads the DNL over codes 16 to 239 against the endpoint
+line. The figures below come from `signoff sim signoff/jurachirp.toml dac` on the schematic, without
+mismatch at each corner and over the ten fixed-seed mismatch samples at tt.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| `dac_carry128_lsb`, step error at code 128 | +0.063 | −0.063 | +0.118 |
+| `dac_dnl_lsb`, worst over codes 16 to 239 | 0.063 | 0.071 | 0.118 |
+| `dac_lsb_mv` | 3.991 | 3.901 | 3.848 |
+| `dac_dnl_lsb`, worst of ten mismatch samples (row `dac_dnl`, at most 0.5) | 0.292 | – | – |
+
+The step at code 128 still moves with the corner, because R_on moves against the rppd. In lock the
+integral DAC only follows the TDC and the requantizer over about ±1.5 codes, and the quantization
+cancelling acts on `vp`, so the step shows up as the loop's in-lock wander only where the lock point
+sits on a carry (`doc/failures/dac-major-carry-cancel.md`).
+
 ## Quantization-cancelling DAC
 
 The MASH 1-1 leaves each divider edge early or late by a known phase e, in oscillator periods, so the
