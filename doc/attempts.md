@@ -267,6 +267,29 @@ code, and the row takes the worst |DNL| over codes 16 to 239 in ten fixed-seed m
 The rppd units set the spread, and four times their area halved it (`doc/failures/dac-mismatch-legs.md`).
 The switches add almost nothing, so they were left as drawn.
 
+The same ladder sits in every loop run, so the loop bench was run at tt on the old and the new ladder
+(`signoff sim signoff/jurachirp.toml loop --corner tt`, settling runs on the schematic transistor core).
+Both settled at band 9 with the code at 132 to 135, away from any major carry. The wander figures
+marked as a proxy come from the settling run's raw file, as 100 ns means of the behavioural
+oscillator's frequency from vfine and vprop over the last 1 µs. On the two bench runs the proxy read
+77.1 and 99.5 kHz against the bench's 76.6 and 100.2 kHz.
+
+| attempt | run | `lock_wander_khz` peak / rms | `agree_phase_pct` | `agree_freq_pct` | `agree_trace_pct` | `agree_wander_pct` |
+|---|---|---|---|---|---|---|
+| old ladder, rerun | loop bench, tt | 76.6 / 40.2 | 22.2 | 6.4 | 5.56 | 136 |
+| 2 × 77 µm units | loop bench, tt | 100.2 / 39.6 | 24.0 | 6.1 | 6.00 | 186 |
+| 2 × 77 µm units on the old ladder's presets (code 133.414, KNOM 14985, its oscillator fit) | the phase step's settling run alone, proxy | 67.4 / 29.5 | | | | |
+
+The loop bench takes its presets from transistor runs of the oscillator, and the ladder sits in
+those runs too. With the new ladder they moved by very little: the code's fraction went from 133.414
+to 133.428, KNOM from 14985 to 14990, f0 by 26 kHz and K_fine by 0.03 %. On the old ladder's presets
+the new ladder wanders less than the old one, so the ladder does not add wander. The peak of the 100 ns
+mean is that sensitive to the presets. The model shows the same: on the new run's parameters,
+`jcmodel`'s phase step reads 35 to 57 kHz peak in 15-cycle means of its trace as the starting code
+moves from 133.40 to 133.45, and the old ladder's levels (at most 1.9 µV away) turn 52 into 43 kHz at
+the same start. `lock_wander` at tt
+is not met on this tree (`signoff/pending`).
+
 ## Agreement of the model with the settling runs
 
 The loop bench runs the model on the settling runs' presets (`doc/agreement.md`). Figures in % from

@@ -48,3 +48,9 @@ all within their limits. The oscillator fits also run the ladder, and they moved
 band frequencies by up to 0.1 MHz. `jcmodel` on the old parameters with only the oscillator fits of the
 new run gives 2.55 MHz and 1.22 dB, so the bandwidth and peaking follow the oscillator fits. The relock
 times jump by whole tens of cycles with small changes of either.
+
+The loop bench at tt on the new ladder read `lock_wander` 100.2 kHz against 76.6 kHz on the old one,
+with the same rms of the 100 ns means (39.6 and 40.2 kHz). The phase step's settling run on the new
+ladder with the old run's presets wanders less than the old ladder (67 kHz peak, 29.5 kHz rms). The
+ladder units therefore do not add wander, but they move the oscillator fit that sets the presets, and
+the peak figure is sensitive to those (`doc/attempts.md`). That row is open again at tt.
