@@ -258,9 +258,37 @@ code, and the row takes the worst |DNL| over codes 16 to 239 in ten fixed-seed m
 |---|---|---|
 | ladder as drawn (1 um wide rppd legs of two 38.6 um units, rungs 38.95 um), first tree with the row | `signoff sim signoff/jurachirp.toml dac --corner tt`, before the `vref` redraw | 0.36 LSB |
 | the same ladder, samples drawn again with the redrawn `vref` in the netlist | CI run of the final tree | 0.74 LSB (sample 6), 0.09 to 0.48 in the others |
+| the same ladder, rerun | `signoff sim signoff/jurachirp.toml dac --corner tt` | 0.74 LSB (sample 6), step at code 128 spread by 0.37 LSB (standard deviation) |
+| the same ladder with mismatch in one group of devices at a time (rppd units, switches, references) | copies of the `dac` deck, seeds 1 to 40 | 0.73, 0.08 and 0.07 LSB in 40 seeds; step at code 128 spread by 0.30, 0.013 and 0.004 LSB |
+| units of 2 × 77 µm, rungs 77.7 µm, C1 unchanged | copy of the `dac` deck, seeds 1 to 10 | 0.29 LSB (sample 6); the step without mismatch +0.069 LSB at tt, the second pole 1.6 % low |
+| units of 2.5 × 96.22 µm, rungs 96.78 µm | as above | 0.47 LSB, with the step at code 128 at −0.20 LSB without mismatch, as the rungs were not re-set; not pursued |
+| units of 2 × 77 µm, rungs 77.695 µm, C1 27.85 µm | `signoff sim signoff/jurachirp.toml dac --corner tt` | 0.29 LSB (sample 6), 0.05 to 0.24 in the others, step at code 128 spread by 0.17 LSB |
 
-The step at code 128 alone spreads by 0.17 LSB rms over the samples. Legs twice as wide would halve the
-variance of each resistor at twice the ladder's area; that is the next step.
+The rppd units set the spread, and four times their area halved it (`doc/failures/dac-mismatch-legs.md`).
+The switches add almost nothing, so they were left as drawn.
+
+The same ladder sits in every loop run, so the loop bench was run at tt on the old and the new ladder
+(`signoff sim signoff/jurachirp.toml loop --corner tt`, settling runs on the schematic transistor core).
+Both settled at band 9 with the code at 132 to 135, away from any major carry. The wander figures
+marked as a proxy come from the settling run's raw file, as 100 ns means of the behavioural
+oscillator's frequency from vfine and vprop over the last 1 µs. On the two bench runs the proxy read
+77.1 and 99.5 kHz against the bench's 76.6 and 100.2 kHz.
+
+| attempt | run | `lock_wander_khz` peak / rms | `agree_phase_pct` | `agree_freq_pct` | `agree_trace_pct` | `agree_wander_pct` |
+|---|---|---|---|---|---|---|
+| old ladder, rerun | loop bench, tt | 76.6 / 40.2 | 22.2 | 6.4 | 5.56 | 136 |
+| 2 × 77 µm units | loop bench, tt | 100.2 / 39.6 | 24.0 | 6.1 | 6.00 | 186 |
+| 2 × 77 µm units on the old ladder's presets (code 133.414, KNOM 14985, its oscillator fit) | the phase step's settling run alone, proxy | 67.4 / 29.5 | | | | |
+
+The loop bench takes its presets from transistor runs of the oscillator, and the ladder sits in
+those runs too. With the new ladder they moved by very little: the code's fraction went from 133.414
+to 133.428, KNOM from 14985 to 14990, f0 by 26 kHz and K_fine by 0.03 %. On the old ladder's presets
+the new ladder wanders less than the old one, so the ladder does not add wander. The peak of the 100 ns
+mean is that sensitive to the presets. The model shows the same: on the new run's parameters,
+`jcmodel`'s phase step reads 35 to 57 kHz peak in 15-cycle means of its trace as the starting code
+moves from 133.40 to 133.45, and the old ladder's levels (at most 1.9 µV away) turn 52 into 43 kHz at
+the same start. `lock_wander` at tt
+is not met on this tree (`signoff/pending`).
 
 ## Agreement of the model with the settling runs
 
