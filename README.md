@@ -88,7 +88,7 @@ and their reasons beside the devices. The loop top `circuits/jc_pll.spice` and i
 | `refbuf` | AC-coupled self-biased inverter and chain | 8 MOS |
 | `pfd` | tristate NAND PFD with a reset delay | 72 MOS |
 | `cp_tdc` | both pumps, integrating capacitor, StrongARM comparator, one-bit feedback | 86 MOS |
-| `cp_cancel` | signed 6-bit current DAC on vp, mirrored from the pump reference with its trim, on while clk_ref is low | 64 MOS and 6 unit slices of 8 (1 to 32 units) |
+| `cp_cancel` | signed 6-bit current DAC on vp, one array of sink units and a PMOS fold for the source sign, mirrored from the pump reference with its trim, on while clk_ref is low | 43 MOS |
 | `prop_rc` | R_p, C_p and a ripple pole near 10 MHz | passives |
 | `dac_r2r` | 8-bit rppd R-2R with CMOS switches and two output poles | 33 MOS |
 

@@ -125,24 +125,42 @@ logic answers with cxs = 1 and code 16, which takes 16 × 3.6 fC off vp.
 | `icp_ref` | cp_tdc's reference diode | mirrored by the cell's own NMOS |
 | `vp` | 0.4 to 0.8 V | output, held near V_cm by the loop filter |
 
-A leg of 1.2 µm NMOS fingers mirrors icp_ref as cp_tdc's pump leg does, at 0.2616 of its current,
-with four fixed units and the three switched ones, so the unit follows the trim as the pump does. The
-leg feeds a cascoded PMOS diode of 24 units for the source array, and a PMOS mirror of that diode feeds
-a cascoded NMOS diode of 24 units for the sink array. vcp comes from cp_tdc's own devices. The sink
-units have long sources and cascodes, which hold them within 1 % over vp = 0.45 to 0.75 V.
+The cell is kept to 43 MOS, because the transistor loop runs pay for every PSP instance whether it
+switches or not (`doc/failures/cancel-simulation-cost.md`). It has one array of NMOS sink units
+and turns their current around in a PMOS fold for the source sign, since a PMOS array would need
+its bits inverted: an NMOS switch cannot pass a PMOS unit's current near vp
+(`doc/failures/cancel-nmos-switch-headroom.md`).
 
-Each bit is m = 1 to 32 copies of one slice of a source and a sink with their cascodes, each steered
-by the bit to its array's sum node or to a dump node, which a small buffer holds at vp. Each sum has
-three switches. In the window the sign's array goes to vp and the other to its rail (vss for the
-sources, vdd for the sinks), and outside the window both go to the dump. The bits change right after
-the rising edge, when the window has closed and both sums sit on the dump, so a bit change puts no
-charge on vp and the cell needs no input latch. The window is set by the clock chain's edges and is
-about 3 % longer than half a period at tt and fast and 5 % at slow, so the units are 3 % narrower than
-a diode finger (`doc/failures/cancel-window-length.md`). The first cell, with gates in every slice
-and a latch on every input, doubled the loop bench's CPU time (`doc/failures/cancel-simulation-cost.md`).
+| group | MOS | what it does |
+|---|---|---|
+| trimmed leg, PMOS mirror, sink diode | 10 | mirrors icp_ref with four fixed and 4, 2, 1 switched units, as cp_tdc's pump leg does |
+| sink units and bit switches | 12 | m = 1 to 32 units of 0.2 µm by 2 µm, each behind an NMOS switch on its bit |
+| PMOS fold | 6 | cascoded 1:1 mirror with 8 units standing in both legs |
+| fold cascode bias | 2 | 0.37 to 0.60 V over the corners, held by a capacitor |
+| sum switches | 6 | the array to the fold or to the output, the output to vp or to the dump |
+| clk inverter | 2 | for the NMOS halves of the transmission gates |
+| dump buffer | 5 | holds the dump at vp |
 
-The cell draws 142 µA at tt (139 µA at slow, 149 µA at fast), most of it the two arrays in series
-through the dump at the largest code.
+A leg of 1.6 µm NMOS fingers mirrors icp_ref into a PMOS diode at about cp_tdc's current per
+square, so the leg's drain follows the pump leg's over the corners and the unit follows the trim
+as the pump does, within 1 % from icp = 0 to 7. A long PMOS mirror feeds the sink diode of 58
+units, about twice the array's full scale, so that bn settles the kicks of the bits within the
+3 ns before the window (`doc/failures/cancel-unit-kick.md`). The units are narrow and long and
+run in strong inversion, where 0.3 V more drain voltage raises their current by 5 %.
+
+An off unit's drain floats to vss. Its bit turns it on right after the rising edge, while the
+array sits on the fold's diode or on the dump, so the charge of that drain never reaches vp and
+the cell needs no latch. For the source sign a PMOS switch joins the array to the fold's diode,
+and the fold's output, less the standing current, is the cell's output node. For the sink sign an
+NMOS switch joins the array to that node instead. The node goes to vp while clk is low and to the
+dump while it is high, through transmission gates that both signs share, so both signs see the
+same window (`doc/failures/cancel-sign-window.md`). The dump gate is the wider one, so that the
+node sits at about the same voltage on either side of the edges while the buffer carries the
+array's current. The buffer has a 100 µA tail for the 50 µA of a full code at icp = 7 and a small
+input pair, whose gate capacitance hangs on vp (`doc/failures/cancel-dump-holder.md`).
+
+The cell draws 180 µA at tt (164 µA at slow, 199 µA at fast). The cell before this one had 112
+MOS, with a cascoded source and sink and a steering pair for each in every unit slice.
 
 The cancel bench (`benches/cancel.sp`) feeds cp_tdc's reference diode 50 µA, drives clk as a 150 MHz
 square with 50 ps edges through 100 Ω and the bits through 1 kΩ, changing 0.2 ns after each rising
@@ -156,25 +174,25 @@ deck writes, and the row `cancel_match` holds the gain error within 5 %. The fig
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| `cancel_lsb_fc`, charge a unit a cycle at icp = 4, both signs averaged | 3.62 | 3.60 | 3.80 |
-| `cancel_gain_error_pct`, code 32 against I_cp T_ref / 28.667, worst of icp = 4 and 7 and both signs | 3.00 | 2.92 | 2.78 |
-| `cancel_dnl_lsb`, worst step error of codes 0 to 32 as a source | 0.085 | 0.091 | 0.099 |
-| `cancel_zero_fc`, largest charge a cycle at code 0, vp from 0.45 to 0.75 V | 3.78 | 5.62 | 3.72 |
-| `cancel_vp_pct`, change of code 32 at vp = 0.45 and 0.75 V | 1.81 | 3.97 | 1.70 |
+| `cancel_lsb_fc`, charge a unit a cycle at icp = 4, both signs averaged | 3.55 | 3.33 | 3.88 |
+| `cancel_gain_error_pct`, code 32 against I_cp T_ref / 28.667, worst of icp = 4 and 7 and both signs | 2.85 | 3.31 | 3.46 |
+| `cancel_dnl_lsb`, worst step error of codes 0 to 32 as a source | 0.069 | 0.119 | 0.054 |
+| `cancel_zero_fc`, largest charge a cycle at code 0, vp from 0.45 to 0.75 V | 6.37 | 8.88 | 6.10 |
+| `cancel_vp_pct`, change of code 32 at vp = 0.45 and 0.75 V | 4.31 | 3.53 | 3.17 |
 
-The worst gain error, +2.05 % at slow, is the sink at icp = 7, where cp_tdc's pumps lose about 2 % to
-headroom and the long sink devices do not. cp_tdc's own up and down currents differ by 0.7 to 2 %,
-which its mismatch row covers, so the bench compares both signs with their mean. At slow the source
-loses 3.4 % at vp = 0.75 V, as the pump does, since it keeps the pump's densities. cp_tdc's up current
-falls by 5.2 % from 0.6 to 0.75 V there at icp = 7 (DC operating points of cp_tdc alone, schematic).
+The worst gain errors are the source sign, −3.3 % at slow and +3.5 % at fast, both at icp = 4. The
+sink stays within −1.7 and +1.7 %, and the source tilts by about 3 % more from slow to fast,
+because the array's drain sits 0.1 to 0.3 V higher on the fold's diode than on vp and the units'
+output conductance follows the corner. Code 0 reads 0.5 to 2.3 fC in steady state at vp = 0.6 V.
+The larger figures are code 0 right after code 32, up to 7 fC, since the dump buffer has not fully
+settled from carrying the full code when the next window opens. The loop sees this as a few
+percent of a cycle's charge arriving one cycle late, far inside R_p C_p.
 
 The model bench fits the charge a unit a cycle of each sign at icp = 4 with vp at V_cm
-(`benches/fit_cancel.sp`, codes 16 and 0 as a source and then as a sink) and writes them to the
+(`benches/fit_cancel.sp`, codes 32 and 0 as a source and then as a sink) and writes them to the
 model's parameters as `cancel_source` and `cancel_sink`, for the model's proportional node. At tt
-they read 7.29 and 7.26 fC (`signoff sim signoff/jurachirp.toml model --corner tt`, schematic). The
-model's parameter reader does not take the two keys yet, so `jcmodel` refuses that file, and both
-the model bench and the loop bench's model traces stop there until the model side of the cancelling
-is built.
+they read 3.57 and 3.68 fC, and code 0 0.72 fC (`signoff sim signoff/jurachirp.toml model
+--corner tt`, schematic).
 
 ## Loop numbers at tt
 

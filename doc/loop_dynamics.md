@@ -158,6 +158,14 @@ cancel within the mirror's accuracy and the 2.3 % that N moves over the band. Th
 exactly the error's own path (R_p, C_p and the ripple pole), and it comes 3.3 to 6.7 ns after it
 against the 40 ns of R_pC_p, so what is left is a short doublet that the 100 ns mean does not see.
 
+`cp_cancel` is kept to 43 MOS. The transistor settling runs spend about two thirds of their time
+evaluating the PSP model, so an idle MOS costs as much as a switching one, and the cell before,
+with 112 MOS for cascoded sources and sinks, steering pairs, bit inverters and window logic, made
+a 0.15 µs slice of the settling run at tt take 71 s against 42 s without it. The cell now has one array of NMOS sink units with one switch a
+bit, turns their current around in a cascoded PMOS fold for the source sign, and takes its window
+straight from clk_ref through transmission gates (`doc/blocks.md`). On the cancel bench its full
+code matches the pump's charge within 2.9, 3.3 and 3.5 % at tt, slow and fast.
+
 The plain rounding that we tried first left a residue that drifts for microseconds while a ramp's
 fraction passes near a simple ratio (`doc/failures/cancel-rounding-drift.md`). With error feedback the
 residue's sum over any window stays within one unit, 3.6 fC, which is at most 0.09 mV on vp over
