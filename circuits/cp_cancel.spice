@@ -50,20 +50,22 @@ XMb3 nsum cx3 u3 vss sg13_lv_nmos w=0.5u l=0.13u m=8
 XMb4 nsum cx4 u4 vss sg13_lv_nmos w=0.5u l=0.13u m=16
 XMb5 nsum cx5 u5 vss sg13_lv_nmos w=0.5u l=0.13u m=32
 
-* fold, 1:1, with 8 units standing in both legs
-* The standing current keeps the fold's gate settling within 3 ns at small codes and cancels
-* at its output. The output leg is 0.2 % narrow to centre the source sign over the corners.
-XMfd fd_s fg vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+* fold, 1:1, with 16 units standing in both legs
+* Short devices and the standing current let the fold's gate settle within the 3 ns between a bit
+* change and the window; a slower fold let each cycle's code leak into the next cycle's charge
+* (doc/failures/cancel-fold-memory.md). The output leg is 0.8 % wide to centre the source sign
+* over the corners.
+XMfd fd_s fg vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4
 XMfdc fg vg fd_s vdd sg13_lv_pmos w=24u l=0.25u ng=4
-XMfo fo_s fg vdd vdd sg13_lv_pmos w=31.93u l=0.5u ng=8
+XMfo fo_s fg vdd vdd sg13_lv_pmos w=16.13u l=0.25u ng=4
 XMfoc fo vg fo_s vdd sg13_lv_pmos w=24u l=0.25u ng=4
-XMfs1 fg bn vss vss sg13_lv_nmos w=3.2u l=4u ng=8
-XMfs2 fo bn vss vss sg13_lv_nmos w=3.36u l=4u ng=8
+XMfs1 fg bn vss vss sg13_lv_nmos w=6.4u l=4u ng=16
+XMfs2 fo bn vss vss sg13_lv_nmos w=6.72u l=4u ng=16
 
 * fold cascode bias, 0.37 to 0.60 V
 * The capacitor holds vg against the kicks of fo, which would otherwise move the two legs apart.
-XMvgd vg vg vdd vdd sg13_lv_pmos w=0.7u l=1.4u ng=1
-XMvgs vg icp_ref vss vss sg13_lv_nmos w=1.2u l=2u ng=1
+XMvgd vg vg vdd vdd sg13_lv_pmos w=2.8u l=1.4u ng=1
+XMvgs vg icp_ref vss vss sg13_lv_nmos w=4.8u l=2u ng=1
 XCvg vg vdd cap_cmim w=20u l=20u
 
 * clk inverter

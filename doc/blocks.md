@@ -135,7 +135,7 @@ its bits inverted: an NMOS switch cannot pass a PMOS unit's current near vp
 |---|---|---|
 | trimmed leg, PMOS mirror, sink diode | 10 | mirrors icp_ref with four fixed and 4, 2, 1 switched units, as cp_tdc's pump leg does |
 | sink units and bit switches | 12 | m = 1 to 32 units of 0.2 µm by 2 µm, each behind an NMOS switch on its bit |
-| PMOS fold | 6 | cascoded 1:1 mirror with 8 units standing in both legs |
+| PMOS fold | 6 | cascoded 1:1 mirror of 0.25 µm devices with 16 units standing in both legs |
 | fold cascode bias | 2 | 0.37 to 0.60 V over the corners, held by a capacitor |
 | sum switches | 6 | the array to the fold or to the output, the output to vp or to the dump |
 | clk inverter | 2 | for the NMOS halves of the transmission gates |
@@ -159,7 +159,11 @@ node sits at about the same voltage on either side of the edges while the buffer
 array's current. The buffer has a 100 µA tail for the 50 µA of a full code at icp = 7 and a small
 input pair, whose gate capacitance hangs on vp (`doc/failures/cancel-dump-holder.md`).
 
-The cell draws 180 µA at tt (164 µA at slow, 199 µA at fast). The cell before this one had 112
+The fold is short and carries 16 standing units, so that its gate settles within the 3 ns
+between a bit change and the window. A slower fold let each cycle's code leak into the next
+cycle's charge and raised the loop's wander (`doc/failures/cancel-fold-memory.md`).
+
+The cell draws 210 µA at tt (194 µA at slow, 230 µA at fast). The cell before this one had 112
 MOS, with a cascoded source and sink and a steering pair for each in every unit slice.
 
 The cancel bench (`benches/cancel.sp`) feeds cp_tdc's reference diode 50 µA, drives clk as a 150 MHz
@@ -174,19 +178,20 @@ deck writes, and the row `cancel_match` holds the gain error within 5 %. The fig
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| `cancel_lsb_fc`, charge a unit a cycle at icp = 4, both signs averaged | 3.55 | 3.33 | 3.88 |
-| `cancel_gain_error_pct`, code 32 against I_cp T_ref / 28.667, worst of icp = 4 and 7 and both signs | 2.85 | 3.31 | 3.46 |
-| `cancel_dnl_lsb`, worst step error of codes 0 to 32 as a source | 0.069 | 0.119 | 0.054 |
-| `cancel_zero_fc`, largest charge a cycle at code 0, vp from 0.45 to 0.75 V | 6.37 | 8.88 | 6.10 |
-| `cancel_vp_pct`, change of code 32 at vp = 0.45 and 0.75 V | 4.31 | 3.53 | 3.17 |
+| `cancel_lsb_fc`, charge a unit a cycle at icp = 4, both signs averaged | 3.59 | 3.38 | 3.91 |
+| `cancel_gain_error_pct`, code 32 against I_cp T_ref / 28.667, worst of icp = 4 and 7 and both signs | 3.08 | 4.02 | 4.31 |
+| `cancel_dnl_lsb`, worst step error of codes 0 to 32 as a source | 0.038 | 0.045 | 0.044 |
+| `cancel_zero_fc`, largest charge a cycle at code 0, vp from 0.45 to 0.75 V | 3.97 | 7.55 | 5.13 |
+| `cancel_vp_pct`, change of code 32 at vp = 0.45 and 0.75 V | 5.74 | 5.11 | 4.28 |
 
-The worst gain errors are the source sign, −3.3 % at slow and +3.5 % at fast, both at icp = 4. The
-sink stays within −1.7 and +1.7 %, and the source tilts by about 3 % more from slow to fast,
-because the array's drain sits 0.1 to 0.3 V higher on the fold's diode than on vp and the units'
-output conductance follows the corner. Code 0 reads 0.5 to 2.3 fC in steady state at vp = 0.6 V.
-The larger figures are code 0 right after code 32, up to 7 fC, since the dump buffer has not fully
-settled from carrying the full code when the next window opens. The loop sees this as a few
-percent of a cycle's charge arriving one cycle late, far inside R_p C_p.
+The worst gain errors are the source sign at icp = 4, −2.5 % at tt, −4.0 % at slow and +4.3 % at
+fast. The sink stays within −1.0 and +1.9 %. The source tilts by about 8 % from slow to fast, more
+than the sink, because the array's drain sits 0.1 to 0.3 V higher on the fold's diode than on vp,
+the units' output conductance follows the corner, and the short fold's own ratio moves with it.
+Code 0 reads −0.3 to 2.5 fC in steady state at vp = 0.6 V. The larger figures are code 0 right
+after code 32 as a sink, up to 7.6 fC at slow, since the dump buffer has not fully settled from
+carrying the full code when the next window opens. The loop sees this as a few percent of a
+cycle's charge arriving one cycle late, far inside R_p C_p.
 
 The model bench fits the charge a unit a cycle of each sign at icp = 4 with vp at V_cm
 (`benches/fit_cancel.sp`, codes 32 and 0 as a source and then as a sink) and writes them to the

@@ -164,7 +164,7 @@ with 112 MOS for cascoded sources and sinks, steering pairs, bit inverters and w
 a 0.15 µs slice of the settling run at tt take 71 s against 42 s without it. The cell now has one array of NMOS sink units with one switch a
 bit, turns their current around in a cascoded PMOS fold for the source sign, and takes its window
 straight from clk_ref through transmission gates (`doc/blocks.md`). On the cancel bench its full
-code matches the pump's charge within 2.9, 3.3 and 3.5 % at tt, slow and fast.
+code matches the pump's charge within 3.1, 4.0 and 4.3 % at tt, slow and fast.
 
 The plain rounding that we tried first left a residue that drifts for microseconds while a ramp's
 fraction passes near a simple ratio (`doc/failures/cancel-rounding-drift.md`). With error feedback the

@@ -6,6 +6,6 @@ whatever vp does, and the output node jumps from the dump to vp at every window 
 cancel bench read 18 to 24 fC at code 0 with vp at 0.45 or 0.75 V and a 16 to 21 % change of the
 full code there, against 3.8 fC and 1.8 % for the cell before.
 
-A five-transistor buffer from vp now holds the dump, as it did in the first cell, with a 100 µA
+A five-transistor buffer from vp now holds the dump, as in the cell before, with a 100 µA
 tail, since in this cell the dump carries the array's whole current outside the window. Code 0
-reads 6 to 9 fC at the vp extremes and the full code moves by 3.2 to 4.3 %.
+reads 4 to 8 fC at the vp extremes and the full code moves by 4.3 to 5.7 %.

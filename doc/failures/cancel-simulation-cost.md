@@ -14,3 +14,16 @@ the dump) and units steered by their bits alone. The bits change only after the 
 while both sums sit on the dump, so a change puts no charge on vp and needs no latch. The cell has
 64 MOS and six slices of 8, and a 0.03 us alignment run of the loop bench at tt takes 21 CPU seconds
 against 51 with the first cell and 15 without a cancel DAC.
+
+That cell still left the loop bench at 49 to 51 CPU minutes a corner in the clean-clone CI run,
+against 31 before it and the class-AB V_cm return, and CI at 195 CPU minutes. A perf profile of
+the settling run at tt put about 65 % of the time in the PSP model's evaluation, so the cost goes
+with the number of MOS instances and not with their activity. A 0.15 µs slice of that run took
+71 s with the cell, 42 s without it, 43 s with 28 idle dummy MOS in its place and 66 s with 56,
+and 112 idle dummies cost as much as the cell.
+
+The cell now has 43 MOS (`doc/blocks.md`): one array of NMOS sink units with one switch a bit, a
+cascoded PMOS fold for the source sign, no bit inverters and no window logic. The same slice, run
+as old and new cells side by side from the CI run's settling deck with only `tran` shortened and
+the cell replaced, took 84.0, 80.0 and 73.8 CPU seconds with the 112-MOS cell and 66.9, 47.9 and
+56.9 with the new one, on a machine that carried other work (load 2.7 to 4).

@@ -9,5 +9,5 @@ window opened 3 ns later.
 
 The units are now 0.2 µm by 2 µm, a quarter of the gate area, and the sink diode carries about
 twice the array's full scale, so bn settles within the 3 ns. The two code 32 cycles now differ by
-1 fC or less at every corner. The narrow units run in strong inversion, which also
+1.0 to 1.4 fC at every corner. The narrow units run in strong inversion, which also
 lowers their output conductance from 12 % to 5 % over 0.3 V of drain voltage.
