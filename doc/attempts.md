@@ -240,6 +240,8 @@ each corner, phase step run, last 1 us, schematic transistor core:
 | integral-path cancelling held at zero, nothing else changed (rerun of the CI settling runs) | settling runs, peak from K_fine·vfine + K_prop·vprop | 81 kHz | 79 kHz | 79 kHz |
 | cancelling on vp, first cell (5 units of 2.2 uA, latched inputs), stiff V_cm return | loop bench at tt | 103 kHz | | |
 | cancelling on vp, lean cell (6 bits of 1/32 period with error feedback), stiff V_cm return | loop bench at each corner | 106 kHz | 57 kHz | 63 kHz |
+| 43-MOS cell, one sink array and a PMOS fold of 32 µm by 0.5 µm with 8 standing units, class-AB V_cm return | loop bench at tt | 100.0 kHz | | |
+| 43-MOS cell, fold of 16 µm by 0.25 µm with 16 standing units | loop bench at tt | 85.3 kHz | | |
 
 The row is met at slow and fast. At tt the fine path alone carries 112 kHz peak while the code stays
 within 132 to 135, where the fitted static steps of the ladder are within 0.03 LSB, and the model on the
@@ -248,6 +250,15 @@ requantizer's and the TDC's code activity, which the model does not have; the ro
 
 The CI run of the final tree (`.ci/run` on a clean clone) then read 76.6, 59.5 and 62.8 kHz at tt, slow
 and fast with the cancel units 3 % narrower, so the row is met at every corner.
+
+The 43-MOS cell (`doc/failures/cancel-simulation-cost.md`) misses the row at tt again. With the
+first fold the proportional path's share of the 100 ns mean moved over 109 kHz peak to peak
+against 67 kHz with the 112-MOS cell, and a deck that drives the cell alone with a random code
+sequence traced it to the fold carrying part of each code into the next cycle
+(`doc/failures/cancel-fold-memory.md`). The faster fold brings the peak to 85.3 kHz, 45.2 kHz rms
+against 40.2 kHz. Its source sign sits 2.5 to 3 % below the sink at tt on the cancel bench, and the
+112-MOS cell's signs differed by about 2 % the other way. Slow and fast were not run with the new
+cell. The row stays listed.
 
 ## DAC mismatch: dac_dnl
 
@@ -357,6 +368,12 @@ The cancel DAC on vp and the class-AB V_cm return made the transistor core's run
 |---|---|---|---|---|
 | first cancel cell (gates in every slice, latched inputs) | loop bench at tt (`signoff sim`) | 8 | 69 for the loop bench alone | 29 |
 | lean cancel cell (one steering of each sum, no latches) | clean-clone CI run | 8 | 195 (loop bench 49, 49 and 51 a corner) | 40 |
+| 43-MOS cell against the 112-MOS cell, a 0.15 us slice of the tt settling run, both decks side by side (first fold, machine busy) | three pairs of single runs | 1 each | 84.0, 80.0, 73.8 CPU s against 66.9, 47.9, 56.9 | – |
+| the same with the final fold, machine quieter | two pairs of single runs | 1 each | 51.5, 50.2 CPU s against 38.3, 36.7 | – |
+| 43-MOS cell, first fold | loop bench at tt (`signoff sim`, JC_JOBS=2) | 2 | 29.3 for the loop bench (settle/phase 9.9, settle/word 6.9, tr/cycles 7.7) | 26 |
+| 43-MOS cell, final fold | the same | 2 | 26.0 for the loop bench (settle/phase 9.4, settle/word 6.8, tr/cycles 7.0) | 23 |
 
 A 0.03 us alignment run at tt takes 15 CPU seconds without a cancel DAC, 21 with the lean cell and 51
-with the first one. The row stays listed; the next step is a cheaper cell for the settling runs' sake.
+with the first one. With the 43-MOS cell the loop bench at tt takes 26 CPU minutes against 49 in the
+CI run with the 112-MOS cell, and its three long runs 9.4, 6.8 and 7.0 CPU minutes against 17.5,
+14.8 and 13.2. CI was not rerun, so `ci_cost` stays listed until a clean-clone run measures it.

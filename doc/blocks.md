@@ -196,8 +196,9 @@ cycle's charge arriving one cycle late, far inside R_p C_p.
 The model bench fits the charge a unit a cycle of each sign at icp = 4 with vp at V_cm
 (`benches/fit_cancel.sp`, codes 32 and 0 as a source and then as a sink) and writes them to the
 model's parameters as `cancel_source` and `cancel_sink`, for the model's proportional node. At tt
-they read 3.57 and 3.68 fC, and code 0 0.72 fC (`signoff sim signoff/jurachirp.toml model
---corner tt`, schematic).
+they read 3.57 and 3.67 fC, and code 0 0.17 fC (`signoff sim signoff/jurachirp.toml model
+--corner tt`, schematic), and the model's rows on them are met at tt, `lock_wander_model` with
+33.2 kHz.
 
 ## Loop numbers at tt
 

@@ -159,12 +159,15 @@ exactly the error's own path (R_p, C_p and the ripple pole), and it comes 3.3 to
 against the 40 ns of R_pC_p, so what is left is a short doublet that the 100 ns mean does not see.
 
 `cp_cancel` is kept to 43 MOS. The transistor settling runs spend about two thirds of their time
-evaluating the PSP model, so an idle MOS costs as much as a switching one, and the cell before,
-with 112 MOS for cascoded sources and sinks, steering pairs, bit inverters and window logic, made
-a 0.15 µs slice of the settling run at tt take 71 s against 42 s without it. The cell now has one array of NMOS sink units with one switch a
-bit, turns their current around in a cascoded PMOS fold for the source sign, and takes its window
-straight from clk_ref through transmission gates (`doc/blocks.md`). On the cancel bench its full
-code matches the pump's charge within 3.1, 4.0 and 4.3 % at tt, slow and fast.
+evaluating the PSP model, so an idle MOS costs as much as a switching one, and the cell before, with
+112 MOS for cascoded sources and sinks, steering pairs, bit inverters and window logic, made a
+0.15 µs slice of the settling run at tt take 71 s against 42 s without it. The cell now has one array of
+NMOS sink units with one switch a bit, turns their current around in a cascoded PMOS fold for the
+source sign, and takes its window straight from clk_ref through transmission gates
+(`doc/blocks.md`). On the cancel bench its full code matches the pump's charge within 3.1, 4.0 and
+4.3 % at tt, slow and fast. The loop bench at tt then takes 26 CPU minutes instead of 49, but reads
+`lock_wander` 85.3 kHz, over the 80 kHz limit, against 76.6 kHz with the cell before
+(`doc/attempts.md`).
 
 The plain rounding that we tried first left a residue that drifts for microseconds while a ramp's
 fraction passes near a simple ratio (`doc/failures/cancel-rounding-drift.md`). With error feedback the

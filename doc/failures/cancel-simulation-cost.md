@@ -24,6 +24,11 @@ and 112 idle dummies cost as much as the cell.
 
 The cell now has 43 MOS (`doc/blocks.md`): one array of NMOS sink units with one switch a bit, a
 cascoded PMOS fold for the source sign, no bit inverters and no window logic. The same slice, run
-as old and new cells side by side from the CI run's settling deck with only `tran` shortened and
-the cell replaced, took 84.0, 80.0 and 73.8 CPU seconds with the 112-MOS cell and 66.9, 47.9 and
-56.9 with the new one, on a machine that carried other work (load 2.7 to 4).
+with the 112-MOS cell and the new one side by side from the CI run's settling deck, with only
+`tran` shortened and the cell replaced, took 51.5 and 50.2 CPU seconds against 38.3 and 36.7
+(two pairs, the machine otherwise lightly loaded), and 84.0, 80.0 and 73.8 against 66.9, 47.9
+and 56.9 with the cell's first fold while other work ran. The loop bench at tt
+(`signoff sim signoff/jurachirp.toml loop --corner tt`, two run slots) took 26.0 CPU minutes
+against 48.8 in the CI run, with 9.4, 6.8 and 7.0 CPU minutes for settle/phase, settle/word and
+tr/cycles against 17.5, 14.8 and 13.2. That run read `lock_wander` 85.3 kHz, over the 80 kHz
+limit that the 112-MOS cell met with 76.6 kHz (`doc/attempts.md`).
