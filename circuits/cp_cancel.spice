@@ -62,7 +62,7 @@ XMfoc fo vg fo_s vdd sg13_lv_pmos w=24u l=0.25u ng=4
 XMfs1 fg bn vss vss sg13_lv_nmos w=6.4u l=4u ng=16
 XMfs2 fo bn vss vss sg13_lv_nmos w=6.72u l=4u ng=16
 
-* fold cascode bias, 0.37 to 0.60 V
+* fold cascode bias, 0.31 to 0.54 V
 * The capacitor holds vg against the kicks of fo, which would otherwise move the two legs apart.
 XMvgd vg vg vdd vdd sg13_lv_pmos w=2.8u l=1.4u ng=1
 XMvgs vg icp_ref vss vss sg13_lv_nmos w=4.8u l=2u ng=1

@@ -136,7 +136,7 @@ its bits inverted: an NMOS switch cannot pass a PMOS unit's current near vp
 | trimmed leg, PMOS mirror, sink diode | 10 | mirrors icp_ref with four fixed and 4, 2, 1 switched units, as cp_tdc's pump leg does |
 | sink units and bit switches | 12 | m = 1 to 32 units of 0.2 µm by 2 µm, each behind an NMOS switch on its bit |
 | PMOS fold | 6 | cascoded 1:1 mirror of 0.25 µm devices with 16 units standing in both legs |
-| fold cascode bias | 2 | 0.37 to 0.60 V over the corners, held by a capacitor |
+| fold cascode bias | 2 | 0.31 to 0.54 V over the corners, held by a capacitor |
 | sum switches | 6 | the array to the fold or to the output, the output to vp or to the dump |
 | clk inverter | 2 | for the NMOS halves of the transmission gates |
 | dump buffer | 5 | holds the dump at vp |
