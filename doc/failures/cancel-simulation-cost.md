@@ -14,3 +14,21 @@ the dump) and units steered by their bits alone. The bits change only after the 
 while both sums sit on the dump, so a change puts no charge on vp and needs no latch. The cell has
 64 MOS and six slices of 8, and a 0.03 us alignment run of the loop bench at tt takes 21 CPU seconds
 against 51 with the first cell and 15 without a cancel DAC.
+
+That cell still left the loop bench at 49 to 51 CPU minutes a corner in the clean-clone CI run,
+against 31 before it and the class-AB V_cm return, and CI at 195 CPU minutes. A perf profile of
+the settling run at tt put about 65 % of the time in the PSP model's evaluation, so the cost goes
+with the number of MOS instances and not with their activity. A 0.15 µs slice of that run took
+71 s with the cell, 42 s without it, 43 s with 28 idle dummy MOS in its place and 66 s with 56,
+and 112 idle dummies cost as much as the cell.
+
+The cell now has 43 MOS (`doc/blocks.md`): one array of NMOS sink units with one switch a bit, a
+cascoded PMOS fold for the source sign, no bit inverters and no window logic. The same slice, run
+with the 112-MOS cell and the new one side by side from the CI run's settling deck, with only
+`tran` shortened and the cell replaced, took 51.5 and 50.2 CPU seconds against 38.3 and 36.7
+(two pairs, the machine otherwise lightly loaded), and 84.0, 80.0 and 73.8 against 66.9, 47.9
+and 56.9 with the cell's first fold while other work ran. The loop bench at tt
+(`signoff sim signoff/jurachirp.toml loop --corner tt`, two run slots) took 26.0 CPU minutes
+against 48.8 in the CI run, with 9.4, 6.8 and 7.0 CPU minutes for settle/phase, settle/word and
+tr/cycles against 17.5, 14.8 and 13.2. That run read `lock_wander` 85.3 kHz, over the 80 kHz
+limit that the 112-MOS cell met with 76.6 kHz (`doc/attempts.md`).
