@@ -28,8 +28,8 @@ rb0 0 b0 1k
 
 xdac d7 d6 d5 d4 d3 d2 d1 d0 vrefdac vfine vdd 0 dac_r2r
 cw_vfine vfine 0 24f
-xvco tank_p tank_n 0 b3 b2 b1 b0 vfine vprop vvar ib_vco 0 vco
-xcoil tank_p tank_n vreg 0 coil_pi
+* the oscillator's load on vfine and vprop: the transistor oscillator, or the settling runs' pin loads
+@OSC_LOAD@
 
 .control
 tran 0.5n @TSTOP@ 0 0.5n

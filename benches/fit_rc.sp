@@ -30,8 +30,8 @@ cw_vcm vcm 0 20f
 xrc vp vcm vprop 0 prop_rc
 cw_vp vp 0 10f
 cw_vprop vprop 0 16f
-xvco tank_p tank_n 0 b3 b2 b1 b0 vfine vprop vvar ib_vco 0 vco
-xcoil tank_p tank_n vreg 0 coil_pi
+* the oscillator's load on vfine and vprop: the transistor oscillator, or the settling runs' pin loads
+@OSC_LOAD@
 
 * test currents into vp and vprop
 ivp 0 vp dc 0 ac 1

@@ -212,6 +212,109 @@ PumpCurrents currents_from_charge(const std::vector<std::pair<double, double>>& 
     return currents;
 }
 
+namespace {
+
+// Least squares by the normal equations with Gaussian elimination; the systems here are 3 by 3.
+std::vector<double> solve_least_squares(const std::vector<std::vector<double>>& rows, const std::vector<double>& rhs) {
+    const std::size_t n = rows.front().size();
+    std::vector<std::vector<double>> a(n, std::vector<double>(n + 1, 0.0));
+    for (std::size_t r = 0; r < rows.size(); ++r)
+        for (std::size_t i = 0; i < n; ++i) {
+            for (std::size_t j = 0; j < n; ++j) a[i][j] += rows[r][i] * rows[r][j];
+            a[i][n] += rows[r][i] * rhs[r];
+        }
+    for (std::size_t col = 0; col < n; ++col) {
+        std::size_t pivot = col;
+        for (std::size_t r = col + 1; r < n; ++r)
+            if (std::abs(a[r][col]) > std::abs(a[pivot][col])) pivot = r;
+        std::swap(a[col], a[pivot]);
+        if (std::abs(a[col][col]) < 1e-300) return {};
+        for (std::size_t r = 0; r < n; ++r) {
+            if (r == col) continue;
+            const double factor = a[r][col] / a[col][col];
+            for (std::size_t c = col; c <= n; ++c) a[r][c] -= factor * a[col][c];
+        }
+    }
+    std::vector<double> x(n);
+    for (std::size_t i = 0; i < n; ++i) x[i] = a[i][n] / a[i][i];
+    return x;
+}
+
+}  // namespace
+
+RealPoles real_poles_from_impedance(const std::vector<double>& frequency, const std::vector<double>& real,
+                                    const std::vector<double>& imaginary, std::size_t count, double max_error) {
+    const std::string who = "impedance fit";
+    if (frequency.size() != real.size() || frequency.size() != imaginary.size())
+        throw std::runtime_error(who + ": frequencies and values differ in length");
+    if (count == 0 || frequency.size() < 2 * count + 2)
+        throw std::runtime_error(who + ": " + std::to_string(frequency.size()) + " points are too few for " +
+                                 std::to_string(count) + " poles");
+    for (std::size_t i = 0; i < frequency.size(); ++i) {
+        if (!std::isfinite(frequency[i]) || !std::isfinite(real[i]) || !std::isfinite(imaginary[i]))
+            throw std::runtime_error(who + ": a value is not finite");
+        if (!(frequency[i] > 0.0) || (i > 0 && !(frequency[i] > frequency[i - 1])))
+            throw std::runtime_error(who + ": the frequencies must be positive and rise");
+        if (!(std::hypot(real[i], imaginary[i]) > 0.0)) throw std::runtime_error(who + ": the impedance is zero");
+    }
+
+    // candidate poles, 24 a decade over the measured band
+    std::vector<double> grid;
+    const double decades = std::log10(frequency.back() / frequency.front());
+    const std::size_t steps = static_cast<std::size_t>(std::ceil(24.0 * decades));
+    for (std::size_t i = 0; i <= steps; ++i) grid.push_back(frequency.front() * std::pow(10.0, decades * i / steps));
+
+    auto error_of = [&](const std::vector<double>& poles, std::vector<double>& residues) {
+        // rows: real and imaginary parts of each point, weighted by 1/|Z|
+        std::vector<std::vector<double>> rows;
+        std::vector<double> rhs;
+        for (std::size_t i = 0; i < frequency.size(); ++i) {
+            const double weight = 1.0 / std::hypot(real[i], imaginary[i]);
+            std::vector<double> re_row, im_row;
+            for (double pole : poles) {
+                const double x = frequency[i] / pole;
+                re_row.push_back(weight / (1.0 + x * x));
+                im_row.push_back(-weight * x / (1.0 + x * x));
+            }
+            rows.push_back(re_row);
+            rhs.push_back(weight * real[i]);
+            rows.push_back(im_row);
+            rhs.push_back(weight * imaginary[i]);
+        }
+        residues = solve_least_squares(rows, rhs);
+        if (residues.empty()) return 1e300;
+        double sum = 0.0;
+        for (std::size_t r = 0; r < rows.size(); ++r) {
+            double model = 0.0;
+            for (std::size_t k = 0; k < poles.size(); ++k) model += rows[r][k] * residues[k];
+            sum += (model - rhs[r]) * (model - rhs[r]);
+        }
+        return std::sqrt(sum / frequency.size());
+    };
+
+    RealPoles best;
+    best.rms_error = 1e300;
+    std::vector<std::size_t> pick(count);
+    for (std::size_t k = 0; k < count; ++k) pick[k] = k;
+    while (true) {
+        std::vector<double> poles, residues;
+        for (std::size_t index : pick) poles.push_back(grid[index]);
+        const double error = error_of(poles, residues);
+        if (error < best.rms_error) best = {poles, residues, error};
+        // next combination of count grid points in ascending order
+        std::size_t k = count;
+        while (k > 0 && pick[k - 1] == grid.size() - count + k - 1) --k;
+        if (k == 0) break;
+        ++pick[k - 1];
+        for (std::size_t j = k; j < count; ++j) pick[j] = pick[j - 1] + 1;
+    }
+    if (!(best.rms_error <= max_error))
+        throw std::runtime_error(who + ": " + std::to_string(count) + " real poles leave " +
+                                 std::to_string(100.0 * best.rms_error) + " % rms of |Z|, more than " +
+                                 std::to_string(100.0 * max_error) + " %");
+    return best;
+}
+
 double overlap(const std::vector<double>& time, const std::vector<double>& a, const std::vector<double>& b,
                double level, double t0, double t1) {
     check_axes(time, a, "overlap");

@@ -81,6 +81,19 @@ struct Threshold {
 Threshold staircase_threshold(const std::vector<double>& up_levels, const std::vector<int>& up_bits,
                               const std::vector<double>& down_levels, const std::vector<int>& down_bits);
 
+struct RealPoles {
+    std::vector<double> poles;     // Hz, ascending
+    std::vector<double> residues;  // ohm, Z(s) = sum of residue / (1 + s / (2 pi pole))
+    double rms_error = 0.0;        // relative to |Z|, over the points
+};
+
+// An impedance as count real poles, from its values at the frequencies. The poles are chosen from a
+// grid of 24 a decade between the lowest and highest frequency, with the residues by least squares
+// on the error relative to |Z|. Throws on unequal lengths, a value that is not finite, a frequency
+// that does not rise, fewer points than twice the unknowns, or a fit worse than max_error.
+RealPoles real_poles_from_impedance(const std::vector<double>& frequency, const std::vector<double>& real,
+                                    const std::vector<double>& imaginary, std::size_t count, double max_error);
+
 // Fills the bands of table ([band][code]) that full marks false with the nearest full band's offsets
 // from column mid, scaled by the cube of the ratio of the two bands' values at mid. Throws when no
 // band is full, a row has the wrong length or mid is out of range.

@@ -739,6 +739,7 @@ LinearOscillator linear_oscillator(const OscFit& fit) {
     LinearOscillator oscillator;
     oscillator.band = fit.band;
     oscillator.code = fit.code;
+    oscillator.vfine = fit.vfine;
     oscillator.freq = fit.freq;
     oscillator.k_fine = fit.k_fine;
     oscillator.k_prop = fit.k_prop;
@@ -751,8 +752,9 @@ LinearOscillator linear_oscillator(const OscFit& fit) {
 
 // The model's reference edges fall at k T from its start, and the run's at ref_t0 + k T, so each
 // step is placed at the same edge index: the phase step half a period before edge step_cycle - 1,
-// and the WORD_HI write half a period before the wrapper's edge. From the same presets the model
-// at slow still drifts by 17 ps at 0.6 us, so its steps come 360 cycles later, where it has settled.
+// and the WORD_HI write half a period before the wrapper's edge. The steps come 360 cycles later,
+// where the model had settled before the pumps' zero-offset charges were fitted. Stepping at the
+// run's own edge was tried again with them and is no better at tt and fast (doc/attempts.md).
 constexpr double model_lead = 360 * t_ref;
 
 double model_step_time(const std::string& kind) {

@@ -64,6 +64,21 @@ const std::vector<int> cancel_tops{0, 0, 1, 1, 0, 0, 1, 1};
 constexpr std::size_t dac_codes = 256;
 constexpr double levels_tolerance = 20e-6;  // V
 constexpr double start_enable = 100e-9;
+
+// DAC reference impedance: frequencies of the AC points, and the fit's real poles and its worst error
+constexpr double dacref_low = 10e3;
+constexpr double dacref_high = 300e6;
+constexpr int dacref_per_decade = 8;
+constexpr std::size_t dacref_poles = 3;
+constexpr double dacref_max_error = 0.1;
+
+// The oscillator's load in the DAC and loop-filter fits. The model bench takes the transistor
+// oscillator; the loop bench's model takes the pin loads of benches/beh/beh_oscdiv.spice, which the
+// settling runs put there instead, so that its DAC and ripple poles are the settling runs' own.
+const std::string transistor_osc_load =
+    "xvco tank_p tank_n 0 b3 b2 b1 b0 vfine vprop vvar ib_vco 0 vco\n"
+    "xcoil tank_p tank_n vreg 0 coil_pi";
+const std::string settling_osc_load = "cfine vfine 0 0.2p\ncprop vprop 0 0.15p\nrib ib_vco 0 10k";
 constexpr double vco_enable = 1e-9;
 
 struct Levels {
@@ -109,6 +124,13 @@ struct CancelRun {
     double source = 0.0, sink = 0.0, zero = 0.0;
 };
 
+// the ladder's reference: its level, impedance and the ladder's current at each code
+struct DacRefRun {
+    double level = 0.0;
+    RealPoles impedance;
+    std::vector<double> current;
+};
+
 struct StartRun {
     double bias = 0.0, ldo = 0.0, vcm = 0.0, vrefdac = 0.0;
 };
@@ -119,9 +141,12 @@ struct Fits {
     double kprop = 0.0, kpush = 0.0;
     double pump_up = 0.0, pump_dn = 0.0, pfd_reset = 0.0, pfd_delay = 0.0, pump_q0 = 0.0;
     double tdc_up = 0.0, tdc_dn = 0.0, tdc_qfb = 0.0, tdc_cint = 0.0, tdc_offset = 0.0, tdc_hysteresis = 0.0;
+    double tdc_q0 = 0.0;
+    double pump_offset = 0.0;  // divider edge minus reference edge at the PFD in the zero-offset cycle
     RcFit rc;
     TwoPoles dac;
     std::vector<double> dac_levels;  // static vfine at codes 0 to 255
+    DacRefRun dac_ref;
     CancelRun cancel;
     double div_delay = 0.0;
     StartRun start;
@@ -328,9 +353,17 @@ void fit_pumps(Fits& fits, const PumpRun& high, const PumpRun& low) {
     fits.pump_dn = 0.5 * (p_high.dn + p_low.dn);
     fits.tdc_up = 0.5 * (t_high.up + t_low.up);
     fits.tdc_dn = 0.5 * (t_high.dn + t_low.dn);
-    fits.pump_q0 = 0.5 * (high.charge_vp[1] + low.charge_vp[1]);
     // bit 1 takes Q_fb from vint and bit 0 adds it, so the zero-offset charges differ by 2 Q_fb
     fits.tdc_qfb = 0.5 * (low.charge_vint[1] - high.charge_vint[1]);
+
+    // Each pump's charge at zero phase offset: the overlap's mismatch and the switches' injection. The
+    // nominal zero cycle reads a few ps off at the PFD's inputs, so its charge is moved back along the
+    // slope of that side.
+    fits.pump_offset = 0.5 * (high.offsets[1] + low.offsets[1]);
+    const bool early = fits.pump_offset < 0.0;
+    fits.pump_q0 = 0.5 * (high.charge_vp[1] + low.charge_vp[1]) - (early ? fits.pump_dn : fits.pump_up) * fits.pump_offset;
+    fits.tdc_q0 = 0.5 * (high.charge_vint[1] + low.charge_vint[1]) - (early ? fits.tdc_dn : fits.tdc_up) * fits.pump_offset;
+    need(std::abs(fits.pump_offset) < 50e-12, "pump", "the zero-offset cycle reads " + fmt(fits.pump_offset * 1e12, 4) + " ps at the PFD");
     need(fits.tdc_qfb > 4e-15 && fits.tdc_qfb < 64e-15, "TDC feedback",
          "Q_fb reads " + fmt(fits.tdc_qfb * 1e15, 4) + " fC, outside 4 to 64 fC or of the wrong sign");
     fits.pfd_delay = 0.5 * (high.delay + low.delay);
@@ -384,9 +417,10 @@ TdcRun tdc_run(const Corner& corner, const std::string& folder, const Levels& le
 
 // ---- loop filter, DAC, divider, start ----
 
-RcFit rc_run(const Corner& corner, const std::string& folder, const Levels& levels) {
+RcFit rc_run(const Corner& corner, const std::string& folder, const Levels& levels, const std::string& osc_load) {
     const std::map<std::string, std::string> keys{{"VREG", fmt(levels.vreg, 8)}, {"VVAR", fmt(levels.vvar, 8)},
-                                                  {"VCM", fmt(levels.vcm, 8)}, {"IB_VCO", fmt(levels.ib_vco, 8)}};
+                                                  {"VCM", fmt(levels.vcm, 8)}, {"IB_VCO", fmt(levels.ib_vco, 8)},
+                                                  {"OSC_LOAD", osc_load}};
     const SpiceRun run = simulate(corner, folder, deck(corner, "fit_rc.sp", keys), "loop filter");
     const auto figures = log_figures(read_text(run.log), "fit_");
     const std::string where = "loop filter";
@@ -413,10 +447,11 @@ RcFit rc_run(const Corner& corner, const std::string& folder, const Levels& leve
     return rc;
 }
 
-TwoPoles dac_run(const Corner& corner, const std::string& folder, const Levels& levels) {
+TwoPoles dac_run(const Corner& corner, const std::string& folder, const Levels& levels, const std::string& osc_load) {
     const std::map<std::string, std::string> keys{
         {"VREG", fmt(levels.vreg, 8)}, {"VVAR", fmt(levels.vvar, 8)}, {"VREFDAC", fmt(levels.vrefdac, 8)},
-        {"VCM", fmt(levels.vcm, 8)},   {"IB_VCO", fmt(levels.ib_vco, 8)}, {"TSTOP", "800n"}};
+        {"VCM", fmt(levels.vcm, 8)},   {"IB_VCO", fmt(levels.ib_vco, 8)}, {"TSTOP", "800n"},
+        {"OSC_LOAD", osc_load}};
     const SpiceRun run = simulate(corner, folder, deck(corner, "fit_dac.sp", keys), "DAC");
     const RawPlot raw = read_raw(run.folder + "/dac.raw");
     TwoPoles poles;
@@ -448,6 +483,55 @@ std::vector<double> dac_levels_run(const Corner& corner, const std::string& fold
              "vfine falls from code " + std::to_string(code - 1) + " to " + std::to_string(code));
     need(vfine.front() >= 0.0 && vfine.back() < corner.vdd, "DAC levels", "vfine leaves 0 V to vdd");
     return vfine;
+}
+
+// ---- DAC reference ----
+
+// The reference's impedance with the ladder on it, as real poles, and the current that the ladder
+// draws at each code from a fixed source at the reference's level.
+DacRefRun dac_ref_run(const Corner& corner, const std::string& folder, const Levels& levels) {
+    std::vector<double> frequencies;
+    const int points = static_cast<int>(std::lround(dacref_per_decade * std::log10(dacref_high / dacref_low)));
+    for (int i = 0; i <= points; ++i)
+        frequencies.push_back(dacref_low * std::pow(dacref_high / dacref_low, static_cast<double>(i) / points));
+    std::ostringstream runs;
+    for (std::size_t i = 0; i < frequencies.size(); ++i) {
+        runs << "ac lin 1 " << fmt(frequencies[i], 6) << " " << fmt(frequencies[i], 6) << "\n";
+        runs << "let zr = real(v(vrefdac))\nlet zi = imag(v(vrefdac))\n";
+        runs << "echo \"fit_zref_re_" << i << " = $&zr\"\necho \"fit_zref_im_" << i << " = $&zi\"\n";
+        runs << "destroy $curplot\n";
+    }
+    const std::map<std::string, std::string> keys{{"VREFDAC", fmt(levels.vrefdac, 8)}, {"AC_RUNS", runs.str()}};
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_dacref.sp", keys), "DAC reference");
+    const std::string where = "DAC reference";
+    const auto figures = log_figures(read_text(run.log), "fit_");
+    DacRefRun out;
+    out.level = figure(figures, "fit_dacref_level", where);
+    std::vector<double> real, imaginary;
+    for (std::size_t i = 0; i < frequencies.size(); ++i) {
+        real.push_back(figure(figures, "fit_zref_re_" + std::to_string(i), where));
+        imaginary.push_back(figure(figures, "fit_zref_im_" + std::to_string(i), where));
+    }
+    try {
+        out.impedance = real_poles_from_impedance(frequencies, real, imaginary, dacref_poles, dacref_max_error);
+    } catch (const std::exception& error) {
+        fail(where, error.what());
+    }
+    double settled = 0.0;
+    for (double residue : out.impedance.residues) settled += residue;
+    need(settled > 0.0 && settled < 1e3, where, "the impedance at low frequency reads " + fmt(settled, 4) + " ohm");
+
+    const RawPlot raw = read_raw(run.folder + "/current.raw");
+    const auto& codes = raw.scale();
+    const auto& current = raw.get("i(vladder)");
+    need(codes.size() == dac_codes, where, std::to_string(codes.size()) + " codes swept, 256 are needed");
+    // the source's current flows out of its positive node into the ladder
+    for (std::size_t code = 0; code < codes.size(); ++code) out.current.push_back(std::max(0.0, -current[code]));
+    need(out.current.back() > 1e-6 && out.current.back() < 1e-3, where,
+         "the ladder draws " + fmt(out.current.back() * 1e6, 4) + " uA at code 255");
+    need(std::abs(out.level - levels.vrefdac) < 5e-3, where, "the reference reads " + fmt(out.level, 5) + " V, " +
+         "more than 5 mV off the operating point's");
+    return out;
 }
 
 // The sweep and the operating point see the same ladder, reference and varactor, so they must agree
@@ -646,10 +730,11 @@ void fit_tdc(Fits& fits, const TdcRun& tdc) {
 
 // every fit but the oscillator's and the divider's
 void fit_blocks(Fits& fits, const PumpRun& pump_high, const PumpRun& pump_low, const TdcRun& tdc, const RcFit& rc,
-                const TwoPoles& dac, const std::vector<double>& dac_levels, const CancelRun& cancel,
-                const StartRun& start, double vco_start) {
+                const TwoPoles& dac, const std::vector<double>& dac_levels, const DacRefRun& dac_ref,
+                const CancelRun& cancel, const StartRun& start, double vco_start) {
     check_levels(fits.levels, dac_levels);
     fits.dac_levels = dac_levels;
+    fits.dac_ref = dac_ref;
     fits.cancel = cancel;
     fit_pumps(fits, pump_high, pump_low);
     fit_tdc(fits, tdc);
@@ -686,12 +771,14 @@ std::string params_text(const Corner& corner, const Fits& fits, const std::strin
     out << "pump_dn = " << fmt(fits.pump_dn, 6) << "\n";
     out << "pfd_reset = " << fmt(fits.pfd_reset, 6) << "\n";
     out << "pfd_delay = " << fmt(fits.pfd_delay, 6) << "\n";
+    out << "pump_q0 = " << fmt(fits.pump_q0, 6) << "\n";
     out << "\n# TDC\n";
     out << "tdc_up = " << fmt(fits.tdc_up, 6) << "\n";
     out << "tdc_dn = " << fmt(fits.tdc_dn, 6) << "\n";
     out << "tdc_cint = " << fmt(fits.tdc_cint, 6) << "\n";
     out << "tdc_qfb = " << fmt(fits.tdc_qfb, 6) << "\n";
     out << "tdc_offset = " << fmt(fits.tdc_offset, 6) << "\n";
+    out << "tdc_q0 = " << fmt(fits.tdc_q0, 6) << "\n";
     out << "\n# loop filter with the proportional varactor\n";
     out << "rp = " << fmt(fits.rc.rp, 6) << "\n";
     out << "cp = " << fmt(fits.rc.cp, 6) << "\n";
@@ -701,6 +788,11 @@ std::string params_text(const Corner& corner, const Fits& fits, const std::strin
     out << "dac_pole1 = " << fmt(fits.dac.f_low, 6) << "\n";
     out << "dac_pole2 = " << fmt(fits.dac.f_high, 6) << "\n";
     out << "dac_levels = " << joined(fits.dac_levels) << "\n";
+    out << "\n# DAC reference with the ladder on it, and the ladder's current at each code\n";
+    out << "dac_ref_level = " << fmt(fits.dac_ref.level, 8) << "\n";
+    out << "dac_ref_poles = " << joined(fits.dac_ref.impedance.poles) << "\n";
+    out << "dac_ref_residues = " << joined(fits.dac_ref.impedance.residues) << "\n";
+    out << "dac_ref_current = " << joined(fits.dac_ref.current) << "\n";
     out << "\n# cancel DAC, one unit over half a reference period at icp = 4\n";
     out << "cancel_source = " << fmt(fits.cancel.source, 6) << "\n";
     out << "cancel_sink = " << fmt(fits.cancel.sink, 6) << "\n";
@@ -728,6 +820,7 @@ void print_fits(const Fits& fits) {
     print_figure("fit_pump_dn_ua", fits.pump_dn * 1e6);
     print_figure("fit_pump_mismatch_pct", 200.0 * (fits.pump_up - fits.pump_dn) / (fits.pump_up + fits.pump_dn));
     print_figure("fit_pump_q0_fc", fits.pump_q0 * 1e15);
+    print_figure("fit_pump_zero_offset_ps", fits.pump_offset * 1e12);
     print_figure("fit_pfd_reset_ps", fits.pfd_reset * 1e12);
     print_figure("fit_pfd_delay_ps", fits.pfd_delay * 1e12);
     print_figure("fit_tdc_up_ua", fits.tdc_up * 1e6);
@@ -736,12 +829,18 @@ void print_fits(const Fits& fits) {
     print_figure("fit_tdc_cint_pf", fits.tdc_cint * 1e12);
     print_figure("fit_tdc_offset_mv", fits.tdc_offset * 1e3);
     print_figure("fit_tdc_hysteresis_mv", fits.tdc_hysteresis * 1e3);
+    print_figure("fit_tdc_q0_fc", fits.tdc_q0 * 1e15);
     print_figure("fit_rp_kohm", fits.rc.rp / 1e3);
     print_figure("fit_cp_pf", fits.rc.cp * 1e12);
     print_figure("fit_rr_kohm", fits.rc.rr / 1e3);
     print_figure("fit_cr_pf", fits.rc.cr * 1e12);
     print_figure("fit_dac_pole1_mhz", fits.dac.f_low / 1e6);
     print_figure("fit_dac_pole2_mhz", fits.dac.f_high / 1e6);
+    double settled = 0.0;
+    for (double residue : fits.dac_ref.impedance.residues) settled += residue;
+    print_figure("fit_dacref_low_ohm", settled);
+    print_figure("fit_dacref_fit_error_pct", 100.0 * fits.dac_ref.impedance.rms_error);
+    print_figure("fit_dacref_current_128_ua", fits.dac_ref.current.at(128) * 1e6);
     print_figure("fit_cancel_source_fc", fits.cancel.source * 1e15);
     print_figure("fit_cancel_sink_fc", fits.cancel.sink * 1e15);
     print_figure("fit_cancel_zero_fc", fits.cancel.zero * 1e15);
@@ -802,6 +901,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     RcFit rc;
     TwoPoles dac;
     std::vector<double> dac_levels;
+    DacRefRun dac_ref;
     CancelRun cancel;
     double vco_start = 0.0;
     std::vector<std::function<void()>> tasks;
@@ -810,25 +910,23 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     tasks.push_back([&] { pump_high = pump_run(corner, folder + "/pump_high", levels, levels.vcm + vint_step); });
     tasks.push_back([&] { pump_low = pump_run(corner, folder + "/pump_low", levels, levels.vcm - vint_step); });
     tasks.push_back([&] { start = start_run(corner, folder + "/start"); });
-    tasks.push_back([&] { dac = dac_run(corner, folder + "/dac", levels); });
+    tasks.push_back([&] { dac = dac_run(corner, folder + "/dac", levels, settling_osc_load); });
     tasks.push_back([&] { dac_levels = dac_levels_run(corner, folder + "/levels"); });
+    tasks.push_back([&] { dac_ref = dac_ref_run(corner, folder + "/dacref", levels); });
     tasks.push_back([&] { cancel = cancel_run(corner, folder + "/cancel", levels); });
-    tasks.push_back([&] { rc = rc_run(corner, folder + "/rc", levels); });
+    tasks.push_back([&] { rc = rc_run(corner, folder + "/rc", levels, settling_osc_load); });
     run_jobs(tasks, job_slots());
 
-    // The table is linear in the DAC's own levels at the corner, referred to the level at the code
-    // where the oscillator was measured, as the behavioural oscillator of the settling runs.
+    // The table is the settling runs' oscillator, linear in vfine about the level where it was measured,
+    // taken at the operating point's levels of the table's codes.
     need(oscillator.k_fine > 0.0 && oscillator.k_prop > 0.0 && oscillator.band_step > 0.0, "linear oscillator",
          "its gains must be positive");
-    std::vector<double> codes(osc_codes.begin(), osc_codes.end());
-    std::size_t segment = 0;
-    while (segment + 2 < codes.size() && oscillator.code > codes[segment + 1]) ++segment;
-    const double share = (oscillator.code - codes[segment]) / (codes[segment + 1] - codes[segment]);
-    const double vfine_at_code = levels.vfine[segment] + share * (levels.vfine[segment + 1] - levels.vfine[segment]);
+    need(oscillator.vfine > 0.0 && oscillator.vfine < corner.vdd, "linear oscillator", "its vfine is outside 0 V to vdd");
+    const std::vector<double> codes(osc_codes.begin(), osc_codes.end());
     fits.osc_table.assign(16, std::vector<double>(codes.size(), 0.0));
     for (int band = 0; band < 16; ++band)
         for (std::size_t c = 0; c < codes.size(); ++c)
-            fits.osc_table[band][c] = oscillator.freq + oscillator.k_fine * (levels.vfine[c] - vfine_at_code) +
+            fits.osc_table[band][c] = oscillator.freq + oscillator.k_fine * (levels.vfine[c] - oscillator.vfine) +
                                       (band - oscillator.band) * oscillator.band_step;
     fits.kprop = oscillator.k_prop;
     fits.kprop_band = oscillator.band;
@@ -837,7 +935,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     fits.levels.vcm = oscillator.vcm;
     fits.div_delay = oscillator.div_delay;
 
-    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, cancel, start, vco_start);
+    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, dac_ref, cancel, start, vco_start);
     write_text(path, params_text(corner, fits,
                                  "fitted by the loop bench to block runs on schematics, with the settling runs' "
                                  "linear oscillator and divider"));
@@ -863,6 +961,7 @@ int model_bench() {
     RcFit rc;
     TwoPoles dac;
     std::vector<double> dac_levels;
+    DacRefRun dac_ref;
     CancelRun cancel;
 
     // longest runs first, so that the pool ends evenly
@@ -884,10 +983,11 @@ int model_bench() {
                 osc_runs(corner, dir + "/osc_band" + std::to_string(band), levels, band, middle, 0.0, levels.ib_ldo)[0];
         });
     tasks.push_back([&] { start = start_run(corner, dir + "/start"); });
-    tasks.push_back([&] { dac = dac_run(corner, dir + "/dac", levels); });
+    tasks.push_back([&] { dac = dac_run(corner, dir + "/dac", levels, transistor_osc_load); });
     tasks.push_back([&] { dac_levels = dac_levels_run(corner, dir + "/levels"); });
+    tasks.push_back([&] { dac_ref = dac_ref_run(corner, dir + "/dacref", levels); });
     tasks.push_back([&] { cancel = cancel_run(corner, dir + "/cancel", levels); });
-    tasks.push_back([&] { rc = rc_run(corner, dir + "/rc", levels); });
+    tasks.push_back([&] { rc = rc_run(corner, dir + "/rc", levels, transistor_osc_load); });
     std::size_t run_count = tasks.size() + 1;
     run_jobs(tasks, slots);
 
@@ -915,7 +1015,7 @@ int model_bench() {
     run_jobs(tasks, slots);
 
     fit_oscillator_table(fits, table, full, kprop_low, kprop_high, push_low, push_high);
-    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, cancel, start, vco_start);
+    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, dac_ref, cancel, start, vco_start);
     fits.div_delay = div_delay;
 
     const std::string params = corner.dir + "/params.txt";

@@ -11,6 +11,7 @@ struct Corner;
 struct LinearOscillator {
     int band = 0;
     double code = 0.0;       // DAC code where freq was measured, vprop at vcm
+    double vfine = 0.0;      // V of vfine at which the oscillator runs at freq
     double freq = 0.0;
     double k_fine = 0.0;     // Hz/V
     double k_prop = 0.0;     // Hz/V

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <initializer_list>
 #include <stdexcept>
 #include <string>
 
@@ -117,34 +118,97 @@ void PropFilter::advance(double t, double current, bool held) {
 
 // DAC filter
 
-DacFilter::DacFilter(double pole1, double pole2)
-    : tau1_(1.0 / (2.0 * M_PI * pole1)), tau2_(1.0 / (2.0 * M_PI * pole2)) {
-    // Equal poles would need the t e^(-t/tau) solution, so they are parted by a part in 10^6.
-    if (std::abs(tau1_ - tau2_) < 1e-6 * tau1_) tau2_ *= 1.000001;
+namespace {
+
+// Equal time constants would need the t e^(-t/tau) solutions, so a close one is moved by a part in 10^6.
+double parted(double tau, std::initializer_list<double> others) {
+    for (int pass = 0; pass < 4; ++pass) {
+        bool moved = false;
+        for (double other : others)
+            if (std::abs(tau - other) < 1e-6 * other) {
+                tau *= 1.000002;
+                moved = true;
+            }
+        if (!moved) break;
+    }
+    return tau;
 }
 
-void DacFilter::settle(double value) { level = first = output = value; }
+}  // namespace
 
-// output = level + d2 e^(-t/tau2) + k (e^(-t/tau1) - e^(-t/tau2)), k = d1 tau1 / (tau1 - tau2)
+DacFilter::DacFilter(double pole1, double pole2, const DacReference& reference)
+    : tau1_(1.0 / (2.0 * M_PI * pole1)), tau2_(1.0 / (2.0 * M_PI * pole2)), reference_level_(reference.level) {
+    tau2_ = parted(tau2_, {tau1_});
+    if (reference.poles.size() != reference.residues.size())
+        throw std::invalid_argument("DacFilter: the reference needs one residue for each pole");
+    if (!(reference_level_ > 0.0)) throw std::invalid_argument("DacFilter: the reference level must be positive");
+    for (std::size_t k = 0; k < reference.poles.size(); ++k) {
+        if (!(reference.poles[k] > 0.0)) throw std::invalid_argument("DacFilter: a reference pole is not positive");
+        double tau = parted(1.0 / (2.0 * M_PI * reference.poles[k]), {tau1_, tau2_});
+        for (double other : reference_tau_) tau = parted(tau, {other, tau1_, tau2_});
+        reference_tau_.push_back(tau);
+        residue_.push_back(reference.residues[k]);
+    }
+    sag_.assign(residue_.size(), 0.0);
+}
+
+void DacFilter::settle(double value, double ladder_current) {
+    level = first = output = value;
+    current = ladder_current;
+    for (std::size_t k = 0; k < sag_.size(); ++k) sag_[k] = residue_[k] * current;
+}
+
+double DacFilter::reference_sag() const {
+    double sag = 0.0;
+    for (std::size_t k = 0; k < sag_.size(); ++k) sag += sag_[k] - residue_[k] * current;
+    return sag;
+}
+
+// The ladder's input is level (1 - sag(t) / reference), each pole's sag decaying to its share of the
+// settled drop. Each cascade node is then the level, one term at each of the reference's rates, and
+// the filter's own terms.
+DacFilter::Terms DacFilter::terms() const {
+    Terms out;
+    double rest_first = first - level;
+    double rest_output = output - level;
+    for (std::size_t k = 0; k < sag_.size(); ++k) {
+        const double tau = reference_tau_[k];
+        const double input = -level * (sag_[k] - residue_[k] * current) / reference_level_;
+        const double at_first = input * tau / (tau - tau1_);
+        const double at_output = at_first * tau / (tau - tau2_);
+        out.first.push_back(at_first);
+        out.output.push_back(at_output);
+        rest_first -= at_first;
+        rest_output -= at_output;
+    }
+    out.first_own = rest_first;
+    out.output_first = rest_first * tau1_ / (tau1_ - tau2_);
+    out.output_own = rest_output - out.output_first;
+    return out;
+}
+
 Exponentials DacFilter::output_curve() const {
-    const double d1 = first - level;
-    const double d2 = output - level;
-    const double k = d1 * tau1_ / (tau1_ - tau2_);
+    const Terms t = terms();
     Exponentials curve;
     curve.constant = level;
-    curve.add(k, -1.0 / tau1_);
-    curve.add(d2 - k, -1.0 / tau2_);
+    curve.add(t.output_first, -1.0 / tau1_);
+    curve.add(t.output_own, -1.0 / tau2_);
+    for (std::size_t k = 0; k < sag_.size(); ++k) curve.add(t.output[k], -1.0 / reference_tau_[k]);
     return curve;
 }
 
 void DacFilter::advance(double t) {
-    const double d1 = first - level;
-    const double d2 = output - level;
-    const double k = d1 * tau1_ / (tau1_ - tau2_);
+    const Terms terms_now = terms();
     const double e1 = std::exp(-t / tau1_);
     const double e2 = std::exp(-t / tau2_);
-    first = level + d1 * e1;
-    output = level + d2 * e2 + k * (e1 - e2);
+    first = level + terms_now.first_own * e1;
+    output = level + terms_now.output_first * e1 + terms_now.output_own * e2;
+    for (std::size_t k = 0; k < sag_.size(); ++k) {
+        const double e = std::exp(-t / reference_tau_[k]);
+        first += terms_now.first[k] * e;
+        output += terms_now.output[k] * e;
+        sag_[k] = residue_[k] * current + (sag_[k] - residue_[k] * current) * e;
+    }
 }
 
 // integrator

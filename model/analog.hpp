@@ -17,8 +17,8 @@ public:
     double integral(double t) const;  // from 0 to t
 
 private:
-    std::array<double, 8> amplitude_{};
-    std::array<double, 8> rate_{};
+    std::array<double, 12> amplitude_{};
+    std::array<double, 12> rate_{};
     int terms_ = 0;
 };
 
@@ -48,21 +48,40 @@ private:
     std::array<double, 2> modes(double current) const;
 };
 
-// Two real poles in cascade after the ladder's static level
+// The ladder's reference sags by its output impedance times the current that the ladder draws at
+// each code. The impedance is a sum of real poles, residues in ohm. The static levels already hold the
+// settled sag, so only its transient is added to them.
+struct DacReference {
+    double level = 1.0;             // V
+    std::vector<double> poles;      // Hz
+    std::vector<double> residues;   // ohm
+};
+
+// Two real poles in cascade after the ladder's level, which follows its reference's transient
 class DacFilter {
 public:
-    DacFilter(double pole1, double pole2);
+    DacFilter(double pole1, double pole2, const DacReference& reference = {});
 
-    double level = 0.0;   // static output of the ladder
-    double first = 0.0;   // after the first pole
-    double output = 0.0;  // vfine
+    double level = 0.0;    // static output of the ladder at the code
+    double current = 0.0;  // current the ladder draws from its reference at the code
+    double first = 0.0;    // after the first pole
+    double output = 0.0;   // vfine
 
-    void settle(double value);
+    void settle(double value, double ladder_current = 0.0);
     Exponentials output_curve() const;
     void advance(double t);
+    double reference_sag() const;  // reference below its settled level at the present code, V
 
 private:
+    struct Terms {
+        std::vector<double> first, output;  // amplitudes at the reference's rates
+        double first_own = 0.0, output_first = 0.0, output_own = 0.0;
+    };
+    Terms terms() const;
+
     double tau1_, tau2_;
+    double reference_level_;
+    std::vector<double> reference_tau_, residue_, sag_;  // sag_ holds each pole's share of the drop
 };
 
 // Integrator on Cint with a constant current, held between the rails

@@ -211,7 +211,7 @@ struct Loop::State {
     explicit State(const Params& p)
         : params(p), tuning(p), t_ref_period(1.0 / p.f_ref),
           logic(std::make_unique<Vjc_logic>(&context, "jc_logic")), prop(p.rp, p.cp, p.rr, p.cr),
-          dac(p.dac_pole1, p.dac_pole2) {
+          dac(p.dac_pole1, p.dac_pole2, DacReference{p.dac_ref_level, p.dac_ref_poles, p.dac_ref_residues}) {
         find_modulator();
         tdc.v = p.vcm;
         logic->re = 0;
@@ -271,13 +271,18 @@ struct Loop::State {
     bool pumps_on() const { return pins.en_pump && bias_ready; }
     bool held() const { return !pins.en_pump; }
 
+    // While both pumps are on for the reset overlap, each puts its fitted charge at zero phase offset,
+    // which holds the overlap's mismatch and the switches' charge injection.
+    bool overlap() const { return pump_up && pump_dn && params.pfd_reset > 0.0; }
+
     // The cancel DAC's units are charges over the half period that clk_ref is low, and track the
     // pump's trim.
     double prop_current() const {
         const double extra = held() ? 0.0 : extra_current;
         if (!pumps_on()) return extra;
         const double scale = (4.0 + pins.icp) / 8.0;
-        double current = (pump_up ? params.pump_up : 0.0) - (pump_dn ? params.pump_dn : 0.0);
+        double current = overlap() ? params.pump_q0 / params.pfd_reset
+                                   : (pump_up ? params.pump_up : 0.0) - (pump_dn ? params.pump_dn : 0.0);
         if (cancel_window) {
             const int units = pins.cancel & 0x3f;
             const double unit = (pins.cancel & 0x40) ? -params.cancel_sink : params.cancel_source;
@@ -288,7 +293,9 @@ struct Loop::State {
 
     double tdc_current() const {
         double current = 0.0;
-        if (pumps_on()) current = (pump_up ? params.tdc_up : 0.0) - (pump_dn ? params.tdc_dn : 0.0);
+        if (pumps_on())
+            current = overlap() ? params.tdc_q0 / params.pfd_reset
+                                : (pump_up ? params.tdc_up : 0.0) - (pump_dn ? params.tdc_dn : 0.0);
         // bit 1 removes charge; the feedback runs for the whole reference period
         if (bias_ready) current += (bit ? -1.0 : 1.0) * params.tdc_qfb / t_ref_period;
         return current;
@@ -352,7 +359,10 @@ struct Loop::State {
         const Pins before = pins;
         pins = now;
 
-        if (now.dac != before.dac) dac.level = tuning.code_level.value(now.dac);
+        if (now.dac != before.dac) {
+            dac.level = tuning.code_level.value(now.dac);
+            dac.current = params.dac_ref_current[now.dac];
+        }
         if (now.locked && !before.locked && locked_at < 0.0) locked_at = t;
         if (now.en_pump && !before.en_pump) prop.vp = 0.0;
         if (preset_start) return;
@@ -662,7 +672,7 @@ Loop::Loop(const Params& params) : state_(std::make_unique<State>(params)) {
     s.reset_pending = true;
     s.pins = Pins{};
     s.sync_pins();
-    s.dac.settle(s.tuning.code_level.value(s.pins.dac));
+    s.dac.settle(s.tuning.code_level.value(s.pins.dac), params.dac_ref_current[s.pins.dac]);
 }
 
 Loop::Loop(const Params& params, const Presets& presets) : state_(std::make_unique<State>(params)) {
@@ -675,7 +685,7 @@ Loop::Loop(const Params& params, const Presets& presets) : state_(std::make_uniq
     s.pins = Pins{};
     s.sync_pins();
     s.bias_ready = s.ldo_on = s.vreg_ready = true;
-    s.dac.settle(s.tuning.code_level.value(presets.code));
+    s.dac.settle(s.tuning.code_level.value(presets.code), params.dac_ref_current[s.pins.dac]);
 
     // The oscillator's internal edge comes div_delay before the first reference edge.
     s.osc_running = true;

@@ -79,7 +79,10 @@ private:
             std::set<std::string> names{"corner", "f_ref", "vdd", "osc_codes", "osc_vfine", "osc_kprop",
                                         "osc_kprop_band", "osc_kpush", "vreg", "vcm", "pump_up", "pump_dn",
                                         "pfd_reset", "pfd_delay", "tdc_up", "tdc_dn", "tdc_cint", "tdc_qfb",
-                                        "tdc_offset", "rp", "cp", "rr", "cr", "dac_pole1", "dac_pole2", "dac_levels", "cancel_source", "cancel_sink",
+                                        "tdc_offset", "rp", "cp", "rr", "cr", "dac_pole1", "dac_pole2", "dac_levels",
+                                        "dac_ref_level", "dac_ref_poles", "dac_ref_residues", "dac_ref_current", "pump_q0",
+                                        "tdc_q0",
+                                        "cancel_source", "cancel_sink",
                                         "div_delay", "bias_start", "ldo_start", "vco_start"};
             for (int band = 0; band < band_count; ++band) names.insert("osc_band_" + std::to_string(band));
             return names;
@@ -189,6 +192,25 @@ Params parse_params(std::istream& in, const std::string& source) {
     params.bias_start = reader.non_negative("bias_start");
     params.ldo_start = reader.non_negative("ldo_start");
     params.vco_start = reader.non_negative("vco_start");
+
+    // read last, so that a file without them fails on its older keys first
+    params.pump_q0 = reader.scalar("pump_q0");
+    params.tdc_q0 = reader.scalar("tdc_q0");
+    params.dac_ref_level = reader.positive("dac_ref_level");
+    params.dac_ref_poles = reader.numbers("dac_ref_poles", dac_ref_pole_count);
+    for (std::size_t k = 0; k < dac_ref_pole_count; ++k)
+        if (!(params.dac_ref_poles[k] > 0.0) || (k > 0 && !(params.dac_ref_poles[k] > params.dac_ref_poles[k - 1])))
+            reader.fail(reader.line("dac_ref_poles").number, "'dac_ref_poles' must be positive and ascend");
+    params.dac_ref_residues = reader.numbers("dac_ref_residues", dac_ref_pole_count);
+    double settled = 0.0;
+    for (double residue : params.dac_ref_residues) settled += residue;
+    if (settled < 0.0)
+        reader.fail(reader.line("dac_ref_residues").number,
+                    "'dac_ref_residues' sum to a negative resistance at low frequency");
+    params.dac_ref_current = reader.numbers("dac_ref_current", dac_codes);
+    for (double current : params.dac_ref_current)
+        if (current < 0.0 || current > 10e-3)
+            reader.fail(reader.line("dac_ref_current").number, "'dac_ref_current' holds a current outside 0 to 10 mA");
     return params;
 }
 

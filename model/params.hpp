@@ -9,6 +9,7 @@ namespace jc::model {
 
 constexpr int band_count = 16;
 constexpr std::size_t dac_codes = 256;
+constexpr std::size_t dac_ref_pole_count = 3;
 
 struct Params {
     std::string corner;
@@ -30,6 +31,7 @@ struct Params {
     double pump_dn = 0.0;
     double pfd_reset = 0.0;
     double pfd_delay = 0.0;
+    double pump_q0 = 0.0;  // charge a cycle at zero phase offset, C
 
     // TDC
     double tdc_up = 0.0;
@@ -37,6 +39,7 @@ struct Params {
     double tdc_cint = 0.0;
     double tdc_qfb = 0.0;
     double tdc_offset = 0.0;
+    double tdc_q0 = 0.0;   // TDC pump's charge a cycle at zero phase offset, C
 
     // proportional filter and varactor load
     double rp = 0.0;
@@ -48,6 +51,12 @@ struct Params {
     double dac_pole1 = 0.0;
     double dac_pole2 = 0.0;
     std::vector<double> dac_levels;  // static vfine at each code, V
+
+    // DAC reference: its level, output impedance as real poles, and the ladder's current at each code
+    double dac_ref_level = 0.0;
+    std::vector<double> dac_ref_poles;     // Hz
+    std::vector<double> dac_ref_residues;  // ohm
+    std::vector<double> dac_ref_current;   // A
 
     // cancel DAC, charge of one unit over its half period at icp = 4
     double cancel_source = 0.0;

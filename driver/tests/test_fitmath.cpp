@@ -237,3 +237,80 @@ JC_TEST(shape_fill_needs_a_full_band) {
     std::vector<std::vector<double>> ragged{{90, 100, 130}, {0, 200}};
     CHECK_THROWS(fill_from_shape(ragged, {true, false}, 1), "differ");
 }
+
+namespace {
+
+struct Impedance {
+    std::vector<double> frequency, real, imaginary;
+};
+
+Impedance impedance_of(const std::vector<double>& poles, const std::vector<double>& residues, double scale = 1.0) {
+    Impedance z;
+    for (int i = 0; i <= 36; ++i) {
+        const double f = 10e3 * std::pow(10.0, 4.5 * i / 36.0);
+        double re = 0.0, im = 0.0;
+        for (std::size_t k = 0; k < poles.size(); ++k) {
+            const double x = f / poles[k];
+            re += scale * residues[k] / (1.0 + x * x);
+            im -= scale * residues[k] * x / (1.0 + x * x);
+        }
+        z.frequency.push_back(f);
+        z.real.push_back(re);
+        z.imaginary.push_back(im);
+    }
+    return z;
+}
+
+double settled(const RealPoles& fit) {
+    double sum = 0.0;
+    for (double residue : fit.residues) sum += residue;
+    return sum;
+}
+
+}  // namespace
+
+JC_TEST(impedance_real_poles) {
+    // the DAC reference's shape at tt: 6.5 ohm at low frequency, about 120 ohm near 10 MHz
+    const std::vector<double> poles{0.44e6, 4.3e6, 31e6}, residues{-7.6, -136.0, 150.0};
+    const Impedance z = impedance_of(poles, residues);
+    const RealPoles fit = real_poles_from_impedance(z.frequency, z.real, z.imaginary, 3, 0.1);
+    CHECK(fit.rms_error < 0.02);
+    CHECK_NEAR(settled(fit), 6.4, 0.3);
+    CHECK(fit.poles.size() == 3 && fit.poles[0] < fit.poles[1] && fit.poles[1] < fit.poles[2]);
+    for (std::size_t k = 0; k < 3; ++k) CHECK_NEAR(std::log10(fit.poles[k]), std::log10(poles[k]), 0.1);
+
+    // twice the impedance gives twice the residues
+    const Impedance doubled = impedance_of(poles, residues, 2.0);
+    const RealPoles fit2 = real_poles_from_impedance(doubled.frequency, doubled.real, doubled.imaginary, 3, 0.1);
+    CHECK_NEAR(settled(fit2), 2.0 * settled(fit), 0.01 * settled(fit));
+}
+
+JC_TEST(impedance_resonance_fails) {
+    // a parallel LC with Q = 5 has complex poles, which no sum of real ones follows
+    Impedance z;
+    const double f0 = 10e6, q = 5.0, r = 500.0;
+    for (int i = 0; i <= 36; ++i) {
+        const double f = 10e3 * std::pow(10.0, 4.5 * i / 36.0);
+        const double x = f / f0;
+        // Z = r / (1 + j q (x - 1/x))
+        const double d = q * (x - 1.0 / x);
+        z.frequency.push_back(f);
+        z.real.push_back(r / (1.0 + d * d));
+        z.imaginary.push_back(-r * d / (1.0 + d * d));
+    }
+    CHECK_THROWS(real_poles_from_impedance(z.frequency, z.real, z.imaginary, 3, 0.1), "real poles leave");
+}
+
+JC_TEST(impedance_bad_input_fails) {
+    const Impedance z = impedance_of({1e6}, {10.0});
+    std::vector<double> shorter(z.real.begin(), z.real.end() - 1);
+    CHECK_THROWS(real_poles_from_impedance(z.frequency, shorter, z.imaginary, 1, 0.1), "differ in length");
+    std::vector<double> garbled = z.real;
+    garbled[3] = std::nan("");
+    CHECK_THROWS(real_poles_from_impedance(z.frequency, garbled, z.imaginary, 1, 0.1), "not finite");
+    std::vector<double> backwards(z.frequency.rbegin(), z.frequency.rend());
+    CHECK_THROWS(real_poles_from_impedance(backwards, z.real, z.imaginary, 1, 0.1), "must be positive and rise");
+    const std::vector<double> few(z.frequency.begin(), z.frequency.begin() + 5);
+    CHECK_THROWS(real_poles_from_impedance(few, std::vector<double>(5, 1.0), std::vector<double>(5, 0.0), 3, 0.1),
+                 "too few");
+}

@@ -1,4 +1,5 @@
 #include <cmath>
+#include <vector>
 
 #include "analog.hpp"
 #include "check.hpp"
@@ -82,6 +83,72 @@ JC_TEST(dac_two_pole_step) {
     dac.advance(30e-9);
     CHECK_NEAR(dac.output, curve.value(30e-9), 1e-12);
     CHECK_NEAR(dac.first, 1.0 - std::exp(-30e-9 / tau1), 1e-12);
+}
+
+JC_TEST(dac_reference_transient_against_rk4) {
+    // A code step changes the ladder's current, so its reference sags through the three-pole impedance
+    // while the level it scales passes the two DAC poles. RK4 on the five states gives the same vfine.
+    const double f1 = 3.2e6, f2 = 10e6, vref = 1.0;
+    const std::vector<double> poles{0.44e6, 4.3e6, 31e6}, residues{-7.6, -136.0, 150.0};
+    DacFilter dac(f1, f2, DacReference{vref, poles, residues});
+    dac.settle(0.40, 50e-6);
+    CHECK_NEAR(dac.reference_sag(), 0.0, 1e-15);
+    dac.level = 0.41;
+    dac.current = 90e-6;
+    const Exponentials curve = dac.output_curve();
+
+    const double tau1 = 1.0 / (2 * M_PI * f1), tau2 = 1.0 / (2 * M_PI * f2);
+    std::vector<double> sag(3);
+    for (int k = 0; k < 3; ++k) sag[k] = residues[k] * 50e-6;
+    double first = 0.40, output = 0.40;
+    const int steps = 400000;
+    const double h = 200e-9 / steps;
+    auto derivative = [&](const std::vector<double>& x, double y1, double y2, std::vector<double>& dx, double& dy1,
+                          double& dy2) {
+        double drop = 0.0;
+        for (int k = 0; k < 3; ++k) {
+            dx[k] = (residues[k] * 90e-6 - x[k]) * 2 * M_PI * poles[k];
+            drop += x[k] - residues[k] * 90e-6;
+        }
+        const double input = 0.41 * (1.0 - drop / vref);
+        dy1 = (input - y1) / tau1;
+        dy2 = (y1 - y2) / tau2;
+    };
+    std::vector<double> k1(3), k2(3), k3(3), k4(3), tmp(3);
+    for (int i = 1; i <= steps; ++i) {
+        double a1, a2, b1, b2, c1, c2, d1, d2;
+        derivative(sag, first, output, k1, a1, a2);
+        for (int k = 0; k < 3; ++k) tmp[k] = sag[k] + 0.5 * h * k1[k];
+        derivative(tmp, first + 0.5 * h * a1, output + 0.5 * h * a2, k2, b1, b2);
+        for (int k = 0; k < 3; ++k) tmp[k] = sag[k] + 0.5 * h * k2[k];
+        derivative(tmp, first + 0.5 * h * b1, output + 0.5 * h * b2, k3, c1, c2);
+        for (int k = 0; k < 3; ++k) tmp[k] = sag[k] + h * k3[k];
+        derivative(tmp, first + h * c1, output + h * c2, k4, d1, d2);
+        for (int k = 0; k < 3; ++k) sag[k] += h / 6.0 * (k1[k] + 2 * k2[k] + 2 * k3[k] + k4[k]);
+        first += h / 6.0 * (a1 + 2 * b1 + 2 * c1 + d1);
+        output += h / 6.0 * (a2 + 2 * b2 + 2 * c2 + d2);
+        if (i % 50000 == 0) CHECK_NEAR(curve.value(i * h), output, 1e-9);
+    }
+    dac.advance(200e-9);
+    CHECK_NEAR(dac.output, output, 1e-9);
+    CHECK_NEAR(dac.first, first, 1e-9);
+
+    // without the reference's poles the same step is the bare two-pole answer
+    DacFilter stiff(f1, f2, DacReference{vref, poles, {0.0, 0.0, 0.0}});
+    stiff.settle(0.40, 50e-6);
+    stiff.level = 0.41;
+    stiff.current = 90e-6;
+    DacFilter bare(f1, f2);
+    bare.settle(0.40);
+    bare.level = 0.41;
+    for (double t : {5e-9, 50e-9}) CHECK_NEAR(stiff.output_curve().value(t), bare.output_curve().value(t), 1e-15);
+    // and the sag is far above the check's tolerance: 40 uA through about 100 ohm, scaled by the level
+    CHECK(std::abs(curve.value(50e-9) - stiff.output_curve().value(50e-9)) > 0.3e-3);
+}
+
+JC_TEST(dac_reference_needs_matching_residues) {
+    CHECK_THROWS(DacFilter(3e6, 10e6, DacReference{1.0, {1e6, 2e6}, {1.0}}), "one residue for each pole");
+    CHECK_THROWS(DacFilter(3e6, 10e6, DacReference{1.0, {-1e6}, {1.0}}), "not positive");
 }
 
 JC_TEST(phase_integral) {

@@ -159,12 +159,13 @@ JC_TEST(frequency_step_against_linear_loop) {
     CHECK(largest_gap(fast.run(0.0, df, lead, 300), expected, 300) > 0.15 * peak(expected));
 }
 
-JC_TEST(pump_mismatch_sets_vp_by_the_reset_overlap) {
+JC_TEST(pump_charge_at_zero_offset_sets_vprop) {
     // An integer word keeps the phase error free of the modulator's pattern; the TDC then holds the
-    // mean phase error at zero, and the up pump's extra current over the reset overlap lifts vp.
+    // mean phase error where its own charge is zero, here at zero, and the proportional pump's charge
+    // at zero offset, put on over the reset overlap, lifts vp. vprop is read, because the records
+    // take vp just before each pulse, at the low end of its sawtooth.
     Params params = nominal();
-    params.pump_up = 0.55e-3;
-    params.pump_dn = 0.45e-3;
+    params.pump_q0 = 0.1e-3 * params.pfd_reset;
     const Presets presets = nominal_presets(params, 4.20e9);
     CHECK(presets.word == 28u << 16);
     Loop loop(params, presets);
@@ -173,12 +174,31 @@ JC_TEST(pump_mismatch_sets_vp_by_the_reset_overlap) {
     int used = 0;
     for (const auto& record : loop.records())
         if (record.t_ref > 3e-6) {
-            vp += record.vp;
+            vp += record.vprop;
             ++used;
         }
     vp /= used;
-    const double expected = (params.pump_up - params.pump_dn) * params.pfd_reset * params.f_ref * params.rp;
+    const double expected = params.pump_q0 * params.f_ref * params.rp;
     CHECK_NEAR(vp - params.vcm, expected, 0.1 * expected);
+}
+
+JC_TEST(tdc_charge_at_zero_offset_moves_the_lock_point) {
+    // the same kind of charge on the TDC's pump moves the phase error at which it balances, by Q / I_tdc
+    Params params = nominal();
+    params.tdc_q0 = 0.01e-3 * params.pfd_reset;
+    const Presets presets = nominal_presets(params, 4.20e9);
+    Loop loop(params, presets);
+    loop.run_until(4e-6);
+    double error = 0.0;
+    int used = 0;
+    for (const auto& record : loop.records())
+        if (record.t_ref > 3e-6) {
+            error += record.phase_error;
+            ++used;
+        }
+    error /= used;
+    const double lock_point = -params.tdc_q0 / params.tdc_dn;
+    CHECK_NEAR(error, lock_point, 0.15 * std::abs(lock_point));
 }
 
 JC_TEST(disturbance_current_is_taken_up_by_the_code) {

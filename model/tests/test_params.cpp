@@ -70,3 +70,25 @@ JC_TEST(params_bad_text_fails) {
     nominal.replace(nominal.find(line), line.size(), "f_ref = nan");
     CHECK_THROWS(parse(nominal), "'nan' of 'f_ref' is not a number");
 }
+
+JC_TEST(params_dac_reference_checked) {
+    std::ifstream in(cases("model_params_tt.txt"));
+    std::stringstream text;
+    text << in.rdbuf();
+    const std::string nominal = text.str();
+    const Params params = parse(nominal);
+    CHECK(params.dac_ref_poles.size() == 3 && params.dac_ref_current.size() == 256);
+    CHECK_NEAR(params.dac_ref_current[0], 0.0, 1e-12);
+    CHECK(params.dac_ref_current[255] > 10e-6);
+
+    auto with = [&](const std::string& line, const std::string& replacement) {
+        std::string changed = nominal;
+        changed.replace(changed.find(line), line.size(), replacement);
+        return changed;
+    };
+    const std::string poles = "dac_ref_poles = 0.44e6 4.3e6 31e6";
+    CHECK_THROWS(parse(with(poles, "dac_ref_poles = 4.3e6 0.44e6 31e6")), "must be positive and ascend");
+    CHECK_THROWS(parse(with(poles, "dac_ref_poles = 0.44e6 4.3e6")), "'dac_ref_poles' has 2 values, 3 expected");
+    CHECK_THROWS(parse(with("dac_ref_residues = 0 0 0", "dac_ref_residues = -10 0 0")), "negative resistance");
+    CHECK_THROWS(parse(with("pump_q0 = 0.0", "pump_q0 = x")), "'x' of 'pump_q0' is not a number");
+}
