@@ -103,10 +103,11 @@ sequence with its cold-start budget in [doc/sequencer.md](doc/sequencer.md). The
 The model (`model/`, C++17) is an event-driven simulator of the loop around the Verilated `jc_logic`, with
 the R-C node, the TDC integrator and the DAC poles solved in closed form between events. The `model`
 bench fits its parameters at each corner from short transistor runs of the blocks and then runs it
-([doc/model.md](doc/model.md)). It contains the PFD and both pumps with their fitted currents, reset
-and delay; R_p, C_p and the ripple section fitted with R_p returned through the `vref` cell, so the
-return's impedance is in R_p; the cancel DAC's charge per unit for each sign; the TDC's integrator,
-feedback charge and comparator offset; the ladder's 256 static levels on its own reference and its two
+([doc/model.md](doc/model.md)). It contains the PFD and both pumps with their fitted currents, reset,
+delay and charge at zero phase offset; R_p, C_p and the ripple section fitted with R_p returned
+through the `vref` cell, so the return's impedance is in R_p; the cancel DAC's charge per unit for
+each sign; the TDC's integrator, feedback charge and comparator offset; the ladder's 256 static levels
+on its own reference, the reference's sag under the ladder's code-dependent current, and its two
 output poles; each band's frequency against vfine in volts, with K_prop and the regulator's pushing;
 the divider's delay; and the bias, regulator and oscillator start-up times. It makes `relock`,
 `relock_reload`, `lock_time`, `chirp_error`, `bandwidth`, `peaking` and `lock_wander_model`, and, on

@@ -10,11 +10,14 @@ first reference edge at or after the same step.
 
 The settling runs use a behavioural oscillator and divider, so the model is compared with the same
 oscillator and divider and with everything else from its own block fits. The loop bench runs the
-model bench's block runs for the pumps, the TDC, the DAC, the R-C node and the start-up at its corner
-(`loop_model_params` in `driver/modelfit.cpp`, about one CPU minute), and fills the oscillator table
-with the settling runs' linear oscillator: the fitted frequency at the preset band and code, K_fine
-over the DAC levels of the corner's operating point, the band step and K_prop, no pushing and the
-behavioural divider's 400 ps delay. `jcmodel --trace` then runs two scenarios from the settling runs'
+model bench's block runs for the pumps, the TDC, the DAC and its reference, the R-C node and the
+start-up at its corner (`loop_model_params` in `driver/modelfit.cpp`, about one CPU minute), and fills
+the oscillator table with the settling runs' linear oscillator: the fitted frequency at the vfine
+where it was measured, K_fine over the DAC levels of the corner's operating point, the band step and
+K_prop, no pushing and the behavioural divider's 400 ps delay. The DAC and R-C runs load vfine and
+vprop with the behavioural oscillator's 0.2 and 0.15 pF, as the settling runs do, instead of the
+transistor varactors, which makes the DAC's poles about twice as fast (5.7 and 23.9 MHz against 3.2
+and 9.9 MHz at tt, `doc/failures/model-loop-bench-loads.md`). `jcmodel --trace` then runs two scenarios from the settling runs'
 own presets (band, code with its fraction, icp, m, g, the word and KNOM).
 
 Both loops run the same `jc_logic` in manual mode with its quantization cancelling, the settling runs
@@ -22,9 +25,11 @@ through `benches/cosim/jc_logic_cosim.sv` and the model Verilated. The steps are
 reference edge, counted from the first. The phase step falls half a period before edge 89, and the
 word step's WORD_HI write is sampled on edge 87, where both word traces start. The model's reference
 edges fall at k T from its start and the settling run's at ref_t0 + k T, so the edge index is what
-they share. The model's steps come 360 cycles later than the settling run's (edges 449 and 447),
-because from the same presets the model at slow still drifts by 17 ps at 0.6 µs, while the settling
-run has settled there, and a drift in the 64 cycles before the step shifts the whole trace.
+they share. The model's steps come 360 cycles later than the settling run's (edges 449 and 447).
+Before the pumps' zero-offset charges were fitted the model at slow still drifted by 17 ps at 0.6 µs
+from the same presets, and a drift in the 64 cycles before the step shifts the whole trace. With them
+it settles within about 50 cycles, but stepping at the settling run's own edge is no better at tt and
+fast (`doc/attempts.md`).
 
 ## Trace files
 

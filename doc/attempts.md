@@ -318,6 +318,60 @@ pump's charge against the divider's offset gives 420/426 uA (up/down) for ±200 
 fitted 420 uA. `agree_wander` misses where the transistor core wanders more than the model (tt and
 slow), for the reason in the lock_wander section.
 
+### Phase step and wander, cycle by cycle
+
+The settling runs' raw files (phase step run, schematic transistor core, CI run) were read cycle by
+cycle against the model's records on the same presets: phase error, vp and vprop, vint, the TDC bit,
+the DAC code and vfine, split by the behavioural oscillator's K_prop and K_fine.
+
+- At tt and fast the worst cycles (83 and 109) lie in a level shift of the run, not in its overshoot.
+  The run settles 5 to 6 ps above its own 64-cycle level before the step and holds there for the
+  remaining 1.3 µs, with vprop 0.85 mV higher and vfine 0.3 mV lower than before the step (tt). Its TDC
+  gives 98 ones in those 195 cycles, and 30 in the 60 before the step, so the integral path sees no
+  error either side, where an ideal integrator would have turned 6 ps into about 7 net bits. The model
+  comes back to 2 ps. With vint held at 5 to 30 mV either side of V_cm (`cp_tdc` and the PFD, tt) the
+  TDC's charge a cycle moves by 0.4 fC at most, so a leak at vint does not explain it. Not found yet.
+- At slow the run's TDC gives 3 net bits in the first 40 cycles and the model's 5, so the model's
+  integral path moves 0.04 LSB further, which is its 3 ps more overshoot.
+- The model at slow drifted 20 ps over its first microsecond from the presets, because its pumps had
+  only the overlap's mismatch for their zero-offset charge (`doc/failures/model-pump-zero-offset.md`).
+- clk_ref's edges move by 1.2 ps rms from cycle to cycle with the reference buffer's self-bias node
+  (correlation 0.97), which is part of the run's cycle noise in the trace.
+- The model's window (edges 385 to 599) lies where the modulator has turned from the pattern 14, 12, 12
+  to 12, 13, 13, the run's (edges 25 to 239) in 14, 12, 12 throughout, so the quantization phase at the
+  TDC swings ±77 ps in the model and ±155 ps in the run.
+- In lock both loops' codes move alike (1.0 LSB a cycle, 0.04 LSB rms in 15-cycle means), but the run's
+  K_fine·vfine wanders 34 kHz rms in 15-cycle means at tt against the model's 25. A transistor run of
+  the ladder alone on its `vref`, driven by the run's own code bits, gives the run's vfine again, and the
+  model's static levels give 4 kHz rms from the same codes. The cause is the reference's sag
+  (`doc/failures/dac-reference-sag.md`).
+
+Model-side reruns on the CI run's presets and steps (`jcmodel --trace` on the CI run's scenarios), with
+the loop bench's block fits redone by `loop_model_params` at each corner, against the CI run's
+settling traces (schematic). `agree_wander_pct` takes the settling runs' 76.6, 59.5 and 62.8 kHz.
+
+| attempt | `agree_phase_pct` tt / slow / fast | `agree_freq_pct` | `agree_trace_pct` | model wander, kHz | `agree_wander_pct` |
+|---|---|---|---|---|---|
+| CI run as it stands | 22.2 / 22.7 / 22.2 | 6.4 / 15.2 / 10.6 | 5.56 / 5.68 / 5.18 | 49.5 / 24.5 / 73.9 | 136 / 175 / 56 |
+| pumps' zero-offset charges fitted, the CI run's fits otherwise | 22.6 / 18.8 / 22.7 | 6.3 / 15.8 / 9.4 | 5.62 / 6.69 / 5.37 | 36.1 / 32.0 / 60.4 | 203 / 137 / 12 |
+| and the DAC reference, the settling runs' pin loads in the DAC and R-C fits | 23.8 / 24.6 / 24.4 | 8.8 / 16.1 / 9.5 | 7.75 / 10.34 / 8.46 | 65.3 / 91.0 / 80.6 | 56 / 157 / 89 |
+| and the table through the settling runs' own vfine, as committed | 22.7 / 24.9 / 19.1 | 7.9 / 17.4 / 10.2 | 7.93 / 10.69 / 7.01 | 156 / 70.3 / 87.2 | 396 / 54 / 122 |
+| the same, stepped at the settling runs' own edge instead of 360 cycles later | 26.1 / 21.6 / 20.9 | 8.5 / 15.8 / 10.3 | 6.66 / 11.09 / 5.82 | 111 / 198 / 89.8 | 172 / 693 / 135 |
+
+The model's wander peak now swings by a factor of two between fits whose lock codes differ by
+0.05 LSB (65 and 156 kHz at tt). With the reference in the model the peak depends on which codes the
+requantizer visits, and the model's lock code sits 0.06 to 0.18 LSB above the run's (133.43 against
+133.36 at tt, 125.08 against 124.92 at slow), because its vprop settles 0.6 to 1.8 mV lower. The
+faster DAC of the settling runs' loads moves `agree_trace` at slow over its limit, so the model's
+integral path is now faster than the run's. A charge balance over the word step's run (fitted pump
+currents, the run's bits and vint) reads Q_fb as 17.7 to 18.0 fC at tt against the pump bench's
+16.5 fC, about 8 % less TDC gain in the loop than on the bench, which has not been traced to a part
+of `cp_tdc` yet.
+
+On the model bench the pumps' zero-offset charges leave every model row met at tt and fast (relock
+0.85 and 0.97 us, wander 49 and 41 kHz), and the reference's sag moves relock to 20 us and the wander
+to 298, 118 and 143 kHz at tt, slow and fast (`doc/model.md`, Figures with the reference's sag).
+
 ## CI cost
 
 CI aims at 150 CPU minutes and 30 minutes for `.ci/run` as a whole on 8 processors (`CI CPU minutes`,

@@ -34,9 +34,13 @@ nominal edge time. The PFD is the tristate type: an edge on an input that is alr
 
 Pumps. With `up` and `dn` the delayed PFD outputs and the pumps enabled (en_pump with the bias
 settled), the proportional pump gives `I_p = (4 + icp)/8 (up pump_up - dn pump_dn)`, and the TDC pump
-`I_t = up tdc_up - dn tdc_dn`. In lock both are on together for `pfd_reset` each cycle, so a mismatch
-of the proportional pump shifts vp by `(pump_up - pump_dn) pfd_reset f_ref rp` (about 5.6 mV for a 0.1 mA
-mismatch at tt), which is a unit test.
+`I_t = up tdc_up - dn tdc_dn`. In lock both are on together for `pfd_reset` each cycle, and while they
+are, each pump carries its fitted charge at zero phase offset over that time instead: `pump_q0 / pfd_reset`
+(scaled by the trim) and `tdc_q0 / pfd_reset`. That charge holds the overlap's mismatch and the
+switches' injection, which come with every cycle (`doc/failures/model-pump-zero-offset.md`). The TDC
+holds the mean phase error where its own charge is zero, so `tdc_q0` moves the lock point by
+`-tdc_q0 / tdc_dn`, and `pump_q0` then shifts vp by `pump_q0 f_ref rp` (about 5.6 mV for 15 fC at tt).
+Both are unit tests.
 
 Proportional node. With u = vp - vcm and w = vprop - vcm,
 
@@ -67,6 +71,18 @@ with `τi = 1/(2π dac_polei)`, d1 and d2 the distances of the two filter nodes 
 The code comes from the logic's second-order requantizer, so it can step by a few LSB from one
 cycle to the next while its mean follows the integral path (`doc/loop_dynamics.md`).
 
+The ladder draws a current `dac_ref_current[dac]` from vrefdac that depends on every bit (25 µA at 128,
+59 µA at 127 at tt), and vrefdac's output impedance rises from a few ohms at DC to over 100 Ω near
+10 MHz, so each code change makes the reference sag or bulge for about 100 ns
+(`doc/failures/dac-reference-sag.md`). The impedance is a sum of three real poles,
+`Z(s) = Σ r_k / (1 + s/(2π p_k))`, with one state x_k for each pole that settles to `r_k I` at the
+present current I. The static levels already hold the settled sag, so only its transient enters:
+
+    s(t) = dac_levels[dac] (1 - Σ (x_k(t) - r_k I) / dac_ref_level)
+
+Each x_k decays as one exponential between events, so the two DAC poles see a constant and three
+exponentials, and vfine stays a sum of exponentials (five of them).
+
 Oscillator. Per band, the frequency against vfine is a monotone cubic through the points
 (`osc_vfine`, `osc_band_B`). vprop and the regulator add linear terms:
 
@@ -75,7 +91,7 @@ Oscillator. Per band, the frequency against vfine is a monotone cubic through th
 
 where f_kp is the frequency of band `osc_kprop_band` at code 128, because the varactor's share of the
 tank scales its gain with f³. Between events F_B is linearised at the interval's starting vfine. The
-frequency is then a constant plus at most five decaying exponentials, and the phase in cycles is its
+frequency is then a constant plus at most eight decaying exponentials, and the phase in cycles is its
 closed-form integral. The divider edge is the root of `phase(t) = 16 + P`, found by a bracketed
 Newton iteration to 10^-15 of the interval. The linearisation error is far below a femtosecond per
 interval, because vfine moves by millivolts between events.
@@ -109,17 +125,30 @@ missing key, a value that is not a number, or a wrong count of values.
 | `osc_kpush` | Hz/V of vreg | `fit_osc.sp` |
 | `vreg`, `vcm` | regulator output, V_cm | `fit_ops.sp` |
 | `pump_up`, `pump_dn` | proportional pump currents at icp = 4 at the lock point | `fit_pump.sp` |
+| `pump_q0` | proportional pump's charge a cycle at zero phase offset, icp = 4 | `fit_pump.sp` |
 | `pfd_reset` | time both pumps are on in lock | `fit_pump.sp` |
 | `pfd_delay` | PFD input edge to pump switching | `fit_pump.sp` |
 | `tdc_up`, `tdc_dn` | TDC pump currents | `fit_pump.sp` |
+| `tdc_q0` | TDC pump's charge a cycle at zero phase offset | `fit_pump.sp` |
 | `tdc_cint`, `tdc_qfb`, `tdc_offset` | integrator capacitance, feedback charge a cycle, comparator offset | `fit_tdc.sp` |
 | `rp`, `cp`, `rr`, `cr` | R_p, C_p, ripple resistor, and the vprop capacitance (the 2.65 pF ripple capacitor with the varactor, 3.00 pF at tt), with R_p returned through `bias_bm` and `vref` | `fit_rc.sp` |
 | `dac_pole1`, `dac_pole2` | the DAC filter's two poles | `fit_dac.sp` |
 | `dac_levels` | static vfine at codes 0 to 255, rising, on the `vref` cell with the varactor's leakage | `fit_levels.sp` |
+| `dac_ref_level` | vrefdac at code 128 | `fit_dacref.sp` |
+| `dac_ref_poles`, `dac_ref_residues` | vrefdac's output impedance with the ladder on it as three real poles (Hz, ascending) and their residues (Ω) | `fit_dacref.sp` |
+| `dac_ref_current` | the ladder's current from a fixed source at vrefdac's level, codes 0 to 255 | `fit_dacref.sp` |
 | `cancel_source`, `cancel_sink` | charge of one cancel DAC unit over half a reference period at icp = 4, each sign | `fit_cancel.sp` |
 | `div_delay` | tank edge to clk_div | `fit_div.sp` |
 | `bias_start`, `ldo_start` | enable to bias and regulator within 1 % | `fit_start.sp` |
 | `vco_start` | en_vco to full swing | `fit_vcostart.sp` |
+
+`fit_dacref.sp` runs `bias_bm`, `vref` and the ladder at code 128 with a test current into vrefdac,
+at eight frequencies a decade from 10 kHz to 300 MHz, and sweeps a copy of the ladder on a fixed source
+at vrefdac's level for its current. The three poles are the best of a grid of 24 a decade over that band,
+with the residues by least squares on the error relative to |Z|, and the fit fails above 10 % rms. At
+tt it reads 0.31, 4.5 and 25 MHz with −6.1, −172 and 185 Ω (7.3 Ω at DC, 3.9 % rms). The pump's
+zero-offset cycle reads about 11 ps early at the PFD's inputs, so `pump_q0` and `tdc_q0` are that
+cycle's charges moved back to zero along the down slope.
 
 The fine curve is S-shaped, steep between codes 72 and 184, so the oscillator table has five codes.
 The bench first runs every band at code 128, which is all the band search reads. The bands whose code
@@ -201,14 +230,39 @@ and the divider edge time. A 30 ps phase step and a 1 MHz word step are compared
 loop built from `doc/loop_dynamics.md`, with average pump currents, the TDC's bit density as e over
 its full scale, and the ripple and DAC poles. The model follows it within 2.8 ps of the 30 ps step
 and within 3.4 ps of the 29 ps peak of the word step. The tests confirm that the same comparison
-fails with K_prop or K_I doubled. A disturbance current of 4 µA into vp must move the settled code by
+fails with K_prop or K_I doubled. The DAC with its reference is held against an RK4 integration of its
+five states over a code step, and with the residues at zero it must give the bare two-pole answer. A disturbance current of 4 µA into vp must move the settled code by
 K_prop · I · R_p / K_code (−1.36 LSB on the typed parameters) within 10 % and let it return when it
 ends, and an interval that ends before it starts, or starts in the past, must fail. Garbled, missing, repeated and miscounted parameter files must fail.
 
-## Figures at each corner
+## Figures with the reference's sag
 
-These come from the last CI run (`signoff run signoff/jurachirp.toml`, bench `model`), model on
-parameters fitted to schematic block runs at that corner, with the second-order requantizer, the
+The model bench on this tree (`signoff sim signoff/jurachirp.toml model --corner C`, model on
+parameters fitted to schematic block runs at each corner) now carries the pumps' zero-offset charges
+and the DAC reference's sag. The sag alone moves the relock and wander rows over their limits
+(`doc/failures/dac-reference-sag.md`). The last column at tt and fast is the same parameter file with
+the reference's residues set to zero.
+
+| row | tt | slow | fast | tt, fast without the sag | limit |
+|---|---|---|---|---|---|
+| `lock_us` | 16.33 | 17.48 | 15.09 | 16.32, 15.37 | 20 |
+| `relock_us` | 19.95 | 19.94 | 19.98 | 0.85, 0.97 | 2.0 |
+| `relock_reload_us` | 19.97 | 19.95 | 19.99 | 0.92, 1.13 | 1.0 (stretch) |
+| `chirp_rms_khz` | 5.9 | 15.2 | 8.7 | 3.8, 7.9 | 50 |
+| `bw_mhz` | 2.01 | 2.21 | 2.46 | 2.49, 2.46 | 1.5 to 3.0 |
+| `peaking_db` | 1.41 | 1.74 | 1.11 | 1.09, 1.12 | 2.0 |
+| `lock_wander_khz` | 298 | 118 | 143 | 49, 41 | 80 |
+
+The worst wander comes in manual mode at the frame's top, 4.395 GHz (298 and 143 kHz at tt and fast),
+and the three f0 read 32 to 74 kHz at tt and 21 to 47 kHz at fast. The logic bench on the new
+`tests/cases/model_params_fitted_tt.txt` fails three frame-write cases, whose new frames relock late,
+and passes every case with the residues at zero.
+
+## Figures at each corner before the sag
+
+These come from the last CI run before the reference's sag and the pumps' zero-offset charges
+(`signoff run signoff/jurachirp.toml`, bench `model`), model on parameters fitted to schematic block
+runs at that corner, with the second-order requantizer, the
 2.65 pF ripple capacitor, the word-offset pump trim, KNOM at the designed slope, the neighbour band
 chosen at the close and the 64-cycle trim. The fits read the ripple resistor and vprop capacitance as
 5.00 kΩ and 3.00 pF at tt, 5.60 kΩ and 3.28 pF at slow and 4.46 kΩ and 2.74 pF at fast. The bench took
