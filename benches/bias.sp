@@ -35,8 +35,9 @@ XRp vcm vp 0 rppd w=2u l=19u b=0
 XCp vp 0 cap_cmim w=103u l=103u
 Cvar vvar 0 1p
 
-* test current into the return, for its output impedance and its DC load
+* test currents into the return (its output impedance and DC load) and into the DAC reference
 Itest 0 vcm dc 0 ac 0
+Idac 0 vrefdac dc 0 ac 0
 
 .control
 set noaskquit
@@ -82,6 +83,16 @@ let f_peak = vecmax(real(frequency) * (z ge z_max)) / 1e6
 echo "vcm_zout_ohm = $&z_max"
 echo "vcm_zout_peak_mhz = $&f_peak"
 alter Itest acmag = 0
+
+* output impedance of the DAC reference, 10 kHz to 30 MHz, with the ladder's largest current
+alter Idac acmag = 1
+ac dec 40 1e4 3e7
+let z = mag(v(vrefdac))
+let z_max = vecmax(z)
+let f_peak = vecmax(real(frequency) * (z ge z_max)) / 1e6
+echo "vrefdac_zout_ohm = $&z_max"
+echo "vrefdac_zout_peak_mhz = $&f_peak"
+alter Idac acmag = 0
 alter Vdd acmag = 1
 
 * V_cm shift with the whole pump at icp = 7 drawn from the return and pushed into it
