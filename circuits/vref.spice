@@ -77,9 +77,9 @@ XCcm vcm vss cap_cmim w=70u l=70u m=5
 
 * vrefdac regulator
 * The ladder draws 0 to 101 uA from vrefdac, a different current at every code, so the output must
-* stay near its DC impedance up to about 30 MHz. A PMOS source supplies a fixed current, and a
-* flipped follower with an NMOS shunt sinks what the ladder leaves (below 6 ohm to 30 MHz at tt,
-* 9 ohm at slow). The OTA only moves the follower's gate, so the fast loop never passes through it.
+* hold near its DC impedance up to about 30 MHz. A PMOS source supplies a fixed current into the
+* regulated node vr, and a flipped follower with an NMOS shunt sinks what the ladder leaves. The OTA
+* only moves the follower's gate, so the fast loop never passes through it.
 
 * OTA, 10 uA a side, inputs crossed because the follower does not invert
 XMt2 t2 vm vss vss sg13_lv_nmos w=8u l=1u ng=2
@@ -88,35 +88,40 @@ XMb2 d2 vf t2 vss sg13_lv_nmos w=60u l=3u ng=12
 XMla2 d2 d2 vdd vdd sg13_lv_pmos w=16u l=4u ng=4
 XMlb2 gf d2 vdd vdd sg13_lv_pmos w=16u l=4u ng=4
 
-* Follower gate, 15 pF. It sets the outer loop's crossover near 1 MHz, well under the shunt loop's.
+* follower gate, 15 pF, keeps the OTA loop well below the shunt loop
 XCgf gf vss cap_cmim w=70u l=70u m=2
 
 * flipped follower and its sink, about 240 uA
-* The follower is wide for gm near 3.5 mA/V and 0.5 um long for its output resistance, and the sink is
-* cascoded from ib, so the shunt gate sees some 20 kohm. The follower's Vsg keeps gf near d2 and the
-* OTA's pair in saturation at every corner.
-XMf gs gf vrefdac vrefdac sg13_lv_pmos w=300u l=0.5u ng=30
+* The follower is wide for about 3.7 mA/V and 0.5 um long for its output resistance, and the sink is
+* cascoded from ib, so the shunt's gate node has a high resistance. The follower's Vsg leaves gf high
+* enough to keep the OTA's pair in saturation at every corner.
+XMf gs gf vr vr sg13_lv_pmos w=300u l=0.5u ng=30
 XMc gs ib sk vss sg13_lv_nmos w=40u l=0.3u ng=4
 XMk sk vm vss vss sg13_lv_nmos w=120u l=2u ng=12
 
-* Shunt, 0.3 to 0.6 mA. Minimum length keeps the gate light, which sets the loop's upper end.
-XMs vrefdac gs vss vss sg13_lv_nmos w=60u l=0.13u ng=12
+* shunt, 0.35 to 0.7 mA, minimum length for a light gate node
+XMs vr gs vss vss sg13_lv_nmos w=60u l=0.13u ng=12
 
-* Source, 0.8 mA at tt and 0.64 mA at slow, where it runs in triode at 0.15 V headroom. It covers the
+* Source, 0.79 mA at tt and 0.64 mA at slow, where it runs in triode at 0.15 V headroom. It covers the
 * follower, the divider and the ladder's largest current with the shunt still at 0.35 mA.
 XMqn gsrc vm vss vss sg13_lv_nmos w=4u l=1u ng=1
 XMqd gsrc gsrc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-XMp vrefdac gsrc vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32
+XMp vr gsrc vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32
 
 * feedback divider, 1.0 V to 0.6 V, 10 uA, bypassed above about 1 MHz
-XRt vrefdac fb vss rppd w=1u l=150.9u b=0
+XRt vr fb vss rppd w=1u l=150.9u b=0
 XRb fb vss vss rppd w=1u l=232u b=0
-XCff vrefdac fb cap_cmim w=63u l=63u
+XCff vr fb cap_cmim w=63u l=63u
 
-* Bypass, 37 pF through 13 ohm. The resistor damps the shunt loop's resonance with the capacitor
-* near 150 MHz, which reads 75 ohm without it.
-XCrd crd vss cap_cmim w=70u l=70u m=5
-XRrd vrefdac crd vss rppd w=20u l=1u b=0
+* Bypass, 74 pF through 5.8 ohm. The resistor damps the shunt loop's resonance with the capacitor,
+* near 100 MHz at slow.
+XCrd crd vss cap_cmim w=70u l=70u m=10
+XRrd vr crd vss rppd w=45u l=1u b=0
+
+* Output resistor, 5 ohm. Without it the impedance climbs from 0.1 ohm at 10 kHz in a slope that
+* three real poles cannot follow, and the model's fit of the reference fails. The floor it adds is
+* static (0.5 mV at the ladder's 101 uA), so it goes into the DAC's levels and not into the code steps.
+XRo vr vrefdac vss rppd w=52u l=1u b=0
 
 * vvar, filtered copy of vrefdac, 200 kohm and 22 pF, pole near 35 kHz
 XRvv vrefdac vvar vss rppd w=0.5u l=389u b=0
