@@ -81,7 +81,7 @@ and their reasons beside the devices. The loop top `circuits/jc_pll.spice` and i
 |---|---|---|
 | `bias_bm` | beta-multiplier with start-up, and a V/R generator whose R_x matches R_p | 32 MOS |
 | `ldo` | PMOS pass, OTA, filtered I·R + Vgs reference with start-up bypass, 1.0 V | 20 MOS |
-| `vref` | V_cm return on a class-AB follower pair, comparator threshold, DAC reference with a bleeder, and varactor gate bias | 35 MOS |
+| `vref` | V_cm return on a class-AB follower pair, comparator threshold, DAC reference on a shunt regulator, and varactor gate bias | 41 MOS |
 | `vco` | NMOS cross-coupled LC, 4-bit MIM bank, two AC-coupled MOS varactors | 13 MOS |
 | `outbuf` | CML pair into 100 Ω | 4 MOS |
 | `cml23`, `tspc23` | first 2/3 cell in CML at 1.0 V, three TSPC 2/3 cells | 57 + 3 × 28 MOS |

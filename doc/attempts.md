@@ -372,6 +372,36 @@ On the model bench the pumps' zero-offset charges leave every model row met at t
 0.85 and 0.97 us, wander 49 and 41 kHz), and the reference's sag moves relock to 20 us and the wander
 to 298, 118 and 143 kHz at tt, slow and fast (`doc/model.md`, Figures with the reference's sag).
 
+## DAC reference: relock, lock_wander_model and logic_bench
+
+The old regulator on vrefdac rose to 119 to 142 Ω near 10 MHz, and the model with that impedance
+missed relock and lock_wander_model at every corner (`doc/failures/dac-reference-sag.md`). The
+attempts below were judged first by AC runs of `bias_bm`, `vref` and the ladder at code 128, and later
+at code 170, its largest current (one-off decks, not benches, largest |Z_out| from 10 kHz to 30 MHz),
+then by the bias and model benches.
+
+| attempt | run | tt | slow | fast |
+|---|---|---|---|---|
+| old regulator | AC run, code 128 | 135 Ω | | |
+| flipped follower around the 256 µm PMOS pass, OTA on the follower's gate | AC run, code 128 | 24 Ω | 33 Ω | 32 Ω |
+| the same, pass 160 µm, follower 200/0.5 µm, sink 2 µm long | AC run, code 128 | 13 Ω | 18 Ω | 13 Ω |
+| and the sink cascoded from `ib` | AC run, code 128 | 9.3 Ω | 13.4 Ω | 10.9 Ω |
+| shunt regulator: fixed PMOS source, NMOS shunt 40/0.13 µm under the flipped follower, 37 pF through 13 Ω | AC run, code 170 | 7.3 Ω | 10.9 Ω | 5.9 Ω |
+| the same, follower at 1.5 times the current, shunt 60/0.13 µm | AC run, code 170 | 5.3 Ω | 8.6 Ω | 4.3 Ω |
+| the same | model bench | fit of the reference 20.6 % rms, bench stopped | | |
+| 5 Ω output resistor, 74 pF through 5.8 Ω (the tree) | bias bench | 11.5 Ω | 15.7 Ω | 10.0 Ω |
+| the same | model bench, relock / lock_wander_model | 0.83 µs / 34 kHz | 0.86 µs / 29 kHz | 0.93 µs / 33 kHz |
+
+With the pass device in the fast loop its gate is a large node, and at slow the pass sits in triode
+at 0.15 V of headroom, so the loop's gain-bandwidth stayed short. The NMOS shunt has 1 V across it and
+a light gate, which gave the shunt regulator about twice the bandwidth for the same current.
+
+The rising impedance of the shunt regulator is the harder shape for the model's fit of three real
+poles. The fit leaves 17 to 35 % for a bare rise, for the bypass through 0.1 to 260 Ω and for 37 or 74 pF
+(the bench's fit repeated on the AC runs at tt, outside the bench). The output resistor and
+the heavier bypass brought it to 4.9, 8.1 and 7.3 % at tt, slow and fast in the model bench. The
+logic bench passes its 35 cases on the refitted tt parameters.
+
 ## CI cost
 
 CI aims at 150 CPU minutes and 30 minutes for `.ci/run` as a whole on 8 processors (`CI CPU minutes`,

@@ -49,6 +49,25 @@ MHz to hold 35 Ω. The price is headroom at slow, where the NMOS gate sits 0.24 
 PMOS gate 0.23 V above `vss`. That is why the NMOS is 0.3 µm long (the halo raises its threshold at
 minimum length) and why the OTA's mirrors are wide.
 
+`vrefdac` feeds the fine DAC's ladder, which draws 0 to 101 µA and a different current at every code
+(58.8 µA at 127, 25.4 µA at 128). Any impedance that the reference keeps between a few hundred kHz and
+the DAC's poles turns the code pattern into a wander of vfine (`doc/failures/dac-reference-sag.md`), so
+it is a shunt regulator. A PMOS source gives the regulated node a fixed current, 0.79 mA at tt and
+0.64 mA at slow, where it runs in triode at 0.15 V of headroom. An NMOS shunt of 60/0.13 µm sinks what
+the ladder, the divider and the follower leave, 0.35 mA at least. Its gate is driven by a flipped PMOS
+follower of 300/0.5 µm at about 240 µA, with a cascoded sink, so that a rise of the node raises the
+follower's current, lifts the shunt's gate and pulls the node back. The OTA of 10 µA a side compares
+the 0.6 V divider tap with `vf` and moves the follower's gate, which has 15 pF, so it only removes
+the follower's Vsg drift at low frequency. The loop through the two transistors holds the node
+under 10 Ω up to 30 MHz at every corner. 74 pF through 5.8 Ω damp its resonance, which with 37 pF and
+no resistor peaked at 64 to 78 Ω between 140 and 250 MHz.
+
+A 5 Ω rppd joins the node to `vrefdac`. Without it the impedance starts at 0.1 Ω at 10 kHz and climbs
+at about 10 dB a decade, which the model's three real poles cannot follow within 10 %. The resistor
+gives the output a flat floor, and its static drop of at most 0.5 mV goes into the DAC's levels. The
+model bench, with the impedance fitted at every corner, meets its relock and wander rows with room
+(`doc/model.md`). `vvar` is a copy of `vrefdac` through 200 kΩ and 22 pF.
+
 `vth` is the comparator's threshold and carries no current. It has a filter of its own from `ib`, 240 kΩ
 and 15 pF, so R_p's current never reaches it. The capacitor takes the StrongARM's kickback, which moved
 `vth` by 0.3 mV peak to peak in a 200 ns transient of `bias_bm`, `vref` and `cp_tdc` with the clock
@@ -57,8 +76,9 @@ at `vcm` and a series switch opens the 240 kΩ branch, which leaves `ib`'s curre
 (`doc/failures/bias-vref-vth-start.md`).
 
 The bias bench (`signoff sim signoff/jurachirp.toml bias`, schematic) gives these figures. The impedance
-is the largest over an AC run from 10 kHz to 20 MHz with a test current into `vcm` and the bench's R_p,
-C_p and ladder loads. The shift is the largest change of `vcm` with 0.6875 mA sourced or sunk, from a DC
+of `vcm` is the largest over an AC run from 10 kHz to 20 MHz with a test current into `vcm` and the
+bench's R_p, C_p and ladder loads, and that of `vrefdac` the same from 10 kHz to 30 MHz into `vrefdac`
+with the bench's 10 kΩ ladder load (100 µA). The shift is the largest change of `vcm` with 0.6875 mA sourced or sunk, from a DC
 sweep. The quiescent current is that of the whole cell, ladder excluded.
 
 | figure | tt | slow | fast |
@@ -68,13 +88,19 @@ sweep. The quiescent current is that of the whole cell, ladder excluded.
 | largest output impedance of `vcm`, 10 kHz to 20 MHz | 16.8 Ω | 22.5 Ω | 13.2 Ω |
 | frequency of that peak | 16.8 MHz | 11.9 MHz | 20 MHz |
 | `vcm` shift at ±0.6875 mA | 0.48 mV | 0.84 mV | 0.30 mV |
+| `vrefdac` level | 1.021 V | 0.990 V | 0.991 V |
+| largest output impedance of `vrefdac`, 10 kHz to 30 MHz | 11.5 Ω | 15.7 Ω | 10.0 Ω |
+| frequency of that peak | 30 MHz | 30 MHz | 30 MHz |
 | `vcm` noise at 1 MHz | 19.6 nV/√Hz | 23.9 nV/√Hz | 15.9 nV/√Hz |
+| `vrefdac` noise at 1 MHz | 21.1 nV/√Hz | 24.1 nV/√Hz | 19.8 nV/√Hz |
 | `vth` noise at 1 MHz | 4.1 nV/√Hz | 3.9 nV/√Hz | 4.3 nV/√Hz |
-| `vref` quiescent current | 1.91 mA | 1.68 mA | 2.13 mA |
-| `vcm` within 1 % after `en` | 1.70 µs | 2.35 µs | 1.26 µs |
-| `vrefdac` within 1 % after `en` | 2.09 µs | 2.77 µs | 1.61 µs |
+| `vref` quiescent current | 2.19 mA | 1.86 mA | 2.54 mA |
+| `vcm` within 1 % after `en` | 1.75 µs | 2.42 µs | 1.30 µs |
+| `vrefdac` within 1 % after `en` | 1.98 µs | 2.48 µs | 1.54 µs |
 
-The peak is a flat plateau, so its frequency says little. The same deck with its AC run taken to 100 MHz
+The impedance of `vrefdac` still rises at 30 MHz, so its peak sits at the top of the band. The
+shunt regulator costs 0.28 mA (0.34 mW) more than the old regulator with its bleeder at tt. For
+`vcm` the peak is a flat plateau, so its frequency says little. The same deck with its AC run taken to 100 MHz
 reads 0.4 to 1.2 Ω at 10 kHz, the plateau from about 5 to 10 MHz on, and a slow fall above 30 MHz as the
 37 pF bypass takes over. With the pair the cell draws 1.41 mA (1.69 mW) more at tt than it did with the
 single 40 µA follower.

@@ -72,9 +72,8 @@ The code comes from the logic's second-order requantizer, so it can step by a fe
 cycle to the next while its mean follows the integral path (`doc/loop_dynamics.md`).
 
 The ladder draws a current `dac_ref_current[dac]` from vrefdac that depends on every bit (25 µA at 128,
-59 µA at 127 at tt), and vrefdac's output impedance rises from a few ohms at DC to over 100 Ω near
-10 MHz, so each code change makes the reference sag or bulge for about 100 ns
-(`doc/failures/dac-reference-sag.md`). The impedance is a sum of three real poles,
+59 µA at 127 at tt), and vrefdac's output impedance is not flat, so each code change makes the
+reference sag or bulge for a while (`doc/failures/dac-reference-sag.md`). The impedance is a sum of three real poles,
 `Z(s) = Σ r_k / (1 + s/(2π p_k))`, with one state x_k for each pole that settles to `r_k I` at the
 present current I. The static levels already hold the settled sag, so only its transient enters:
 
@@ -146,7 +145,9 @@ missing key, a value that is not a number, or a wrong count of values.
 at eight frequencies a decade from 10 kHz to 300 MHz, and sweeps a copy of the ladder on a fixed source
 at vrefdac's level for its current. The three poles are the best of a grid of 24 a decade over that band,
 with the residues by least squares on the error relative to |Z|, and the fit fails above 10 % rms. At
-tt it reads 0.31, 4.5 and 25 MHz with −6.1, −172 and 185 Ω (7.3 Ω at DC, 3.9 % rms). The pump's
+tt it reads 2.8, 248 and 300 MHz with −3.1, −160 and 170 Ω (6.5 Ω at DC, 4.9 % rms), and the fit
+leaves 8.1 and 7.3 % at slow and fast. The regulator before the shunt design read 0.31, 4.5 and 25 MHz
+with −6.1, −172 and 185 Ω at tt. The pump's
 zero-offset cycle reads about 11 ps early at the PFD's inputs, so `pump_q0` and `tdc_q0` are that
 cycle's charges moved back to zero along the down slope.
 
@@ -235,28 +236,27 @@ five states over a code step, and with the residues at zero it must give the bar
 K_prop · I · R_p / K_code (−1.36 LSB on the typed parameters) within 10 % and let it return when it
 ends, and an interval that ends before it starts, or starts in the past, must fail. Garbled, missing, repeated and miscounted parameter files must fail.
 
-## Figures with the reference's sag
+## Figures with the shunt regulator
 
 The model bench on this tree (`signoff sim signoff/jurachirp.toml model --corner C`, model on
-parameters fitted to schematic block runs at each corner) now carries the pumps' zero-offset charges
-and the DAC reference's sag. The sag alone moves the relock and wander rows over their limits
-(`doc/failures/dac-reference-sag.md`). The last column at tt and fast is the same parameter file with
-the reference's residues set to zero.
+parameters fitted to schematic block runs at each corner) carries the pumps' zero-offset charges and
+the DAC reference's impedance, now that of the shunt regulator on vrefdac. The first column of each
+corner is this tree, the second the old regulator's, whose sag moved the relock and wander rows over
+their limits (`doc/failures/dac-reference-sag.md`).
 
-| row | tt | slow | fast | tt, fast without the sag | limit |
-|---|---|---|---|---|---|
-| `lock_us` | 16.33 | 17.48 | 15.09 | 16.32, 15.37 | 20 |
-| `relock_us` | 19.95 | 19.94 | 19.98 | 0.85, 0.97 | 2.0 |
-| `relock_reload_us` | 19.97 | 19.95 | 19.99 | 0.92, 1.13 | 1.0 (stretch) |
-| `chirp_rms_khz` | 5.9 | 15.2 | 8.7 | 3.8, 7.9 | 50 |
-| `bw_mhz` | 2.01 | 2.21 | 2.46 | 2.49, 2.46 | 1.5 to 3.0 |
-| `peaking_db` | 1.41 | 1.74 | 1.11 | 1.09, 1.12 | 2.0 |
-| `lock_wander_khz` | 298 | 118 | 143 | 49, 41 | 80 |
+| row | tt | slow | fast | limit |
+|---|---|---|---|---|
+| `lock_us` | 16.57 / 16.33 | 16.99 / 17.48 | 15.57 / 15.09 | 20 |
+| `relock_us` | 0.83 / 19.95 | 0.86 / 19.94 | 0.93 / 19.98 | 2.0 |
+| `relock_reload_us` | 0.84 / 19.97 | 0.84 / 19.95 | 1.22 / 19.99 | 1.0 (stretch) |
+| `chirp_rms_khz` | 5.6 / 5.9 | 14.4 / 15.2 | 8.7 / 8.7 | 50 |
+| `bw_mhz` | 2.56 / 2.01 | 2.46 / 2.21 | 2.46 / 2.46 | 1.5 to 3.0 |
+| `peaking_db` | 1.03 / 1.41 | 1.82 / 1.74 | 1.12 / 1.11 | 2.0 |
+| `lock_wander_khz` | 34.4 / 298 | 28.6 / 118 | 32.7 / 143 | 80 |
 
-The worst wander comes in manual mode at the frame's top, 4.395 GHz (298 and 143 kHz at tt and fast),
-and the three f0 read 32 to 74 kHz at tt and 21 to 47 kHz at fast. The logic bench on the new
-`tests/cases/model_params_fitted_tt.txt` fails three frame-write cases, whose new frames relock late,
-and passes every case with the residues at zero.
+With the old regulator the worst wander came in manual mode at the frame's top, 4.395 GHz, and the
+logic bench failed three frame-write cases, whose new frames relocked late. The logic bench on the
+refitted `tests/cases/model_params_fitted_tt.txt` passes its 35 cases.
 
 ## Figures at each corner before the sag
 

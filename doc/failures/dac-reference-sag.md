@@ -45,8 +45,49 @@ is caught for this reason too and shows nothing about the centring checks until 
 
 ## Fix
 
-Not drawn yet. A complementary ladder on the inverted bits does not help, because the two currents do
-not sum to a constant (33 to 189 µA for an ideal 10k/20k pair). vrefdac has to hold near its DC
-impedance up to about 30 MHz, or the fine DAC has to take a code-independent current from its
-reference, as a current-steering DAC that dumps the unused current does. The model's rows show which
-is enough once either is drawn.
+vrefdac is now a shunt regulator (`circuits/vref.spice`). A PMOS source from `vdd` supplies a fixed
+0.64 to 0.95 mA into the regulated node, and an NMOS shunt takes whatever the ladder leaves. The
+shunt's gate is driven by a flipped PMOS follower whose source is the regulated node and whose
+cascoded sink sets its current at about 240 µA. The OTA of the old regulator now only moves the
+follower's gate, so the fast loop closes through two transistors. The bleeder is gone. A 5 Ω rppd
+between the regulated node and vrefdac gives the output a flat floor, and 74 pF through 5.8 Ω damps
+the shunt loop's resonance near 100 to 250 MHz. The cell gains six MOS.
+
+The floor is there for the model. Without it the impedance climbs from 0.1 Ω at 10 kHz at about
+10 dB a decade, and three real poles leave 20.6 % rms of it at tt, so the model bench stops. The floor
+is static, 0.5 mV at the ladder's largest current, and lands in the DAC's levels rather than in the
+code steps.
+
+Bias bench (`signoff sim signoff/jurachirp.toml bias`, schematic), largest |Z_out| of vrefdac from
+10 kHz to 30 MHz with the bench's 10 kΩ load (row `vrefdac_zout`, at most 20 Ω):
+
+| corner | before | after | noise at 1 MHz, before and after | `vref` current, before and after |
+|---|---|---|---|---|
+| tt | 119 Ω at 9.5 MHz | 11.5 Ω at 30 MHz | 23.9, 21.1 nV/√Hz | 1.91, 2.19 mA |
+| slow | 142 Ω at 6.7 MHz | 15.7 Ω at 30 MHz | 26.5, 24.1 nV/√Hz | 1.68, 1.86 mA |
+| fast | 104 Ω at 11.9 MHz | 10.0 Ω at 30 MHz | 22.0, 19.8 nV/√Hz | 2.13, 2.54 mA |
+
+After the change the impedance rises towards the top of the band instead of peaking near the DAC's
+poles. Before the output resistor was added, a code step from 0 to 170 moved vrefdac's first 100 ns
+mean by 0.24 mV at tt and 0.40 mV at slow, against 4.8 and 7.2 mV before (transient of `bias_bm`,
+`vref` and the ladder, a one-off run, not a bench).
+
+Model bench (`signoff sim signoff/jurachirp.toml model --corner C`, model on parameters fitted to
+schematic block runs at each corner). The reference's fit leaves 4.9, 8.1 and 7.3 % rms.
+
+| row | tt | slow | fast | limit |
+|---|---|---|---|---|
+| `relock_us` | 0.83 | 0.86 | 0.93 | 2.0 |
+| `lock_us` | 16.57 | 16.99 | 15.57 | 20 |
+| `chirp_rms_khz` | 5.6 | 14.4 | 8.7 | 50 |
+| `bw_mhz` | 2.56 | 2.46 | 2.46 | 1.5 to 3.0 |
+| `peaking_db` | 1.03 | 1.82 | 1.12 | 2.0 |
+| `relock_reload_us` | 0.84 | 0.84 | 1.22 | 1.0 (stretch) |
+| `lock_wander_khz` | 34.4 | 28.6 | 32.7 | 80 |
+
+The logic bench on the refitted `tests/cases/model_params_fitted_tt.txt` passes its 35 cases again.
+
+The limit of `vrefdac_zout` comes from the model. On the tt parameters fitted before the change,
+`jcmodel` with the old regulator's fitted impedance scaled to a peak of 13, 20 and 26 Ω reads 54, 70
+and 73 kHz of wander, and 102 kHz at 33 Ω. That shape peaks near the DAC's poles and is the harder
+one. On the new tt parameters the drawn shape scaled eight times reads 41 kHz.
