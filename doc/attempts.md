@@ -396,6 +396,13 @@ With the pass device in the fast loop its gate is a large node, and at slow the 
 at 0.15 V of headroom, so the loop's gain-bandwidth stayed short. The NMOS shunt has 1 V across it and
 a light gate, which gave the shunt regulator about twice the bandwidth for the same current.
 
+The loop bench at tt on the tree (`signoff sim`, schematic transistor core, 32.6 CPU minutes) reads
+`lock_wander` 25.6 kHz (76.6 kHz in the last CI run), `agree_phase_pct` 17.4 %, `agree_freq_pct`
+7.87 %, `agree_trace_pct` 7.43 % and `agree_wander_pct` 271 %. The last is now the model's excess: it
+wanders 79.8 kHz on the settling run's presets, and about 66 kHz with the reference's residues at zero
+(`jcmodel --trace` on the bench's parameters, 100 ns means of the per-cycle frequency error over the last
+150 cycles). Slow and fast were not run on the loop bench.
+
 The rising impedance of the shunt regulator is the harder shape for the model's fit of three real
 poles. The fit leaves 17 to 35 % for a bare rise, for the bypass through 0.1 to 260 Ω and for 37 or 74 pF
 (the bench's fit repeated on the AC runs at tt, outside the bench). The output resistor and

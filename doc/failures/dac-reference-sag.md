@@ -87,6 +87,14 @@ schematic block runs at each corner). The reference's fit leaves 4.9, 8.1 and 7.
 
 The logic bench on the refitted `tests/cases/model_params_fitted_tt.txt` passes its 35 cases again.
 
+The loop bench at tt (`signoff sim signoff/jurachirp.toml loop --corner tt`, schematic transistor core
+with the fitted behavioural oscillator and divider, 32.6 CPU minutes) reads `lock_wander` 25.6 kHz,
+against 76.6 kHz in the last CI run, and power 19.7 mW. The model on the same presets now wanders
+79.8 kHz, more than the transistor core, so `agree_wander` reads 271 %. About 66 kHz of that remains
+with the reference's residues at zero (`jcmodel --trace` on the bench's parameters), so the model's
+excess does not come from the reference. The other agreement rows read 17.4 % (`agree_phase_pct`),
+7.87 % (`agree_freq_pct`) and 7.43 % (`agree_trace_pct`).
+
 The limit of `vrefdac_zout` comes from the model. On the tt parameters fitted before the change,
 `jcmodel` with the old regulator's fitted impedance scaled to a peak of 13, 20 and 26 Ω reads 54, 70
 and 73 kHz of wander, and 102 kHz at 33 Ω. That shape peaks near the DAC's poles and is the harder
