@@ -68,9 +68,10 @@ Bias bench (`signoff sim signoff/jurachirp.toml bias`, schematic), largest |Z_ou
 | fast | 104 Ω at 11.9 MHz | 10.0 Ω at 30 MHz | 22.0, 19.8 nV/√Hz | 2.13, 2.54 mA |
 
 After the change the impedance rises towards the top of the band instead of peaking near the DAC's
-poles. Before the output resistor was added, a code step from 0 to 170 moved vrefdac's first 100 ns
-mean by 0.24 mV at tt and 0.40 mV at slow, against 4.8 and 7.2 mV before (transient of `bias_bm`,
-`vref` and the ladder, a one-off run, not a bench).
+poles. A code step from 0 to 170 now moves vrefdac's first 100 ns mean from its new level by 0.32, 0.47
+and 0.23 mV at tt, slow and fast, against 4.8, 7.2 and 3.1 mV before, and a step from 127 to 128 by
+0.02 to 0.08 mV, against 1.0 to 2.2 mV (transients of `bias_bm`, `vref` and the ladder, one-off runs,
+not a bench).
 
 Model bench (`signoff sim signoff/jurachirp.toml model --corner C`, model on parameters fitted to
 schematic block runs at each corner). The reference's fit leaves 4.9, 8.1 and 7.3 % rms.
