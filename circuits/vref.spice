@@ -8,7 +8,7 @@ XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMdm vm enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMdgn gn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMdgp gp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMdp gpass en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMdp gsrc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * reference, I.R + Vgs, 0.60 V
 XRv ib vm vss rppd w=1u l=103.3u b=0
@@ -75,29 +75,53 @@ XMop vss gp vcm vcm sg13_lv_pmos w=2400u l=0.2u ng=240
 * vcm bypass, 37 pF
 XCcm vcm vss cap_cmim w=70u l=70u m=5
 
-* vrefdac regulator, amplifier and PMOS pass, Miller compensated
-* The pass is sized for 0.55 mA at 0.14 V headroom at slow.
+* vrefdac regulator
+* The ladder draws 0 to 101 uA from vrefdac, a different current at every code, so the output must
+* hold near its DC impedance up to about 30 MHz. A PMOS source supplies a fixed current into the
+* regulated node vr, and a flipped follower with an NMOS shunt sinks what the ladder leaves. The OTA
+* only moves the follower's gate, so the fast loop never passes through it.
+
+* OTA, 10 uA a side, inputs crossed because the follower does not invert
 XMt2 t2 vm vss vss sg13_lv_nmos w=8u l=1u ng=2
-XMa2 gpass vf t2 vss sg13_lv_nmos w=60u l=3u ng=12
-XMb2 d2 fb t2 vss sg13_lv_nmos w=60u l=3u ng=12
+XMa2 gf fb t2 vss sg13_lv_nmos w=60u l=3u ng=12
+XMb2 d2 vf t2 vss sg13_lv_nmos w=60u l=3u ng=12
 XMla2 d2 d2 vdd vdd sg13_lv_pmos w=16u l=4u ng=4
-XMlb2 gpass d2 vdd vdd sg13_lv_pmos w=16u l=4u ng=4
-XMp vrefdac gpass vdd vdd sg13_lv_pmos w=256u l=0.13u ng=32
-XCc2 vrefdac gpass cap_cmim w=70u l=70u
+XMlb2 gf d2 vdd vdd sg13_lv_pmos w=16u l=4u ng=4
+
+* follower gate, 15 pF, keeps the OTA loop well below the shunt loop
+XCgf gf vss cap_cmim w=70u l=70u m=2
+
+* flipped follower and its sink, about 240 uA
+* The follower is wide for about 3.7 mA/V and 0.5 um long for its output resistance, and the sink is
+* cascoded from ib, so the shunt's gate node has a high resistance. The follower's Vsg leaves gf high
+* enough to keep the OTA's pair in saturation at every corner.
+XMf gs gf vr vr sg13_lv_pmos w=300u l=0.5u ng=30
+XMc gs ib sk vss sg13_lv_nmos w=40u l=0.3u ng=4
+XMk sk vm vss vss sg13_lv_nmos w=120u l=2u ng=12
+
+* shunt, 0.35 to 0.7 mA, minimum length for a light gate node
+XMs vr gs vss vss sg13_lv_nmos w=60u l=0.13u ng=12
+
+* Source, 0.79 mA at tt and 0.64 mA at slow, where it runs in triode at 0.15 V headroom. It covers the
+* follower, the divider and the ladder's largest current with the shunt still at 0.35 mA.
+XMqn gsrc vm vss vss sg13_lv_nmos w=4u l=1u ng=1
+XMqd gsrc gsrc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMp vr gsrc vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32
 
 * feedback divider, 1.0 V to 0.6 V, 10 uA, bypassed above about 1 MHz
-XRt vrefdac fb vss rppd w=1u l=149.5u b=0
+XRt vr fb vss rppd w=1u l=150.9u b=0
 XRb fb vss vss rppd w=1u l=232u b=0
-XCff vrefdac fb cap_cmim w=63u l=63u
+XCff vr fb cap_cmim w=63u l=63u
 
-* Bleeder, 2.5 kohm, about 0.4 mA. Faster than the amplifier the pass acts as a diode, and the
-* ladder draws about 13 uA more a code near mid-scale, so with the pass at 0.15 mA a 3-code step
-* pulled vrefdac down 32 mV for 200 ns at slow, more than the step itself moved vfine. At 0.55 mA
-* the same step moves vrefdac 6 mV.
-XRbl vrefdac vss vss rppd w=2u l=19.2u b=0
+* Bypass, 74 pF through 5.8 ohm. The resistor damps the shunt loop's resonance with the capacitor,
+* near 100 MHz at slow.
+XCrd crd vss cap_cmim w=70u l=70u m=10
+XRrd vr crd vss rppd w=45u l=1u b=0
 
-* vrefdac bypass, 37 pF against the ladder's code steps
-XCrd vrefdac vss cap_cmim w=70u l=70u m=5
+* Output resistor, 5 ohm. Without it the impedance climbs from 0.1 ohm at 10 kHz in a slope that
+* three real poles cannot follow, and the model's fit of the reference fails. The floor it adds is
+* static (0.5 mV at the ladder's 101 uA), so it goes into the DAC's levels and not into the code steps.
+XRo vr vrefdac vss rppd w=52u l=1u b=0
 
 * vvar, filtered copy of vrefdac, 200 kohm and 22 pF, pole near 35 kHz
 XRvv vrefdac vvar vss rppd w=0.5u l=389u b=0

@@ -357,6 +357,97 @@ pump's charge against the divider's offset gives 420/426 uA (up/down) for ±200 
 fitted 420 uA. `agree_wander` misses where the transistor core wanders more than the model (tt and
 slow), for the reason in the lock_wander section.
 
+### Phase step and wander, cycle by cycle
+
+The settling runs' raw files (phase step run, schematic transistor core, CI run) were read cycle by
+cycle against the model's records on the same presets: phase error, vp and vprop, vint, the TDC bit,
+the DAC code and vfine, split by the behavioural oscillator's K_prop and K_fine.
+
+- At tt and fast the worst cycles (83 and 109) lie in a level shift of the run, not in its overshoot.
+  The run settles 5 to 6 ps above its own 64-cycle level before the step and holds there for the
+  remaining 1.3 µs, with vprop 0.85 mV higher and vfine 0.3 mV lower than before the step (tt). Its TDC
+  gives 98 ones in those 195 cycles, and 30 in the 60 before the step, so the integral path sees no
+  error either side, where an ideal integrator would have turned 6 ps into about 7 net bits. The model
+  comes back to 2 ps. With vint held at 5 to 30 mV either side of V_cm (`cp_tdc` and the PFD, tt) the
+  TDC's charge a cycle moves by 0.4 fC at most, so a leak at vint does not explain it. Not found yet.
+- At slow the run's TDC gives 3 net bits in the first 40 cycles and the model's 5, so the model's
+  integral path moves 0.04 LSB further, which is its 3 ps more overshoot.
+- The model at slow drifted 20 ps over its first microsecond from the presets, because its pumps had
+  only the overlap's mismatch for their zero-offset charge (`doc/failures/model-pump-zero-offset.md`).
+- clk_ref's edges move by 1.2 ps rms from cycle to cycle with the reference buffer's self-bias node
+  (correlation 0.97), which is part of the run's cycle noise in the trace.
+- The model's window (edges 385 to 599) lies where the modulator has turned from the pattern 14, 12, 12
+  to 12, 13, 13, the run's (edges 25 to 239) in 14, 12, 12 throughout, so the quantization phase at the
+  TDC swings ±77 ps in the model and ±155 ps in the run.
+- In lock both loops' codes move alike (1.0 LSB a cycle, 0.04 LSB rms in 15-cycle means), but the run's
+  K_fine·vfine wanders 34 kHz rms in 15-cycle means at tt against the model's 25. A transistor run of
+  the ladder alone on its `vref`, driven by the run's own code bits, gives the run's vfine again, and the
+  model's static levels give 4 kHz rms from the same codes. The cause is the reference's sag
+  (`doc/failures/dac-reference-sag.md`).
+
+Model-side reruns on the CI run's presets and steps (`jcmodel --trace` on the CI run's scenarios), with
+the loop bench's block fits redone by `loop_model_params` at each corner, against the CI run's
+settling traces (schematic). `agree_wander_pct` takes the settling runs' 76.6, 59.5 and 62.8 kHz.
+
+| attempt | `agree_phase_pct` tt / slow / fast | `agree_freq_pct` | `agree_trace_pct` | model wander, kHz | `agree_wander_pct` |
+|---|---|---|---|---|---|
+| CI run as it stands | 22.2 / 22.7 / 22.2 | 6.4 / 15.2 / 10.6 | 5.56 / 5.68 / 5.18 | 49.5 / 24.5 / 73.9 | 136 / 175 / 56 |
+| pumps' zero-offset charges fitted, the CI run's fits otherwise | 22.6 / 18.8 / 22.7 | 6.3 / 15.8 / 9.4 | 5.62 / 6.69 / 5.37 | 36.1 / 32.0 / 60.4 | 203 / 137 / 12 |
+| and the DAC reference, the settling runs' pin loads in the DAC and R-C fits | 23.8 / 24.6 / 24.4 | 8.8 / 16.1 / 9.5 | 7.75 / 10.34 / 8.46 | 65.3 / 91.0 / 80.6 | 56 / 157 / 89 |
+| and the table through the settling runs' own vfine, as committed | 22.7 / 24.9 / 19.1 | 7.9 / 17.4 / 10.2 | 7.93 / 10.69 / 7.01 | 156 / 70.3 / 87.2 | 396 / 54 / 122 |
+| the same, stepped at the settling runs' own edge instead of 360 cycles later | 26.1 / 21.6 / 20.9 | 8.5 / 15.8 / 10.3 | 6.66 / 11.09 / 5.82 | 111 / 198 / 89.8 | 172 / 693 / 135 |
+
+The model's wander peak now swings by a factor of two between fits whose lock codes differ by
+0.05 LSB (65 and 156 kHz at tt). With the reference in the model the peak depends on which codes the
+requantizer visits, and the model's lock code sits 0.06 to 0.18 LSB above the run's (133.43 against
+133.36 at tt, 125.08 against 124.92 at slow), because its vprop settles 0.6 to 1.8 mV lower. The
+faster DAC of the settling runs' loads moves `agree_trace` at slow over its limit, so the model's
+integral path is now faster than the run's. A charge balance over the word step's run (fitted pump
+currents, the run's bits and vint) reads Q_fb as 17.7 to 18.0 fC at tt against the pump bench's
+16.5 fC, about 8 % less TDC gain in the loop than on the bench, which has not been traced to a part
+of `cp_tdc` yet.
+
+On the model bench the pumps' zero-offset charges leave every model row met at tt and fast (relock
+0.85 and 0.97 us, wander 49 and 41 kHz), and the reference's sag moves relock to 20 us and the wander
+to 298, 118 and 143 kHz at tt, slow and fast (`doc/model.md`, Figures with the reference's sag).
+
+## DAC reference: relock, lock_wander_model and logic_bench
+
+The old regulator on vrefdac rose to 119 to 142 Ω near 10 MHz, and the model with that impedance
+missed relock and lock_wander_model at every corner (`doc/failures/dac-reference-sag.md`). The
+attempts below were judged first by AC runs of `bias_bm`, `vref` and the ladder at code 128, and later
+at code 170, its largest current (one-off decks, not benches, largest |Z_out| from 10 kHz to 30 MHz),
+then by the bias and model benches.
+
+| attempt | run | tt | slow | fast |
+|---|---|---|---|---|
+| old regulator | AC run, code 128 | 135 Ω | | |
+| flipped follower around the 256 µm PMOS pass, OTA on the follower's gate | AC run, code 128 | 24 Ω | 33 Ω | 32 Ω |
+| the same, pass 160 µm, follower 200/0.5 µm, sink 2 µm long | AC run, code 128 | 13 Ω | 18 Ω | 13 Ω |
+| and the sink cascoded from `ib` | AC run, code 128 | 9.3 Ω | 13.4 Ω | 10.9 Ω |
+| shunt regulator: fixed PMOS source, NMOS shunt 40/0.13 µm under the flipped follower, 37 pF through 13 Ω | AC run, code 170 | 7.3 Ω | 10.9 Ω | 5.9 Ω |
+| the same, follower at 1.5 times the current, shunt 60/0.13 µm | AC run, code 170 | 5.3 Ω | 8.6 Ω | 4.3 Ω |
+| the same | model bench | fit of the reference 20.6 % rms, bench stopped | | |
+| 5 Ω output resistor, 74 pF through 5.8 Ω (the tree) | bias bench | 11.5 Ω | 15.7 Ω | 10.0 Ω |
+| the same | model bench, relock / lock_wander_model | 0.83 µs / 34 kHz | 0.86 µs / 29 kHz | 0.93 µs / 33 kHz |
+
+With the pass device in the fast loop its gate is a large node, and at slow the pass sits in triode
+at 0.15 V of headroom, so the loop's gain-bandwidth stayed short. The NMOS shunt has 1 V across it and
+a light gate, which gave the shunt regulator about twice the bandwidth for the same current.
+
+The loop bench at tt on the tree (`signoff sim`, schematic transistor core, 32.6 CPU minutes) reads
+`lock_wander` 25.6 kHz (76.6 kHz in the last CI run), `agree_phase_pct` 17.4 %, `agree_freq_pct`
+7.87 %, `agree_trace_pct` 7.43 % and `agree_wander_pct` 271 %. The last is now the model's excess: it
+wanders 79.8 kHz on the settling run's presets, and about 66 kHz with the reference's residues at zero
+(`jcmodel --trace` on the bench's parameters, 100 ns means of the per-cycle frequency error over the last
+150 cycles). Slow and fast were not run on the loop bench.
+
+The rising impedance of the shunt regulator is the harder shape for the model's fit of three real
+poles. The fit leaves 17 to 35 % for a bare rise, for the bypass through 0.1 to 260 Ω and for 37 or 74 pF
+(the bench's fit repeated on the AC runs at tt, outside the bench). The output resistor and
+the heavier bypass brought it to 4.9, 8.1 and 7.3 % at tt, slow and fast in the model bench. The
+logic bench passes its 35 cases on the refitted tt parameters.
+
 ## CI cost
 
 CI aims at 150 CPU minutes and 30 minutes for `.ci/run` as a whole on 8 processors (`CI CPU minutes`,
