@@ -592,7 +592,8 @@ CancelRun cancel_run(const Corner& corner, const std::string& folder, const Leve
         need(unit > 0.5 * nominal && unit < 2.0 * nominal, "cancel DAC",
              "a unit reads " + fmt(unit * 1e15, 4) + " fC, the pump's charge for 1/32 period is " +
                  fmt(nominal * 1e15, 4) + " fC");
-    need(std::abs(out.zero) < 0.5 * nominal, "cancel DAC",
+    // The model carries the code-0 charge; more than a unit means a broken cell rather than an offset.
+    need(std::abs(out.zero) < nominal, "cancel DAC",
          "code 0 puts " + fmt(out.zero * 1e15, 4) + " fC a cycle on vp");
     return out;
 }
@@ -796,6 +797,7 @@ std::string params_text(const Corner& corner, const Fits& fits, const std::strin
     out << "\n# cancel DAC, one unit over half a reference period at icp = 4\n";
     out << "cancel_source = " << fmt(fits.cancel.source, 6) << "\n";
     out << "cancel_sink = " << fmt(fits.cancel.sink, 6) << "\n";
+    out << "cancel_zero = " << fmt(fits.cancel.zero, 6) << "\n";
     out << "\n# divider and start-up\n";
     out << "div_delay = " << fmt(fits.div_delay, 6) << "\n";
     out << "bias_start = " << fmt(fits.start.bias, 6) << "\n";

@@ -286,7 +286,7 @@ struct Loop::State {
         if (cancel_window) {
             const int units = pins.cancel & 0x3f;
             const double unit = (pins.cancel & 0x40) ? -params.cancel_sink : params.cancel_source;
-            current += units * unit / (0.5 * t_ref_period);
+            current += (units * unit + params.cancel_zero) / (0.5 * t_ref_period);
         }
         return scale * current + extra;
     }

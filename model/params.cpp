@@ -82,7 +82,7 @@ private:
                                         "tdc_offset", "rp", "cp", "rr", "cr", "dac_pole1", "dac_pole2", "dac_levels",
                                         "dac_ref_level", "dac_ref_poles", "dac_ref_residues", "dac_ref_current", "pump_q0",
                                         "tdc_q0",
-                                        "cancel_source", "cancel_sink",
+                                        "cancel_source", "cancel_sink", "cancel_zero",
                                         "div_delay", "bias_start", "ldo_start", "vco_start"};
             for (int band = 0; band < band_count; ++band) names.insert("osc_band_" + std::to_string(band));
             return names;
@@ -187,6 +187,7 @@ Params parse_params(std::istream& in, const std::string& source) {
 
     params.cancel_source = reader.positive("cancel_source");
     params.cancel_sink = reader.positive("cancel_sink");
+    params.cancel_zero = reader.scalar("cancel_zero");
 
     params.div_delay = reader.non_negative("div_delay");
     params.bias_start = reader.non_negative("bias_start");

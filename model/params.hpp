@@ -61,6 +61,8 @@ struct Params {
     // cancel DAC, charge of one unit over its half period at icp = 4
     double cancel_source = 0.0;
     double cancel_sink = 0.0;
+    // the cell's own charge over a window at code 0, either sign
+    double cancel_zero = 0.0;
 
     // divider and start-up
     double div_delay = 0.0;
