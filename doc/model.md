@@ -47,9 +47,9 @@ Proportional node. With u = vp - vcm and w = vprop - vcm,
     cp du/dt = I_p + I_c - u/rp - (u - w)/rr
     cr dw/dt = (u - w)/rr
 
-I_c is the cancel DAC. While clk_ref is low it carries `(4 + icp)/8 n q/(T/2)`, with n the units of the
-logic's `cancel` pins and q `cancel_source` or, sinking, `-cancel_sink`, and it is 0 while clk_ref is
-high. The logic rounds the modulator's phase for that cycle to 1/32 of an oscillator period
+I_c is the cancel DAC. While clk_ref is low it carries `(4 + icp)/8 (n q + q0)/(T/2)`, with n the units
+of the logic's `cancel` pins, q `cancel_source` or, sinking, `-cancel_sink`, and q0 the cell's own charge
+at code 0 (`cancel_zero`), and it is 0 while clk_ref is high. The logic rounds the modulator's phase for that cycle to 1/32 of an oscillator period
 (`rtl/jc_cancel.sv`), so the charge cancels the pump's error from the same phase.
 
 Both eigenvalues are real and negative, so the solution is the steady state `u = w = I_p rp` plus two
@@ -137,6 +137,7 @@ missing key, a value that is not a number, or a wrong count of values.
 | `dac_ref_poles`, `dac_ref_residues` | vrefdac's output impedance with the ladder on it as three real poles (Hz, ascending) and their residues (Ω) | `fit_dacref.sp` |
 | `dac_ref_current` | the ladder's current from a fixed source at vrefdac's level, codes 0 to 255 | `fit_dacref.sp` |
 | `cancel_source`, `cancel_sink` | charge of one cancel DAC unit over half a reference period at icp = 4, each sign | `fit_cancel.sp` |
+| `cancel_zero` | the cancel DAC's own charge over a window at code 0, signed, added in every window | `fit_cancel.sp` |
 | `div_delay` | tank edge to clk_div | `fit_div.sp` |
 | `bias_start`, `ldo_start` | enable to bias and regulator within 1 % | `fit_start.sp` |
 | `vco_start` | en_vco to full swing | `fit_vcostart.sp` |
