@@ -1,0 +1,26 @@
+# Low band retry at 4.28 GHz without margin
+
+The logic bench's `retry_low_4280` squeezes the searched band so that f0 = 4.28 GHz falls below its
+code 16, and the start must move to the band below and lock within 20 µs. On the fitted tt
+parameters of the tree with the stiff DAC reference, the 43-MOS cancel DAC and the 2 × 77 µm ladder
+units it locks after 20.21 µs, and the logic bench reports one failure. On the parameter files
+before those changes the same case read 19.51 µs (112-MOS cancel DAC) and 19.98 µs (the stiff
+reference alone), so it has stood within 0.5 µs of its limit on every file.
+
+| phase | cycles, `retry_low_4280` | cycles, `cold_start_4280` |
+|---|---|---|
+| SEARCH (with a recount) | 804 | 804 |
+| CLOSE | 627 | 143 |
+| KFINE | 644 | 506 |
+| TRIM, GAIN, LOCKWAIT | 456 | 457 |
+
+The case spends its extra time in the two closes: the first acquires in the squeezed band until 32
+quiet cycles show a settled code below 16, and the second closes again one band below, from a
+preload one nominal band step over. Setting the cancel DAC's code-0 charge to zero in the parameter
+file leaves the figure at 20.21 µs, so the new model parameter is not the cause.
+
+Not fixed yet. The close could give up on a band as soon as the code runs below 16 with the TDC
+still asking for less, instead of waiting for a settled code; that change to `jc_seq` needs the
+sequencer's cycle counts in `doc/sequencer.md` and every retry case rerun. The row `logic_bench`
+is listed in `signoff/pending`, and so is the fault `search_aims_at_f0`, which needs a passing
+logic bench to show anything.
