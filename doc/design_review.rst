@@ -236,9 +236,13 @@ belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet
      - The model takes the ladder's 256 static levels from ``fit_levels.sp`` (ladder on ``vref`` with the
        varactor's leakage) and each band's curve in volts. It runs the settling run's presets and step
        for as long as the settling run, and the loop bench compares the two wanders.
-     - Own row ``agree_wander`` at every corner, listed in ``signoff/pending``: the transistor core still
-       wanders about 2.5 times as far as the model at tt and slow. ``relock``, ``relock_reload``,
-       ``lock_time`` and ``chirp_error`` are measured on that model.
+     - Own row ``agree_wander`` at every corner. The comparison found the DAC reference's sag: the
+       R-2R ladder draws 0 to 101 µA from ``vrefdac``, jumping between neighbouring codes, and the
+       regulator rose to 120 Ω near 10 MHz (``doc/failures/dac-reference-sag.md``). ``vrefdac`` is now a
+       shunt regulator with a flipped follower, own row ``vrefdac_zout`` (11.5, 15.7 and 10.0 Ω), and the
+       model carries the reference's impedance and the ladder's current per code (``fit_dacref.sp``).
+       ``agree_wander`` then reads 23, 59 and 117 % at tt, slow and fast (listed at fast). ``relock``,
+       ``relock_reload``, ``lock_time`` and ``chirp_error`` are measured on that model.
    * - R23
      - With the cancelling on the integral DAC, its code crossed the major carry and the ladder's static
        step there (−0.11 LSB at slow, +0.10 LSB at fast) came out as wander, which no one ladder can trim.
@@ -247,8 +251,10 @@ belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet
        with error feedback, and ``cp_cancel``, a signed current DAC mirrored from the pump reference with
        its trim, takes that charge off vp in the half period after the pump pulse
        (``doc/loop_dynamics.md``). The integral DAC now moves by about ±1.5 codes in lock.
-     - ``lock_wander`` at every corner (met at slow and fast, listed at tt), own rows ``cancel_match``
-       (cancel bench) and ``dac_dnl`` (ten mismatch samples of the ladder at tt).
+     - ``lock_wander`` at every corner: 28.8, 48.1 and 28.3 kHz with the stiff DAC reference (76.6, 59.5
+       and 62.8 kHz before it). Own rows ``cancel_match`` (cancel bench; 3.1, 4.0 and 4.3 % with the
+       43-MOS cell) and ``dac_dnl`` (ten mismatch samples of the ladder at tt; 0.43 LSB worst with the
+       2 × 77 µm units).
    * - R24
      - The lock flag judged the integral code and the TDC's saturation, so a loop wandering 270 kHz read
        locked.
@@ -262,9 +268,14 @@ belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet
      - major
      - With the stiff return the transistor loop recovers from the 30 ps step more slowly than the model
        over the first 40 cycles at slow and does not overshoot, while the model overshoots by 6 ps. The
-       pump's small-offset gain on transistors does not explain it (``doc/attempts.md``). Not mended yet.
-     - ``agree_phase_step`` at every corner, listed in ``signoff/pending`` at tt and slow;
-       ``agree_freq_step`` and ``agree_trace`` are met at every corner.
+       pump's small-offset gain on transistors does not explain it (``doc/attempts.md``). Part of it at
+       slow was the model's missing zero-offset charge. At tt and fast the settling run keeps a 5 to 6 ps offset
+       after the step whose cause is not found yet.
+     - ``agree_phase_step`` at every corner. The model's pumps now carry their charge at zero phase
+       offset from the pump bench (``doc/failures/model-pump-zero-offset.md``), which had put the model's
+       lock point 33 ps late at slow. With that and the stiff DAC reference it reads 16.7, 14.0 and
+       23.8 % (listed at fast), ``agree_freq_step`` 7.2, 11.2 and 10.4 %, and ``agree_trace`` 8.3, 12.2
+       and 7.4 % (listed at slow).
    * - R26
      - A frame written into the same band could sit where the fine gain has fallen, and its last segments
        never relocked.

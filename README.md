@@ -27,7 +27,7 @@ Figures from the last CI run (`signoff run signoff/jurachirp.toml` in a clean cl
 SIGNOFF OPEN: every row that fails is listed in `signoff/pending`. A dash marks a row that the
 specification holds at typical alone. Jitter and the logic's flow are not built yet. The rows
 `lock_wander`, `lock_wander_model`, `integral_action`, `agree_trace`, `agree_wander`, `logic_replay`,
-`transistor_count`, `transistor_correction`, the three `noise_` rows, `pump_gain_ratio`, `vcm_zout`,
+`transistor_count`, `transistor_correction`, the three `noise_` rows, `pump_gain_ratio`, `vcm_zout`, `vrefdac_zout`,
 `cancel_match` and `dac_dnl` are the project's own.
 
 | row | figure | limit | tt | slow | fast | run and source |
@@ -35,38 +35,39 @@ specification holds at typical alone. Jitter and the logic's flow are not built 
 | `band_low` | lowest band frequency, codes 16..239 | at most 4.20 GHz | 3.98 | 3.88 | 4.09 | osc bench, schematic |
 | `band_high` | highest band frequency | at least 4.40 GHz | 4.64 | 4.54 | 4.73 | osc bench, schematic |
 | `band_span` | worst span held by one band's fine range | at least 130 MHz | 245 | 241 | 243 | osc bench, schematic |
-| `relock` | relock after a 5 MHz jump, no stored code, worst segment | at most 2.0 µs | 0.84 | 0.907 | 1 | model bench, model fitted to schematic block runs |
-| `lock_time` | enable to lock, worst of f0 = 4.20, 4.24, 4.28 GHz | at most 20 µs | 16.3 | 17 | 15.4 | as above |
-| `chirp_error` | rms error of 1 µs means over the ramps | at most 50 kHz | 3.8 | 13.8 | 9.97 | as above |
-| `bandwidth` | −3 dB bandwidth nearest either limit | 1.5 to 3.0 MHz | 2.5 | 2.17 | 1.91 | as above |
-| `peaking` | largest peaking | at most 2.0 dB | 1.13 | 1.66 | 1.14 | as above |
-| `relock_reload` | relock with reloaded codes (stretch) | at most 1.0 µs | 0.9 | 0.927 | 1.27 | as above |
-| `lock_wander_model` | peak of the 100 ns mean in lock | at most 80 kHz | 26.6 | 33.5 | 42.7 | as above |
-| `lock_typical` | frequency error over the last 1 µs | at most 100 kHz (tt) | 0.218 | – | – | loop bench, settling run with the phase step: transistor core, fitted behavioural oscillator and divider; schematic |
-| `lock_typical_settled` | phase drift between the last two 64-cycle windows | at most 10 ps (tt) | 0.956 | – | – | as above |
-| `lock_every_corner` | frequency error over the last 1 µs | at most 100 kHz | 0.218 | 10.5 | 1.52 | as above |
-| `lock_every_corner_settled` | phase drift between the last two 64-cycle windows | at most 10 ps | 0.956 | 1.09 | 0.39 | as above |
-| `lock_wander` | peak of the 100 ns mean over the phase step run's last 1 µs | at most 80 kHz | 76.6 | 59.5 | 62.8 | as above |
-| `integral_action` | share of a 5 MHz step without feed-forward on the fine DAC after 1.2 µs | at least 40 % | 60.2 | 70.1 | 66.5 | loop bench, settling run with the word step |
-| `agree_phase_step` | model against the settling run after the 30 ps phase step, worst cycle | at most 20 % | 22.2 | 22.7 | 22.2 | loop bench, model on the loop bench's fits against the settling run |
-| `agree_freq_step` | the same for the frequency error after the 5 MHz word step | at most 20 % | 6.4 | 15.2 | 10.6 | as above |
-| `agree_trace` | phase error over 64 cycles after the word step, in % of its peak | at most 10 % | 5.56 | 5.68 | 5.18 | as above |
-| `agree_wander` | model's in-lock wander against the settling run's, in % of the allowance | at most 100 % | 136 | 175 | 55.7 | loop bench, model on the loop bench's fits against the settling run |
+| `relock` | relock after a 5 MHz jump, no stored code, worst segment | at most 2.0 µs | 0.853 | 0.847 | 0.98 | model bench, model fitted to schematic block runs |
+| `lock_time` | enable to lock, worst of f0 = 4.20, 4.24, 4.28 GHz | at most 20 µs | 16.1 | 17 | 15.6 | as above |
+| `chirp_error` | rms error of 1 µs means over the ramps | at most 50 kHz | 5.54 | 14.5 | 11.3 | as above |
+| `bandwidth` | −3 dB bandwidth nearest either limit | 1.5 to 3.0 MHz | 2.5 | 2.46 | 1.91 | as above |
+| `peaking` | largest peaking | at most 2.0 dB | 1.09 | 1.83 | 1.13 | as above |
+| `relock_reload` | relock with reloaded codes (stretch) | at most 1.0 µs | 0.893 | 0.867 | 1.14 | as above |
+| `lock_wander_model` | peak of the 100 ns mean in lock | at most 80 kHz | 29.5 | 43.4 | 43.2 | as above |
+| `lock_typical` | frequency error over the last 1 µs | at most 100 kHz (tt) | 0.427 | – | – | loop bench, settling run with the phase step: transistor core, fitted behavioural oscillator and divider; schematic |
+| `lock_typical_settled` | phase drift between the last two 64-cycle windows | at most 10 ps (tt) | 0.318 | – | – | as above |
+| `lock_every_corner` | frequency error over the last 1 µs | at most 100 kHz | 0.427 | 13 | 2.75 | as above |
+| `lock_every_corner_settled` | phase drift between the last two 64-cycle windows | at most 10 ps | 0.318 | 0.9 | 0.205 | as above |
+| `lock_wander` | peak of the 100 ns mean over the phase step run's last 1 µs | at most 80 kHz | 28.8 | 48.1 | 28.3 | as above |
+| `integral_action` | share of a 5 MHz step without feed-forward on the fine DAC after 1.2 µs | at least 40 % | 60.5 | 70.3 | 66.6 | loop bench, settling run with the word step |
+| `agree_phase_step` | model against the settling run after the 30 ps phase step, worst cycle | at most 20 % | 16.7 | 14 | 23.8 | loop bench, model on the loop bench's fits against the settling run |
+| `agree_freq_step` | the same for the frequency error after the 5 MHz word step | at most 20 % | 7.24 | 11.2 | 10.4 | as above |
+| `agree_trace` | phase error over 64 cycles after the word step, in % of its peak | at most 10 % | 8.32 | 12.2 | 7.4 | as above |
+| `agree_wander` | model's in-lock wander against the settling run's, in % of the allowance | at most 100 % | 23.1 | 59.2 | 117 | loop bench, model on the loop bench's fits against the settling run |
 | `logic_replay` | co-simulated runs whose pins differ from the RTL replay | 0 | 0 | 0 | 0 | loop bench, every co-simulated run |
 | `transistor_count` | divider periods off the modulator's P | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, schematic |
 | `transistor_correction` | the loop's correction of the divider's 150 to 180 ps mean offset has the right sign | 1 | 1 | 1 | 1 | as above |
-| `power` | power from 1.2 V, output buffer included | at most 50 mW (tt) | 19.3 | – | – | as above |
+| `power` | power from 1.2 V, output buffer included | at most 50 mW (tt) | 19.8 | – | – | as above |
 | `psrr` | regulator rejection at 1 MHz | at least 30 dB | 42.7 | 36.3 | 47.2 | reg bench, schematic |
 | `reg_vout` | regulator output at 7 mA | 0.95 to 1.05 V | 1.01 | 0.989 | 0.979 | reg bench, schematic |
 | `pump_mismatch` | worst pump up/down mismatch, 10 samples | at most 5 % | 3.12 worst | – | – | pump bench, mismatch samples at tt, schematic |
-| `dac_dnl` | worst fine-DAC DNL over codes 16..239, 10 samples | at most 0.5 LSB | 0.742 worst | – | – | dac bench, mismatch samples at tt, schematic |
-| `noise_vrefdac` | DAC reference noise at 1 MHz | at most 31 nV/√Hz | 23.9 | 26.5 | 22 | bias bench, .noise, schematic |
-| `noise_vcm` | V_cm noise at 1 MHz | at most 69 nV/√Hz | 19.6 | 23.9 | 15.9 | bias bench, .noise, schematic |
-| `noise_vvar` | varactor bias noise at 1 MHz | at most 22 nV/√Hz | 2.16 | 2.12 | 2.27 | bias bench, .noise, schematic |
+| `dac_dnl` | worst fine-DAC DNL over codes 16..239, 10 samples | at most 0.5 LSB | 0.426 worst | – | – | dac bench, mismatch samples at tt, schematic |
+| `noise_vrefdac` | DAC reference noise at 1 MHz | at most 31 nV/√Hz | 21.1 | 24.1 | 19.8 | bias bench, .noise, schematic |
+| `noise_vcm` | V_cm noise at 1 MHz | at most 69 nV/√Hz | 19.6 | 23.8 | 15.9 | bias bench, .noise, schematic |
+| `noise_vvar` | varactor bias noise at 1 MHz | at most 22 nV/√Hz | 2.12 | 2.09 | 2.23 | bias bench, .noise, schematic |
 | `pump_gain_ratio` | R_p times the pump reference current | 0.11 to 0.14 V | 0.124 | 0.12 | 0.121 | bias bench, schematic |
 | `vcm_zout` | largest \|Z_out\| of R_p's return, 10 kHz to 20 MHz | at most 50 Ω | 16.8 | 22.5 | 13.2 | bias bench, AC, schematic |
-| `cancel_match` | cancel DAC's full code against the pump's charge for a period | at most 5 % | 3 | 2.92 | 2.78 | cancel bench, schematic |
-| `logic_bench` | failed checks of the logic bench | 0 (tt) | 0 | – | – | logic bench, Verilated jc_logic around the model |
+| `vrefdac_zout` | largest \|Z_out\| of the DAC reference, 10 kHz to 30 MHz | at most 20 Ω | 11.5 | 15.7 | 10 | bias bench, AC, schematic |
+| `cancel_match` | cancel DAC's full code against the pump's charge for a period | at most 5 % | 3.08 | 4.02 | 4.31 | cancel bench, schematic |
+| `logic_bench` | failed checks of the logic bench | 0 (tt) | 1 | – | – | logic bench, Verilated jc_logic around the model |
 | `logic_cases` | cases run | at least 8 (tt) | 35 | – | – | as above |
 | `logic_reset` | unknown outputs after reset | 0 (tt) | 0 | – | – | Icarus reset test |
 
@@ -196,13 +197,13 @@ CPU minutes of each bench in the last CI run on 8 processors:
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` (oscillator fit, two settling runs, the transistor run and its probes, the model's block fits, replays) | 48.8 | 49.1 | 51.1 |
-| a whole 2.4 µs transistor run, scaled from the transistor run (`full_run_estimate_minutes`) | 267 | 247 | 274 |
-| `model` (block fits and the model) | 4.7 | 3.9 | 4.8 |
-| `osc` | 4.3 | 3.8 | 4.5 |
-| `cancel` | 0.6 | 0.5 | 0.5 |
+| `loop` (oscillator fit, two settling runs, the transistor run and its probes, the model's block fits, replays) | 23.7 | 23.1 | 24.7 |
+| a whole 2.4 µs transistor run, scaled from the transistor run (`full_run_estimate_minutes`) | 197 | 182 | 193 |
+| `model` (block fits and the model) | 2.7 | 2.4 | 2.8 |
+| `osc` | 2.6 | 2.2 | 2.8 |
+| `cancel` | 0.1 | 0.1 | 0.2 |
 | `logic`, `reg`, `bias`, `pump`, `dac` | under 0.5 each | | |
-| faults: `ripple_cap_side` reruns `model` at each corner | 3.4 | 3.5 | 3.9 |
+| faults: `ripple_cap_side` reruns `model` at each corner | 2.8 | 2.5 | 3.0 |
 
 CI's cost, measured on clean clones with an empty HOME on this kind of machine (`doc/attempts.md`
 has every run):
@@ -217,5 +218,7 @@ has every run):
 CPU time is not a fixed price here. The tree with two transistor runs a corner printed 136 CPU minutes
 in 24 minutes on an idle machine, and 267 in 56 minutes on a busier day with every processor busy,
 where the loop bench alone took 72 CPU minutes at tt; on two processors that day it took 114 minutes.
-Most of the loop bench is the two settling runs (about 18 CPU minutes a corner) and the ten transistor
-cycles (about 9), which the rows need as they are.
+Most of the loop bench is the two settling runs (about 16 CPU minutes a corner with the 43-MOS cancel
+DAC, against 32 with the 112-MOS cell) and the ten transistor cycles (about 7), which the rows need as
+they are. Their cost follows the number of MOS instances in the core, because most of the time goes
+into the PSP model's evaluation (`doc/failures/cancel-simulation-cost.md`).

@@ -242,6 +242,8 @@ each corner, phase step run, last 1 us, schematic transistor core:
 | cancelling on vp, lean cell (6 bits of 1/32 period with error feedback), stiff V_cm return | loop bench at each corner | 106 kHz | 57 kHz | 63 kHz |
 | 43-MOS cell, one sink array and a PMOS fold of 32 µm by 0.5 µm with 8 standing units, class-AB V_cm return | loop bench at tt | 100.0 kHz | | |
 | 43-MOS cell, fold of 16 µm by 0.25 µm with 16 standing units | loop bench at tt | 85.3 kHz | | |
+| 43-MOS cell and 2 × 77 µm ladder units together, DAC reference as before | clean-clone CI run | 74.7 kHz | 71.2 kHz | (stopped) |
+| the same with the shunt regulator on vrefdac (`doc/failures/dac-reference-sag.md`) | clean-clone CI run | 28.8 kHz | 48.1 kHz | 28.3 kHz |
 
 The row is met at slow and fast. At tt the fine path alone carries 112 kHz peak while the code stays
 within 132 to 135, where the fitted static steps of the ladder are within 0.03 LSB, and the model on the
@@ -260,6 +262,12 @@ against 40.2 kHz. Its source sign sits 2.5 to 3 % below the sink at tt on the ca
 112-MOS cell's signs differed by about 2 % the other way. Slow and fast were not run with the new
 cell. The row stays listed.
 
+Most of the wander was the DAC reference's sag under the ladder's code-dependent current, which the
+comparison of the model with the settling runs found. With `vrefdac` made a shunt regulator the CI run
+reads 28.8, 48.1 and 28.3 kHz, and the row is met at every corner. The CI run before it, with the
+43-MOS cell and the new ladder but the old reference, read 74.7 and 71.2 kHz at tt and slow and
+stopped at fast on the cancel fit (`doc/failures/cancel-code0-fast.md`).
+
 ## DAC mismatch: dac_dnl
 
 The `dac` bench sweeps the ladder on its own `vref` and bias, with the fine varactor's leakage, over every
@@ -274,6 +282,7 @@ code, and the row takes the worst |DNL| over codes 16 to 239 in ten fixed-seed m
 | units of 2 × 77 µm, rungs 77.7 µm, C1 unchanged | copy of the `dac` deck, seeds 1 to 10 | 0.29 LSB (sample 6); the step without mismatch +0.069 LSB at tt, the second pole 1.6 % low |
 | units of 2.5 × 96.22 µm, rungs 96.78 µm | as above | 0.47 LSB, with the step at code 128 at −0.20 LSB without mismatch, as the rungs were not re-set; not pursued |
 | units of 2 × 77 µm, rungs 77.695 µm, C1 27.85 µm | `signoff sim signoff/jurachirp.toml dac --corner tt` | 0.29 LSB (sample 6), 0.05 to 0.24 in the others, step at code 128 spread by 0.17 LSB |
+| the same ladder, samples drawn again with the shunt regulator in `vref` | clean-clone CI run | 0.43 LSB (sample 5), 0.07 to 0.34 in the others |
 
 The rppd units set the spread, and four times their area halved it (`doc/failures/dac-mismatch-legs.md`).
 The switches add almost nothing, so they were left as drawn.
@@ -396,6 +405,8 @@ settling traces (schematic). `agree_wander_pct` takes the settling runs' 76.6, 5
 | and the DAC reference, the settling runs' pin loads in the DAC and R-C fits | 23.8 / 24.6 / 24.4 | 8.8 / 16.1 / 9.5 | 7.75 / 10.34 / 8.46 | 65.3 / 91.0 / 80.6 | 56 / 157 / 89 |
 | and the table through the settling runs' own vfine, as committed | 22.7 / 24.9 / 19.1 | 7.9 / 17.4 / 10.2 | 7.93 / 10.69 / 7.01 | 156 / 70.3 / 87.2 | 396 / 54 / 122 |
 | the same, stepped at the settling runs' own edge instead of 360 cycles later | 26.1 / 21.6 / 20.9 | 8.5 / 15.8 / 10.3 | 6.66 / 11.09 / 5.82 | 111 / 198 / 89.8 | 172 / 693 / 135 |
+| clean-clone CI run with the 43-MOS cancel DAC and the 2 × 77 µm ladder, old DAC reference, before the model changes (fast stopped on the cancel fit) | 15.7 / 13.0 / – | 7.9 / 30.0 / – | 5.20 / 8.10 / – | | 258 / 231 / – |
+| clean-clone CI run with those, the shunt regulator on vrefdac and the model changes above | 16.7 / 14.0 / 23.8 | 7.2 / 11.2 / 10.4 | 8.32 / 12.2 / 7.40 | | 23 / 59 / 117 |
 
 The model's wander peak now swings by a factor of two between fits whose lock codes differ by
 0.05 LSB (65 and 156 kHz at tt). With the reference in the model the peak depends on which codes the
