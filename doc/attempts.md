@@ -459,6 +459,16 @@ poles. The fit leaves 17 to 35 % for a bare rise, for the bypass through 0.1 to 
 the heavier bypass brought it to 4.9, 8.1 and 7.3 % at tt, slow and fast in the model bench. The
 logic bench passes its 35 cases on the refitted tt parameters.
 
+## Logic bench: retry_low_4280
+
+The logic bench on the fitted tt parameters of the tree with the stiff DAC reference fails one case,
+`retry_low_4280` (`doc/failures/logic-retry-low-margin.md`).
+
+| attempt | run | `retry_low_4280` | other cases |
+|---|---|---|---|
+| as built | `jclogic tests/cases/model_params_fitted_tt.txt` | 20.21 µs | all 34 pass |
+| the close's edge probe after 14 codes of downward travel instead of 20 (not kept) | the same, and the slow and fast parameter files of the CI run | 19.68 µs at tt | `kfine_minus15pct` at 20.8 to 23.8 µs on the slow and fast files, `kfine_1p0_4280` 25.48 µs at tt |
+
 ## CI cost
 
 CI aims at 150 CPU minutes and 30 minutes for `.ci/run` as a whole on 8 processors (`CI CPU minutes`,

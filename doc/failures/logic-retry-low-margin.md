@@ -19,6 +19,16 @@ quiet cycles show a settled code below 16, and the second closes again one band 
 preload one nominal band step over. Setting the cancel DAC's code-0 charge to zero in the parameter
 file leaves the figure at 20.21 µs, so the new model parameter is not the cause.
 
+Cycle by cycle (a debug build of the bench), the close in the squeezed band loads code 110 and
+slews down for 301 cycles until it has run 20 codes from the preload with 48 equal TDC bits, which
+starts the edge probe. The probe holds code 16 for 114 cycles, finds f0 beyond it, and the close in
+the band below loads code 122 and settles at 120 after 210 cycles.
+
+A first attempt let the close start its probe after 14 codes downward instead of 20. On the tt file
+every case passed and `retry_low_4280` read 19.68 µs, but `kfine_1p0_4280` rose from 22.50 to
+25.48 µs (a probe that finds nothing), and on the slow and fast files the three `kfine_minus15pct`
+cases rose to 20.8 to 23.8 µs, over their 20 µs. It was not kept.
+
 Not fixed yet. The close could give up on a band as soon as the code runs below 16 with the TDC
 still asking for less, instead of waiting for a settled code; that change to `jc_seq` needs the
 sequencer's cycle counts in `doc/sequencer.md` and every retry case rerun. The row `logic_bench`
