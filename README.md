@@ -197,23 +197,27 @@ CPU minutes of each bench in the last CI run on 8 processors:
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` (oscillator fit, two settling runs, the transistor run and its probes, the model's block fits, replays) | 23.7 | 23.1 | 24.7 |
-| a whole 2.4 µs transistor run, scaled from the transistor run (`full_run_estimate_minutes`) | 197 | 182 | 193 |
-| `model` (block fits and the model) | 2.7 | 2.4 | 2.8 |
-| `osc` | 2.6 | 2.2 | 2.8 |
+| `loop` (oscillator fit, two settling runs, the transistor run and its probes, the model's block fits, replays) | 25.0 | 24.3 | 27.1 |
+| a whole 2.4 µs transistor run, scaled from the transistor run (`full_run_estimate_minutes`) | 222 | 177 | 241 |
+| `model` (block fits and the model) | 2.7 | 2.4 | 2.7 |
+| `osc` | 2.6 | 2.2 | 2.9 |
 | `cancel` | 0.1 | 0.1 | 0.2 |
 | `logic`, `reg`, `bias`, `pump`, `dac` | under 0.5 each | | |
-| faults: `ripple_cap_side` reruns `model` at each corner | 2.8 | 2.5 | 3.0 |
+| faults: `ripple_cap_side` reruns `model` at each corner | 3.3 | 2.8 | 3.4 |
 
 CI's cost, measured on clean clones with an empty HOME on this kind of machine (`doc/attempts.md`
 has every run):
 
 | processors | `CI wall minutes` | `CI CPU minutes` | limit |
 |---|---|---|---|
-| 8, the tree with the cancel DAC on vp and the class-AB V_cm return (over budget, `ci_cost` in `signoff/pending`) | 40 | 195 | 30 minutes and 150 CPU minutes |
-| 8, the tree before them | 27 | 133 | as above |
+| 8, the tree with the 43-MOS cancel DAC, the 2 × 77 µm ladder units and the shunt regulator on vrefdac | 21 | 106 | 30 minutes and 150 CPU minutes |
+| 8, the tree with the 112-MOS cancel DAC on vp and the class-AB V_cm return (over budget) | 40 | 195 | as above |
+| 8, the tree before the cancel DAC | 27 | 133 | as above |
 | 8, the same tree with documents changed, a second run | 29 | 141 | as above |
-| 2 (`taskset -c 0,1 bash .ci/run`), the tree before them; not rerun since | 71 | 131 | 90 minutes |
+| 2 (`taskset -c 0,1 bash .ci/run`), the tree before the cancel DAC | 71 | 131 | 90 minutes |
+
+A run with two processors has not been made on the final tree. From its 106 CPU minutes, it should take
+about 55 to 60 minutes.
 
 CPU time is not a fixed price here. The tree with two transistor runs a corner printed 136 CPU minutes
 in 24 minutes on an idle machine, and 267 in 56 minutes on a busier day with every processor busy,

@@ -512,8 +512,12 @@ The cancel DAC on vp and the class-AB V_cm return made the transistor core's run
 | the same with the final fold, machine quieter | two pairs of single runs | 1 each | 51.5, 50.2 CPU s against 38.3, 36.7 | – |
 | 43-MOS cell, first fold | loop bench at tt (`signoff sim`, JC_JOBS=2) | 2 | 29.3 for the loop bench (settle/phase 9.9, settle/word 6.9, tr/cycles 7.7) | 26 |
 | 43-MOS cell, final fold | the same | 2 | 26.0 for the loop bench (settle/phase 9.4, settle/word 6.8, tr/cycles 7.0) | 23 |
+| 43-MOS cancel DAC and the 2 × 77 µm ladder units, old DAC reference | clean-clone CI run; it stopped at fast on the cancel fit (`doc/failures/cancel-code0-fast.md`), so the script printed no CPU figure | 8 | loop bench 25.6 and 24.8 at tt and slow | 28 |
+| and the shunt regulator on vrefdac, the model's code-0 charge | clean-clone CI run; sign-off failed on two pending rows, so the script printed no CPU figure | 8 | loop bench 23.7, 23.1 and 24.7 | 21 |
+| the same tree with `signoff/pending` and documents mended | clean-clone CI run with an empty HOME, SIGNOFF OPEN | 8 | 106 (loop bench 25.0, 24.3 and 27.1) | 21 |
 
 A 0.03 us alignment run at tt takes 15 CPU seconds without a cancel DAC, 21 with the lean cell and 51
 with the first one. With the 43-MOS cell the loop bench at tt takes 26 CPU minutes against 49 in the
 CI run with the 112-MOS cell, and its three long runs 9.4, 6.8 and 7.0 CPU minutes against 17.5,
-14.8 and 13.2. CI was not rerun, so `ci_cost` stays listed until a clean-clone run measures it.
+14.8 and 13.2. The clean-clone CI run of the final tree took 106 CPU minutes and 21 minutes on 8
+processors, inside the budget.
