@@ -216,8 +216,8 @@ has every run):
 | 8, the same tree with documents changed, a second run | 29 | 141 | as above |
 | 2 (`taskset -c 0,1 bash .ci/run`), the tree before the cancel DAC | 71 | 131 | 90 minutes |
 
-A run with two processors has not been made on the final tree. From its 106 CPU minutes, it should take
-about 55 to 60 minutes.
+A run of the final tree with two processors had reached the loop bench at its last corner after 44
+minutes, and its end was not recorded. From 106 CPU minutes, it should take about 60 to 65 minutes.
 
 CPU time is not a fixed price here. The tree with two transistor runs a corner printed 136 CPU minutes
 in 24 minutes on an idle machine, and 267 in 56 minutes on a busier day with every processor busy,
