@@ -214,10 +214,8 @@ has every run):
 | 8, the tree with the 112-MOS cancel DAC on vp and the class-AB V_cm return (over budget) | 40 | 195 | as above |
 | 8, the tree before the cancel DAC | 27 | 133 | as above |
 | 8, the same tree with documents changed, a second run | 29 | 141 | as above |
+| 2 (`taskset -c 0,1 bash .ci/run`), the final tree | 55 | 105 | 90 minutes |
 | 2 (`taskset -c 0,1 bash .ci/run`), the tree before the cancel DAC | 71 | 131 | 90 minutes |
-
-A run of the final tree with two processors had reached the loop bench at its last corner after 44
-minutes, and its end was not recorded. From 106 CPU minutes, it should take about 60 to 65 minutes.
 
 CPU time is not a fixed price here. The tree with two transistor runs a corner printed 136 CPU minutes
 in 24 minutes on an idle machine, and 267 in 56 minutes on a busier day with every processor busy,

@@ -515,6 +515,7 @@ The cancel DAC on vp and the class-AB V_cm return made the transistor core's run
 | 43-MOS cancel DAC and the 2 × 77 µm ladder units, old DAC reference | clean-clone CI run; it stopped at fast on the cancel fit (`doc/failures/cancel-code0-fast.md`), so the script printed no CPU figure | 8 | loop bench 25.6 and 24.8 at tt and slow | 28 |
 | and the shunt regulator on vrefdac, the model's code-0 charge | clean-clone CI run; sign-off failed on two pending rows, so the script printed no CPU figure | 8 | loop bench 23.7, 23.1 and 24.7 | 21 |
 | the same tree with `signoff/pending` and documents mended | clean-clone CI run with an empty HOME, SIGNOFF OPEN | 8 | 106 (loop bench 25.0, 24.3 and 27.1) | 21 |
+| the same tree | the same, with `taskset -c 0,1`, SIGNOFF OPEN | 2 | 105 | 55 |
 
 A 0.03 us alignment run at tt takes 15 CPU seconds without a cancel DAC, 21 with the lean cell and 51
 with the first one. With the 43-MOS cell the loop bench at tt takes 26 CPU minutes against 49 in the
