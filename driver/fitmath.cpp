@@ -101,6 +101,39 @@ std::vector<double> integrator_charges(const std::vector<double>& time, const st
     return charges;
 }
 
+double half_current_voltage(const std::vector<double>& volts, const std::vector<double>& current, double v_ref,
+                            bool upward) {
+    check_axes(volts, current, "pump range");
+    for (std::size_t i = 0; i < volts.size(); ++i) {
+        if (!std::isfinite(volts[i]) || !std::isfinite(current[i]))
+            throw std::runtime_error("pump range: the sweep holds a value that is not finite");
+        if (i > 0 && !(volts[i] > volts[i - 1])) throw std::runtime_error("pump range: the voltage does not rise");
+    }
+    if (!(v_ref >= volts.front() && v_ref <= volts.back()))
+        throw std::runtime_error("pump range: " + std::to_string(v_ref) + " V lies outside the sweep");
+    const double half = 0.5 * std::abs(sample_at(volts, current, v_ref));
+    if (!(half > 0.0)) throw std::runtime_error("pump range: no current at " + std::to_string(v_ref) + " V");
+
+    // walk away from v_ref to the first point at or below half, and interpolate back
+    auto at = [&](double v) { return std::abs(sample_at(volts, current, v)); };
+    double inside = v_ref;
+    if (upward) {
+        for (double v : volts) {
+            if (v <= v_ref) continue;
+            if (at(v) <= half) return inside + (v - inside) * (at(inside) - half) / (at(inside) - at(v));
+            inside = v;
+        }
+    } else {
+        for (auto v = volts.rbegin(); v != volts.rend(); ++v) {
+            if (*v >= v_ref) continue;
+            if (at(*v) <= half) return inside + (*v - inside) * (at(inside) - half) / (at(inside) - at(*v));
+            inside = *v;
+        }
+    }
+    throw std::runtime_error(std::string("pump range: the current stays above half ") + (upward ? "above " : "below ") +
+                             std::to_string(v_ref) + " V");
+}
+
 CancelUnits cancel_units(double source_full, double source_zero, double sink_full, double sink_zero, int full) {
     for (double charge : {source_full, source_zero, sink_full, sink_zero})
         if (!std::isfinite(charge)) throw std::runtime_error("cancel units: a charge is not finite");

@@ -51,6 +51,13 @@ struct PumpCurrents {
 // divider lengthens the down pulse. Each side needs two offsets at least, one of them 0.
 PumpCurrents currents_from_charge(const std::vector<std::pair<double, double>>& offset_charge);
 
+// Where a pump's output current, swept against its output voltage, falls to half its magnitude at
+// v_ref: the nearest such voltage on the side given by upward, interpolated. Throws on unequal or
+// short sweeps, a voltage that does not rise, v_ref outside the sweep, no current at v_ref, or a
+// current that stays above half on that side.
+double half_current_voltage(const std::vector<double>& volts, const std::vector<double>& current, double v_ref,
+                            bool upward);
+
 // Charge a cycle from an integrator of current: capacitance times the change of its voltage plus
 // what its resistance carried, over cycles periods from t_first. Throws when a cycle leaves the trace.
 std::vector<double> integrator_charges(const std::vector<double>& time, const std::vector<double>& volts,

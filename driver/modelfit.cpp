@@ -110,6 +110,11 @@ struct PumpRun {
     double overlap = 0.0;           // s, up and dn both on at zero offset
 };
 
+// output range of the proportional pump, V above V_cm
+struct PumpRange {
+    double high = 0.0, low = 0.0;
+};
+
 struct TdcRun {
     double cint = 0.0;
     Threshold threshold;
@@ -143,6 +148,7 @@ struct Fits {
     double tdc_up = 0.0, tdc_dn = 0.0, tdc_qfb = 0.0, tdc_cint = 0.0, tdc_offset = 0.0, tdc_hysteresis = 0.0;
     double tdc_q0 = 0.0;
     double pump_offset = 0.0;  // divider edge minus reference edge at the PFD in the zero-offset cycle
+    PumpRange pump_range;
     RcFit rc;
     TwoPoles dac;
     std::vector<double> dac_levels;  // static vfine at codes 0 to 255
@@ -322,6 +328,29 @@ PumpRun pump_run(const Corner& corner, const std::string& folder, const Levels& 
     const double window = pump_t0 + t_ref - 1.5e-9;
     out.overlap = overlap(time, raw.get("v(up)"), raw.get("v(dn)"), half, window, window + t_ref);
     return out;
+}
+
+// Each side of the proportional pump on alone with vp swept from 0 V to vdd. The model stops a side
+// beyond the voltage where its current has fallen to half of that at V_cm.
+PumpRange pump_range_run(const Corner& corner, const std::string& folder, const Levels& levels) {
+    const std::map<std::string, std::string> keys{
+        {"ICP_REF", fmt(levels.icp_ref, 8)}, {"VCM", fmt(levels.vcm, 8)}, {"VDD", fmt(corner.vdd, 6)}};
+    const SpiceRun run = simulate(corner, folder, deck(corner, "fit_range.sp", keys), "pump range");
+    const RawPlot source = read_raw(run.folder + "/source.raw");
+    const RawPlot sink = read_raw(run.folder + "/sink.raw");
+    need(sample_at(source.scale(), source.get("i(vvp)"), levels.vcm) > 0.0 &&
+             sample_at(sink.scale(), sink.get("i(vvp)"), levels.vcm) < 0.0,
+         "pump range", "the source does not charge vp or the sink does not discharge it");
+    PumpRange range;
+    try {
+        range.high = half_current_voltage(source.scale(), source.get("i(vvp)"), levels.vcm, true) - levels.vcm;
+        range.low = half_current_voltage(sink.scale(), sink.get("i(vvp)"), levels.vcm, false) - levels.vcm;
+    } catch (const std::exception& error) {
+        fail("pump range", error.what());
+    }
+    need(range.high > 0.1 && range.low < -0.1, "pump range",
+         "the pump holds only " + fmt(range.low, 3) + " to " + fmt(range.high, 3) + " V about V_cm");
+    return range;
 }
 
 void fit_pumps(Fits& fits, const PumpRun& high, const PumpRun& low) {
@@ -730,14 +759,15 @@ void fit_tdc(Fits& fits, const TdcRun& tdc) {
 }
 
 // every fit but the oscillator's and the divider's
-void fit_blocks(Fits& fits, const PumpRun& pump_high, const PumpRun& pump_low, const TdcRun& tdc, const RcFit& rc,
-                const TwoPoles& dac, const std::vector<double>& dac_levels, const DacRefRun& dac_ref,
+void fit_blocks(Fits& fits, const PumpRun& pump_high, const PumpRun& pump_low, const PumpRange& range,
+                const TdcRun& tdc, const RcFit& rc, const TwoPoles& dac, const std::vector<double>& dac_levels, const DacRefRun& dac_ref,
                 const CancelRun& cancel, const StartRun& start, double vco_start) {
     check_levels(fits.levels, dac_levels);
     fits.dac_levels = dac_levels;
     fits.dac_ref = dac_ref;
     fits.cancel = cancel;
     fit_pumps(fits, pump_high, pump_low);
+    fits.pump_range = range;
     fit_tdc(fits, tdc);
     fits.rc = rc;
     fits.dac = dac;
@@ -773,6 +803,8 @@ std::string params_text(const Corner& corner, const Fits& fits, const std::strin
     out << "pfd_reset = " << fmt(fits.pfd_reset, 6) << "\n";
     out << "pfd_delay = " << fmt(fits.pfd_delay, 6) << "\n";
     out << "pump_q0 = " << fmt(fits.pump_q0, 6) << "\n";
+    out << "pump_vp_high = " << fmt(fits.pump_range.high, 6) << "\n";
+    out << "pump_vp_low = " << fmt(fits.pump_range.low, 6) << "\n";
     out << "\n# TDC\n";
     out << "tdc_up = " << fmt(fits.tdc_up, 6) << "\n";
     out << "tdc_dn = " << fmt(fits.tdc_dn, 6) << "\n";
@@ -823,6 +855,8 @@ void print_fits(const Fits& fits) {
     print_figure("fit_pump_mismatch_pct", 200.0 * (fits.pump_up - fits.pump_dn) / (fits.pump_up + fits.pump_dn));
     print_figure("fit_pump_q0_fc", fits.pump_q0 * 1e15);
     print_figure("fit_pump_zero_offset_ps", fits.pump_offset * 1e12);
+    print_figure("fit_pump_vp_high_v", fits.pump_range.high);
+    print_figure("fit_pump_vp_low_v", fits.pump_range.low);
     print_figure("fit_pfd_reset_ps", fits.pfd_reset * 1e12);
     print_figure("fit_pfd_delay_ps", fits.pfd_delay * 1e12);
     print_figure("fit_tdc_up_ua", fits.tdc_up * 1e6);
@@ -898,6 +932,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     fits.levels = operating_levels(corner, folder + "/ops");
     const Levels& levels = fits.levels;
     PumpRun pump_high, pump_low;
+    PumpRange range;
     TdcRun tdc;
     StartRun start;
     RcFit rc;
@@ -911,6 +946,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     tasks.push_back([&] { tdc = tdc_run(corner, folder + "/tdc", levels); });
     tasks.push_back([&] { pump_high = pump_run(corner, folder + "/pump_high", levels, levels.vcm + vint_step); });
     tasks.push_back([&] { pump_low = pump_run(corner, folder + "/pump_low", levels, levels.vcm - vint_step); });
+    tasks.push_back([&] { range = pump_range_run(corner, folder + "/pump_range", levels); });
     tasks.push_back([&] { start = start_run(corner, folder + "/start"); });
     tasks.push_back([&] { dac = dac_run(corner, folder + "/dac", levels, settling_osc_load); });
     tasks.push_back([&] { dac_levels = dac_levels_run(corner, folder + "/levels"); });
@@ -937,7 +973,7 @@ void loop_model_params(const Corner& corner, const std::string& folder, const Li
     fits.levels.vcm = oscillator.vcm;
     fits.div_delay = oscillator.div_delay;
 
-    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, dac_ref, cancel, start, vco_start);
+    fit_blocks(fits, pump_high, pump_low, range, tdc, rc, dac, dac_levels, dac_ref, cancel, start, vco_start);
     write_text(path, params_text(corner, fits,
                                  "fitted by the loop bench to block runs on schematics, with the settling runs' "
                                  "linear oscillator and divider"));
@@ -957,6 +993,7 @@ int model_bench() {
     std::vector<OscRun> table(16 * osc_codes.size());
     OscRun kprop_low, kprop_high, push_low, push_high;
     PumpRun pump_high, pump_low;
+    PumpRange range;
     TdcRun tdc;
     double div_delay = 0.0, vco_start = 0.0;
     StartRun start;
@@ -972,6 +1009,7 @@ int model_bench() {
     tasks.push_back([&] { tdc = tdc_run(corner, dir + "/tdc", levels); });
     tasks.push_back([&] { pump_high = pump_run(corner, dir + "/pump_high", levels, levels.vcm + vint_step); });
     tasks.push_back([&] { pump_low = pump_run(corner, dir + "/pump_low", levels, levels.vcm - vint_step); });
+    tasks.push_back([&] { range = pump_range_run(corner, dir + "/pump_range", levels); });
     // the offset source sits between V_cm and the loop filter, so a positive offset lowers vprop
     const std::vector<int> middle{mid_code};
     tasks.push_back([&] { kprop_low = osc_runs(corner, dir + "/kprop_low", levels, kprop_band, middle, kprop_step, levels.ib_ldo)[0]; });
@@ -1017,7 +1055,7 @@ int model_bench() {
     run_jobs(tasks, slots);
 
     fit_oscillator_table(fits, table, full, kprop_low, kprop_high, push_low, push_high);
-    fit_blocks(fits, pump_high, pump_low, tdc, rc, dac, dac_levels, dac_ref, cancel, start, vco_start);
+    fit_blocks(fits, pump_high, pump_low, range, tdc, rc, dac, dac_levels, dac_ref, cancel, start, vco_start);
     fits.div_delay = div_delay;
 
     const std::string params = corner.dir + "/params.txt";

@@ -64,7 +64,7 @@ double time_to_integral(const Exponentials& f, double target, double limit) {
 
 // proportional node
 
-PropFilter::PropFilter(double rp, double cp, double rr, double cr) : rp_(rp), tau_ripple_(rr * cr) {
+PropFilter::PropFilter(double rp, double cp, double rr, double cr) : rp_(rp) {
     const double a = -(1.0 / rp + 1.0 / rr) / cp;
     const double b = 1.0 / (rr * cp);
     const double c = 1.0 / (rr * cr);
@@ -90,24 +90,15 @@ std::array<double, 2> PropFilter::modes(double current) const {
     return {inverse_[0][0] * dvp + inverse_[0][1] * dvprop, inverse_[1][0] * dvp + inverse_[1][1] * dvprop};
 }
 
-Exponentials PropFilter::vprop_curve(double current, bool held) const {
+Exponentials PropFilter::vprop_curve(double current) const {
     Exponentials curve;
-    if (held) {
-        curve.add(vprop, -1.0 / tau_ripple_);
-        return curve;
-    }
     const auto mode = modes(current);
     curve.constant = current * rp_;
     for (int i = 0; i < 2; ++i) curve.add(vectors_[1][i] * mode[i], rate_[i]);
     return curve;
 }
 
-void PropFilter::advance(double t, double current, bool held) {
-    if (held) {
-        vp = 0.0;
-        vprop *= std::exp(-t / tau_ripple_);
-        return;
-    }
+void PropFilter::advance(double t, double current) {
     const auto mode = modes(current);
     const double steady = current * rp_;
     const double decay0 = mode[0] * std::exp(rate_[0] * t);

@@ -27,8 +27,7 @@ private:
 double time_to_integral(const Exponentials& f, double target, double limit);
 
 // R_p from vp to vcm, C_p at vp, and the ripple section R_r, C_r to vprop. The states are the
-// voltages above vcm. The pump current is constant between events. While held, a switch ties vp
-// to vcm and vprop decays through R_r.
+// voltages above vcm. The pump current is constant between events.
 class PropFilter {
 public:
     PropFilter(double rp, double cp, double rr, double cr);
@@ -36,11 +35,11 @@ public:
     double vp = 0.0;
     double vprop = 0.0;
 
-    Exponentials vprop_curve(double current, bool held) const;
-    void advance(double t, double current, bool held);
+    Exponentials vprop_curve(double current) const;
+    void advance(double t, double current);
 
 private:
-    double rp_, tau_ripple_;
+    double rp_;
     std::array<double, 2> rate_{};
     std::array<std::array<double, 2>, 2> vectors_{};   // columns are eigenvectors
     std::array<std::array<double, 2>, 2> inverse_{};

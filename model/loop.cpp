@@ -268,8 +268,9 @@ struct Loop::State {
 
     // analog
 
-    bool pumps_on() const { return pins.en_pump && bias_ready; }
-    bool held() const { return !pins.en_pump; }
+    // jc_core has no pump enable: the PFD compares clk_ref with clk_div, and both pumps act, whenever
+    // the bias is up.
+    bool pumps_on() const { return bias_ready; }
 
     // While both pumps are on for the reset overlap, each puts its fitted charge at zero phase offset,
     // which holds the overlap's mismatch and the switches' charge injection.
@@ -277,18 +278,23 @@ struct Loop::State {
 
     // The cancel DAC's units are charges over the half period that clk_ref is low, and track the
     // pump's trim.
+    // Each side of the pump stops beyond its output range, where its current has fallen to half.
     double prop_current() const {
-        const double extra = held() ? 0.0 : extra_current;
-        if (!pumps_on()) return extra;
+        if (!bias_ready) return extra_current;
         const double scale = (4.0 + pins.icp) / 8.0;
-        double current = overlap() ? params.pump_q0 / params.pfd_reset
-                                   : (pump_up ? params.pump_up : 0.0) - (pump_dn ? params.pump_dn : 0.0);
+        double current = 0.0;
+        if (pumps_on()) {
+            const bool up = pump_up && prop.vp < params.pump_vp_high;
+            const bool dn = pump_dn && prop.vp > params.pump_vp_low;
+            current = overlap() ? params.pump_q0 / params.pfd_reset
+                                : (up ? params.pump_up : 0.0) - (dn ? params.pump_dn : 0.0);
+        }
         if (cancel_window) {
             const int units = pins.cancel & 0x3f;
             const double unit = (pins.cancel & 0x40) ? -params.cancel_sink : params.cancel_source;
             current += (units * unit + params.cancel_zero) / (0.5 * t_ref_period);
         }
-        return scale * current + extra;
+        return scale * current + extra_current;
     }
 
     double tdc_current() const {
@@ -319,7 +325,7 @@ struct Loop::State {
         Exponentials f;
         f.add(dac.output_curve(), k_fine);
         f.constant += f0 - k_fine * v0;
-        f.add(prop.vprop_curve(prop_current(), held()), tuning.kprop_at(f0));
+        f.add(prop.vprop_curve(prop_current()), tuning.kprop_at(f0));
         if (ldo_on && !preset_start && params.osc_kpush != 0.0)
             f.add(-params.osc_kpush * params.vreg * std::exp(-(t - t_ldo_on) / vreg_tau()), -1.0 / vreg_tau());
         return f;
@@ -328,7 +334,7 @@ struct Loop::State {
     void advance(const Exponentials* f, double span) {
         if (span <= 0.0) return;
         if (f) phase += f->integral(span);
-        prop.advance(span, prop_current(), held());
+        prop.advance(span, prop_current());
         dac.advance(span);
         tdc.advance(span, tdc_current(), params.tdc_cint, 0.0, params.vdd);
         t += span;
@@ -364,7 +370,6 @@ struct Loop::State {
             dac.current = params.dac_ref_current[now.dac];
         }
         if (now.locked && !before.locked && locked_at < 0.0) locked_at = t;
-        if (now.en_pump && !before.en_pump) prop.vp = 0.0;
         if (preset_start) return;
 
         // start-up chain: bias, regulator, oscillator

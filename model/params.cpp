@@ -81,7 +81,7 @@ private:
                                         "pfd_reset", "pfd_delay", "tdc_up", "tdc_dn", "tdc_cint", "tdc_qfb",
                                         "tdc_offset", "rp", "cp", "rr", "cr", "dac_pole1", "dac_pole2", "dac_levels",
                                         "dac_ref_level", "dac_ref_poles", "dac_ref_residues", "dac_ref_current", "pump_q0",
-                                        "tdc_q0",
+                                        "pump_vp_high", "pump_vp_low", "tdc_q0",
                                         "cancel_source", "cancel_sink", "cancel_zero",
                                         "div_delay", "bias_start", "ldo_start", "vco_start"};
             for (int band = 0; band < band_count; ++band) names.insert("osc_band_" + std::to_string(band));
@@ -196,6 +196,9 @@ Params parse_params(std::istream& in, const std::string& source) {
 
     // read last, so that a file without them fails on its older keys first
     params.pump_q0 = reader.scalar("pump_q0");
+    params.pump_vp_high = reader.positive("pump_vp_high");
+    params.pump_vp_low = reader.scalar("pump_vp_low");
+    if (!(params.pump_vp_low < 0.0)) reader.fail(reader.line("pump_vp_low").number, "'pump_vp_low' must be negative");
     params.tdc_q0 = reader.scalar("tdc_q0");
     params.dac_ref_level = reader.positive("dac_ref_level");
     params.dac_ref_poles = reader.numbers("dac_ref_poles", dac_ref_pole_count);

@@ -32,6 +32,9 @@ struct Params {
     double pfd_reset = 0.0;
     double pfd_delay = 0.0;
     double pump_q0 = 0.0;  // charge a cycle at zero phase offset, C
+    // output range, V above vcm: beyond it a side's current has fallen to half
+    double pump_vp_high = 0.0;
+    double pump_vp_low = 0.0;
 
     // TDC
     double tdc_up = 0.0;

@@ -314,3 +314,52 @@ JC_TEST(impedance_bad_input_fails) {
     CHECK_THROWS(real_poles_from_impedance(few, std::vector<double>(5, 1.0), std::vector<double>(5, 0.0), 3, 0.1),
                  "too few");
 }
+
+namespace {
+
+// 500 uA flat from 0.4 to 0.8 V, falling linearly to nothing at 0 V and at 1.2 V
+Waveform pump_sweep(double sign) {
+    Waveform sweep;
+    for (int i = 0; i <= 120; ++i) {
+        const double v = 0.01 * i;
+        const double share = std::min({1.0, v / 0.4, (1.2 - v) / 0.4});
+        sweep.time.push_back(v);
+        sweep.value.push_back(sign * 500e-6 * share);
+    }
+    return sweep;
+}
+
+}  // namespace
+
+JC_TEST(range_source_and_sink) {
+    // each side at its own half point, whatever the current's sign
+    for (double sign : {1.0, -1.0}) {
+        const Waveform sweep = pump_sweep(sign);
+        CHECK_NEAR(half_current_voltage(sweep.time, sweep.value, 0.6, true), 1.0, 1e-9);
+        CHECK_NEAR(half_current_voltage(sweep.time, sweep.value, 0.6, false), 0.2, 1e-9);
+    }
+}
+
+JC_TEST(range_from_a_slope) {
+    // from 0.9 V, where the current is 375 uA, half is 187.5 uA: 1.05 V above and 0.15 V below
+    const Waveform sweep = pump_sweep(1.0);
+    CHECK_NEAR(half_current_voltage(sweep.time, sweep.value, 0.9, true), 1.05, 1e-9);
+    CHECK_NEAR(half_current_voltage(sweep.time, sweep.value, 0.9, false), 0.15, 1e-9);
+}
+
+JC_TEST(range_bad_sweeps) {
+    Waveform sweep = pump_sweep(1.0);
+    CHECK_THROWS(half_current_voltage(sweep.time, sweep.value, 1.5, true), "outside the sweep");
+    Waveform flat = sweep;
+    for (double& i : flat.value) i = 500e-6;
+    CHECK_THROWS(half_current_voltage(flat.time, flat.value, 0.6, true), "stays above half");
+    Waveform dead = sweep;
+    for (double& i : dead.value) i = 0.0;
+    CHECK_THROWS(half_current_voltage(dead.time, dead.value, 0.6, false), "no current");
+    Waveform garbled = sweep;
+    garbled.value[30] = std::nan("");
+    CHECK_THROWS(half_current_voltage(garbled.time, garbled.value, 0.6, true), "not finite");
+    Waveform backwards = sweep;
+    std::swap(backwards.time[10], backwards.time[11]);
+    CHECK_THROWS(half_current_voltage(backwards.time, backwards.value, 0.6, true), "does not rise");
+}

@@ -33,17 +33,9 @@ JC_TEST(rc_step_single_pole) {
     // R_r far below R_p joins C_r to C_p: one pole at R_p (C_p + C_r)
     PropFilter filter(2500, 16e-12, 1e-3, 4e-12);
     const double tau = 2500 * 20e-12;
-    filter.advance(tau, 0.5e-3, false);
+    filter.advance(tau, 0.5e-3);
     CHECK_NEAR(filter.vp, 1.25 * (1.0 - std::exp(-1.0)), 1e-6);
     CHECK_NEAR(filter.vprop, filter.vp, 1e-6);
-
-    // held: vp at vcm, vprop decays through R_r C_r
-    PropFilter held(2500, 16e-12, 5000, 1e-12);
-    held.vprop = 0.1;
-    held.vp = 0.05;
-    held.advance(5e-9, 0.5e-3, true);
-    CHECK_NEAR(held.vp, 0.0, 0.0);
-    CHECK_NEAR(held.vprop, 0.1 * std::exp(-1.0), 1e-9);
 }
 
 JC_TEST(rc_two_node_against_rk4) {
@@ -51,16 +43,16 @@ JC_TEST(rc_two_node_against_rk4) {
     PropFilter filter(rp, cp, rr, cr);
     filter.vp = 0.02;
     filter.vprop = -0.01;
-    const Exponentials curve = filter.vprop_curve(current, false);
+    const Exponentials curve = filter.vprop_curve(current);
     double vp = 0.02, vprop = -0.01;
     integrate_prop(rp, cp, rr, cr, current, 7e-9, vp, vprop);
     CHECK_NEAR(curve.value(7e-9), vprop, 1e-9);
-    filter.advance(7e-9, current, false);
+    filter.advance(7e-9, current);
     CHECK_NEAR(filter.vp, vp, 1e-9);
     CHECK_NEAR(filter.vprop, vprop, 1e-9);
     // a pump pulse moves vp at once by I t / C_p, vprop lags
     PropFilter pulse(rp, cp, rr, cr);
-    pulse.advance(100e-12, current, false);
+    pulse.advance(100e-12, current);
     CHECK_NEAR(pulse.vp, current * 100e-12 / cp, 0.02 * current * 100e-12 / cp);
     CHECK(pulse.vprop < 0.1 * pulse.vp);
 }
