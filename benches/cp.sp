@@ -14,7 +14,8 @@ Rref refx clk_ref 1k
 Vdiv divx vss pulse(0 {vdd} {tdiv} 50p 50p 350p {period})
 Rdiv divx clk_div 1k
 
-Xpfd clk_ref clk_div up upb dn dnb vdd vss pfd
+Ren vdd en_pump 1k
+Xpfd clk_ref clk_div en_pump up upb dn dnb vdd vss pfd
 Xrc vp vcm vprop vss prop_rc
 
 * proportional varactor and wiring as in the loop top

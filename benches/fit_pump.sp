@@ -23,7 +23,8 @@ rref refx clk_ref 1k
 vdiv divx 0 pwl(@DIV_PWL@)
 rdiv divx clk_div 1k
 
-xpfd clk_ref clk_div up upb dn dnb vdd 0 pfd
+ren_pump vdd en_pump 1k
+xpfd clk_ref clk_div en_pump up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk_ref bit vcm vdd_cp 0 cp_tdc
 
 * wiring as in jc_core

@@ -15,12 +15,12 @@ ren enx en 1k
 bref refx 0 v={0.3*sin(2*pi*150e6*(time - ref_t0 - phase_step*(0.5+0.5*tanh((time-tphase)/1n))))}
 rref refx ref_in 50
 
-xpll vdd 0 en ref_in clk_ref clk_div bit band3 band2 band1 band0 icp2 icp1 icp0
+xpll vdd 0 en en_pump ref_in clk_ref clk_div bit band3 band2 band1 band0 icp2 icp1 icp0
 + d7 d6 d5 d4 d3 d2 d1 d0 cxs cx5 cx4 cx3 cx2 cx1 cx0 p3 p2 p1 p0 tank_p tank_n vreg out_p out_n jc_pll
 xcoil tank_p tank_n vreg 0 coil_pi
 rload out_p out_n 100
 xlogic clk_ref clk_div bit d7 d6 d5 d4 d3 d2 d1 d0 p3 p2 p1 p0 band3 band2 band1 band0
-+ icp2 icp1 icp0 word_new cxs cx5 cx4 cx3 cx2 cx1 cx0 loop_logic
++ icp2 icp1 icp0 word_new cxs cx5 cx4 cx3 cx2 cx1 cx0 en_pump loop_logic
 
 * The TSPC cells' clocks sit high at rest, which closes a loop over nodes that only leakage holds;
 * these lines break it during the operating point and release it at the first step.

@@ -15,8 +15,9 @@ rref refx ref_in 50
 vdiv divx 0 pulse(0 {vdd} 1n 50p 50p {0.5/fdiv - 50p} {1/fdiv})
 rdiv divx clk_div 1k
 
-* pins as the sequencer sets them for the search: icp = 4, code 128, cancel code 0
+* pins as the sequencer sets them for the search: pumps off, icp = 4, code 128, cancel code 0
 vhigh hx 0 {vdd}
+ren_pump 0 en_pump 1k
 ricp2 hx icp2 1k
 ricp1 0 icp1 1k
 ricp0 0 icp0 1k
@@ -36,7 +37,7 @@ rcx2 0 cx2 1k
 rcx1 0 cx1 1k
 rcx0 0 cx0 1k
 
-xcore vdd 0 en ref_in clk_ref clk_div bit icp2 icp1 icp0 d7 d6 d5 d4 d3 d2 d1 d0
+xcore vdd 0 en en_pump ref_in clk_ref clk_div bit icp2 icp1 icp0 d7 d6 d5 d4 d3 d2 d1 d0
 + cxs cx5 cx4 cx3 cx2 cx1 cx0 vreg vfine vprop vvar ib_vco ib_cml ib_buf jc_core
 
 * next stages: the varactors seen from vfine and vprop, the oscillator core and CML cell on the
@@ -51,8 +52,9 @@ xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=1u ng=2
 cw_clk_div clk_div 0 20f
 
-* The operating point at ss and -40 C needs vp and the integrator started near V_cm.
-.ic v(xcore.vp)=0.6 v(xcore.vint)=0.6
+* The operating point at ss and -40 C needs a guess for vp and the integrator near V_cm. A .ic there
+* would leave vp settling towards the corner's own V_cm through the window.
+.nodeset v(xcore.vp)=0.6 v(xcore.vint)=0.6
 
 .control
 set noaskquit

@@ -1,5 +1,5 @@
 * jc_core: bias, references, phase detector, pumps, TDC, loop filter and fine DAC of jc_pll
-.subckt jc_core vdd vss en ref_in clk_ref clk_div bit icp2 icp1 icp0 d7 d6 d5 d4 d3 d2 d1 d0
+.subckt jc_core vdd vss en en_pump ref_in clk_ref clk_div bit icp2 icp1 icp0 d7 d6 d5 d4 d3 d2 d1 d0
 + cxs cx5 cx4 cx3 cx2 cx1 cx0 vreg vfine vprop vvar ib_vco ib_cml ib_buf
 
 * bias, regulator and references
@@ -9,7 +9,7 @@ xref vdd vss en ib_ref vrefdac vcm vvar vth vref
 
 * reference, phase detector, pumps and TDC
 xrefbuf ref_in clk_ref vdd vss refbuf
-xpfd clk_ref clk_div up upb dn dnb vdd vss pfd
+xpfd clk_ref clk_div en_pump up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk_ref bit vth vdd vss cp_tdc
 xcancel cxs cx5 cx4 cx3 cx2 cx1 cx0 clk_ref icp2 icp1 icp0 icp_ref vp vdd vss cp_cancel
 xrc vp vcm vprop vss prop_rc

@@ -1,8 +1,8 @@
 * jc_pll: the analog loop of jurachirp; the coil sits outside between tank_p, tank_n and vreg
-.subckt jc_pll vdd vss en ref_in clk_ref clk_div bit band3 band2 band1 band0 icp2 icp1 icp0
+.subckt jc_pll vdd vss en en_pump ref_in clk_ref clk_div bit band3 band2 band1 band0 icp2 icp1 icp0
 + d7 d6 d5 d4 d3 d2 d1 d0 cxs cx5 cx4 cx3 cx2 cx1 cx0 p3 p2 p1 p0 tank_p tank_n vreg out_p out_n
 
-xcore vdd vss en ref_in clk_ref clk_div bit icp2 icp1 icp0 d7 d6 d5 d4 d3 d2 d1 d0
+xcore vdd vss en en_pump ref_in clk_ref clk_div bit icp2 icp1 icp0 d7 d6 d5 d4 d3 d2 d1 d0
 + cxs cx5 cx4 cx3 cx2 cx1 cx0 vreg vfine vprop vvar ib_vco ib_cml ib_buf jc_core
 
 * oscillator and output buffer

@@ -1,5 +1,5 @@
 * pfd: tristate NAND phase-frequency detector, rising edges active, delayed reset
-.subckt pfd ref div up upb dn dnb vdd vss
+.subckt pfd ref div en up upb dn dnb vdd vss
 
 * input inverters, an edge on ref or div becomes a falling edge of ref_n or div_n
 * The div inverter is kept weak on purpose: its extra delay cancels the up path's heavier pump load,
@@ -64,8 +64,12 @@ XMrs_p3 reset_n div_edge vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMrs_p4 reset_n div_armed vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * reset delay, sets the minimum pulse against the dead zone
-XMdl1_n reset_mid reset_n vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1
+* With en low the first stage holds the reset, so neither pump can switch on. Its enable devices sit
+* off the rising edge that starts a reset: a narrow PMOS in parallel, a wide NMOS below the stack.
+XMdl1_n reset_mid reset_n dl1_s vss sg13_lv_nmos w=0.5u l=0.3u ng=1
+XMdl1_e dl1_s en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMdl1_p reset_mid reset_n vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMdl1_q reset_mid en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMdl2_n reset_late_n reset_mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMdl2_p reset_late_n reset_mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 

@@ -285,3 +285,8 @@ belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet
        K_fine cases are held to 20 µs from 0.85 to 1.15 of the fitted gain (corners ±8 %, layout ±7 %).
      - Logic-bench cases ``frame_write_80mhz``, ``frame_write_inside``, ``kfine_minus15pct`` and
        ``kfine_plus15pct``.
+   * - R27
+     - During the band search ``en_pump`` drove no circuit, and the pumps pulled the counted oscillator.
+     - major
+     - ``en_pump`` holds the PFD in reset, and R_p keeps vp at V_cm.
+     - Own row ``search_vp_hold`` (search bench) and ``lock_time``.

@@ -4,7 +4,7 @@
 module jc_logic_replay;
 
   logic [2:0]  in;
-  logic [26:0] out;
+  logic [27:0] out;
   string       events_path, changes_path;
   int          events, changes;
   real         t_event;

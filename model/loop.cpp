@@ -268,9 +268,8 @@ struct Loop::State {
 
     // analog
 
-    // jc_core has no pump enable: the PFD compares clk_ref with clk_div, and both pumps act, whenever
-    // the bias is up.
-    bool pumps_on() const { return bias_ready; }
+    // en_pump low holds the PFD in reset, which stops both pumps; R_p alone then holds vp at vcm.
+    bool pumps_on() const { return pins.en_pump && bias_ready; }
 
     // While both pumps are on for the reset overlap, each puts its fitted charge at zero phase offset,
     // which holds the overlap's mismatch and the switches' charge injection.
@@ -370,6 +369,7 @@ struct Loop::State {
             dac.current = params.dac_ref_current[now.dac];
         }
         if (now.locked && !before.locked && locked_at < 0.0) locked_at = t;
+        if (!now.en_pump) pfd_up = pfd_dn = pump_up = pump_dn = false;
         if (preset_start) return;
 
         // start-up chain: bias, regulator, oscillator
@@ -426,6 +426,7 @@ struct Loop::State {
     // events
 
     void pfd_edge(bool reference) {
+        if (!pins.en_pump) return;
         bool& mine = reference ? pfd_up : pfd_dn;
         const bool other = reference ? pfd_dn : pfd_up;
         if (mine) return;
@@ -544,10 +545,10 @@ struct Loop::State {
         ++event_count;
         switch (event.kind) {
         case EventKind::pump_up:
-            pump_up = event.value != 0;
+            pump_up = event.value != 0 && pins.en_pump;
             break;
         case EventKind::pump_dn:
-            pump_dn = event.value != 0;
+            pump_dn = event.value != 0 && pins.en_pump;
             break;
         case EventKind::pfd_reset:
             pfd_up = pfd_dn = false;

@@ -4,7 +4,7 @@
 // model's sim_args. The word step of a run is a WORD_HI write, with the JUMP step when it has one.
 module jc_logic_cosim (
   input  logic [2:0]  in,   // clk_ref, clk_div, bit
-  output logic [26:0] out   // dac[7:0], p[3:0], band[3:0], icp[2:0], new word in the modulator, cancel[6:0]
+  output logic [27:0] out   // en_pump, dac[7:0], p[3:0], band[3:0], icp[2:0], new word in the modulator, cancel[6:0]
 );
 
   localparam logic [4:0] CTRL     = 5'h00;
@@ -52,6 +52,7 @@ module jc_logic_cosim (
   logic [3:0]  p, band;
   logic [2:0]  icp;
   logic [6:0]  cancel;
+  logic        en_pump;
   int          cycle, pulses;
 
   // 0.2 ps a pulse, so that the sequencer's 500 start-up cycles pass in 0.1 ns of the run
@@ -107,7 +108,8 @@ module jc_logic_cosim (
     jump_register = 16'((jump_size + (jump_size < 0 ? -2 : 2)) / 4);
     word_high     = {with_jump, 10'd0, 5'(word_next >> 16)};
 
-    out        = {8'(preload_code >> 10), 4'(word_start / 65536 - 16), 4'(band_preset), 3'(icp_preset), 1'b0, 7'b0};
+    // the pins as manual mode sets them, the pumps on
+    out        = {1'b1, 8'(preload_code >> 10), 4'(word_start / 65536 - 16), 4'(band_preset), 3'(icp_preset), 1'b0, 7'b0};
     cycle      = 0;
     rst_n      = 1'b0;
     boot_ref   = 1'b0;
@@ -212,7 +214,7 @@ module jc_logic_cosim (
     .en_bias  (),
     .en_ldo   (),
     .en_vco   (),
-    .en_pump  (),
+    .en_pump  (en_pump),
     .band     (band),
     .icp      (icp),
     .dac      (dac),
@@ -233,8 +235,8 @@ module jc_logic_cosim (
   initial p_pin = 4'(word_start / 65536 - 16);
   always @(negedge in[1]) if (!booting) p_pin <= p;
 
-  always @(dac, p_pin, band, icp, word_new, cancel, booting)
+  always @(en_pump, dac, p_pin, band, icp, word_new, cancel, booting)
     if (!booting)
-      out = {dac, p_pin, band, icp, word_new, cancel};
+      out = {en_pump, dac, p_pin, band, icp, word_new, cancel};
 
 endmodule

@@ -11,7 +11,7 @@ a 4-bit MIM bank runs at the output frequency, and a CML/TSPC chain of 2/3 cells
 ```
  ref 150M ─►[refbuf]─┬────────────────────────────────────► clk_ref ─► logic (rtl/, jc_logic)
                      ▼                                                 │ band icp dac[7:0] P[3:0] cancel[6:0]
-                  [pfd]──up/dn──►[cp_tdc: pump P ──► vp ─[prop_rc]─► proportional varactor  ]
+  en_pump ───────►[pfd]──up/dn──►[cp_tdc: pump P ──► vp ─[prop_rc]─► proportional varactor  ]
                      ▲           [        pump I ──► Cint ─► comparator ─► bit ─► logic      ]
                      │           [        one-bit charge feedback ◄── bit                    ]
                      │           [cp_cancel: cancel[6:0] ──► charge on vp while clk_ref is low ]
@@ -28,7 +28,7 @@ SIGNOFF OPEN: every row that fails is listed in `signoff/pending`. A dash marks 
 specification holds at typical alone. Jitter and the logic's flow are not built yet. The rows
 `lock_wander`, `lock_wander_model`, `integral_action`, `agree_trace`, `agree_wander`, `logic_replay`,
 `transistor_count`, `transistor_correction`, the three `noise_` rows, `pump_gain_ratio`, `vcm_zout`, `vrefdac_zout`,
-`cancel_match` and `dac_dnl` are the project's own.
+`cancel_match`, `dac_dnl` and `search_vp_hold` are the project's own.
 
 | row | figure | limit | tt | slow | fast | run and source |
 |---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ and their reasons beside the devices. The loop top `circuits/jc_pll.spice` and i
 | `outbuf` | CML pair into 100 Ω | 4 MOS |
 | `cml23`, `tspc23` | first 2/3 cell in CML at 1.0 V, three TSPC 2/3 cells | 57 + 3 × 28 MOS |
 | `refbuf` | AC-coupled self-biased inverter and chain | 8 MOS |
-| `pfd` | tristate NAND PFD with a reset delay | 72 MOS |
+| `pfd` | tristate NAND PFD with a reset delay, and an enable that holds the reset | 74 MOS |
 | `cp_tdc` | both pumps, integrating capacitor, StrongARM comparator, one-bit feedback | 86 MOS |
 | `cp_cancel` | signed 6-bit current DAC on vp, one array of sink units and a PMOS fold for the source sign, mirrored from the pump reference with its trim, on while clk_ref is low | 43 MOS |
 | `prop_rc` | R_p, C_p and a ripple pole near 10 MHz | passives |

@@ -408,6 +408,26 @@ settling traces (schematic). `agree_wander_pct` takes the settling runs' 76.6, 5
 | clean-clone CI run with the 43-MOS cancel DAC and the 2 × 77 µm ladder, old DAC reference, before the model changes (fast stopped on the cancel fit) | 15.7 / 13.0 / – | 7.9 / 30.0 / – | 5.20 / 8.10 / – | | 258 / 231 / – |
 | clean-clone CI run with those, the shunt regulator on vrefdac and the model changes above | 16.7 / 14.0 / 23.8 | 7.2 / 11.2 / 10.4 | 8.32 / 12.2 / 7.40 | | 23 / 59 / 117 |
 
+The PFD's enable (`doc/failures/pump-search-no-enable.md`) moved the loop bench's fits at tt a little
+(reset overlap 356.9 to 361.8 ps on the model bench, pump currents by up to 0.6 %). On that run
+(`signoff sim signoff/jurachirp.toml loop --corner tt`, schematic) the settling run wanders 28.1 kHz
+and the model 52.3 kHz on its presets, so `agree_wander_pct` reads 121 %. The model before the
+change gives the same 52.3 kHz on the same parameter file, so the model's new pump gating is not the
+cause. Moving one fitted parameter back by the shift that the enable gave it (`jcmodel --trace` on
+the run's phase-step scenario, peak of the 100 ns mean over the last 1 µs):
+
+| parameter moved back | model wander, kHz |
+|---|---|
+| none | 52.3 |
+| all of the PFD's and pumps' fits together | 55.2 |
+| `pump_up` (−2.0 µA) | 31.1 |
+| `pump_dn` (+3.0 µA) | 44.2 |
+| `pump_q0` (+0.40 fC) | 46.2 |
+| `tdc_up` (+0.31 µA) | 57.9 |
+| `tdc_dn` (−0.19 µA) | 37.3 |
+| `tdc_q0` (−0.08 fC) | 40.3 |
+| `pfd_reset` (−4.9 ps) | 52.3 |
+
 The model's wander peak now swings by a factor of two between fits whose lock codes differ by
 0.05 LSB (65 and 156 kHz at tt). With the reference in the model the peak depends on which codes the
 requantizer visits, and the model's lock code sits 0.06 to 0.18 LSB above the run's (133.43 against

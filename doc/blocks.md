@@ -18,7 +18,7 @@ edges and source resistance of a standard cell, and in benches from sources with
 | `cml23` | `in_p in_n modin p out modout vreg vdd vss ib` | first 2/3 cell, CML at `vreg`, CMOS `modin`, `p`, `out`, `modout` |
 | `tspc23` | `clk modin p out modout vdd vss` | 2/3 cells 2 to 4 |
 | `refbuf` | `ref_in clk_ref vdd vss` | 150 MHz sine in, CMOS clock out |
-| `pfd` | `ref div up upb dn dnb vdd vss` | tristate NAND PFD, reset delay at least 150 ps |
+| `pfd` | `ref div en up upb dn dnb vdd vss` | tristate NAND PFD, reset delay at least 150 ps; `en` low holds the reset, so neither pump switches on |
 | `cp_tdc` | `up upb dn dnb icp2 icp1 icp0 icp_ref vp vint clk bit vth vdd vss` | proportional pump into `vp`, TDC pump into `vint`, comparator clocked by `clk`, one-bit feedback |
 | `cp_cancel` | `cxs cx5 cx4 cx3 cx2 cx1 cx0 clk icp2 icp1 icp0 icp_ref vp vdd vss` | signed charge DAC into `vp` while `clk` is low, mirrored from cp_tdc's `icp_ref` with the pump's trim |
 | `prop_rc` | `vp vcm vprop vss` | R_p from `vp` to `vcm`, C_p at `vp`, second RC to `vprop` |

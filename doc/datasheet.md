@@ -13,6 +13,7 @@ fitted to schematic block runs at each corner. The drawn pump block and the jitt
 |---|---|---|---|
 | `vdd`, `vss` | supply | 1.2 V ± 5 % | every block, and the regulator's input |
 | `en` | in | CMOS | enables bias, regulator, references and oscillator |
+| `en_pump` | in | CMOS | enables the PFD; low holds it in reset, so both pumps stay off and R_p holds `vp` at V_cm (band search) |
 | `ref_in` | in | 0.3 V sine, AC-coupled | 150 MHz reference from a 50 Ω source |
 | `tank_p`, `tank_n` | analog | 1.0 V common mode | oscillator tank, to the off-IP coil |
 | `vreg` | out | 1.0 V | regulator output, to the coil's centre tap |

@@ -32,9 +32,13 @@ nominal edge time. The PFD is the tristate type: an edge on an input that is alr
 
 ## Equations
 
-Pumps. With `up` and `dn` the delayed PFD outputs and the pumps enabled (en_pump with the bias
-settled), the proportional pump gives `I_p = (4 + icp)/8 (up pump_up - dn pump_dn)`, and the TDC pump
-`I_t = up tdc_up - dn tdc_dn`. In lock both are on together for `pfd_reset` each cycle, and while they
+Pumps. With `up` and `dn` the delayed PFD outputs and the bias settled, the proportional pump gives
+`I_p = (4 + icp)/8 (up pump_up - dn pump_dn)`, and the TDC pump `I_t = up tdc_up - dn tdc_dn`. While
+en_pump is 0 the PFD is held in reset, as in the circuit: no edge reaches the pumps and both outputs
+stay low. The proportional pump's source stops while u is above `pump_vp_high`, and its sink while u
+is below `pump_vp_low`, the points where a DC sweep of vp with one side on (`fit_range.sp`) finds its
+current halved, about ±0.5 V. Only a pump that runs at a frequency offset, as at the loop's close,
+gets there. In lock both are on together for `pfd_reset` each cycle, and while they
 are, each pump carries its fitted charge at zero phase offset over that time instead: `pump_q0 / pfd_reset`
 (scaled by the trim) and `tdc_q0 / pfd_reset`. That charge holds the overlap's mismatch and the
 switches' injection, which come with every cycle (`doc/failures/model-pump-zero-offset.md`). The TDC
@@ -53,7 +57,8 @@ at code 0 (`cancel_zero`), and it is 0 while clk_ref is high. The logic rounds t
 (`rtl/jc_cancel.sv`), so the charge cancels the pump's error from the same phase.
 
 Both eigenvalues are real and negative, so the solution is the steady state `u = w = I_p rp` plus two
-decaying modes. While en_pump is 0 a switch holds u at 0, and w decays with `rr cr`.
+decaying modes. With the pumps stopped R_p alone takes u to the cancel DAC's share, and nothing resets
+it when en_pump rises.
 
 TDC. `cint dvint/dt = I_t - (2 bit - 1) tdc_qfb f_ref`. The feedback runs for the whole reference
 period, as in `cp_tdc`, and bit 1 removes charge. vint is held between 0 and vdd. The comparator is
@@ -125,6 +130,7 @@ missing key, a value that is not a number, or a wrong count of values.
 | `vreg`, `vcm` | regulator output, V_cm | `fit_ops.sp` |
 | `pump_up`, `pump_dn` | proportional pump currents at icp = 4 at the lock point | `fit_pump.sp` |
 | `pump_q0` | proportional pump's charge a cycle at zero phase offset, icp = 4 | `fit_pump.sp` |
+| `pump_vp_high`, `pump_vp_low` | vp above V_cm where the proportional pump's source, or its sink, has fallen to half its current at V_cm | `fit_range.sp` |
 | `pfd_reset` | time both pumps are on in lock | `fit_pump.sp` |
 | `pfd_delay` | PFD input edge to pump switching | `fit_pump.sp` |
 | `tdc_up`, `tdc_dn` | TDC pump currents | `fit_pump.sp` |

@@ -3,9 +3,10 @@
 The logic bench's `retry_low_4280` squeezes the searched band so that f0 = 4.28 GHz falls below its
 code 16, and the start must move to the band below and lock within 20 µs. On the fitted tt
 parameters of the tree with the stiff DAC reference, the 43-MOS cancel DAC and the 2 × 77 µm ladder
-units it locks after 20.21 µs, and the logic bench reports one failure. On the parameter files
-before those changes the same case read 19.51 µs (112-MOS cancel DAC) and 19.98 µs (the stiff
-reference alone), so it has stood within 0.5 µs of its limit on every file.
+units it locked after 20.21 µs, and with the PFD's enable after 20.33 µs, so the logic bench reports
+one failure. On the parameter files before those changes the same case read 19.51 µs (112-MOS cancel
+DAC) and 19.98 µs (the stiff reference alone), so it has stood within 0.5 µs of its limit on every
+file. The cycle counts below are those of the 20.21 µs file.
 
 | phase | cycles, `retry_low_4280` | cycles, `cold_start_4280` |
 |---|---|---|
