@@ -290,3 +290,9 @@ belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet
      - major
      - ``en_pump`` holds the PFD in reset, and R_p keeps vp at V_cm.
      - Own row ``search_vp_hold`` (search bench) and ``lock_time``.
+   * - R28
+     - At ff, 125 C and 1.26 V the regulator gives 0.67 V and the CML cell stops; at ss, −40 C and 1.14 V it
+       is in dropout.
+     - critical
+     - None yet, listed as ``corner_crossings``.
+     - ``psrr`` and ``reg_vout`` at every crossing.

@@ -24,7 +24,9 @@ a 4-bit MIM bank runs at the output frequency, and a CML/TSPC chain of 2/3 cells
 ## Results
 
 Figures from the last CI run (`signoff run signoff/jurachirp.toml` in a clean clone). The verdict is
-SIGNOFF OPEN: every row that fails is listed in `signoff/pending`. A dash marks a row that the
+SIGNOFF OPEN: every row that fails is listed in `signoff/pending`. The figures hold at each corner's own
+supply and temperature, while at the crossings listed in `signoff/pending` the regulator leaves
+regulation and the loop fails. A dash marks a row that the
 specification holds at typical alone. Jitter and the logic's flow are not built yet. The rows
 `lock_wander`, `lock_wander_model`, `integral_action`, `agree_trace`, `agree_wander`, `logic_replay`,
 `transistor_count`, `transistor_correction`, the three `noise_` rows, `pump_gain_ratio`, `vcm_zout`, `vrefdac_zout`,

@@ -36,6 +36,11 @@ fitted to schematic block runs at each corner. The drawn pump block and the jitt
 | division | N = 28.000 to 29.333, instantaneous 27 to 31 |
 | coil | 1.5 nH differential, Q = 10 at 4.3 GHz, outside the IP |
 
+The figures below hold at the tt, slow and fast corners at each corner's own supply and temperature.
+At the crossings listed in `signoff/pending` the regulator leaves regulation and the loop fails: at
+ff, 125 °C and 1.26 V it gives about 0.67 V and the CML divider cell stops, and at ss, −40 °C and
+1.14 V it is in dropout and rejects no supply ripple at 1 MHz.
+
 ## Performance
 
 From the CI run named in the README. Jitter and the logic's flow are not built yet.
