@@ -50,29 +50,29 @@ From the CI run named in the README. Jitter and the logic's flow are not built y
 | `band_low` | lowest band frequency, codes 16..239 | at most 4.20 GHz | 3.98 | 3.88 | 4.09 | osc bench, schematic |
 | `band_high` | highest band frequency | at least 4.40 GHz | 4.64 | 4.54 | 4.73 | osc bench, schematic |
 | `band_span` | worst span held by one band's fine range | at least 130 MHz | 245 | 241 | 243 | osc bench, schematic |
-| `relock` | relock after a 5 MHz jump, no stored code, worst segment | at most 2.0 µs | 0.853 | 0.847 | 0.98 | model bench, model fitted to schematic block runs |
-| `lock_time` | enable to lock, worst of f0 = 4.20, 4.24, 4.28 GHz | at most 20 µs | 16.1 | 17 | 15.6 | as above |
-| `chirp_error` | rms error of 1 µs means over the ramps | at most 50 kHz | 5.54 | 14.5 | 11.3 | as above |
-| `bandwidth` | −3 dB bandwidth nearest either limit | 1.5 to 3.0 MHz | 2.5 | 2.46 | 1.91 | as above |
-| `peaking` | largest peaking | at most 2.0 dB | 1.09 | 1.83 | 1.13 | as above |
-| `relock_reload` | relock with reloaded codes (stretch) | at most 1.0 µs | 0.893 | 0.867 | 1.14 | as above |
-| `lock_wander_model` | peak of the 100 ns mean in lock | at most 80 kHz | 29.5 | 43.4 | 43.2 | as above |
-| `lock_typical` | frequency error over the last 1 µs | at most 100 kHz (tt) | 0.427 | – | – | loop bench, settling run with the phase step: transistor core, fitted behavioural oscillator and divider; schematic |
-| `lock_typical_settled` | phase drift between the last two 64-cycle windows | at most 10 ps (tt) | 0.318 | – | – | as above |
-| `lock_every_corner` | frequency error over the last 1 µs | at most 100 kHz | 0.427 | 13 | 2.75 | as above |
-| `lock_every_corner_settled` | phase drift between the last two 64-cycle windows | at most 10 ps | 0.318 | 0.9 | 0.205 | as above |
-| `lock_wander` | peak of the 100 ns mean over the phase step run's last 1 µs | at most 80 kHz | 28.8 | 48.1 | 28.3 | as above |
-| `integral_action` | share of a 5 MHz step without feed-forward on the fine DAC after 1.2 µs | at least 40 % | 60.5 | 70.3 | 66.6 | loop bench, settling run with the word step |
-| `agree_phase_step` | model against the settling run after the 30 ps phase step, worst cycle | at most 20 % | 16.7 | 14 | 23.8 | loop bench, model on the loop bench's fits against the settling run |
-| `agree_freq_step` | the same for the frequency error after the 5 MHz word step | at most 20 % | 7.24 | 11.2 | 10.4 | as above |
-| `agree_trace` | phase error over 64 cycles after the word step, in % of its peak | at most 10 % | 8.32 | 12.2 | 7.4 | as above |
-| `agree_wander` | model's in-lock wander against the settling run's, in % of the allowance | at most 100 % | 23.1 | 59.2 | 117 | loop bench, model on the loop bench's fits against the settling run |
+| `relock` | relock after a 5 MHz jump, no stored code, worst segment | at most 2.0 µs | 0.847 | 1.21 | 0.973 | model bench, model fitted to schematic block runs |
+| `lock_time` | enable to lock, worst of f0 = 4.20, 4.24, 4.28 GHz | at most 20 µs | 16.8 | 17 | 15.6 | as above |
+| `chirp_error` | rms error of 1 µs means over the ramps | at most 50 kHz | 5.62 | 14.5 | 9 | as above |
+| `bandwidth` | −3 dB bandwidth nearest either limit | 1.5 to 3.0 MHz | 2.5 | 2.17 | 2.46 | as above |
+| `peaking` | largest peaking | at most 2.0 dB | 1.08 | 1.63 | 1.15 | as above |
+| `relock_reload` | relock with reloaded codes (stretch) | at most 1.0 µs | 0.9 | 0.947 | 1.09 | as above |
+| `lock_wander_model` | peak of the 100 ns mean in lock | at most 80 kHz | 34.2 | 43.2 | 40.6 | as above |
+| `lock_typical` | frequency error over the last 1 µs | at most 100 kHz (tt) | 0.674 | – | – | loop bench, settling run with the phase step: transistor core, fitted behavioural oscillator and divider; schematic |
+| `lock_typical_settled` | phase drift between the last two 64-cycle windows | at most 10 ps (tt) | 0.234 | – | – | as above |
+| `lock_every_corner` | frequency error over the last 1 µs | at most 100 kHz | 0.674 | 15.9 | 2.44 | as above |
+| `lock_every_corner_settled` | phase drift between the last two 64-cycle windows | at most 10 ps | 0.234 | 0.554 | 0.15 | as above |
+| `lock_wander` | peak of the 100 ns mean over the phase step run's last 1 µs | at most 80 kHz | 28.1 | 53 | 31.4 | as above |
+| `integral_action` | share of a 5 MHz step without feed-forward on the fine DAC after 1.2 µs | at least 40 % | 60.5 | 70.1 | 66.6 | loop bench, settling run with the word step |
+| `agree_phase_step` | model against the settling run after the 30 ps phase step, worst cycle | at most 20 % | 17.2 | 17.1 | 23.5 | loop bench, model on the loop bench's fits against the settling run |
+| `agree_freq_step` | the same for the frequency error after the 5 MHz word step | at most 20 % | 10.1 | 12.3 | 11 | as above |
+| `agree_trace` | phase error over 64 cycles after the word step, in % of its peak | at most 10 % | 8.47 | 12.6 | 7.81 | as above |
+| `agree_wander` | model's in-lock wander against the settling run's, in % of the allowance | at most 100 % | 121 | 104 | 175 | loop bench, model on the loop bench's fits against the settling run |
 | `logic_replay` | co-simulated runs whose pins differ from the RTL replay | 0 | 0 | 0 | 0 | loop bench, every co-simulated run |
 | `transistor_count` | divider periods off the modulator's P | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors, schematic |
 | `transistor_correction` | the loop's correction of the divider's 150 to 180 ps mean offset has the right sign | 1 | 1 | 1 | 1 | as above |
 | `power` | power from 1.2 V, output buffer included | at most 50 mW (tt) | 19.8 | – | – | as above |
-| `psrr` | regulator rejection at 1 MHz | at least 30 dB | 42.7 | 36.3 | 47.2 | reg bench, schematic |
-| `reg_vout` | regulator output at 7 mA | 0.95 to 1.05 V | 1.01 | 0.989 | 0.979 | reg bench, schematic |
+| `psrr` | regulator rejection at 1 MHz, worst over −40, 27 and 125 °C and 1.14, 1.2 and 1.26 V | at least 30 dB | 18 | 0.0349 | 38.8 | reg bench, schematic |
+| `reg_vout` | regulator output at 7 mA, least to greatest over the same | 0.95 to 1.05 V | 0.839 to 1.1 | 0.989 to 1.23 | 0.663 to 0.979 | reg bench, schematic |
 | `pump_mismatch` | worst pump up/down mismatch, 10 samples | at most 5 % | 3.12 worst | – | – | pump bench, mismatch samples at tt, schematic |
 | `dac_dnl` | worst fine-DAC DNL over codes 16..239, 10 samples | at most 0.5 LSB | 0.426 worst | – | – | dac bench, mismatch samples at tt, schematic |
 | `noise_vrefdac` | DAC reference noise at 1 MHz | at most 31 nV/√Hz | 21.1 | 24.1 | 19.8 | bias bench, .noise, schematic |
@@ -81,6 +81,7 @@ From the CI run named in the README. Jitter and the logic's flow are not built y
 | `pump_gain_ratio` | R_p times the pump reference current | 0.11 to 0.14 V | 0.124 | 0.12 | 0.121 | bias bench, schematic |
 | `vcm_zout` | largest \|Z_out\| of R_p's return, 10 kHz to 20 MHz | at most 50 Ω | 16.8 | 22.5 | 13.2 | bias bench, AC, schematic |
 | `vrefdac_zout` | largest \|Z_out\| of the DAC reference, 10 kHz to 30 MHz | at most 20 Ω | 11.5 | 15.7 | 10 | bias bench, AC, schematic |
+| `search_vp_hold` | largest \|vp − V_cm\| during the band search, clk_div at 152 and 146 MHz, over −40 and 125 °C and 1.14 and 1.26 V | at most 5 mV | 1.56 | 1.43 | 2.43 | search bench, schematic |
 | `cancel_match` | cancel DAC's full code against the pump's charge for a period | at most 5 % | 3.08 | 4.02 | 4.31 | cancel bench, schematic |
 | `logic_bench` | failed checks of the logic bench | 0 (tt) | 1 | – | – | logic bench, Verilated jc_logic around the model |
 | `logic_cases` | cases run | at least 8 (tt) | 35 | – | – | as above |

@@ -243,27 +243,27 @@ five states over a code step, and with the residues at zero it must give the bar
 K_prop · I · R_p / K_code (−1.36 LSB on the typed parameters) within 10 % and let it return when it
 ends, and an interval that ends before it starts, or starts in the past, must fail. Garbled, missing, repeated and miscounted parameter files must fail.
 
-## Figures with the shunt regulator
+## Figures
 
-The model bench on this tree (`signoff sim signoff/jurachirp.toml model --corner C`, model on
-parameters fitted to schematic block runs at each corner) carries the pumps' zero-offset charges and
-the DAC reference's impedance, now that of the shunt regulator on vrefdac. The first column of each
-corner is this tree, the second the old regulator's, whose sag moved the relock and wander rows over
-their limits (`doc/failures/dac-reference-sag.md`).
+The model bench in the clean-clone CI run of the tree with the PFD's enable (`signoff run`, model on
+parameters fitted to schematic block runs at each corner) gives:
 
 | row | tt | slow | fast | limit |
 |---|---|---|---|---|
-| `lock_us` | 16.57 / 16.33 | 16.99 / 17.48 | 15.57 / 15.09 | 20 |
-| `relock_us` | 0.83 / 19.95 | 0.86 / 19.94 | 0.93 / 19.98 | 2.0 |
-| `relock_reload_us` | 0.84 / 19.97 | 0.84 / 19.95 | 1.22 / 19.99 | 1.0 (stretch) |
-| `chirp_rms_khz` | 5.6 / 5.9 | 14.4 / 15.2 | 8.7 / 8.7 | 50 |
-| `bw_mhz` | 2.56 / 2.01 | 2.46 / 2.21 | 2.46 / 2.46 | 1.5 to 3.0 |
-| `peaking_db` | 1.03 / 1.41 | 1.82 / 1.74 | 1.12 / 1.11 | 2.0 |
-| `lock_wander_khz` | 34.4 / 298 | 28.6 / 118 | 32.7 / 143 | 80 |
+| `lock_us` | 16.83 | 17.04 | 15.55 | 20 |
+| `relock_us` | 0.85 | 1.21 | 0.97 | 2.0 |
+| `relock_reload_us` | 0.90 | 0.95 | 1.09 | 1.0 (stretch) |
+| `chirp_rms_khz` | 5.6 | 14.5 | 9.0 | 50 |
+| `bw_mhz` | 2.50 | 2.17 | 2.46 | 1.5 to 3.0 |
+| `peaking_db` | 1.08 | 1.63 | 1.15 | 2.0 |
+| `lock_wander_khz` | 34.2 | 43.2 | 40.6 | 80 |
+
+Without the DAC reference's impedance in the model, its sag moved relock to 20 µs and the wander to
+298, 118 and 143 kHz at tt, slow and fast (`doc/failures/dac-reference-sag.md`).
 
 With the old regulator the worst wander came in manual mode at the frame's top, 4.395 GHz, and the
-logic bench failed three frame-write cases, whose new frames relocked late. The logic bench on the
-refitted `tests/cases/model_params_fitted_tt.txt` passes its 35 cases.
+logic bench failed three frame-write cases, whose new frames relocked late. On the file refitted with
+the PFD's enable the logic bench fails one case, `retry_low_4280` (`signoff/pending`).
 
 ## Figures at each corner before the sag
 

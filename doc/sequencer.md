@@ -329,18 +329,18 @@ a band within KFINE.
 | BIAS | 151 | 151 | 151 | 151 | 151 | 151 | 151 | 151 | 151 |
 | REG | 302 | 302 | 302 | 302 | 302 | 302 | 302 | 302 | 302 |
 | VCO | 46 | 46 | 46 | 46 | 46 | 46 | 46 | 46 | 46 |
-| SEARCH | 537 | 537 | 803 | 537 | 537 | 803 | 537 | 537 | 803 |
-| CLOSE | 227 | 210 | 180 | 507 | 493 | 535 | 206 | 184 | 143 |
-| KFINE | 585 | 513 | 572 | 688 | 582 | 551 | 905 | 890 | 854 |
+| SEARCH | 537 | 537 | 804 | 537 | 537 | 804 | 537 | 537 | 804 |
+| CLOSE | 226 | 217 | 135 | 504 | 491 | 582 | 205 | 193 | 57 |
+| KFINE | 586 | 575 | 565 | 671 | 581 | 644 | 901 | 885 | 993 |
 | TRIM | 198 | 198 | 198 | 198 | 198 | 198 | 198 | 198 | 198 |
 | GAIN | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| LOCKWAIT | 450 | 258 | 258 | 258 | 258 | 258 | 258 | 258 | 258 |
-| total cycles | 2498 | 2217 | 2512 | 2689 | 2569 | 2846 | 2605 | 2568 | 2757 |
-| µs | 16.65 | 14.78 | 16.75 | 17.93 | 17.13 | 18.97 | 17.37 | 17.12 | 18.38 |
+| LOCKWAIT | 258 | 258 | 322 | 258 | 258 | 321 | 258 | 258 | 258 |
+| total cycles | 2306 | 2286 | 2525 | 2669 | 2566 | 3050 | 2600 | 2572 | 2811 |
+| µs | 15.37 | 15.24 | 16.83 | 17.79 | 17.11 | 20.33 | 17.33 | 17.15 | 18.74 |
 
-The normal start at 4.20 GHz waits three windows longer in LOCKWAIT than the others, because its
-window means near code 107 moved by about the 50 kHz threshold (0.026 LSB) from one window to the
-next.
+The normal start and the low retry at 4.28 GHz wait one window longer in LOCKWAIT than the others,
+because one of their window means moved by more than the 50 kHz threshold (0.026 LSB) from the
+window before.
 
 `jcmodel` on the parameters of the model bench at each corner (model, schematic fits, parameter
 files of `signoff sim signoff/jurachirp.toml model --corner CORNER`) gives these lock flags and
@@ -349,29 +349,28 @@ it:
 
 | corner | flags at 4.20 / 4.24 / 4.28 GHz | lock_us | K_fine read |
 |---|---|---|---|
-| tt | 16.65 / 14.77 / 16.74 µs | 16.74 | 1.94 to 1.97 MHz/LSB |
-| slow | 15.43 / 16.99 / 16.31 µs | 16.99 | 1.76 to 1.80 MHz/LSB |
-| fast | 15.37 / 14.86 / 14.93 µs | 15.37 | 1.96 to 1.99 MHz/LSB |
+| tt | 15.37 / 15.23 / 16.83 µs | 16.83 | 1.94 to 1.99 MHz/LSB |
+| slow | 15.51 / 17.04 / 15.44 µs | 17.04 | 1.75 to 1.78 MHz/LSB |
+| fast | 15.55 / 14.99 / 14.84 µs | 15.55 | 1.97 to 2.00 MHz/LSB |
 
 The logic bench run on the same parameter files gives these lock times (model):
 
 | corner | normal 4.20 / 4.24 / 4.28 GHz | low retry | high retry |
 |---|---|---|---|
-| tt | 16.65 / 14.78 / 16.75 µs | 17.93 / 17.13 / 18.97 µs | 17.37 / 17.12 / 18.38 µs |
-| slow | 15.44 / 17.00 / 16.31 µs | 18.96 / 19.29 / 18.67 µs | 18.03 / 17.92 / 18.47 µs |
-| fast | 15.38 / 14.87 / 14.93 µs | 17.77 / 17.53 / 17.43 µs | 17.66 / 17.51 / 18.15 µs |
+| tt | 15.37 / 15.24 / 16.83 µs | 17.79 / 17.11 / 20.33 µs | 17.33 / 17.15 / 18.74 µs |
+| slow | 15.51 / 17.05 / 15.45 µs | 18.97 / 18.75 / 19.31 µs | 18.50 / 18.41 / 17.97 µs |
+| fast | 15.56 / 15.00 / 14.85 µs | 18.21 / 18.07 / 17.98 µs | 18.24 / 18.50 / 18.29 µs |
 
-Every retry start locks within 19.29 µs, so the margin to the specification's 20 µs is 0.7 µs at
-worst, for the low retry at 4.24 GHz on the slow file. On the tt file the slowest are the retries
-at 4.28 GHz, whose search already takes a recount. The high retries' step back lands near the new
+The tt file's low retry at 4.28 GHz misses the specification's 20 µs by 0.33 µs
+(`doc/failures/logic-retry-low-margin.md`), and every other retry start locks within 19.31 µs. On
+the tt file the slowest are the retries at 4.28 GHz, whose search already takes a recount. The high retries' step back lands near the new
 band's lower knee (codes 73 to 92 on the tt file), where the loop settles slowly. Before the knee
 was taken into the step back's preload, the tt file's high retry at 4.28 GHz locked after
 20.06 µs (`doc/failures/logic-retry-step-back-knee.md`).
 
-Off the tt file the logic bench misses on cases that were set up for it (`knom_reset` at slow,
-`clk_div_161` and `clk_div_182` at fast, and `kfine_minus50pct` at both), and at slow on
-`kfine_minus15pct_4200`, which locks after 20.05 µs (see below). Every other case passes on both
-files, the frame writes and the lock flag's case among them.
+Off the tt file the logic bench misses only on cases that were set up for it (`knom_reset` at slow,
+`clk_div_161` and `clk_div_182` at fast, and `kfine_minus50pct` at both). Every other case passes on
+both files, the frame writes and the lock flag's case among them.
 
 The starts met 20 µs once KNOM stood for the oscillator as designed. It used to stand for the
 typed 1.4 MHz/LSB, so the 115 MHz preload landed 27 to 46 MHz beyond the target and KFINE took 900
@@ -402,19 +401,18 @@ logic bench scales each band's curve about its code 128 (cases `kfine_minus15pct
 
 | file | 0.85 at 4.20 / 4.24 / 4.28 GHz | 1.15 at 4.20 / 4.24 / 4.28 GHz |
 |---|---|---|
-| tt | 15.68 / 15.20 / 16.81 µs | 16.87 / 16.85 / 18.65 µs |
-| slow | 20.05 / 19.12 / 18.79 µs | 15.95 / 15.99 / 16.63 µs |
-| fast | 15.98 / 15.87 / 15.86 µs | 17.07 / 17.21 / 17.71 µs |
+| tt | 16.07 / 15.23 / 17.20 µs | 16.86 / 16.88 / 17.19 µs |
+| slow | 19.29 / 18.59 / 18.98 µs | 16.11 / 16.80 / 16.47 µs |
+| fast | 16.89 / 16.82 / 16.42 µs | 16.44 / 16.27 / 16.44 µs |
 
 The scale applies to each file's own curve, so the slow row reaches 0.78 of the tt curve, and its
-start at 4.20 GHz misses 20 µs by 0.05 µs. On the tt file the margin ends near 0.82. Below it the
+start at 4.20 GHz keeps 0.7 µs. On the tt file the margin ends near 0.82. Below it the
 step up's preload misses by more than about 15 LSB, the doubled slew runs some 7 LSB past the
 target before the TDC leaves its rail, and at 20 LSB from the preload the edge probe acts on a
 target inside the band. The acquisition then resumes halfway to
 code 239 and comes back, which costs about 3 µs. At 0.80 the start at 4.28 GHz, whose search already
-takes a recount, locked after 20.85 µs (`doc/failures/logic-kfine-probe-overshoot.md`). The slow
-file's start at 4.20 GHz on 0.85 of its curve goes the same way: the probe acts at code 170 and
-KFINE takes 1238 cycles.
+takes a recount, locked after 20.85 µs (`doc/failures/logic-kfine-probe-overshoot.md`). An earlier slow
+file's start at 4.20 GHz on 0.85 of its curve went the same way, with the probe acting at code 170.
 
 The 1.0 MHz/LSB (0.58) and ±50 % curves lie beyond the range and are held to 40 µs. On the 1.0 MHz/LSB
 and −50 % curves the frame reaches the flat parts of the band, the quantization cancelling set from
