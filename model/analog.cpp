@@ -98,12 +98,18 @@ Exponentials PropFilter::vprop_curve(double current) const {
     return curve;
 }
 
+double PropFilter::vp_after(double t, double current) const {
+    const auto mode = modes(current);
+    return current * rp_ + vectors_[0][0] * mode[0] * std::exp(rate_[0] * t) +
+           vectors_[0][1] * mode[1] * std::exp(rate_[1] * t);
+}
+
 void PropFilter::advance(double t, double current) {
     const auto mode = modes(current);
     const double steady = current * rp_;
     const double decay0 = mode[0] * std::exp(rate_[0] * t);
     const double decay1 = mode[1] * std::exp(rate_[1] * t);
-    vp = steady + vectors_[0][0] * decay0 + vectors_[0][1] * decay1;
+    vp = vp_after(t, current);
     vprop = steady + vectors_[1][0] * decay0 + vectors_[1][1] * decay1;
 }
 

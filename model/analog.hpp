@@ -36,6 +36,7 @@ public:
     double vprop = 0.0;
 
     Exponentials vprop_curve(double current) const;
+    double vp_after(double t, double current) const;
     void advance(double t, double current);
 
 private:

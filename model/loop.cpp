@@ -275,9 +275,9 @@ struct Loop::State {
     // which holds the overlap's mismatch and the switches' charge injection.
     bool overlap() const { return pump_up && pump_dn && params.pfd_reset > 0.0; }
 
-    // The cancel DAC's units are charges over the half period that clk_ref is low, and track the
-    // pump's trim.
-    // Each side of the pump stops beyond its output range, where its current has fallen to half.
+    // Each side of the pump stops beyond its output range, where its current has fallen to half. The
+    // cancel DAC's units are charges over the half period that clk_ref is low, and track the pump's
+    // trim.
     double prop_current() const {
         if (!bias_ready) return extra_current;
         const double scale = (4.0 + pins.icp) / 8.0;
@@ -294,6 +294,25 @@ struct Loop::State {
             current += (units * unit + params.cancel_zero) / (0.5 * t_ref_period);
         }
         return scale * current + extra_current;
+    }
+
+    // Time within span at which a side of the pump that is on carries vp to the end of its range, or
+    // span when it stays inside, so that the side stops there and not at the next event.
+    double range_horizon(double span) const {
+        if (!pumps_on() || overlap() || span <= 0.0) return span;
+        const double current = prop_current();
+        const double end = prop.vp_after(span, current);
+        const bool up_out = pump_up && prop.vp < params.pump_vp_high && end >= params.pump_vp_high;
+        const bool dn_out = pump_dn && prop.vp > params.pump_vp_low && end <= params.pump_vp_low;
+        if (!up_out && !dn_out) return span;
+        const double limit = up_out ? params.pump_vp_high : params.pump_vp_low;
+        const double sign = up_out ? 1.0 : -1.0;
+        double inside = 0.0, outside = span;
+        for (int i = 0; i < 40; ++i) {
+            const double middle = 0.5 * (inside + outside);
+            (sign * (prop.vp_after(middle, current) - limit) >= 0.0 ? outside : inside) = middle;
+        }
+        return outside;
     }
 
     double tdc_current() const {
@@ -588,11 +607,13 @@ struct Loop::State {
             const double t_reference = reference_time(half);
             const double t_queue = queue.empty() ? never : queue.top().time;
             const double t_next = std::min(t_reference, t_queue);
-            const double horizon = std::min(t_next, t_stop);
+            const double t_due = std::min(t_next, t_stop);
+            const double span = range_horizon(t_due - t);
+            const bool out_of_range = span < t_due - t;
 
             if (osc_running) {
                 const Exponentials f = frequency_curve();
-                const double edge = time_to_integral(f, count_current - phase, horizon - t);
+                const double edge = time_to_integral(f, count_current - phase, span);
                 if (edge >= 0.0) {
                     advance(&f, edge);
                     phase = 0.0;
@@ -600,10 +621,11 @@ struct Loop::State {
                     divider_internal_edge();
                     continue;
                 }
-                advance(&f, horizon - t);
+                advance(&f, span);
             } else {
-                advance(nullptr, horizon - t);
+                advance(nullptr, span);
             }
+            if (out_of_range) continue;
             if (t_next > t_stop) break;
             t = t_next;
 

@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <sstream>
 #include <string>
@@ -253,6 +254,53 @@ JC_TEST(nothing_oscillates_before_start_up) {
     CHECK(loop.periods().front().t_start >= earliest);
     CHECK(loop.periods().front().t_start < 10e-6);
     CHECK(loop.pins().en_pump);
+}
+
+// With en_pump low the PFD is held in reset, so no pump acts during the band search however far
+// the oscillator runs from N f_ref; at the close the pumps start and vp leaves V_cm.
+JC_TEST(pumps_stay_off_through_the_search) {
+    const Params params = nominal();
+    Loop loop(params);
+    loop.write(0.1e-6, reg::ctrl, ctrl::enable);
+    double search_offset = 0.0;
+    bool closed = false;
+    for (double t = 0.2e-6; t < 12e-6 && !closed; t += 0.05e-6) {
+        loop.run_until(t);
+        closed = loop.pins().en_pump;
+        if (closed) break;
+        for (const CycleRecord& record : loop.records())
+            search_offset = std::max(search_offset, std::abs(record.vp - params.vcm));
+    }
+    CHECK(closed);
+    CHECK(search_offset < 1e-6);
+
+    const std::size_t close = loop.records().size();
+    loop.run_until(loop.now() + 1e-6);
+    double close_offset = 0.0;
+    for (std::size_t k = close; k < loop.records().size(); ++k)
+        close_offset = std::max(close_offset, std::abs(loop.records()[k].vp - params.vcm));
+    CHECK(close_offset > 10e-3);
+}
+
+// Each side of the pump stops beyond its output range: a 2 ns late reference runs the sink long
+// enough to take vp far below a range of 20 mV.
+JC_TEST(pump_stops_beyond_its_range) {
+    auto lowest_vp = [](const Params& params) {
+        Loop loop(params, nominal_presets(params, 4.30e9));
+        loop.phase_step(0.1e-6, 2e-9);
+        loop.run_until(0.4e-6);
+        double lowest = 0.0;
+        for (const CycleRecord& record : loop.records()) lowest = std::min(lowest, record.vp - params.vcm);
+        return lowest;
+    };
+    Params wide = nominal();
+    Params narrow = nominal();
+    narrow.pump_vp_low = -0.02;
+    const double wide_low = lowest_vp(wide);
+    const double narrow_low = lowest_vp(narrow);
+    std::printf("lowest vp - vcm: %.1f mV with the typed range, %.1f mV with -20 mV\n", wide_low * 1e3, narrow_low * 1e3);
+    CHECK(wide_low < -0.04);
+    CHECK(narrow_low > -0.035);
 }
 
 JC_TEST(trace_file_and_scenarios) {

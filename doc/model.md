@@ -37,8 +37,9 @@ Pumps. With `up` and `dn` the delayed PFD outputs and the bias settled, the prop
 en_pump is 0 the PFD is held in reset, as in the circuit: no edge reaches the pumps and both outputs
 stay low. The proportional pump's source stops while u is above `pump_vp_high`, and its sink while u
 is below `pump_vp_low`, the points where a DC sweep of vp with one side on (`fit_range.sp`) finds its
-current halved, about ±0.5 V. Only a pump that runs at a frequency offset, as at the loop's close,
-gets there. In lock both are on together for `pfd_reset` each cycle, and while they
+current halved, about ±0.5 V. A side stops at the moment vp reaches that point, found by bisection
+of u within the interval, rather than at the next event. Only long pulses get there, as at the loop's
+close. In lock both are on together for `pfd_reset` each cycle, and while they
 are, each pump carries its fitted charge at zero phase offset over that time instead: `pump_q0 / pfd_reset`
 (scaled by the trim) and `tdc_q0 / pfd_reset`. That charge holds the overlap's mismatch and the
 switches' injection, which come with every cycle (`doc/failures/model-pump-zero-offset.md`). The TDC

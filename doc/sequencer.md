@@ -1,8 +1,9 @@
 # Sequencer, band search, calibration and frames
 
 The logic top `jc_logic` starts the synthesizer from a single register write. With CTRL.enable set,
-`jc_seq` turns on the bias, then the regulator, then the oscillator and divider with the pumps off, vp
-held at V_cm, DAC code 128 and the modulator at an integer word. It finds the band by counting
+`jc_seq` turns on the bias, then the regulator, then the oscillator and divider with the pumps off
+(`en_pump` low holds the PFD in reset, and R_p holds vp at V_cm), DAC code 128 and the modulator at
+an integer word. It finds the band by counting
 clk_div, closes the loop at f0, calibrates K_fine and the pump current, sets the integral gain and
 waits for lock. Once locked, `jc_chirp` runs frames when CTRL.chirp is set. The register map and the
 state codes are in `registers.md`.
