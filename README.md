@@ -37,13 +37,13 @@ specification holds at typical alone. Jitter and the logic's flow are not built 
 | `band_low` | lowest band frequency, codes 16..239 | at most 4.20 GHz | 3.98 | 3.88 | 4.09 | osc bench, schematic |
 | `band_high` | highest band frequency | at least 4.40 GHz | 4.64 | 4.54 | 4.73 | osc bench, schematic |
 | `band_span` | worst span held by one band's fine range | at least 130 MHz | 245 | 241 | 243 | osc bench, schematic |
-| `relock` | relock after a 5 MHz jump, no stored code, worst segment | at most 2.0 µs | 0.847 | 1.21 | 0.973 | model bench, model fitted to schematic block runs |
-| `lock_time` | enable to lock, worst of f0 = 4.20, 4.24, 4.28 GHz | at most 20 µs | 16.8 | 17 | 15.6 | as above |
-| `chirp_error` | rms error of 1 µs means over the ramps | at most 50 kHz | 5.62 | 14.5 | 9 | as above |
-| `bandwidth` | −3 dB bandwidth nearest either limit | 1.5 to 3.0 MHz | 2.5 | 2.17 | 2.46 | as above |
+| `relock` | relock after a 5 MHz jump, no stored code, worst segment | at most 2.0 µs | 0.88 | 0.886 | 1.58 | model bench, model fitted to schematic block runs |
+| `lock_time` | enable to lock, worst of f0 = 4.20, 4.24, 4.28 GHz | at most 20 µs | 15.6 | 17 | 15.9 | as above |
+| `chirp_error` | rms error of 1 µs means over the ramps | at most 50 kHz | 5.64 | 14.5 | 11.6 | as above |
+| `bandwidth` | −3 dB bandwidth nearest either limit | 1.5 to 3.0 MHz | 2.5 | 2.17 | 1.91 | as above |
 | `peaking` | largest peaking | at most 2.0 dB | 1.08 | 1.63 | 1.15 | as above |
-| `relock_reload` | relock with reloaded codes (stretch) | at most 1.0 µs | 0.9 | 0.947 | 1.09 | as above |
-| `lock_wander_model` | peak of the 100 ns mean in lock | at most 80 kHz | 34.2 | 43.2 | 40.6 | as above |
+| `relock_reload` | relock with reloaded codes (stretch) | at most 1.0 µs | 0.9 | 0.947 | 1.23 | as above |
+| `lock_wander_model` | peak of the 100 ns mean in lock | at most 80 kHz | 39.1 | 43.2 | 40.6 | as above |
 | `lock_typical` | frequency error over the last 1 µs | at most 100 kHz (tt) | 0.674 | – | – | loop bench, settling run with the phase step: transistor core, fitted behavioural oscillator and divider; schematic |
 | `lock_typical_settled` | phase drift between the last two 64-cycle windows | at most 10 ps (tt) | 0.234 | – | – | as above |
 | `lock_every_corner` | frequency error over the last 1 µs | at most 100 kHz | 0.674 | 15.9 | 2.44 | as above |
@@ -200,22 +200,22 @@ CPU minutes of each bench in the last CI run on 8 processors:
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` (oscillator fit, two settling runs, the transistor run and its probes, the model's block fits, replays) | 28.3 | 29.1 | 30.0 |
-| a whole 2.4 µs transistor run, scaled from the transistor run (`full_run_estimate_minutes`) | 268 | 234 | 240 |
-| `model` (block fits and the model) | 3.2 | 2.7 | 3.3 |
+| `loop` (oscillator fit, two settling runs, the transistor run and its probes, the model's block fits, replays) | 28.4 | 27.3 | 29.1 |
+| a whole 2.4 µs transistor run, scaled from the transistor run (`full_run_estimate_minutes`) | 252 | 227 | 244 |
+| `model` (block fits and the model) | 3.3 | 2.8 | 3.3 |
 | `osc` | 3.3 | 2.7 | 3.5 |
-| `search` (four crossings of supply and temperature) | 4.6 | 4.0 | 3.6 |
+| `search` (four crossings of supply and temperature) | 3.8 | 3.8 | 3.8 |
 | `cancel` | 0.1 | 0.1 | 0.1 |
 | `reg` (27 points of supply and temperature) | 0.3 | 0.3 | 0.3 |
 | `logic`, `bias`, `pump`, `dac` | under 0.5 each | | |
-| faults: `ripple_cap_side` reruns `model` at each corner | 3.4 | 3.0 | 3.6 |
+| faults: `ripple_cap_side` reruns `model` at each corner | 2.8 | 2.5 | 2.9 |
 
 CI's cost, measured on clean clones with an empty HOME on this kind of machine (`doc/attempts.md`
 has every run):
 
 | processors | `CI wall minutes` | `CI CPU minutes` | limit |
 |---|---|---|---|
-| 8, the tree with the PFD's enable, the search bench and the regulator rows at 27 points | 26 | 134 | 30 minutes and 150 CPU minutes |
+| 8, the tree with the PFD's enable, the search bench and the regulator rows at 27 points | 24 | 129 | 30 minutes and 150 CPU minutes |
 | 8, the tree with the 43-MOS cancel DAC, the 2 × 77 µm ladder units and the shunt regulator on vrefdac | 21 | 106 | as above |
 | 8, the tree with the 112-MOS cancel DAC on vp and the class-AB V_cm return (over budget) | 40 | 195 | as above |
 | 8, the tree before the cancel DAC | 27 | 133 | as above |

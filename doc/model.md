@@ -251,13 +251,13 @@ parameters fitted to schematic block runs at each corner) gives:
 
 | row | tt | slow | fast | limit |
 |---|---|---|---|---|
-| `lock_us` | 16.83 | 17.04 | 15.55 | 20 |
-| `relock_us` | 0.85 | 1.21 | 0.97 | 2.0 |
-| `relock_reload_us` | 0.90 | 0.95 | 1.09 | 1.0 (stretch) |
-| `chirp_rms_khz` | 5.6 | 14.5 | 9.0 | 50 |
-| `bw_mhz` | 2.50 | 2.17 | 2.46 | 1.5 to 3.0 |
+| `lock_us` | 15.65 | 17.04 | 15.88 | 20 |
+| `relock_us` | 0.88 | 0.89 | 1.58 | 2.0 |
+| `relock_reload_us` | 0.90 | 0.95 | 1.23 | 1.0 (stretch) |
+| `chirp_rms_khz` | 5.6 | 14.5 | 11.6 | 50 |
+| `bw_mhz` | 2.50 | 2.17 | 1.91 | 1.5 to 3.0 |
 | `peaking_db` | 1.08 | 1.63 | 1.15 | 2.0 |
-| `lock_wander_khz` | 34.2 | 43.2 | 40.6 | 80 |
+| `lock_wander_khz` | 39.1 | 43.2 | 40.6 | 80 |
 
 Without the DAC reference's impedance in the model, its sag moved relock to 20 µs and the wander to
 298, 118 and 143 kHz at tt, slow and fast (`doc/failures/dac-reference-sag.md`).

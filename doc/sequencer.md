@@ -331,17 +331,16 @@ a band within KFINE.
 | REG | 302 | 302 | 302 | 302 | 302 | 302 | 302 | 302 | 302 |
 | VCO | 46 | 46 | 46 | 46 | 46 | 46 | 46 | 46 | 46 |
 | SEARCH | 537 | 537 | 804 | 537 | 537 | 804 | 537 | 537 | 804 |
-| CLOSE | 226 | 217 | 135 | 504 | 491 | 582 | 205 | 193 | 57 |
-| KFINE | 586 | 575 | 565 | 671 | 581 | 644 | 901 | 885 | 993 |
+| CLOSE | 226 | 217 | 83 | 504 | 491 | 582 | 205 | 195 | 60 |
+| KFINE | 586 | 575 | 504 | 671 | 581 | 644 | 901 | 891 | 938 |
 | TRIM | 198 | 198 | 198 | 198 | 198 | 198 | 198 | 198 | 198 |
 | GAIN | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| LOCKWAIT | 258 | 258 | 322 | 258 | 258 | 321 | 258 | 258 | 258 |
-| total cycles | 2306 | 2286 | 2525 | 2669 | 2566 | 3050 | 2600 | 2572 | 2811 |
-| µs | 15.37 | 15.24 | 16.83 | 17.79 | 17.11 | 20.33 | 17.33 | 17.15 | 18.74 |
+| LOCKWAIT | 258 | 258 | 258 | 258 | 258 | 321 | 258 | 258 | 258 |
+| total cycles | 2306 | 2286 | 2348 | 2669 | 2566 | 3050 | 2600 | 2580 | 2759 |
+| µs | 15.37 | 15.24 | 15.65 | 17.79 | 17.11 | 20.33 | 17.33 | 17.20 | 18.39 |
 
-The normal start and the low retry at 4.28 GHz wait one window longer in LOCKWAIT than the others,
-because one of their window means moved by more than the 50 kHz threshold (0.026 LSB) from the
-window before.
+The low retry at 4.28 GHz waits one window longer in LOCKWAIT than the others, because one of its
+window means moved by more than the 50 kHz threshold (0.026 LSB) from the window before.
 
 `jcmodel` on the parameters of the model bench at each corner (model, schematic fits, parameter
 files of `signoff sim signoff/jurachirp.toml model --corner CORNER`) gives these lock flags and
@@ -350,17 +349,17 @@ it:
 
 | corner | flags at 4.20 / 4.24 / 4.28 GHz | lock_us | K_fine read |
 |---|---|---|---|
-| tt | 15.37 / 15.23 / 16.83 µs | 16.83 | 1.94 to 1.99 MHz/LSB |
-| slow | 15.51 / 17.04 / 15.44 µs | 17.04 | 1.75 to 1.78 MHz/LSB |
-| fast | 15.55 / 14.99 / 14.84 µs | 15.55 | 1.97 to 2.00 MHz/LSB |
+| tt | 15.37 / 15.23 / 15.65 µs | 15.65 | 1.94 to 1.99 MHz/LSB |
+| slow | 15.94 / 17.04 / 15.44 µs | 17.04 | 1.75 to 1.78 MHz/LSB |
+| fast | 15.88 / 14.99 / 14.84 µs | 15.88 | 1.97 to 2.00 MHz/LSB |
 
 The logic bench run on the same parameter files gives these lock times (model):
 
 | corner | normal 4.20 / 4.24 / 4.28 GHz | low retry | high retry |
 |---|---|---|---|
-| tt | 15.37 / 15.24 / 16.83 µs | 17.79 / 17.11 / 20.33 µs | 17.33 / 17.15 / 18.74 µs |
-| slow | 15.51 / 17.05 / 15.45 µs | 18.97 / 18.75 / 19.31 µs | 18.50 / 18.41 / 17.97 µs |
-| fast | 15.56 / 15.00 / 14.85 µs | 18.21 / 18.07 / 17.98 µs | 18.24 / 18.50 / 18.29 µs |
+| tt | 15.37 / 15.24 / 15.65 µs | 17.79 / 17.11 / 20.33 µs | 17.33 / 17.20 / 18.39 µs |
+| slow | 15.95 / 17.05 / 15.45 µs | 18.97 / 18.75 / 19.31 µs | 18.49 / 18.41 / 17.97 µs |
+| fast | 15.89 / 15.00 / 14.85 µs | 18.21 / 18.07 / 17.98 µs | 18.24 / 18.50 / 18.29 µs |
 
 The tt file's low retry at 4.28 GHz misses the specification's 20 µs by 0.33 µs
 (`doc/failures/logic-retry-low-margin.md`), and every other retry start locks within 19.31 µs. On
@@ -402,9 +401,9 @@ logic bench scales each band's curve about its code 128 (cases `kfine_minus15pct
 
 | file | 0.85 at 4.20 / 4.24 / 4.28 GHz | 1.15 at 4.20 / 4.24 / 4.28 GHz |
 |---|---|---|
-| tt | 16.07 / 15.23 / 17.20 µs | 16.86 / 16.88 / 17.19 µs |
-| slow | 19.29 / 18.59 / 18.98 µs | 16.11 / 16.80 / 16.47 µs |
-| fast | 16.89 / 16.82 / 16.42 µs | 16.44 / 16.27 / 16.44 µs |
+| tt | 16.07 / 15.21 / 18.25 µs | 16.86 / 16.88 / 17.21 µs |
+| slow | 19.27 / 18.59 / 18.98 µs | 16.13 / 16.80 / 16.47 µs |
+| fast | 16.89 / 16.82 / 16.42 µs | 16.42 / 16.27 / 16.44 µs |
 
 The scale applies to each file's own curve, so the slow row reaches 0.78 of the tt curve, and its
 start at 4.20 GHz keeps 0.7 µs. On the tt file the margin ends near 0.82. Below it the
