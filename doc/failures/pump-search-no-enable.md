@@ -29,7 +29,8 @@ The model gates the PFD with the pin, as the circuit does: with `en_pump` low no
 pumps, while the cancel DAC keeps its code-0 charge and vp relaxes through R_p, with no reset when
 the pin rises. The search bench then holds vp within 1.6, 1.4 and 2.4 mV of V_cm at tt, slow and fast
 over the four crossings (schematic, `signoff sim`); the cancel DAC's charge at code 0 sets most of
-what is left. On the tt fit the cold starts lock after 15.37, 15.23 and 16.83 µs.
+what is left. In the clean-clone CI run the cold starts lock within 15.65, 17.04 and 15.88 µs at tt, slow and
+fast, and the model stops each side of the pump where vp reaches the end of its range.
 
 A `.ic` that started vp at 0.6 V for the operating point at ss and −40 C left vp settling towards the
 corner's own V_cm through the bench's window and read 2 to 3 mV, so the bench gives a `.nodeset`.
