@@ -34,3 +34,7 @@ fast, and the model stops each side of the pump where vp reaches the end of its 
 
 A `.ic` that started vp at 0.6 V for the operating point at ss and −40 C left vp settling towards the
 corner's own V_cm through the bench's window and read 2 to 3 mV, so the bench gives a `.nodeset`.
+
+The model first stopped a side of the pump at the next event after vp passed the end of its range,
+so a long pulse carried vp up to 39 mV beyond it (the model test `pump_stops_beyond_its_range`). The
+interval now ends where vp reaches the end, found by bisection of the closed-form vp.
