@@ -42,6 +42,30 @@ double last_miss(const std::vector<WindowMean>& means, double t_from, double t_t
     return last;
 }
 
+std::vector<double> search_phase_offsets(const Params& params, double f0, int count) {
+    if (count < 1) throw std::runtime_error("search_phase_offsets: needs at least one phase");
+    constexpr std::uint32_t half_frame = 25122;  // 57.5 MHz in word LSB, as the sequencer adds it
+    const std::uint32_t whole = (word_for(f0, params.f_ref) + half_frame) >> 16;
+    const double f_osc = band_frequency(params, 8, 128.0);
+    if (whole == 0 || !(f_osc > 0.0)) throw std::runtime_error("search_phase_offsets: no divider period at the search");
+    const double period = whole / f_osc;
+    std::vector<double> offsets;
+    for (int k = 0; k < count; ++k) offsets.push_back(period * k / count);
+    return offsets;
+}
+
+const StartResult& slowest_start(const std::vector<StartResult>& starts) {
+    if (starts.empty()) throw std::runtime_error("slowest_start: no cold starts");
+    const StartResult* slowest = nullptr;
+    for (const StartResult& start : starts) {
+        if (!start.failure.empty()) throw std::runtime_error(start.failure);
+        if (!(start.lock > 0.0) || !std::isfinite(start.lock))
+            throw std::runtime_error("slowest_start: a start's lock figure is not a positive number");
+        if (!slowest || start.lock > slowest->lock) slowest = &start;
+    }
+    return *slowest;
+}
+
 Response modulation_response(const std::vector<CycleRecord>& records, double frequency, double amplitude,
                              double start, double t_from, double t_to) {
     const double omega = 2.0 * M_PI * frequency;

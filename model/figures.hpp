@@ -38,6 +38,24 @@ Response modulation_response(const std::vector<CycleRecord>& records, double fre
 double bandwidth(const std::vector<Response>& sweep);
 double peaking(const std::vector<Response>& sweep);
 
+// Cold starts over the frame's start and the divider's phase. The phase of clk_div against clk_ref
+// when the band search counts is set by nothing in the design: the oscillator's start-up time
+// places its edges. These are count offsets of that start-up time, from 0 in equal steps over one
+// divider period at the search's first count (band 8 at code 128, divided by the integer word of
+// the frame's centre).
+std::vector<double> search_phase_offsets(const Params& params, double f0, int count);
+
+// One cold start of a sweep: its lock figure in s, or why it gave none
+struct StartResult {
+    double f0 = 0.0;
+    double phase = 0.0;  // offset of the start-up time, s
+    double lock = 0.0;
+    std::string failure;
+};
+// The start that locked last; throws std::runtime_error on an empty sweep, a start that failed or
+// a lock figure that is not a positive number.
+const StartResult& slowest_start(const std::vector<StartResult>& starts);
+
 // Step-response trace of the agreement runs
 struct TraceScenario {
     std::string kind;           // phase_step or word_step

@@ -30,6 +30,13 @@ constexpr double hold_time = 2.5e-6;
 constexpr double wander_skip = 0.5e-6;
 constexpr double manual_settle = 6e-6;
 
+// The lock sweep: cold starts at every f0 from 4.20 to 4.28 GHz in 0.5 MHz steps, each at ten
+// phases of the divider against clk_ref at the band search's first count.
+constexpr double sweep_from = 4.20e9;
+constexpr double sweep_to = 4.28e9;
+constexpr double sweep_step = 0.5e6;
+constexpr int sweep_phases = 10;
+
 // The next jump's code step reaches the DAC five cycles ahead of its division step, so the
 // oscillator starts to move before the boundary. A segment is judged up to eight cycles before it.
 constexpr int lead_cycles = 8;
@@ -179,12 +186,10 @@ void find_boundaries(ColdRun& run, const Loop& loop, const Params& params) {
     }
 }
 
-// Cold start, a hold at f0 and the frames, then a manual run at f0 + manual_offset with the
-// calibrated gains (none for a negative offset), with the modulation sweep there when asked.
-ColdRun cold_start(const Params& params, double f0, int frames, double manual_offset, bool sweep) {
-    ColdRun run;
+// Enable at f0 from cold, on to the lock flag and a hold of hold_time at f0. Fills the run's
+// failure, or its lock figures and wander; the calibration is read only when asked.
+void lock_from_cold(ColdRun& run, Loop& loop, const Params& params, double f0, bool calibration) {
     run.f0 = f0;
-    Loop loop(params);
     const double period = loop.reference_period();
     write_word(loop, 0.05e-6, reg::f0_lo, reg::f0_hi, word_for(f0, params.f_ref));
     run.t_enable = 0.1e-6;
@@ -196,8 +201,7 @@ ColdRun cold_start(const Params& params, double f0, int frames, double manual_of
     if (loop.locked_at() < 0.0) {
         run.failure = loop.pins().cal_fail ? "the cold start at " + ghz(f0) + " ends in cal_fail"
                                            : "the cold start at " + ghz(f0) + " gives no lock flag in 80 us";
-        simulated += loop.now();
-        return run;
+        return;
     }
     const double flag = loop.locked_at();
     run.lock_time = flag - enable_edge;
@@ -212,7 +216,19 @@ ColdRun cold_start(const Params& params, double f0, int frames, double manual_of
     run.flag_error = at_flag->freq - at_flag->target;
     run.lock_figure = std::max(flag, last_miss(means, flag, flag + hold_time, frequency_limit)) - enable_edge;
     run.wander_f0 = peak_error(means, flag + wander_skip, flag + hold_time);
-    run.calibration = read_calibration(loop, flag + hold_time - 128 * period);
+    if (calibration) run.calibration = read_calibration(loop, flag + hold_time - 128 * period);
+}
+
+// Cold start, a hold at f0 and the frames, then a manual run at f0 + manual_offset with the
+// calibrated gains (none for a negative offset), with the modulation sweep there when asked.
+ColdRun cold_start(const Params& params, double f0, int frames, double manual_offset, bool sweep) {
+    ColdRun run;
+    Loop loop(params);
+    lock_from_cold(run, loop, params, f0, true);
+    if (!run.failure.empty()) {
+        simulated += loop.now();
+        return run;
+    }
 
     if (frames > 0) {
         run.t_chirp = loop.now() + 0.1e-6;
@@ -240,6 +256,46 @@ ColdRun cold_start(const Params& params, double f0, int frames, double manual_of
     }
     simulated += loop.now();
     return run;
+}
+
+// The slowest lock of the sweep, with the slowest few and how many starts took over 20 us on stderr
+double lock_sweep(const Params& params) {
+    std::vector<StartResult> starts;
+    const int f0_count = static_cast<int>(std::lround((sweep_to - sweep_from) / sweep_step)) + 1;
+    for (int i = 0; i < f0_count; ++i) {
+        const double f0 = sweep_from + i * sweep_step;
+        for (double offset : search_phase_offsets(params, f0, sweep_phases)) {
+            Params shifted = params;
+            shifted.vco_start += offset;
+            Loop loop(shifted);
+            ColdRun run;
+            lock_from_cold(run, loop, shifted, f0, false);
+            simulated += loop.now();
+            starts.push_back({f0, offset, run.lock_figure, run.failure});
+        }
+    }
+    int failed = 0;
+    for (const StartResult& start : starts)
+        if (!start.failure.empty() && ++failed <= 10)
+            std::fprintf(stderr, "lock sweep: %s with the start-up %.2f ns later\n", start.failure.c_str(),
+                         start.phase * 1e9);
+    if (failed > 0) throw Unmeasured(std::to_string(failed) + " of " + std::to_string(starts.size()) +
+                                     " cold starts of the sweep did not lock");
+
+    const StartResult& slowest = slowest_start(starts);
+    std::vector<const StartResult*> order;
+    int over = 0;
+    for (const StartResult& start : starts) {
+        order.push_back(&start);
+        if (start.lock > 20e-6) ++over;
+    }
+    std::sort(order.begin(), order.end(), [](const StartResult* a, const StartResult* b) { return a->lock > b->lock; });
+    std::fprintf(stderr, "lock sweep: %zu cold starts (%d f0 from %s to %s, %d phases), %d lock after more than 20 us\n",
+                 starts.size(), f0_count, ghz(sweep_from).c_str(), ghz(sweep_to).c_str(), sweep_phases, over);
+    for (std::size_t k = 0; k < order.size() && k < 5; ++k)
+        std::fprintf(stderr, "lock sweep: %.2f us at f0 %.4f GHz with the start-up %.2f ns later\n",
+                     order[k]->lock * 1e6, order[k]->f0 / 1e9, order[k]->phase * 1e9);
+    return slowest.lock;
 }
 
 double segment_end(const ColdRun& run, std::size_t i, double period) {
@@ -373,6 +429,7 @@ int rows(const Params& params) {
     };
 
     worst_of("lock_us", 1e6, [](const ColdRun& run) { return run.lock_figure; });
+    row("lock_sweep_us", [&] { print_figure("lock_sweep_us", lock_sweep(params) * 1e6); });
     worst_of("lock_flag_error_khz", 1e-3, [](const ColdRun& run) { return std::abs(run.flag_error); });
     worst_of("relock_us", 1e6, [&](const ColdRun& run) { return worst_relock(params, run, 1); });
     worst_of("relock_reload_us", 1e6, [&](const ColdRun& run) { return worst_relock(params, run, 2); });

@@ -103,6 +103,12 @@ std::uint32_t word_for(double f, double f_ref) {
     return static_cast<std::uint32_t>(std::lround(f / f_ref * 65536.0));
 }
 
+double band_frequency(const Params& params, int band, double code) {
+    if (band < 0 || band >= band_count) throw std::runtime_error("band_frequency: no band " + std::to_string(band));
+    const Tuning tuning(params);
+    return tuning.bands[static_cast<std::size_t>(band)].value(tuning.code_level.value(code));
+}
+
 Presets nominal_presets(const Params& params, double f) {
     const Tuning tuning(params);
     Presets presets;

@@ -35,6 +35,8 @@ struct Presets {
 // lands nearest 128, icp 4, and m, g for a zero at f_c/8
 Presets nominal_presets(const Params& params, double f);
 std::uint32_t word_for(double f, double f_ref);
+// oscillator frequency of a band at a DAC code with vprop at vcm, from the fitted curves
+double band_frequency(const Params& params, int band, double code);
 
 // Timed actions. A write is applied on the first clk_ref rising edge at or after its time, one
 // write a cycle. A phase step delays every later reference edge by the given seconds (a 30 ps

@@ -331,3 +331,41 @@ JC_TEST(trace_file_and_scenarios) {
     for (const auto& point : points) most = std::max(most, point.phase_error);
     CHECK(most > 50e-12);
 }
+
+// The sweep's phase offsets span one divider period as the cold start's first band count sees it:
+// the mean clk_div period over the first counts, in integer mode at band 8 and code 128.
+JC_TEST(search_phase_offsets_span_one_divider_period) {
+    const Params params = nominal();
+    const double f0 = 4.24e9;
+    const auto offsets = search_phase_offsets(params, f0, 10);
+    CHECK(offsets.size() == 10);
+    if (offsets.size() != 10) return;
+    CHECK(offsets.front() == 0.0);
+    const double step = offsets[1] - offsets[0];
+    for (std::size_t k = 1; k < offsets.size(); ++k) CHECK_NEAR(offsets[k] - offsets[k - 1], step, 1e-15);
+
+    Loop loop(params);
+    loop.write(0.05e-6, reg::f0_lo, word_for(f0, params.f_ref) & 0xffff);
+    loop.write(0.05e-6, reg::f0_hi, word_for(f0, params.f_ref) >> 16);
+    loop.write(0.1e-6, reg::ctrl, ctrl::enable);
+    loop.run_until(0.1e-6 + params.bias_start + params.ldo_start + params.vco_start + 0.5e-6);
+    const auto& periods = loop.periods();
+    CHECK(periods.size() > 40);
+    if (periods.size() <= 40) return;
+    const double mean = (periods[40].t_end - periods[10].t_start) / 31.0;
+    CHECK_NEAR(10 * step, mean, 0.005 * mean);
+    CHECK_THROWS(search_phase_offsets(params, f0, 0), "at least one phase");
+}
+
+// The slowest start is found in either order; a start that failed or a garbled figure fails.
+JC_TEST(slowest_start_of_a_sweep) {
+    const StartResult early{4.20e9, 0.0, 16e-6, ""};
+    const StartResult late{4.26e9, 2e-9, 21e-6, ""};
+    CHECK_NEAR(slowest_start({early, late}).lock, 21e-6, 1e-12);
+    CHECK_NEAR(slowest_start({late, early}).lock, 21e-6, 1e-12);
+    CHECK_NEAR(slowest_start({late, early}).f0, 4.26e9, 1.0);
+    CHECK_THROWS(slowest_start({}), "no cold starts");
+    CHECK_THROWS(slowest_start({early, {4.22e9, 0.0, 0.0, "the cold start at 4.220 GHz ends in cal_fail"}}), "cal_fail");
+    CHECK_THROWS(slowest_start({early, {4.22e9, 0.0, NAN, ""}}), "not a positive number");
+    CHECK_THROWS(slowest_start({{4.22e9, 0.0, -1e-6, ""}}), "not a positive number");
+}
