@@ -296,3 +296,9 @@ belong to the drawn ``cp_tdc`` and the corner crossings, which are not built yet
      - critical
      - None yet, listed as ``corner_crossings``.
      - ``psrr`` and ``reg_vout`` at every crossing.
+   * - R29
+     - A 64-cycle band count read one edge off sent a bit the wrong way; two recounts put cold starts at slow
+       past 20 µs.
+     - major
+     - The band moves by the 256-cycle count's error without a recount (C2).
+     - Own row ``lock_time_sweep``.

@@ -531,8 +531,8 @@ void band_retry(Tally& tally, const Params& params) {
 void search_sweep(Tally& tally, const Params& params) {
     Case c(tally, "search_sweep");
     const Tuning tuning(params);
-    int runs = 0, recounts = 0;
-    double worst_centre = 0.0;
+    int runs = 0;
+    double worst_centre = 0.0, longest = 0.0;
     for (int step = 0; step <= 16; ++step) {
         const double f0 = 4.20e9 + step * 5e6;
         for (int phase = 0; phase < 4; ++phase) {
@@ -552,12 +552,11 @@ void search_sweep(Tally& tally, const Params& params) {
             c.check(std::abs(centre_miss) <= 41.5e6 && code_start >= code_low && code_top <= code_high,
                     format("f0 %.3f GHz, phase %d: band %d, centre %.1f MHz from code 128, frame codes %.0f to %.0f",
                            f0 / 1e9, phase, band, centre_miss / 1e6, code_start, code_top));
-            const double search_time = run.entered(close) - run.entered(search);
-            if (search_time > 4.0e-6) ++recounts;
+            longest = std::max(longest, run.entered(close) - run.entered(search));
             worst_centre = std::max(worst_centre, std::abs(centre_miss));
         }
     }
-    c.note(format("%d searches, %d with a recount, frame centre at most %.1f MHz from code 128", runs, recounts,
+    c.note(format("%d searches, the longest %.2f us, frame centre at most %.1f MHz from code 128", runs, longest * 1e6,
                   worst_centre / 1e6));
 }
 

@@ -143,7 +143,6 @@ module jc_seq (
   logic [11:0]        timer;
   logic [4:0]         windows;
   logic [2:0]         bit_index;
-  logic [1:0]         recounts;
   logic [2:0]         waits;
   logic [17:0]        overshoot, travelled;
   logic signed [25:0] error;
@@ -353,7 +352,6 @@ module jc_seq (
       timer           <= '0;
       windows         <= '0;
       bit_index       <= 3'd4;
-      recounts        <= '0;
       waits           <= '0;
       error           <= '0;
       remaining       <= '0;
@@ -478,9 +476,11 @@ module jc_seq (
               step <= LOAD;
             end
 
-          // Band search: binary on bits 3 to 0 (bit_index 4 to 1), then 256-cycle recounts that
-          // move the band by the whole remaining error. Bit 0 is cleared only when the band below
-          // is nearer, and its error is then estimated with the nominal step before any recount.
+          // Band search: binary on bits 3 to 0 (bit_index 4 to 1). Bit 0 is cleared only when the
+          // band below is nearer, and its error is then estimated with the nominal step. A count of
+          // 64 or 128 cycles may read one edge off (65.6 or 32.8 MHz), more than a band step, and send
+          // a bit the wrong way; the last count, of 256 cycles, then finds an error of a few bands,
+          // and the band moves by it in nominal steps without another count.
           SEARCH:
             case (step)
               LOAD: begin
@@ -492,8 +492,7 @@ module jc_seq (
                 word            <= {search_whole, 16'd0};
                 band            <= 4'b1000;
                 bit_index       <= 3'd4;
-                recounts        <= '0;
-                waits           <= '0;
+                          waits           <= '0;
                 started         <= 1'b0;
                 neighbour_tried <= 1'b0;
                 diff            <= nominal_diff;
@@ -541,7 +540,7 @@ module jc_seq (
                 end
               // a 256-cycle count resolves 16 MHz, so a move for less than a step would chase its error
               CHECK:
-                if (error_size <= 25'(band_step) || recounts == 2'd2) begin
+                if (error_size <= 25'(band_step)) begin
                   state     <= CLOSE;
                   step      <= LOAD;
                   reclosing <= 1'b0;
@@ -550,8 +549,12 @@ module jc_seq (
                   moves     <= '0;
                   step      <= MOVE;
                 end
+              // The move counts nominal steps (STEP, 25 MHz) while more than three quarters of one
+              // remains: the steps grow to 30 MHz in the upper bands at slow, where rounding at a half
+              // moved one band too far and left f0 near the lower knee. The error left sets the
+              // close preload. A 256-cycle recount after the move would cost 266 cycles (1.8 us).
               MOVE:
-                if (remaining > $signed({10'b0, band_step >> 1}) && moves != 4'd15) begin
+                if (remaining > $signed({9'b0, 17'(band_step >> 1) + 17'(band_step >> 2)}) && moves != 4'd15) begin
                   remaining <= remaining - $signed({10'b0, band_step});
                   moves     <= moves + 1'b1;
                 end else begin
@@ -559,9 +562,10 @@ module jc_seq (
                     band <= band > moves ? band - moves : '0;
                   else
                     band <= 5'(band) + 5'(moves) > 5'd15 ? 4'd15 : band + moves;
-                  recounts <= recounts + 1'b1;
-                  timer    <= SEARCH_SETTLE;
-                  step     <= SETTLE;
+                  error     <= error > 0 ? remaining : -remaining;
+                  state     <= CLOSE;
+                  step      <= LOAD;
+                  reclosing <= 1'b0;
                 end
               default: step <= LOAD;
             endcase

@@ -488,6 +488,18 @@ The logic bench on the fitted tt parameters of the tree with the stiff DAC refer
 |---|---|---|---|
 | as built | `jclogic tests/cases/model_params_fitted_tt.txt` | 20.21 µs | all 34 pass |
 | the close's edge probe after 14 codes of downward travel instead of 20 (not kept) | the same, and the slow and fast parameter files of the CI run | 19.68 µs at tt | `kfine_minus15pct` at 20.8 to 23.8 µs on the slow and fast files, `kfine_1p0_4280` 25.48 µs at tt |
+| no recount after the band search's move, a step counted while more than three quarters remain (kept, below) | `jclogic tests/cases/model_params_fitted_tt.txt` | 17.83 µs | all 35 pass |
+
+## Band search: lock_time_sweep
+
+The row's sweep of 1610 cold starts on the model bench's parameter files of each corner
+(`jcmodel PARAMS`, model, schematic fits; `doc/failures/logic-search-one-edge-recounts.md`).
+
+| attempt | run | `lock_sweep_us` tt / slow / fast | starts over 20 µs |
+|---|---|---|---|
+| as built: up to two 256-cycle recounts after the move | `jcmodel` on the three files | 18.29 / 21.33 / 18.55 µs | 29 at slow |
+| no recount after the move, which rounds at half a nominal step (not kept) | the same | 16.33 / 20.85 / 17.21 µs | 3 at slow, bands 11 to 14 at f0 = 4.2545 and 4.2550 GHz |
+| no recount, a step counted while more than three quarters of one remain (kept) | the same | 16.21 / 17.93 / 17.21 µs | none |
 
 ## CI cost
 

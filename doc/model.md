@@ -187,7 +187,7 @@ left out, so that sign-off finds it missing. The exit status is non-zero only wh
 cannot run (a bad parameter file, an exception inside the loop). `build/bin/jcmodel PARAMS --trace
 SCENARIO OUT` writes a step-response trace in the agreement format.
 
-Every row comes from three cold starts, at f0 = 4.20, 4.24 and 4.28 GHz. Each starts from
+Every row but `lock_sweep_us` comes from three cold starts, at f0 = 4.20, 4.24 and 4.28 GHz. Each starts from
 CTRL.enable, holds 2.5 us at f0 after the lock flag, runs two frames, and then closes the loop in
 manual mode with the gains that the sequencer calibrated (MAN_GAIN from TRIM, MAN_BAND from STATUS)
 at a code computed from the settled code and KFINE. KFINE stays as calibrated, and with it the
@@ -197,6 +197,7 @@ quantization cancelling. The 4.20 GHz start does this at f0, the frame's lowest 
 | row | run |
 |---|---|
 | `lock_us` | enable to the lock flag, the worst f0; when the 100 ns mean at the flag misses by more than 100 kHz, the end of the last 100 ns window within the hold that misses |
+| `lock_sweep_us` | `lock_us` of 1610 further cold starts, each held 2.5 us after its flag: f0 from 4.20 to 4.28 GHz in 0.5 MHz steps, each with `vco_start` raised by 0 to 9 tenths of one divider period (N of the frame centre's whole word over band 8 at code 128), so that the first band count meets ten phases of clk_div against clk_ref; the slowest. A start that fails leaves the row out |
 | `lock_flag_error_khz` | 100 ns mean at the flag less its target, the largest |
 | `relock_us` | first frame (no stored code): for each 5 MHz jump, the time after which the 100 ns mean stays within 100 kHz up to 8 cycles before the next jump; the worst. A jump whose mean strays in the last 2 us of its segment gives its last stray crossing, and stderr says so |
 | `relock_reload_us` | the same in the second frame, with reloaded codes |
@@ -243,6 +244,9 @@ fails with K_prop or K_I doubled. The DAC with its reference is held against an 
 five states over a code step, and with the residues at zero it must give the bare two-pole answer. A disturbance current of 4 µA into vp must move the settled code by
 K_prop · I · R_p / K_code (−1.36 LSB on the typed parameters) within 10 % and let it return when it
 ends, and an interval that ends before it starts, or starts in the past, must fail. Garbled, missing, repeated and miscounted parameter files must fail.
+The sweep's ten start-up offsets must step by a tenth of the clk_div period that a cold start's
+model shows before its first count, and the slowest start is picked in either order, while a sweep
+that is empty, holds a failed start or a lock figure that is not a positive number fails.
 
 ## Figures
 
@@ -264,7 +268,8 @@ Without the DAC reference's impedance in the model, its sag moved relock to 20 �
 
 With the old regulator the worst wander came in manual mode at the frame's top, 4.395 GHz, and the
 logic bench failed three frame-write cases, whose new frames relocked late. On the file refitted with
-the PFD's enable the logic bench fails one case, `retry_low_4280` (`signoff/pending`).
+the PFD's enable the logic bench failed one case, `retry_low_4280`, which passes since the band
+search no longer recounts.
 
 ## Figures at each corner before the sag
 
@@ -280,6 +285,7 @@ chosen at the close and the 64-cycle trim. The fits read the ripple resistor and
 | row | tt | slow | fast | limit |
 |---|---|---|---|---|
 | `lock_us` | 16.69 | 17.06 | 15.75 | 20 |
+| `lock_sweep_us` | `lock_us` of 1610 further cold starts, each held 2.5 us after its flag: f0 from 4.20 to 4.28 GHz in 0.5 MHz steps, each with `vco_start` raised by 0 to 9 tenths of one divider period (N of the frame centre's whole word over band 8 at code 128), so that the first band count meets ten phases of clk_div against clk_ref; the slowest. A start that fails leaves the row out |
 | `lock_flag_error_khz` | 11 | 10 | 27 | |
 | `relock_us` | 0.90 | 0.86 | 1.03 | 2.0 |
 | `relock_reload_us` | 0.99 | 0.87 | 1.19 | 1.0 (stretch) |

@@ -39,21 +39,28 @@ to 1 a trial bit is kept when the count reads below the centre. Bit 0 is cleared
 below is nearer, that is when the 256-cycle count reads more than half a nominal band step (STEP,
 25 MHz) above the centre; the error is then corrected by one nominal step. The search ends when the
 remaining error is within one nominal step. A 256-cycle count resolves 16 MHz, so moving for a
-smaller error would only chase the count's own error. A larger error moves the band by the whole
-error in nominal steps, which may be several bands, and a 256-cycle recount follows; at most two
-recounts are made. Each band change waits 2 cycles before the count starts. The frame's centre
-therefore lands within a band step and one count (41 MHz) of code 128, and over the logic bench's
-sweep of f0 and of the count's phase on the fitted tt oscillator it landed within 21.6 MHz.
+smaller error would only chase the count's own error.
+
+The one-edge error of the 64 and 128-cycle counts (65.6 and 32.8 MHz) is larger than a band step
+(22 to 30 MHz), so wherever a trial band lies within that of the centre, the phase of clk_div against
+clk_ref decides its bit, and a bit that goes the wrong way leaves the 256-cycle count a few bands off.
+The band then moves by that error in nominal steps, counting a step while more than three quarters
+of one remains, and the search ends there without another count; the error left sets the close
+preload. The steps grow to 30 MHz in the upper bands at slow, so rounding at a half moved one band
+too far there. Each band change waits 2 cycles before the count starts, and the searches of the
+logic bench's starts on the fitted tt file take 537 to 540 cycles. Over the bench's sweep of f0 and
+of the count's phase on that file the frame's centre landed within 30.8 MHz of code 128, where the
+bench allows 41.5 MHz.
 
 The waits of BIAS, REG and VCO match the start-up times of the tt parameters with little to spare.
 When the oscillator starts late, the first 64-cycle window holds fewer edges than any band gives
 (below 48), and the count is taken again, up to seven times, before bit 3 is decided. Deciding on
-such a count would keep bit 3 and send the search to the upper bands, which costs a recount. The
+such a count would keep bit 3 and send the search to the upper bands, several bands from the centre. The
 window after a late one may hold the oscillator's start and read a few edges short, so it is taken
 once more as well. At fast the regulator needs 2.8 µs, the oscillator starts 0.5 µs into the search,
 and the partial window read 63 edges where band 8 gives 67. Bit 3 then went the wrong way and every
-start at fast paid a recount (`doc/failures/logic-search-partial-window.md`). The extra window costs
-69 cycles there and saves the recount's 266.
+start at fast paid the 266-cycle recount that the search then made (`doc/failures/logic-search-partial-window.md`).
+The extra window costs 69 cycles there.
 
 For example at f0 = 4.20 GHz on the typed tt oscillator of `tests/cases/model_params_tt.txt`
 (band B at code 128 is 4.084 GHz + B · 27 MHz) the centre is 4.2575 GHz. Band 8 reads 65 edges, +8 MHz; band 4 reads 64,
@@ -306,7 +313,7 @@ in the logic as built.
 - C1. A frame start with an empty store preloads a code interpolated for the new f0 from the two
   settled calibration points, and the ramp starts only after lock there.
 - C2. The search aims at the frame's centre, and after the last binary decision a 256-cycle count
-  moves the band by the whole remaining error, followed by a recount.
+  moves the band by the whole remaining error. The recount that followed it is gone (R29).
 - C3. Each calibration step is preloaded with the code the nominal K_fine gives for the new word,
   and the raised K_I stays on until the TDC leaves saturation. Without the preload the integral
   path slews 6 to 9 MHz/µs and the 115 MHz step would take 13 to 19 µs each way.
@@ -330,17 +337,14 @@ a band within KFINE.
 | BIAS | 151 | 151 | 151 | 151 | 151 | 151 | 151 | 151 | 151 |
 | REG | 302 | 302 | 302 | 302 | 302 | 302 | 302 | 302 | 302 |
 | VCO | 46 | 46 | 46 | 46 | 46 | 46 | 46 | 46 | 46 |
-| SEARCH | 537 | 537 | 804 | 537 | 537 | 804 | 537 | 537 | 804 |
-| CLOSE | 226 | 217 | 83 | 504 | 491 | 582 | 205 | 195 | 60 |
-| KFINE | 586 | 575 | 504 | 671 | 581 | 644 | 901 | 891 | 938 |
+| SEARCH | 537 | 537 | 540 | 537 | 537 | 540 | 537 | 537 | 540 |
+| CLOSE | 226 | 217 | 285 | 504 | 491 | 581 | 205 | 195 | 259 |
+| KFINE | 586 | 575 | 504 | 671 | 581 | 597 | 901 | 891 | 913 |
 | TRIM | 198 | 198 | 198 | 198 | 198 | 198 | 198 | 198 | 198 |
 | GAIN | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| LOCKWAIT | 258 | 258 | 258 | 258 | 258 | 321 | 258 | 258 | 258 |
-| total cycles | 2306 | 2286 | 2348 | 2669 | 2566 | 3050 | 2600 | 2580 | 2759 |
-| µs | 15.37 | 15.24 | 15.65 | 17.79 | 17.11 | 20.33 | 17.33 | 17.20 | 18.39 |
-
-The low retry at 4.28 GHz waits one window longer in LOCKWAIT than the others, because one of its
-window means moved by more than the 50 kHz threshold (0.026 LSB) from the window before.
+| LOCKWAIT | 258 | 258 | 258 | 258 | 258 | 258 | 258 | 258 | 258 |
+| total cycles | 2306 | 2286 | 2286 | 2669 | 2566 | 2675 | 2600 | 2580 | 2669 |
+| µs | 15.37 | 15.24 | 15.24 | 17.79 | 17.11 | 17.83 | 17.33 | 17.20 | 17.79 |
 
 `jcmodel` on the parameters of the model bench at each corner (model, schematic fits, parameter
 files of `signoff sim signoff/jurachirp.toml model --corner CORNER`) gives these lock flags and
@@ -349,22 +353,27 @@ it:
 
 | corner | flags at 4.20 / 4.24 / 4.28 GHz | lock_us | K_fine read |
 |---|---|---|---|
-| tt | 15.37 / 15.23 / 15.65 µs | 15.65 | 1.94 to 1.99 MHz/LSB |
+| tt | 15.37 / 15.23 / 15.23 µs | 15.37 | 1.94 to 1.99 MHz/LSB |
 | slow | 15.94 / 17.04 / 15.44 µs | 17.04 | 1.75 to 1.78 MHz/LSB |
 | fast | 15.88 / 14.99 / 14.84 µs | 15.88 | 1.97 to 2.00 MHz/LSB |
+
+The same runs' `lock_sweep_us` (row `lock_time_sweep`) is the slowest `lock_us` of 1610 cold starts:
+f0 from 4.20 to 4.28 GHz in 0.5 MHz steps, each with the oscillator's start-up time moved in ten
+steps over one divider period, so that the first band count meets ten phases of clk_div against
+clk_ref. It reads 16.21 µs at tt (f0 4.2045 GHz), 17.93 µs at slow (4.2410 GHz, start-up 4.03 ns
+later) and 17.21 µs at fast (4.2140 GHz). While the search recounted after its move, the slow sweep
+reached 21.33 µs, with 29 starts over 20 µs (`doc/failures/logic-search-one-edge-recounts.md`).
 
 The logic bench run on the same parameter files gives these lock times (model):
 
 | corner | normal 4.20 / 4.24 / 4.28 GHz | low retry | high retry |
 |---|---|---|---|
-| tt | 15.37 / 15.24 / 15.65 µs | 17.79 / 17.11 / 20.33 µs | 17.33 / 17.20 / 18.39 µs |
+| tt | 15.37 / 15.24 / 15.24 µs | 17.79 / 17.11 / 17.83 µs | 17.33 / 17.20 / 17.79 µs |
 | slow | 15.95 / 17.05 / 15.45 µs | 18.97 / 18.75 / 19.31 µs | 18.49 / 18.41 / 17.97 µs |
 | fast | 15.89 / 15.00 / 14.85 µs | 18.21 / 18.07 / 17.98 µs | 18.24 / 18.50 / 18.29 µs |
 
-The tt file's low retry at 4.28 GHz misses the specification's 20 µs by 0.33 µs
-(`doc/failures/logic-retry-low-margin.md`), and every other retry start locks within 19.31 µs. On
-the tt file the slowest are the retries at 4.28 GHz, whose search already takes a recount. The high retries' step back lands near the new
-band's lower knee (codes 73 to 92 on the tt file), where the loop settles slowly. Before the knee
+Every retry start locks within 19.31 µs, the slowest being the low retry at 4.28 GHz on the slow
+file. The high retries' step back lands near the new band's lower knee (codes 73 to 92 on the tt file), where the loop settles slowly. Before the knee
 was taken into the step back's preload, the tt file's high retry at 4.28 GHz locked after
 20.06 µs (`doc/failures/logic-retry-step-back-knee.md`).
 
@@ -376,8 +385,8 @@ The starts met 20 µs once KNOM stood for the oscillator as designed. It used to
 typed 1.4 MHz/LSB, so the 115 MHz preload landed 27 to 46 MHz beyond the target and KFINE took 900
 to 1080 cycles (`doc/failures/logic-kfine-preload-slope.md`). The rest came from the longer freeze
 of the step back to f0, the 200 kHz agreement of the calibration windows and the 64-cycle windows
-of LOCKWAIT (`doc/attempts.md`). A search recount adds 266 cycles, and a late oscillator one or two
-windows of 69. The 64-cycle trim counts took 0.85 µs off every start, and the extra first window of
+of LOCKWAIT (`doc/attempts.md`). A late oscillator adds one or two windows of 69 cycles to the
+search. The 64-cycle trim counts took 0.85 µs off every start, and the extra first window of
 the search 1.3 µs more at fast. Before the neighbour band was decided at the close, a high retry
 took 22.1 to 25.4 µs on the tt file and a low one ended in FAIL.
 
@@ -401,17 +410,18 @@ logic bench scales each band's curve about its code 128 (cases `kfine_minus15pct
 
 | file | 0.85 at 4.20 / 4.24 / 4.28 GHz | 1.15 at 4.20 / 4.24 / 4.28 GHz |
 |---|---|---|
-| tt | 16.07 / 15.21 / 18.25 µs | 16.86 / 16.88 / 17.21 µs |
+| tt | 16.07 / 15.21 / 16.83 µs | 16.86 / 16.88 / 17.23 µs |
 | slow | 19.27 / 18.59 / 18.98 µs | 16.13 / 16.80 / 16.47 µs |
 | fast | 16.89 / 16.82 / 16.42 µs | 16.42 / 16.27 / 16.44 µs |
 
 The scale applies to each file's own curve, so the slow row reaches 0.78 of the tt curve, and its
-start at 4.20 GHz keeps 0.7 µs. On the tt file the margin ends near 0.82. Below it the
+start at 4.20 GHz keeps 0.7 µs. On the tt file the margin ended near 0.82 while the search at
+4.28 GHz still recounted; it has not been measured since. Below it the
 step up's preload misses by more than about 15 LSB, the doubled slew runs some 7 LSB past the
 target before the TDC leaves its rail, and at 20 LSB from the preload the edge probe acts on a
 target inside the band. The acquisition then resumes halfway to
-code 239 and comes back, which costs about 3 µs. At 0.80 the start at 4.28 GHz, whose search already
-takes a recount, locked after 20.85 µs (`doc/failures/logic-kfine-probe-overshoot.md`). An earlier slow
+code 239 and comes back, which costs about 3 µs. At 0.80 the start at 4.28 GHz, whose search then
+recounted, locked after 20.85 µs (`doc/failures/logic-kfine-probe-overshoot.md`). An earlier slow
 file's start at 4.20 GHz on 0.85 of its curve went the same way, with the probe acting at code 170.
 
 The 1.0 MHz/LSB (0.58) and ±50 % curves lie beyond the range and are held to 40 µs. On the 1.0 MHz/LSB

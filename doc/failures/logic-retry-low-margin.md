@@ -30,8 +30,6 @@ every case passed and `retry_low_4280` read 19.68 µs, but `kfine_1p0_4280` rose
 25.48 µs (a probe that finds nothing), and on the slow and fast files the three `kfine_minus15pct`
 cases rose to 20.8 to 23.8 µs, over their 20 µs. It was not kept.
 
-Not fixed yet. The close could give up on a band as soon as the code runs below 16 with the TDC
-still asking for less, instead of waiting for a settled code; that change to `jc_seq` needs the
-sequencer's cycle counts in `doc/sequencer.md` and every retry case rerun. The row `logic_bench`
-is listed in `signoff/pending`, and so is the fault `search_aims_at_f0`, which needs a passing
-logic bench to show anything.
+The close was not changed. The case gained its margin in the search instead: without the recount
+after the band's move (`logic-search-one-edge-recounts.md`) its search takes 540 cycles, and it locks
+after 17.83 µs on the fitted tt file.
