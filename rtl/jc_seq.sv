@@ -492,7 +492,7 @@ module jc_seq (
                 word            <= {search_whole, 16'd0};
                 band            <= 4'b1000;
                 bit_index       <= 3'd4;
-                          waits           <= '0;
+                waits           <= '0;
                 started         <= 1'b0;
                 neighbour_tried <= 1'b0;
                 diff            <= nominal_diff;
@@ -551,7 +551,7 @@ module jc_seq (
                 end
               // The move counts nominal steps (STEP, 25 MHz) while more than three quarters of one
               // remains: the steps grow to 30 MHz in the upper bands at slow, where rounding at a half
-              // moved one band too far and left f0 near the lower knee. The error left sets the
+              // would go one band too far and leave f0 near the lower knee. The error left sets the
               // close preload. A 256-cycle recount after the move would cost 266 cycles (1.8 us).
               MOVE:
                 if (remaining > $signed({9'b0, 17'(band_step >> 1) + 17'(band_step >> 2)}) && moves != 4'd15) begin
