@@ -50,13 +50,14 @@ From the CI run named in the README. Jitter and the logic's flow are not built y
 | `band_low` | lowest band frequency, codes 16..239 | at most 4.20 GHz | 3.98 | 3.88 | 4.09 | osc bench, schematic |
 | `band_high` | highest band frequency | at least 4.40 GHz | 4.64 | 4.54 | 4.73 | osc bench, schematic |
 | `band_span` | worst span held by one band's fine range | at least 130 MHz | 245 | 241 | 243 | osc bench, schematic |
-| `relock` | relock after a 5 MHz jump, no stored code, worst segment | at most 2.0 µs | 0.88 | 0.886 | 1.58 | model bench, model fitted to schematic block runs |
-| `lock_time` | enable to lock, worst of f0 = 4.20, 4.24, 4.28 GHz | at most 20 µs | 15.6 | 17 | 15.9 | as above |
-| `chirp_error` | rms error of 1 µs means over the ramps | at most 50 kHz | 5.64 | 14.5 | 11.6 | as above |
+| `relock` | relock after a 5 MHz jump, no stored code, worst segment | at most 2.0 µs | 0.853 | 0.886 | 1.58 | model bench, model fitted to schematic block runs |
+| `lock_time` | enable to lock, worst of f0 = 4.20, 4.24, 4.28 GHz | at most 20 µs | 15.4 | 17 | 15.9 | as above |
+| `lock_time_sweep` | the same, worst of 1610 starts: f0 = 4.20 to 4.28 GHz in 0.5 MHz steps, ten phases of clk_div at the band search | at most 20 µs | 16.2 | 17.9 | 17.2 | as above |
+| `chirp_error` | rms error of 1 µs means over the ramps | at most 50 kHz | 5.53 | 14.5 | 11.6 | as above |
 | `bandwidth` | −3 dB bandwidth nearest either limit | 1.5 to 3.0 MHz | 2.5 | 2.17 | 1.91 | as above |
 | `peaking` | largest peaking | at most 2.0 dB | 1.08 | 1.63 | 1.15 | as above |
 | `relock_reload` | relock with reloaded codes (stretch) | at most 1.0 µs | 0.9 | 0.947 | 1.23 | as above |
-| `lock_wander_model` | peak of the 100 ns mean in lock | at most 80 kHz | 39.1 | 43.2 | 40.6 | as above |
+| `lock_wander_model` | peak of the 100 ns mean in lock | at most 80 kHz | 44.8 | 43.2 | 40.6 | as above |
 | `lock_typical` | frequency error over the last 1 µs | at most 100 kHz (tt) | 0.674 | – | – | loop bench, settling run with the phase step: transistor core, fitted behavioural oscillator and divider; schematic |
 | `lock_typical_settled` | phase drift between the last two 64-cycle windows | at most 10 ps (tt) | 0.234 | – | – | as above |
 | `lock_every_corner` | frequency error over the last 1 µs | at most 100 kHz | 0.674 | 15.9 | 2.44 | as above |
@@ -83,7 +84,7 @@ From the CI run named in the README. Jitter and the logic's flow are not built y
 | `vrefdac_zout` | largest \|Z_out\| of the DAC reference, 10 kHz to 30 MHz | at most 20 Ω | 11.5 | 15.7 | 10 | bias bench, AC, schematic |
 | `search_vp_hold` | largest \|vp − V_cm\| during the band search, clk_div at 152 and 146 MHz, over −40 and 125 °C and 1.14 and 1.26 V | at most 5 mV | 1.56 | 1.43 | 2.43 | search bench, schematic |
 | `cancel_match` | cancel DAC's full code against the pump's charge for a period | at most 5 % | 3.08 | 4.02 | 4.31 | cancel bench, schematic |
-| `logic_bench` | failed checks of the logic bench | 0 (tt) | 1 | – | – | logic bench, Verilated jc_logic around the model |
+| `logic_bench` | failed checks of the logic bench | 0 (tt) | 0 | – | – | logic bench, Verilated jc_logic around the model |
 | `logic_cases` | cases run | at least 8 (tt) | 35 | – | – | as above |
 | `logic_reset` | unknown outputs after reset | 0 (tt) | 0 | – | – | Icarus reset test |
 

@@ -250,18 +250,20 @@ that is empty, holds a failed start or a lock figure that is not a positive numb
 
 ## Figures
 
-The model bench in the clean-clone CI run of the tree with the PFD's enable (`signoff run`, model on
-parameters fitted to schematic block runs at each corner) gives:
+The model bench in the clean-clone CI run of the tree with the lock sweep and the band search
+without a recount (`signoff run`, model on parameters fitted to schematic block runs at each corner)
+gives:
 
 | row | tt | slow | fast | limit |
 |---|---|---|---|---|
-| `lock_us` | 15.65 | 17.04 | 15.88 | 20 |
-| `relock_us` | 0.88 | 0.89 | 1.58 | 2.0 |
+| `lock_us` | 15.37 | 17.04 | 15.88 | 20 |
+| `lock_sweep_us` | 16.21 | 17.93 | 17.21 | 20 |
+| `relock_us` | 0.85 | 0.89 | 1.58 | 2.0 |
 | `relock_reload_us` | 0.90 | 0.95 | 1.23 | 1.0 (stretch) |
-| `chirp_rms_khz` | 5.6 | 14.5 | 11.6 | 50 |
+| `chirp_rms_khz` | 5.5 | 14.5 | 11.6 | 50 |
 | `bw_mhz` | 2.50 | 2.17 | 1.91 | 1.5 to 3.0 |
 | `peaking_db` | 1.08 | 1.63 | 1.15 | 2.0 |
-| `lock_wander_khz` | 39.1 | 43.2 | 40.6 | 80 |
+| `lock_wander_khz` | 44.8 | 43.2 | 40.6 | 80 |
 
 Without the DAC reference's impedance in the model, its sag moved relock to 20 µs and the wander to
 298, 118 and 143 kHz at tt, slow and fast (`doc/failures/dac-reference-sag.md`).
