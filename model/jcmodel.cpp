@@ -188,7 +188,8 @@ void find_boundaries(ColdRun& run, const Loop& loop, const Params& params) {
 
 // Enable at f0 from cold, on to the lock flag and a hold of hold_time at f0. Fills the run's
 // failure, or its lock figures and wander; the calibration is read only when asked.
-void lock_from_cold(ColdRun& run, Loop& loop, const Params& params, double f0, bool calibration) {
+void lock_from_cold(ColdRun& run, Loop& loop, double f0, bool calibration) {
+    const Params& params = loop.params();
     run.f0 = f0;
     const double period = loop.reference_period();
     write_word(loop, 0.05e-6, reg::f0_lo, reg::f0_hi, word_for(f0, params.f_ref));
@@ -224,7 +225,7 @@ void lock_from_cold(ColdRun& run, Loop& loop, const Params& params, double f0, b
 ColdRun cold_start(const Params& params, double f0, int frames, double manual_offset, bool sweep) {
     ColdRun run;
     Loop loop(params);
-    lock_from_cold(run, loop, params, f0, true);
+    lock_from_cold(run, loop, f0, true);
     if (!run.failure.empty()) {
         simulated += loop.now();
         return run;
@@ -269,7 +270,7 @@ double lock_sweep(const Params& params) {
             shifted.vco_start += offset;
             Loop loop(shifted);
             ColdRun run;
-            lock_from_cold(run, loop, shifted, f0, false);
+            lock_from_cold(run, loop, f0, false);
             simulated += loop.now();
             starts.push_back({f0, offset, run.lock_figure, run.failure});
         }
