@@ -222,6 +222,7 @@ has every run):
 | 8, the tree with the 112-MOS cancel DAC on vp and the class-AB V_cm return (over budget) | 40 | 195 | as above |
 | 8, the tree before the cancel DAC | 27 | 133 | as above |
 | 8, the same tree with documents changed, a second run | 29 | 141 | as above |
+| 2 (`taskset -c 0,1 bash .ci/run`), the tree with the model's lock sweep and the band search without a recount | 59 | 116 | 90 minutes |
 | 2 (`taskset -c 0,1 bash .ci/run`), the tree with the PFD's enable, the search bench and the regulator rows at 27 points | 60 | 116 | 90 minutes |
 | 2 (`taskset -c 0,1 bash .ci/run`), the tree with the 43-MOS cancel DAC and the shunt regulator | 55 | 105 | 90 minutes |
 | 2 (`taskset -c 0,1 bash .ci/run`), the tree before the cancel DAC | 71 | 131 | 90 minutes |

@@ -552,6 +552,7 @@ The cancel DAC on vp and the class-AB V_cm return made the transistor core's run
 | the same, with the model's pump stopped where vp reaches the end of its range | clean-clone CI run with an empty HOME, SIGNOFF OPEN | 8 | 129 (loop bench 28.4, 27.3 and 29.1) | 24 |
 | the same tree and its documents | the same, with `taskset -c 0,1` and shared/ beside the clone (lock compared and passed), SIGNOFF OPEN | 2 | 116 | 60 |
 | the model bench's lock sweep (1610 cold starts a corner) and the band search without a recount | clean-clone CI run with an empty HOME and shared/ beside the clone (lock compared and passed), SIGNOFF OPEN | 8 | 117 (loop bench 25.0, 24.1 and 25.0; `model` 3.3, 3.0 and 3.2) | 23 |
+| the same, with the cold start taking its parameters from its loop | the same, with `taskset -c 0,1`, SIGNOFF OPEN | 2 | 116 | 59 |
 
 A 0.03 us alignment run at tt takes 15 CPU seconds without a cancel DAC, 21 with the lean cell and 51
 with the first one. With the 43-MOS cell the loop bench at tt takes 26 CPU minutes against 49 in the
